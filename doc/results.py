@@ -7,19 +7,24 @@ import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+NETLISTS = {"schematic": "schematic", "extracted": "extracted"}
+
+
+def entries(config, key):
+    """Every entry under key in the configuration and the files it includes, in order."""
+    data = tomllib.loads(config.read_text())
+    found = entries(Path(data["include"]), key) if "include" in data else []
+    return found + data.get(key, [])
 
 
 def rows(config):
     """Every [[spec]] row of the configuration and the files it includes, by name."""
-    data = tomllib.loads(config.read_text())
-    found = {}
-    if "include" in data:
-        found.update(rows(Path(data["include"])))
-    for row in data.get("spec", []):
-        found[row["name"]] = row
-    return found
+    return {row["name"]: row for row in entries(config, "spec")}
+
+
+def corners(config):
+    return [corner["name"] for corner in entries(config, "corner")]
 
 
 def limit(row):
@@ -39,7 +44,10 @@ def load(run):
         for row in csv.DictReader(handle):
             corner = row["where"].split()[0]
             where = row["where"] if row["where"] != corner else corner
-            values.setdefault(row["row"], {}).setdefault(corner, []).append((where, row["value"], row["unit"]))
+            netlist = row.get("netlist", "")
+            if netlist not in NETLISTS:
+                raise ValueError(f"{run}: row {row['row']} has an unknown netlist {netlist!r}")
+            values.setdefault(row["row"], {}).setdefault(corner, []).append((where, row["value"], netlist))
     return report, spec["items"], values
 
 
@@ -47,6 +55,11 @@ def cell(entries):
     if not entries:
         return ""
     return " / ".join(f"{float(value):.4g}" for _, value, _ in entries)
+
+
+def source(per_corner):
+    kinds = sorted({netlist for entries in per_corner.values() for _, _, netlist in entries})
+    return ", ".join(NETLISTS[kind] for kind in kinds)
 
 
 def status(item, row):
@@ -59,25 +72,26 @@ def status(item, row):
     return {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
 
 
-def table(run, config, label):
+def table(run, config):
     report, items, values = load(run)
     judged = {item["name"]: item for item in items}
-    lines = [f"Run: {label}, signoff {report['version']}, verdict {report['verdict']}.", "",
-             "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    names = corners(config)
+    lines = [f"{config.name}: signoff {report['version']}, verdict {report['verdict']}.", "",
+             "| Row | Limit | Unit | " + " | ".join(names) + " | From | Status |",
+             "|---|---|---|" + "---|" * len(names) + "---|---|"]
     for name, row in rows(config).items():
         per_corner = values.get(name, {})
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cell(per_corner.get(corner, [])) for corner in CORNERS)
-                     + f" | {status(judged.get(name), row)} |")
+                     + " | ".join(cell(per_corner.get(corner, [])) for corner in names)
+                     + f" | {source(per_corner)} | {status(judged.get(name), row)} |")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/signoff/hulvar", help="folder of the sign-off run")
     parser.add_argument("--label", required=True, help="how the README names the run")
-    parser.add_argument("--config", default="signoff/hulvar.toml")
+    parser.add_argument("--config", nargs="+", default=["signoff/hulvar.toml", "signoff/hulvar_array.toml"],
+                        help="configurations, each read from build/signoff/NAME")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
     readme = Path(args.readme)
@@ -87,7 +101,9 @@ def main(argv=None):
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(Path(args.run), Path(args.config), args.label) + "\n" + END + tail)
+    tables = [table(Path("build/signoff") / Path(config).stem, Path(config)) for config in args.config]
+    body = "\n\n".join([f"Run: {args.label}."] + tables)
+    readme.write_text(head + BEGIN + "\n" + body + "\n" + END + tail)
     return 0
 
 
