@@ -12,14 +12,14 @@ CELLS = 31
 C_S = 13.55e-12
 
 # CELL FIGURES AT TT
-# AC run of bench/char/cell.sp at tt: output branch on and off, and the drain branch at ld=10u, wd=120u
+# AC run of bench/char/cell.sp at tt: output branch on and off, and the drain branch at ld=10u, wd=300u
 OUTPUT_ON = 0.886e-12
-OUTPUT_OFF = 24.4e-15
+OUTPUT_OFF = 25.9e-15
 DRAIN_REFERENCE_MIM = 150e-15
-DRAIN_REFERENCE_STEP = 151.3e-15 - 46.3e-15
-DRAIN_REFERENCE_WIDTH = 120.0
+DRAIN_REFERENCE_STEP = 151.5e-15 - 67.7e-15
+DRAIN_REFERENCE_WIDTH = 300.0
 RFOUT_FIXED = 50e-15 + 140e-15  # detector tap and wiring
-SPAN = 2.85e-12  # C_sh added from code 0 to code 31, set on the top bench
+SPAN = 2.28e-12  # C_sh added from code 0 to code 31, set on the top bench
 
 # KIT GEOMETRY
 MIM_AREA = 1.5e-15  # F/um^2

@@ -498,6 +498,10 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=900e6, help="carrier in Hz (default 900M)")
     parser.add_argument("--load", type=float, default=50.0, help="load resistance in ohm (default 50)")
     parser.add_argument("--r-switch", type=float, default=1e-3, help="switch on-resistance in the network solve")
+    parser.add_argument("--mim-scale", type=float, default=1.0,
+                        help="factor on C_s and every C_p, for the MIM corners (0.9 and 1.1)")
+    parser.add_argument("--shunt-min", type=float,
+                        help="smallest C_sh in F that the switch, the open drain cells and their wiring present")
     arguments = parser.parse_args(argv)
 
     try:
@@ -505,13 +509,17 @@ def main(argv=None):
             c_p_list = read_cp_file(arguments.cp_file)
         else:
             c_p_list = [float(text) for text in arguments.cp.split(",") if text.strip()]
-        points = schedule(c_p_list, arguments.cs, arguments.l_feed, arguments.q_feed, arguments.freq,
-                          arguments.load, arguments.vdd, r_switch=arguments.r_switch)
+        scale = _positive("mim-scale", arguments.mim_scale)
+        if arguments.shunt_min is not None:
+            _positive("shunt-min", arguments.shunt_min)
+        points = schedule([scale * c_p for c_p in c_p_list], scale * arguments.cs, arguments.l_feed,
+                          arguments.q_feed, arguments.freq, arguments.load, arguments.vdd,
+                          r_switch=arguments.r_switch)
     except (OSError, ValueError) as error:
         print(f"classe: {error}", file=sys.stderr)
         return 1
 
-    print(f"# C_s {arguments.cs * 1e12:.3f} pF, bond wire {arguments.l_feed * 1e9:.3f} nH at Q {arguments.q_feed:g}, "
+    print(f"# C_s {scale * arguments.cs * 1e12:.3f} pF (MIM scale {scale:g}), bond wire {arguments.l_feed * 1e9:.3f} nH at Q {arguments.q_feed:g}, "
           f"{arguments.freq / 1e6:g} MHz, Vdd {arguments.vdd:.3f} V, load {arguments.load:g} ohm")
     print("# design set: ideal switch and series filter, lossless feed")
     print(f"# network: switch {arguments.r_switch:g} ohm, bond wire resistance, no filter")
@@ -522,6 +530,13 @@ def main(argv=None):
               f"{point.c_sh * 1e12:8.3f} {point.power_dbm:6.2f} {point.peak:8.3f} | "
               f"{point.network_c_sh * 1e12:8.3f} {point.network_power_dbm:6.2f} {point.network_peak:8.3f} "
               f"{100.0 * point.network_efficiency:6.1f}")
+    bottom, top = points[0], points[-1]
+    print(f"# network range {top.network_power_dbm - bottom.network_power_dbm:.2f} dB, "
+          f"C_sh span {(top.network_c_sh - bottom.network_c_sh) * 1e12:.3f} pF")
+    if arguments.shunt_min is not None:
+        margin = bottom.network_c_sh - arguments.shunt_min
+        print(f"# bottom code: ZVS C_sh {bottom.network_c_sh * 1e12:.3f} pF, hardware {arguments.shunt_min * 1e12:.3f} pF, "
+              f"margin {margin * 1e12:+.3f} pF")
     return 0
 
 

@@ -1,4 +1,4 @@
-.subckt hulvar_cell RFOUT PA_D TH VGATE VCAS VDRV VSS ld=10u wd=120u ngd=12 asd=25.8p add=22.8p psd=145.2u pdd=124.6u
+.subckt hulvar_cell RFOUT PA_D TH VGATE VCAS VDRV VSS ld=10u wd=300u ngd=30 asd=60p add=57p psd=332u pdd=311.4u
 
 * OUTPUT BRANCH
 * 1.35 pF unit of C_p, connected while TH is low; its size sets the range, not the top power
@@ -6,13 +6,14 @@ Xco RFOUT PO cap_cmim w=30u l=30u
 * 48 um keeps the off branch near 24 fF; on-Q is 1.4 at tt with the large MIM, and the loss helps range
 Xso PO GO VSS VSS sg13_hv_nmos w=48u l=0.45u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 * plate held at VCAS, because RFOUT swings 1.3 V at the top code and a plate at VDRV would dip
-* below ground; 25 kohm with the 1.35 pF MIM gives the plate a time constant near 34 ns
-Xro VCAS PO VSS rppd w=0.5u l=23.5u b=1
+* below ground; 50 kohm halves the bias loss of the open plates at code 31 against 25 kohm
+Xro VCAS PO VSS rppd w=0.5u l=47u b=1
 
 * DRAIN BRANCH
 * step of C_sh, sized per line, connected while TH is high
 Xcd PA_D PD cap_cmim w={ld} l={ld}
-* width scales with the MIM, 120 um per 0.15 pF for a Q of 30 at tt
+* width scales with the MIM, 300 um per 0.15 pF: the drain cells are closed at code 31, where their loss
+* costs efficiency, and 120 um per 0.15 pF lost 1.0 mW there at ss_hot against 0.5 mW now
 Xsd PD GD VSS VSS sg13_hv_nmos w={wd} l=0.45u ng={ngd} as={asd} ad={add} ps={psd} pd={pdd}
 * 200 kohm halves the bias current while the switch is on
 Xrd VDRV PD VSS rppd w=0.5u l=48u b=7

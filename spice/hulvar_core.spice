@@ -8,22 +8,63 @@ Xarr RFOUT PA_D TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14
 Xdet RFOUT DET DET_ON VDRV VSS hulvar_detector
 
 * OUTPUT NETWORK
-* series MIM, 13.5 pF: larger than the 7 pF start for power at ss_hot, range kept by the array
-Xcs PA_D RFOUT cap_cmim w=95u l=95u
-* fixed part of C_sh, 2.7 pF: more C_sh lowers the switch's peak current and loss, at some cost in power
-Xcsh PA_D VSS cap_cmim w=42u l=42u
+* series C_s, 13.5 pF as two 67 um units, each under the kit's 5625 um2 and 8 pF; larger than the 7 pF
+* start for power at ss_hot, range kept by the array
+Xcs1 PA_D RFOUT cap_cmim w=67.15u l=67.15u
+Xcs2 PA_D RFOUT cap_cmim w=67.15u l=67.15u
+* fixed part of C_sh, 2.9 pF: more C_sh lowers the switch's peak current and loss, at some cost in power,
+* and keeps eta_top at ss_hot_bcs, where every MIM is 10% small
+Xcsh PA_D VSS cap_cmim w=44u l=44u
 
 * DECOUPLING
-* 150 pF on each rail keeps the resonance with the 1 nH feed under 0.5 GHz
-Xdc1 VCAS VSS cap_cmim w=182u l=182u
-Xdc2 VCAS VSS cap_cmim w=182u l=182u
-Xdc3 VCAS VSS cap_cmim w=182u l=182u
-Xdd1 VDRV VSS cap_cmim w=182u l=182u
-Xdd2 VDRV VSS cap_cmim w=182u l=182u
-Xdd3 VDRV VSS cap_cmim w=182u l=182u
+* 156 pF on each rail keeps the resonance with the 1 nH feed under 0.5 GHz; 72 um units stay under the
+* generator's 8 pF
+Xdc1 VCAS VSS cap_cmim w=72u l=72u
+Xdc2 VCAS VSS cap_cmim w=72u l=72u
+Xdc3 VCAS VSS cap_cmim w=72u l=72u
+Xdc4 VCAS VSS cap_cmim w=72u l=72u
+Xdc5 VCAS VSS cap_cmim w=72u l=72u
+Xdc6 VCAS VSS cap_cmim w=72u l=72u
+Xdc7 VCAS VSS cap_cmim w=72u l=72u
+Xdc8 VCAS VSS cap_cmim w=72u l=72u
+Xdc9 VCAS VSS cap_cmim w=72u l=72u
+Xdc10 VCAS VSS cap_cmim w=72u l=72u
+Xdc11 VCAS VSS cap_cmim w=72u l=72u
+Xdc12 VCAS VSS cap_cmim w=72u l=72u
+Xdc13 VCAS VSS cap_cmim w=72u l=72u
+Xdc14 VCAS VSS cap_cmim w=72u l=72u
+Xdc15 VCAS VSS cap_cmim w=72u l=72u
+Xdc16 VCAS VSS cap_cmim w=72u l=72u
+Xdc17 VCAS VSS cap_cmim w=72u l=72u
+Xdc18 VCAS VSS cap_cmim w=72u l=72u
+Xdc19 VCAS VSS cap_cmim w=72u l=72u
+Xdc20 VCAS VSS cap_cmim w=72u l=72u
+Xdd1 VDRV VSS cap_cmim w=72u l=72u
+Xdd2 VDRV VSS cap_cmim w=72u l=72u
+Xdd3 VDRV VSS cap_cmim w=72u l=72u
+Xdd4 VDRV VSS cap_cmim w=72u l=72u
+Xdd5 VDRV VSS cap_cmim w=72u l=72u
+Xdd6 VDRV VSS cap_cmim w=72u l=72u
+Xdd7 VDRV VSS cap_cmim w=72u l=72u
+Xdd8 VDRV VSS cap_cmim w=72u l=72u
+Xdd9 VDRV VSS cap_cmim w=72u l=72u
+Xdd10 VDRV VSS cap_cmim w=72u l=72u
+Xdd11 VDRV VSS cap_cmim w=72u l=72u
+Xdd12 VDRV VSS cap_cmim w=72u l=72u
+Xdd13 VDRV VSS cap_cmim w=72u l=72u
+Xdd14 VDRV VSS cap_cmim w=72u l=72u
+Xdd15 VDRV VSS cap_cmim w=72u l=72u
+Xdd16 VDRV VSS cap_cmim w=72u l=72u
+Xdd17 VDRV VSS cap_cmim w=72u l=72u
+Xdd18 VDRV VSS cap_cmim w=72u l=72u
+Xdd19 VDRV VSS cap_cmim w=72u l=72u
+Xdd20 VDRV VSS cap_cmim w=72u l=72u
 
 * WIRING
-Cwpa PA_D VSS 100f
-Cwrf RFOUT VSS 80f
+* straps between the C_s units add about 20 fF on each side; the rail straps are lumped per rail
+Cwpa PA_D VSS 120f
+Cwrf RFOUT VSS 100f
+Cwdc VCAS VSS 200f
+Cwdd VDRV VSS 200f
 Cwg GATE VSS 40f
 .ends hulvar_core

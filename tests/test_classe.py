@@ -255,3 +255,36 @@ def test_command_line_table(capsys):
 def test_command_line_bad_input(arguments, capsys):
     assert classe.main(arguments) == 1
     assert "classe:" in capsys.readouterr().err
+
+
+def _table(text):
+    return [line.split() for line in text.splitlines() if line[:4].strip().isdigit()]
+
+
+def test_command_line_mim_scale(capsys):
+    base = ["--cs", "7e-12", "--cp-file", str(CASES / "cp_two_codes.txt")]
+    assert classe.main(base) == 0
+    nominal = _table(capsys.readouterr().out)
+    assert classe.main(base + ["--mim-scale", "1.1"]) == 0
+    scaled = _table(capsys.readouterr().out)
+    assert float(scaled[0][1]) == pytest.approx(1.1 * float(nominal[0][1]), rel=1e-3)
+    assert float(scaled[1][1]) == pytest.approx(1.1 * float(nominal[1][1]), rel=1e-3)
+    expected = classe.schedule([1.1 * 16e-12, 1.1 * 1e-12], 1.1 * 7e-12)
+    assert float(scaled[0][10]) == pytest.approx(expected[0].network_c_sh * 1e12, abs=2e-3)
+
+
+def test_command_line_shunt_margin(capsys):
+    expected = classe.schedule([16e-12, 1e-12], 7e-12)[0].network_c_sh
+    for shunt, sign in ((expected - 0.5e-12, "+"), (expected + 0.5e-12, "-")):
+        assert classe.main(["--cs", "7e-12", "--cp-file", str(CASES / "cp_two_codes.txt"),
+                            "--shunt-min", repr(shunt)]) == 0
+        line = [text for text in capsys.readouterr().out.splitlines() if text.startswith("# bottom code")][0]
+        margin = float(line.split("margin ")[1].split()[0])
+        assert line.split("margin ")[1].startswith(sign)
+        assert margin == pytest.approx((expected - shunt) * 1e12, abs=2e-3)
+
+
+@pytest.mark.parametrize("extra", [["--mim-scale", "0"], ["--mim-scale=-1"], ["--shunt-min=-1e-12"]])
+def test_command_line_bad_scale(extra, capsys):
+    assert classe.main(["--cs", "7e-12", "--cp", "16e-12,1e-12"] + extra) == 1
+    assert "classe:" in capsys.readouterr().err
