@@ -33,7 +33,7 @@ the hv device conducts, and the transient runs show it reaching 1.5 to 1.8 V at 
 over the 1.3 V budget (tuning deck, tt, 4 mm and 2 mm hv devices). That stress is not yet held by a
 row (pending item lv_drain_stress).
 
-.. list-table:: Array cell at ld=10u (AC run at 900 MHz)
+.. list-table:: Array cell at ld=10u, 300 um drain switch, 50 kohm output plate bias (AC run at 900 MHz)
    :header-rows: 1
 
    * - Figure
@@ -41,16 +41,19 @@ row (pending item lv_drain_stress).
      - ss_hot
    * - output branch on, C / Ron / Q (1.35 pF MIM, 48 um switch)
      - 0.886 pF / 94 ohm / 1.4
-     - 0.473 pF / 177 ohm / 0.7
+     - 0.476 pF / 177 ohm / 0.7
    * - output branch off
-     - 24.4 fF
-     - 24.8 fF
-   * - drain branch on, C / Ron / Q (0.15 pF MIM, 120 um switch)
-     - 0.151 pF / 38 ohm / 31
-     - 0.165 pF / 70 ohm / 15
+     - 25.9 fF
+     - 26.0 fF
+   * - drain branch on, C / Ron / Q (0.15 pF MIM, 300 um switch)
+     - 0.152 pF / 15 ohm / 77
+     - 0.166 pF / 28 ohm / 37
    * - drain branch off
-     - 45 fF
-     - 47 fF
+     - 68 fF
+     - 71 fF
+
+The first cut used a 120 um drain switch per 0.15 pF (Q of 31 at tt and 15 at ss_hot, 46 fF off) and
+a 25 kohm output plate bias.
 
 The hv switch gives about 4.7 kohm um of on-resistance at a 1.2 V gate (tt) and 9.2 kohm um at
 1.08 V (ss_hot), against about 0.45 fF/um off, so Ron times Coff is 2.1 ps at tt and 4.2 ps at
@@ -65,6 +68,230 @@ and moved output power by 0.01 dB, so every bench runs at 1e-3. The control logi
 about 3.7 CPU seconds per simulated microsecond. In the CI run of commit c64c435 the sweep (1070 ns)
 took 478 to 613 s of wall time per corner, system_full (913 ns) 771 s, wake 297 s, fall 216 s and top
 46 s at tt, eight runs sharing eight cores.
+
+Output network and ZVS at the bottom code
+-----------------------------------------
+
+At code 0 the 31 open output units nearly ground RFOUT, so C_s itself loads the drain as shunt
+capacitance and the ZVS shunt capacitance that the network asks for falls with a larger C_s. ZVS
+at code 0 needs that figure to stay above what the switch, the open drain cells and the PA_D wiring
+present, at both MIM corners (cap bcs is 0.9 times typical area capacitance, cap wcs 1.1 times).
+
+We ran ``design/classe.py --cp ... --vdd 0.76 --r-switch 2.6 --mim-scale S --shunt-min 2.4e-12``
+with C_p per code from design/array.py (1.35 pF output units). The script scales C_s and every C_p
+by S. The hardware figure comes from ``bench/char/shunt.sp`` (switch off, every drain branch open,
+RFOUT held at AC ground): 2.32 pF at tt with the first-cut array, and 2.92 pF at tt and ss_hot_bcs
+and 3.09 pF at ss_hot with the present array, whose wider drain switches add junction capacitance.
+The table takes 2.4 pF, near the first cut's array.
+
+.. list-table:: ZVS shunt capacitance of the ideal network (design/classe.py, 0.76 V, 2.6 ohm switch)
+   :header-rows: 1
+
+   * - C_s
+     - MIM scale
+     - ZVS C_sh, code 0
+     - ZVS C_sh, code 31
+     - range
+     - power, code 31
+     - margin over 2.4 pF
+   * - 13.55 pF
+     - 0.9
+     - 1.51 pF
+     - 7.51 pF
+     - 8.10 dB
+     - 9.50 dBm
+     - -0.89 pF
+   * - 13.55 pF
+     - 1.1
+     - none
+     - 7.41 pF
+     -
+     -
+     -
+   * - 9 pF
+     - 0.9
+     - 3.62 pF
+     - 7.57 pF
+     - 10.08 dB
+     - 8.99 dBm
+     - +1.22 pF
+   * - 9 pF
+     - 1.1
+     - 2.27 pF
+     - 7.45 pF
+     - 10.23 dB
+     - 9.16 dBm
+     - -0.13 pF
+   * - 8 pF
+     - 0.9
+     - 4.16 pF
+     - 7.61 pF
+     - 10.65 dB
+     - 8.79 dBm
+     - +1.76 pF
+   * - 8 pF
+     - 1.1
+     - 2.92 pF
+     - 7.48 pF
+     - 10.84 dB
+     - 8.99 dBm
+     - +0.52 pF
+
+The hardware figure grows with the drain steps, because each open drain cell keeps its switch's junction in
+series with its MIM (68 fF of a 152 fF branch with the 300 um switch, 46 fF with 120 um). With a
+smaller output unit (0.87 pF MIM, 24 um) C_s of 8.5 pF also clears it (2.96 pF at wcs).
+
+The network alone therefore wants C_s of 8 to 8.5 pF. On transistors that network costs output
+power that the losses below cannot give back (top bench with probes, code 31, schematic):
+
+.. list-table:: Top-code figures against C_s (top bench with probes, schematic)
+   :header-rows: 1
+
+   * - C_s, output unit, fixed C_sh, drain switch per 0.15 pF
+     - ss_hot
+     - ss_hot_bcs
+   * - 8 pF, 24 um, none, 120 um (drain steps 4.3 pF)
+     - 7.44 dBm, 33.3 %
+     -
+   * - 9 pF, 24 um, 1.0 pF, 180 um (drain steps 3.9 pF)
+     - 7.75 dBm, 35.6 %
+     - 7.70 dBm, 31.5 %
+   * - 11 pF, 27 um, 1.4 pF, 240 um (drain steps 3.3 pF)
+     - 8.08 dBm, 35.5 %
+     - 7.99 dBm, 31.5 %
+   * - 13.55 pF, 30 um, 2.9 pF, 300 um (the design)
+     - 8.14 dBm, 40.2 %
+     - 8.21 dBm, 35.9 %
+
+Without a series inductor the load branch stays capacitive, so C_s is the element that sets the top
+power. Extra fixed C_p at RFOUT lowers it instead (9.12 to 8.48 dBm for 1 pF at C_s of 9 pF, ideal
+network). We kept C_s at 13.55 pF, because pout_top at ss_hot is a binding row and zvs is not met by
+the smaller C_s either (see the open rows below).
+
+Losses at the top code
+----------------------
+
+The breakdown comes from a copy of the top bench's deck (``signoff sim`` of the top bench at ss_hot)
+with a zero-volt source in series with every terminal of the two switch devices, with the MIM and
+bias branches of every cell, the fixed C_sh and the driver supply. Each branch's power is the mean
+of v times i over the bench's 18 whole periods (26.7 to 46.7 ns). The branches add up to the drain
+supply within 0.3 mW, the rest being energy still settling in the network over the window.
+
+.. list-table:: Code 31, ss_hot, schematic (mW)
+   :header-rows: 1
+
+   * - Branch
+     - first cut (commit 4a85e9e)
+     - now
+   * - drain supply
+     - 17.39
+     - 16.22
+   * - load, all harmonics
+     - 6.92
+     - 7.04
+   * - load, fundamental
+     - 6.37 (8.04 dBm)
+     - 6.52 (8.14 dBm)
+   * - hv device (every terminal)
+     - 6.93
+     - 6.46
+   * - lv device
+     - 1.62
+     - 1.53
+   * - drain cells, switches and plate bias
+     - 1.05
+     - 0.51
+   * - output cells, switches and plate bias
+     - 0.45
+     - 0.27
+   * - bond wire resistance
+     - 0.67
+     - 0.68
+   * - driver supply (not in drain power)
+     - 4.62
+     - 4.62
+
+Almost all of the hv device's loss falls while its gate drive is high. About 3.8 mW of it is
+conduction (89 mA peak, 2.5 to 3 ohm effective with the gate at 1.5 V, slow and hot). The rest is
+the charge of its channel and of MID, which the middle node takes when the lv device turns off
+(MID reaches 1.15 V) and gives back through the lv device at turn-on. A wider hv device lowers the
+first part and raises the second by more.
+
+What was tried on the same deck (ss_hot, code 31, first-cut network unless named):
+
+* hv device 3 mm and 4 mm: 8.05 dBm, 35.1 % and 7.85 dBm, 32.3 %; its loss rose to 7.8 and 8.9 mW
+  and MID to 1.32 and 1.41 V. With C_sh retuned (C_s 8 pF network) 4 mm still lost 2.7 mW more.
+* hv device 1.5 mm (C_s 8 pF network): hv loss unchanged at 7.0 mW, 0.3 dB less power.
+* lv device 1.4 mm (C_s 8 pF network): 0.1 dB less power, 0.25 points less efficiency.
+* driver's last two stages 1.6 times wider (C_s 9 pF network): 0.00 dB, +0.16 points, 0.9 mW more
+  driver power.
+* driver duty (C_s 9 pF network, PMOS of the last stage 0.6 to 1.3 times the NMOS): -0.16 to +0.05 dB and within
+  0.4 points. A later turn-on lowers the drain voltage at turn-on from 0.53 to 0.39 V.
+* drain switch 120 um to 300 um per 0.15 pF: drain-cell loss 1.05 to 0.51 mW (kept).
+* output plate bias 25 to 50 kohm: output-cell loss 0.45 to 0.27 mW (kept); 100 kohm saves
+  another 0.12 mW at ss_hot_bcs, but slows the plate's recovery after a code step.
+* fixed C_sh 2.65 to 2.9 pF: at ss_hot_bcs 35.2 to 35.9 %, at ss_hot 8.19 to 8.14 dBm (kept).
+* less fixed C_sh for ZVS at code 31 (2.0 pF): drain at 0.42 V at turn-on, but 34.4 %.
+
+The margins left on the schematic are 0.14 dB for pout_top (ss_hot) and 0.9 points for eta_top
+(ss_hot_bcs), short of the 0.5 dB and 3 points wanted before extraction.
+
+Legal MIM units
+---------------
+
+C_s is two 67.15 um units (6.78 pF, 4509 um2 each) and each rail's decoupling is 20 units of 72 um
+(7.79 pF, 5184 um2), 156 pF in all, so no MIM exceeds rule MIM.g or the generator's 8 pF. The
+straps are estimated at 20 fF on each side of C_s and 200 fF on each rail. With them the top bench
+at ss_hot gives 8.14 dBm and 40.2 % (``signoff sim``, commit 8edefb3).
+
+Open rows
+---------
+
+zvs
+   The drain is at 1.43 V at turn-on at code 0 at tt and 1.21 V at ss_hot (sweep, ``signoff sim``,
+   commit 8edefb3; 1.36 and 1.12 V in the first cut), against 0.3 V. The wider drain switches add
+   0.6 pF at code 0, which moves it further. At code 31 it is 0.61 V at ss_hot and 0.35 V at
+   ss_hot_bcs (top bench with probes). At code 0 the 13.55 pF C_s loads the drain as shunt
+   capacitance, and the top code is tuned for efficiency, not for zero voltage. Attempts (top bench
+   with probes at ss_hot, schematic):
+
+   #. C_s 9 pF, 24 um output units, 0.7 pF fixed C_sh, 240 um drain switches: 0.72 V at code 0, but
+      7.84 dBm at code 31.
+   #. The same without the fixed C_sh and with 120 um drain switches: 0.44 V at code 0.
+   #. C_s 8 pF, no fixed C_sh, 120 um drain switches: 0.31 V at code 0 with 3.7 pF of drain steps,
+      and 0.33 V at code 31 with 3.5 pF, but 7.62 dBm and 30.2 % there.
+
+   The best figure is 0.31 V (attempt 3, 0.01 V over), bought with 0.4 dB of output power under
+   the floor. The design keeps 1.43 V.
+
+lv_drain
+   MID reaches 1.57 V at ff_cold (top bench, ``signoff sim``, commit 8edefb3), 1.36 V at tt and
+   1.43 V at the fast, hot, low-supply crossing, against 1.3 V. At turn-off the switch carries
+   120 mA (ff_cold), and that current with the hv device's channel charge flows into MID, which
+   follows PA_D to 1.5 V before the hv device cuts off (0.15 ns after the gate falls, with PA_D at
+   1.63 V). Attempts at ff_cold, code 31 (top bench with probes, C_s 9 pF network, 1.57 V there with
+   the design's switch):
+
+   #. hv device 1.6 mm: 1.49 V.
+   #. hv device at 0.6 um length: 1.53 V, and 11.8 mW in the hv device.
+   #. 0.6 pF more on MID: 1.53 V.
+   #. lv device 2.6 mm: 1.55 V.
+
+   The best figure is 1.49 V, 0.19 V over the limit.
+
+plate_low
+   An output plate sits at 0 V while its switch is closed. When the switch opens at a code step
+   the plate follows RFOUT through the MIM, and the switch's drain junction clamps its first swing
+   near -0.67 V (sweep at tt, commit 8edefb3; -0.64 V at ss_hot, -0.64 and -0.61 V in the first
+   cut) until the bias lifts it. The bias resistor sets only the recovery (-0.22 V at tt and
+   -0.34 V at ss_hot at the end of the 30 ns dwell, 50 kohm), not the first dip, so no size in the
+   cell moves this row. It needs the plate charged before the switch opens.
+
+fall_plate_low
+   A drain switch that opens while PA_D is high leaves its plate below ground until the 200 kohm
+   bias recovers it: -0.57 V at tt and -0.61 V at ff_cold (fall bench, ``signoff sim``, commit
+   8edefb3; -0.67 and -0.75 V in the first cut). The wider drain switches lowered the dip, but as
+   with plate_low it is set by the phase at which the line moves, not by a size.
 
 Design failures
 ---------------
