@@ -171,10 +171,11 @@ the smaller C_s either (see the open rows below).
 Losses at the top code
 ----------------------
 
-The breakdown comes from a copy of the top bench's deck (``signoff sim`` of the top bench at ss_hot)
-with a zero-volt source in series with every terminal of the two switch devices, with the MIM and
-bias branches of every cell, the fixed C_sh and the driver supply. Each branch's power is the mean
-of v times i over the bench's 18 whole periods (26.7 to 46.7 ns). The branches add up to the drain
+The breakdown comes from ``bench/char/losses.py FOLDER``, run on the folder that ``signoff sim
+signoff/hulvar.toml top --corner ss_hot`` leaves. It copies the deck with a zero-volt source in
+series with every terminal of the two switch devices, with the MIM and bias branches of every cell,
+with the fixed C_sh and with the driver supply, and reruns code 31. Each branch's power is the mean of
+v times i over the bench's 18 whole periods (26.7 to 46.7 ns). The branches add up to the drain
 supply within 0.3 mW, the rest being energy still settling in the network over the window.
 
 .. list-table:: Code 31, ss_hot, schematic (mW)
@@ -182,13 +183,13 @@ supply within 0.3 mW, the rest being energy still settling in the network over t
 
    * - Branch
      - first cut (commit 4a85e9e)
-     - now
+     - now (commit 8edefb3)
    * - drain supply
-     - 17.39
-     - 16.22
+     - 17.40
+     - 16.23
    * - load, all harmonics
-     - 6.92
-     - 7.04
+     - 6.93
+     - 7.05
    * - load, fundamental
      - 6.37 (8.04 dBm)
      - 6.52 (8.14 dBm)
@@ -200,15 +201,18 @@ supply within 0.3 mW, the rest being energy still settling in the network over t
      - 1.53
    * - drain cells, switches and plate bias
      - 1.05
-     - 0.51
+     - 0.52
    * - output cells, switches and plate bias
      - 0.45
      - 0.27
+   * - fixed C_sh
+     - 0.00
+     - 0.01
    * - bond wire resistance
      - 0.67
      - 0.68
    * - driver supply (not in drain power)
-     - 4.62
+     - 4.61
      - 4.62
 
 Almost all of the hv device's loss falls while its gate drive is high. About 3.8 mW of it is
@@ -217,7 +221,8 @@ the charge of its channel and of MID, which the middle node takes when the lv de
 (MID reaches 1.15 V) and gives back through the lv device at turn-on. A wider hv device lowers the
 first part and raises the second by more.
 
-What was tried on the same deck (ss_hot, code 31, first-cut network unless named):
+What was tried on a tuning copy of the same deck with the same probes (ss_hot, code 31, first-cut
+network unless named):
 
 * hv device 3 mm and 4 mm: 8.05 dBm, 35.1 % and 7.85 dBm, 32.3 %; its loss rose to 7.8 and 8.9 mW
   and MID to 1.32 and 1.41 V. With C_sh retuned (C_s 8 pF network) 4 mm still lost 2.7 mW more.
@@ -232,6 +237,9 @@ What was tried on the same deck (ss_hot, code 31, first-cut network unless named
   another 0.12 mW at ss_hot_bcs, but slows the plate's recovery after a code step.
 * fixed C_sh 2.65 to 2.9 pF: at ss_hot_bcs 35.2 to 35.9 %, at ss_hot 8.19 to 8.14 dBm (kept).
 * less fixed C_sh for ZVS at code 31 (2.0 pF): drain at 0.42 V at turn-on, but 34.4 %.
+* C_s 16 pF (three 59.6 um units): +0.10 dB at ss_hot, but range 7.44 dB there, and the ideal
+  network then has no ZVS solution at code 0 at all, so design/array.py cannot shape the steps.
+* output switch 40 um: +0.04 dB at code 31, but code 0 rose by 1.2 dB (range 6.3 dB with C_s 16 pF).
 
 The margins left on the schematic are 0.14 dB for pout_top (ss_hot) and 0.9 points for eta_top
 (ss_hot_bcs), short of the 0.5 dB and 3 points wanted before extraction.
