@@ -30,8 +30,8 @@ The switch and one array cell were characterised before the array and the switch
 
 At the earlier 1 mm lv size the same run gave 2.15 and 2.99 ohm. The lv drain follows PA_D while
 the hv device conducts, and the transient runs show it reaching 1.5 to 1.8 V at the drain peak,
-over the 1.3 V budget (tuning deck, tt, 4 mm and 2 mm hv devices). That stress is not yet held by a
-row (pending item lv_drain_stress).
+over the 1.3 V budget (tuning deck, tt, 4 mm and 2 mm hv devices). Row lv_drain holds that stress
+(see Open rows).
 
 .. list-table:: Array cell at ld=10u, 300 um drain switch, 50 kohm output plate bias (AC run at 900 MHz)
    :header-rows: 1
@@ -342,9 +342,10 @@ C_s traded range for power
 Output plates dipped below ground at the top code
    With C_s at 13.5 pF, RFOUT swings about 1.3 V at code 31, and output plates held at VDRV reached
    -0.12 V at tt and -0.26 V at ss_cold even 20 ns after their switch opened (sweep, schematic).
-   The output plate bias now comes from VCAS. The 1.35 pF MIM still gives the plate a 34 ns recovery
-   through 25 kohm, longer than the 30 ns dwell of the sweep, so row plate_low stays unmet. A lower
-   resistor would cost about 1 mW per 10 kohm at code 31, because every open plate swings with RFOUT.
+   The output plate bias now comes from VCAS, through 50 kohm. Against 25 kohm this cuts the
+   output-cell loss at code 31 from 0.45 to 0.27 mW (ss_hot) and lengthens the plate's recovery to
+   about 68 ns. The first dip after the switch opens, which sets row plate_low, does not depend on
+   the resistor (see Open rows).
 
 Falling code steps
    A step from code 31 to code 0 opens every drain switch at whatever phase PA_D has, and the plates,
