@@ -240,6 +240,9 @@ network unless named):
 * C_s 16 pF (three 59.6 um units): +0.10 dB at ss_hot, but range 7.44 dB there, and the ideal
   network then has no ZVS solution at code 0 at all, so design/array.py cannot shape the steps.
 * output switch 40 um: +0.04 dB at code 31, but code 0 rose by 1.2 dB (range 6.3 dB with C_s 16 pF).
+* hv device with its body on MID, in the kit's isolbox (290 um by 14 um, n-well on VCAS): without the
+  box's junction 8.39 dBm and 41.3 % (37.9 % at ss_hot_bcs), but the box puts its p-well junction on
+  MID, which doubles the lv device's loss (3.2 mW) and gives 8.16 dBm and 37.8 %.
 
 The margins left on the schematic are 0.14 dB for pout_top (ss_hot) and 0.9 points for eta_top
 (ss_hot_bcs), short of the 0.5 dB and 3 points wanted before extraction.
