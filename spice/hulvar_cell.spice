@@ -3,7 +3,7 @@
 * OUTPUT BRANCH
 * 1.35 pF unit of C_p, connected while TH is low; its size sets the range, not the top power
 Xco RFOUT PO cap_cmim w=30u l=30u
-* 48 um keeps the off branch near 24 fF; on-Q is 1.4 at tt with the large MIM, and the loss helps range
+* 48 um keeps the off branch near 26 fF; on-Q is 1.4 at tt with the large MIM, and the loss helps range
 Xso PO GO VSS VSS sg13_hv_nmos w=48u l=0.45u ng=6 as=11.52p ad=9.12p ps=66.88u pd=50.28u
 * plate held at VCAS, because RFOUT swings 1.3 V at the top code and a plate at VDRV would dip
 * below ground; 50 kohm halves the bias loss of the open plates at code 31 against 25 kohm

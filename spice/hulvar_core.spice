@@ -8,8 +8,8 @@ Xarr RFOUT PA_D TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14
 Xdet RFOUT DET DET_ON VDRV VSS hulvar_detector
 
 * OUTPUT NETWORK
-* series C_s, 13.5 pF as two 67 um units, each under the kit's 5625 um2 and 8 pF; larger than the 7 pF
-* start for power at ss_hot, range kept by the array
+* series C_s, 13.5 pF as two 67 um units, each under the kit's 5625 um2 and 8 pF. It sets the top
+* power: the 8 pF that would leave room for ZVS at code 0 gives 0.7 dB less at ss_hot
 Xcs1 PA_D RFOUT cap_cmim w=67.15u l=67.15u
 Xcs2 PA_D RFOUT cap_cmim w=67.15u l=67.15u
 * fixed part of C_sh, 2.9 pF: more C_sh lowers the switch's peak current and loss, at some cost in power,
