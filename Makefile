@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array test logic signoff clean
+.PHONY: all rtl array layout extract test logic signoff clean
 
 all: rtl array
 
@@ -16,8 +17,26 @@ build/rtl/hulvar_ctrl.vvp: rtl/hulvar_ctrl.sv tests/logic/build_vvp.sh
 # spice/hulvar_array.spice is generated; the build fails when the committed copy is stale
 array:
 	mkdir -p build/design
-	$(PYTHON) design/array.py --out build/design/hulvar_array.spice > build/design/schedule.txt
+	$(PYTHON) design/array.py --out build/design/hulvar_array.spice --tcl build/design/hulvar_array_sizes.tcl \
+		> build/design/schedule.txt
 	cmp build/design/hulvar_array.spice spice/hulvar_array.spice
+
+# ARRAY LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/hulvar_array.gds
+
+build/design/hulvar_array_sizes.tcl: design/array.py design/classe.py
+	$(MAKE) array
+
+build/layout/hulvar_array.gds: layout/hulvar_array.tcl build/design/hulvar_array_sizes.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hulvar_array.tcl > magic.log 2>&1 \
+		|| (tail -20 magic.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py $@
+
+extract: layout
+	$(SIGNOFF) extract signoff/hulvar_array.toml
 
 # TESTS
 test: rtl

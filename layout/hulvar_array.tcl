@@ -1,0 +1,306 @@
+# Draws hulvar_array from the kit's device generators with the sizes that design/array.py writes.
+# Run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/hulvar_array.tcl
+
+source ../design/hulvar_array_sizes.tcl
+
+# SLICE PLAN (um, from the slice's lower left)
+set pitch 49.0
+set left_trunks {TH 0.5 OFF 1.5 GD 2.5 GO 3.5}
+set right_trunks {VSS 28.0 VGATE 29.0 VDRV 30.0 PO 31.0 PD 32.0 VCAS 33.0}
+set buses {OFF 1.5 VSS 4.0 VGATE 6.5 VDRV 8.5 VCAS 10.5}
+set device_x 5.0
+set logic_y 14.0
+set drain_mim_x 12.0
+set switch_y 44.0
+set plate_x 35.0
+set plate_y 16.0
+set plate_pitch 1.25
+set mim_y 76.0
+set dummies 1
+
+# HELPERS
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+# Small cuts sit in their own cells, because Magic places via squares on a grid anchored at the
+# origin of the cell that holds them, and a 0.2 um via away from that grid writes no square.
+proc cut {layer x y {size 0.2}} {
+    if {$size > 0.2} {
+        set half [expr {$size / 2.0}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        return
+    }
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    getcell ${layer}_cut
+}
+
+proc cut_cells {} {
+    foreach layer {via1 via2 via3 via4} {
+        load ${layer}_cut
+        box values 0 0 0.2um 0.2um
+        paint $layer
+    }
+}
+
+proc where {label} {
+    box values 0 0 0 0
+    findlabel $label
+    set corners [box values]
+    if {$corners eq {0 0 0 0}} {error "no label $label"}
+    return [list [expr {([lindex $corners 0] + [lindex $corners 2]) / 2.0}] \
+                 [expr {([lindex $corners 1] + [lindex $corners 3]) / 2.0}]]
+}
+
+proc bounds {instance} {
+    select cell $instance
+    set corners [box values]
+    select clear
+    return $corners
+}
+
+# place a generated device with the lower left of its bounding box at x, y
+proc device {generator instance x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $instance {*}$args
+    set corners [bounds $instance]
+    select cell $instance
+    move e [snap [expr {$x - [lindex $corners 0]}]]um
+    move n [snap [expr {$y - [lindex $corners 1]}]]um
+    select clear
+    return [bounds $instance]
+}
+
+# m2 from a via1 at (x, y) to a via2 on the m3 trunk at xt
+proc lead {x y xt} {
+    cut via1 $x $y
+    set x0 [expr {min($x, $xt) - 0.15}]
+    set x1 [expr {max($x, $xt) + 0.15}]
+    rect m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    cut via2 $xt $y
+}
+
+# m1 pad and lead from a guard ring's label
+proc ring_lead {x y xt} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    lead $x $y $xt
+}
+
+proc trunk {x y0 y1} {
+    rect m3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+}
+
+# stacked vias from m3 to m5 at (x, y)
+proc up_to_m5 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    cut via3 $x $y
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    cut via4 $x $y
+}
+
+# A multi-finger switch: drains join on m2 to the trunk at xd, sources to xs, the gate strap to xg.
+proc switch_straps {instance fingers xg xd xs} {
+    lassign [where $instance/D0] x0 ymid
+    lassign [where $instance/S1] x1 -
+    lassign [where $instance/G] xgate ygate
+    set step [expr {$x1 - $x0}]
+    lassign [bounds $instance] - bottom - top
+    set ydrain [expr {$ymid - 1.0}]
+    set ysource [expr {$ymid + 1.0}]
+    for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
+        set x [expr {$x0 + $stripe * $step}]
+        if {$stripe % 2 == 0} {
+            cut via1 $x $ydrain
+        } else {
+            cut via1 $x $ysource
+        }
+    }
+    set xlast [expr {$x0 + $fingers * $step}]
+    rect m2 [expr {$x0 - 0.15}] [expr {$ydrain - 0.15}] [expr {$xd + 0.15}] [expr {$ydrain + 0.15}]
+    cut via2 $xd $ydrain
+    rect m2 [expr {$x1 - 0.15}] [expr {$ysource - 0.15}] [expr {$xs + 0.15}] [expr {$ysource + 0.15}]
+    cut via2 $xs $ysource
+    lead $xgate $ygate $xg
+}
+
+# A one-finger gate device: drain to the trunk at xd (left), source to xs (right), gate to xg (left),
+# guard ring to xb (right).
+proc gate_device {instance xg xd xs xb} {
+    lassign [where $instance/D] xdrain ydrain
+    lassign [where $instance/S] xsource ysource
+    lassign [where $instance/G] xgate ygate
+    lassign [where $instance/B] xring yring
+    lead $xdrain $ydrain $xd
+    lead $xsource $ysource $xs
+    lead $xgate $ygate $xg
+    ring_lead $xring $yring $xb
+}
+
+# An rppd of the given straight length as legs in series, joined on m1 at alternate ends. Returns
+# the two ends of the chain, both at the bottom for an even count of legs.
+proc plate {name x y length legs width} {
+    set leg [expr {$length / $legs}]
+    set ends {}
+    for {set index 0} {$index < $legs} {incr index} {
+        set instance ${name}_$index
+        device rppd $instance [expr {$x + $index * $::plate_pitch}] $y w $width l $leg bar 0 guard 0
+        set top($index) [where $instance/R1]
+        set bottom($index) [where $instance/R2]
+    }
+    for {set index 1} {$index < $legs} {incr index} {
+        if {$index % 2} {set joint top} else {set joint bottom}
+        lassign [set ${joint}([expr {$index - 1}])] xa ya
+        lassign [set ${joint}($index)] xb yb
+        rect m1 [expr {$xa - 0.15}] [expr {$ya - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+    }
+    set last [expr {$legs - 1}]
+    if {$last % 2} {set end $bottom($last)} else {set end $top($last)}
+    return [list $bottom(0) $end]
+}
+
+# The first end leads straight to its trunk, the second drops 1 um first to clear it.
+proc plate_leads {ends first_trunk second_trunk} {
+    lassign [lindex $ends 0] xa ya
+    ring_lead $xa $ya $first_trunk
+    lassign [lindex $ends 1] xb yb
+    rect m1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+    cut via1 $xb $yb
+    set drop [expr {$yb - 1.0}]
+    rect m2 [expr {$xb - 0.15}] [expr {$drop - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
+    rect m2 [expr {$second_trunk - 0.15}] [expr {$drop - 0.15}] [expr {$xb + 0.15}] [expr {$drop + 0.15}]
+    cut via2 $second_trunk $drop
+}
+
+# DRAWING
+cut_cells
+load hulvar_array
+tech unlock *
+set slices [expr {$cells + 2 * $dummies}]
+set width [expr {$slices * $pitch}]
+lassign $output_switch output_width output_fingers
+set output_finger [expr {$output_width / $output_fingers}]
+set mim_side [expr {$output_mim + 1.2}]
+
+for {set position 0} {$position < $cells} {incr position} {
+    set line [lindex $placement $position]
+    # equal-length names, because findlabel also matches a label whose name starts with the one asked
+    set tag [format %02d $line]
+    lassign [lindex $drain $line] drain_side drain_width drain_fingers
+    set ox [expr {($position + $dummies) * $pitch}]
+    dict for {net x} $left_trunks {set left($net) [expr {$ox + $x}]}
+    dict for {net x} $right_trunks {set right($net) [expr {$ox + $x}]}
+    set x [expr {$ox + $device_x}]
+
+    # gate inverters and pull-downs, one column
+    set y $logic_y
+    foreach {name generator w gate output supply} [list \
+            n1 sg13_lv_nmos $gate_n TH GO VSS   p1 sg13_lv_pmos $gate_p TH GO VGATE \
+            n2 sg13_lv_nmos $gate_n GO GD VSS   p2 sg13_lv_pmos $gate_p GO GD VGATE \
+            f1 sg13_lv_nmos $pull_down OFF GO VSS   f2 sg13_lv_nmos $pull_down OFF GD VSS] {
+        set instance ${name}_$tag
+        lassign [device $generator $instance $x $y w $w l 0.13 nf 1 guard 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0] - - - top
+        if {$generator eq "sg13_lv_pmos"} {set ring VDRV} else {set ring VSS}
+        gate_device $instance $left($gate) $left($output) $right($supply) $right($ring)
+        set y [expr {$top + 1.5}]
+    }
+
+    # switches
+    set instance so_$tag
+    lassign [device sg13_hv_nmos $instance $x $switch_y \
+                 w $output_finger l 0.45 nf $output_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - - top
+    switch_straps $instance $output_fingers $left(GO) $right(PO) $right(VSS)
+    set instance sd_$tag
+    lassign [device sg13_hv_nmos $instance $x [expr {$top + 1.5}] \
+        w [expr {$drain_width / $drain_fingers}] l 0.45 nf $drain_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - - switch_top
+    switch_straps $instance $drain_fingers $left(GD) $right(PD) $right(VSS)
+
+    # plate resistors, each a chain of straight legs
+    set first [plate ro_$tag [expr {$ox + $plate_x}] [expr {$plate_y + 2.5}] {*}$output_plate $plate_width]
+    plate_leads $first $right(VCAS) $right(PO)
+    set first [plate rd_$tag [expr {$ox + $plate_x + 2.0 * $plate_pitch}] $plate_y {*}$drain_plate $plate_width]
+    plate_leads $first $right(VDRV) $right(PD)
+
+    # drain MIM, centred on the PA_D strap
+    set drain_y [expr {$logic_y + 12.0}]
+    set instance cd_$tag
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $instance w $drain_side l $drain_side
+    lassign [bounds $instance] cx0 cy0 cx1 cy1
+    select cell $instance
+    move e [snap [expr {$ox + $drain_mim_x - $cx0}]]um
+    move n [snap [expr {$drain_y - ($cy0 + $cy1) / 2.0}]]um
+    select clear
+    lassign [bounds $instance] cx0 cy0 cx1 cy1
+    set cyc [expr {($cy0 + $cy1) / 2.0}]
+    set cxc [expr {($cx0 + $cx1) / 2.0}]
+    cut via6 $cxc $cyc 4.0
+    rect m5 $cx1 [expr {$cyc - 1.0}] [expr {$right(PD) + 0.5}] [expr {$cyc + 1.0}]
+    up_to_m5 $right(PD) $cyc
+
+    # output MIM
+    set instance co_$tag
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $instance w $output_mim l $output_mim
+    lassign [bounds $instance] cx0 cy0 cx1 cy1
+    select cell $instance
+    move e [snap [expr {$ox + 1.0 - $cx0}]]um
+    move n [snap [expr {$mim_y - $cy0}]]um
+    select clear
+    lassign [bounds $instance] cx0 cy0 cx1 cy1
+    set mim_top $cy1
+    cut via6 [expr {($cx0 + $cx1) / 2.0}] [expr {($cy0 + $cy1) / 2.0}] 20.0
+    set ystack [expr {$mim_y - 3.0}]
+    up_to_m5 $right(PO) $ystack
+    rect m5 [expr {$right(PO) - 1.0}] [expr {$ystack - 0.5}] [expr {$right(PO) + 0.5}] [expr {$cy0 + 2.0}]
+
+    # trunks
+    foreach net {OFF GO} {trunk $left($net) 0.5 [expr {$switch_y + 24.0}]}
+    trunk $left(GD) 0.5 $switch_top
+    trunk $left(TH) 0.0 [expr {$switch_y - 2.0}]
+    foreach net {VSS VGATE VDRV VCAS} {trunk $right($net) 0.5 [expr {$switch_y + 26.0}]}
+    foreach net {PO PD} {trunk $right($net) [expr {$logic_y}] [expr {$ystack + 0.25}]}
+    dict for {net y} $buses {
+        if {[info exists right($net)]} {set xt $right($net)} else {set xt $left($net)}
+        cut via3 $xt $y
+    }
+    rect m3 [expr {$left(TH) - 0.15}] 0 [expr {$left(TH) + 0.15}] 0.5
+    box values [snap [expr {$left(TH) - 0.15}]]um 0 [snap [expr {$left(TH) + 0.15}]]um 0.5um
+    label TH$line s m3
+}
+
+# BUSES AND STRAPS
+dict for {net y} $buses {
+    rect m4 0 [expr {$y - 0.6}] $width [expr {$y + 0.6}]
+    box values 0 [snap [expr {$y - 0.6}]]um 1um [snap [expr {$y + 0.6}]]um
+    label $net w m4
+}
+set x0 [expr {$dummies * $pitch}]
+set x1 [expr {($dummies + $cells) * $pitch}]
+set drain_y [expr {$logic_y + 12.0}]
+rect m7 $x0 [expr {$drain_y - 2.0}] $x1 [expr {$drain_y + 2.0}]
+box values ${x0}um [snap [expr {$drain_y - 2.0}]]um [expr {$x0 + 2.0}]um [snap [expr {$drain_y + 2.0}]]um
+label PA_D w m7
+set rf_y [expr {$mim_y + $mim_side / 2.0}]
+rect m7 $x0 [expr {$rf_y - 10.0}] $x1 [expr {$rf_y + 10.0}]
+box values ${x0}um [snap [expr {$rf_y - 10.0}]]um [expr {$x0 + 2.0}]um [snap [expr {$rf_y + 10.0}]]um
+label RFOUT w m7
+
+# PORTS AND OUTPUT
+set order [list RFOUT PA_D]
+for {set line 0} {$line < $cells} {incr line} {lappend order TH$line}
+lappend order OFF VGATE VCAS VDRV VSS
+set index 1
+foreach net $order {
+    findlabel $net
+    port make $index
+    incr index
+}
+select top cell
+writeall force
+gds write hulvar_array.gds
+quit -noprompt
