@@ -48,13 +48,15 @@ proc cut_cells {} {
     }
 }
 
-proc where {label} {
+proc where {label {raw 0}} {
     box values 0 0 0 0
     findlabel $label
     set corners [box values]
     if {$corners eq {0 0 0 0}} {error "no label $label"}
-    return [list [expr {([lindex $corners 0] + [lindex $corners 2]) / 2.0}] \
-                 [expr {([lindex $corners 1] + [lindex $corners 3]) / 2.0}]]
+    set x [expr {([lindex $corners 0] + [lindex $corners 2]) / 2.0}]
+    set y [expr {([lindex $corners 1] + [lindex $corners 3]) / 2.0}]
+    if {$raw} {return [list $x $y]}
+    return [list [snap $x] [snap $y]]
 }
 
 proc bounds {instance} {
@@ -77,18 +79,29 @@ proc device {generator instance x y args} {
 }
 
 # m2 from a via1 at (x, y) to a via2 on the m3 trunk at xt
-proc lead {x y xt} {
+proc lead {x y xt {height 0.2}} {
     cut via1 $x $y
     set x0 [expr {min($x, $xt) - 0.15}]
     set x1 [expr {max($x, $xt) + 0.15}]
-    rect m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    rect m2 $x0 [expr {$y - $height / 2.0}] $x1 [expr {$y + $height / 2.0}]
     cut via2 $xt $y
 }
 
-# m1 pad and lead from a guard ring's label
-proc ring_lead {x y xt} {
+# m1 pad and lead from a contact head
+proc head_lead {x y xt} {
     rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     lead $x $y $xt
+}
+
+# The pad sits outside the ring's centre line, to keep clear of the gate contact inside.
+proc ring_lead {x y xt} {
+    set y [expr {$y - 0.1}]
+    head_lead $x $y $xt
+}
+
+# m1 over a gate contact, which alone is under the minimum area
+proc gate_pad {x y {width 0.46}} {
+    rect m1 [expr {$x - $width / 2.0}] [expr {$y - 0.105}] [expr {$x + $width / 2.0}] [expr {$y + 0.105}]
 }
 
 proc trunk {x y0 y1} {
@@ -105,26 +118,29 @@ proc up_to_m5 {x y} {
 
 # A multi-finger switch: drains join on m2 to the trunk at xd, sources to xs, the gate strap to xg.
 proc switch_straps {instance fingers xg xd xs} {
-    lassign [where $instance/D0] x0 ymid
-    lassign [where $instance/S1] x1 -
+    lassign [where $instance/D0 1] x0 ymid
+    lassign [where $instance/S1 1] x1 -
     lassign [where $instance/G] xgate ygate
     set step [expr {$x1 - $x0}]
     lassign [bounds $instance] - bottom - top
     set ydrain [expr {$ymid - 1.0}]
     set ysource [expr {$ymid + 1.0}]
+    set ymid [snap $ymid]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
-        set x [expr {$x0 + $stripe * $step}]
+        set x [snap [expr {$x0 + $stripe * $step}]]
         if {$stripe % 2 == 0} {
             cut via1 $x $ydrain
         } else {
             cut via1 $x $ysource
         }
     }
-    set xlast [expr {$x0 + $fingers * $step}]
+    set x0 [snap $x0]
+    set x1 [snap $x1]
     rect m2 [expr {$x0 - 0.15}] [expr {$ydrain - 0.15}] [expr {$xd + 0.15}] [expr {$ydrain + 0.15}]
     cut via2 $xd $ydrain
     rect m2 [expr {$x1 - 0.15}] [expr {$ysource - 0.15}] [expr {$xs + 0.15}] [expr {$ysource + 0.15}]
     cut via2 $xs $ysource
+    gate_pad $xgate $ygate 0.6
     lead $xgate $ygate $xg
 }
 
@@ -137,6 +153,8 @@ proc gate_device {instance xg xd xs xb} {
     lassign [where $instance/B] xring yring
     lead $xdrain $ydrain $xd
     lead $xsource $ysource $xs
+    gate_pad $xgate $ygate
+    gate_pad $xgate [expr {2.0 * $ydrain - $ygate}]
     lead $xgate $ygate $xg
     ring_lead $xring $yring $xb
 }
@@ -148,7 +166,7 @@ proc plate {name x y length legs width} {
     set ends {}
     for {set index 0} {$index < $legs} {incr index} {
         set instance ${name}_$index
-        device rppd $instance [expr {$x + $index * $::plate_pitch}] $y w $width l $leg bar 0 guard 0
+        device rppd $instance [expr {$x + $index * $::plate_pitch}] $y w $width l $leg bar 0 guard 0 vias 0
         set top($index) [where $instance/R1]
         set bottom($index) [where $instance/R2]
     }
@@ -166,7 +184,7 @@ proc plate {name x y length legs width} {
 # The first end leads straight to its trunk, the second drops 1 um first to clear it.
 proc plate_leads {ends first_trunk second_trunk} {
     lassign [lindex $ends 0] xa ya
-    ring_lead $xa $ya $first_trunk
+    head_lead $xa $ya $first_trunk
     lassign [lindex $ends 1] xb yb
     rect m1 [expr {$xb - 0.15}] [expr {$yb - 0.15}] [expr {$xb + 0.15}] [expr {$yb + 0.15}]
     cut via1 $xb $yb
@@ -203,7 +221,7 @@ for {set position 0} {$position < $cells} {incr position} {
             n2 sg13_lv_nmos $gate_n GO GD VSS   p2 sg13_lv_pmos $gate_p GO GD VGATE \
             f1 sg13_lv_nmos $pull_down OFF GO VSS   f2 sg13_lv_nmos $pull_down OFF GD VSS] {
         set instance ${name}_$tag
-        lassign [device $generator $instance $x $y w $w l 0.13 nf 1 guard 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0] - - - top
+        lassign [device $generator $instance $x $y w $w l 0.13 nf 1 guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0] - - - top
         if {$generator eq "sg13_lv_pmos"} {set ring VDRV} else {set ring VSS}
         gate_device $instance $left($gate) $left($output) $right($supply) $right($ring)
         set y [expr {$top + 1.5}]
