@@ -308,6 +308,46 @@ rect m7 $x0 [expr {$rf_y - 10.0}] $x1 [expr {$rf_y + 10.0}]
 box values ${x0}um [snap [expr {$rf_y - 10.0}]]um [expr {$x0 + 2.0}]um [snap [expr {$rf_y + 10.0}]]um
 label RFOUT w m7
 
+# DUMMY MIMS
+# One at each end of the row and a row above it, both plates on VSS. Every unit faces the same
+# switch band below, so only the ends and the top need dummies.
+proc dummy {name x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $::output_mim l $::output_mim
+    lassign [bounds $name] cx0 cy0
+    select cell $name
+    move e [snap [expr {$x - $cx0}]]um
+    move n [snap [expr {$y - $cy0}]]um
+    select clear
+    lassign [bounds $name] cx0 cy0 cx1 cy1
+    cut via6 [expr {($cx0 + $cx1) / 2.0}] [expr {($cy0 + $cy1) / 2.0}] 20.0
+    return [list $cx0 $cy0 $cx1 $cy1]
+}
+
+set top_y [expr {$mim_y + $mim_side + 4.0}]
+for {set slice 0} {$slice < $slices} {incr slice} {
+    dummy dummy_top_$slice [expr {$slice * $pitch + 1.0}] $top_y
+}
+set top_strap [expr {$top_y + $mim_side - 0.5}]
+rect m5 1.0 $top_strap [expr {$width - $pitch + 1.0 + $mim_side}] [expr {$top_strap + 2.5}]
+set top_centre [expr {$top_y + $mim_side / 2.0}]
+rect m7 1.0 [expr {$top_centre - 10.0}] [expr {$width - $pitch + 1.0 + $mim_side}] [expr {$top_centre + 10.0}]
+foreach {name slice} [list dummy_left 0 dummy_right [expr {$slices - 1}]] {
+    set ox [expr {$slice * $pitch}]
+    lassign [dummy $name [expr {$ox + 1.0}] $mim_y] cx0 cy0 cx1 cy1
+    set centre [expr {($cx0 + $cx1) / 2.0}]
+    rect m7 [expr {$centre - 10.0}] [expr {($cy0 + $cy1) / 2.0 - 10.0}] [expr {$centre + 10.0}] $top_centre
+    set xv [expr {$ox + 35.0}]
+    rect m5 $xv 3.0 [expr {$xv + 2.0}] [expr {$top_strap + 2.5}]
+    rect m5 [expr {$cx1 - 1.0}] [expr {$cy0 + 5.0}] [expr {$xv + 1.0}] [expr {$cy0 + 7.0}]
+    cut via4 [expr {$xv + 1.0}] [dict get $buses VSS]
+}
+set xv [expr {35.0 + 1.0}]
+rect m6 [expr {$xv - 2.0}] [expr {$top_centre - 2.0}] [expr {$xv + 2.0}] [expr {$top_centre + 2.0}]
+cut via6 $xv $top_centre 4.0
+cut via5 $xv $top_centre 2.0
+rect m5 $xv [expr {$top_centre - 2.0}] [expr {$xv + 1.0}] $top_strap
+
 # PORTS AND OUTPUT
 set order [list RFOUT PA_D]
 for {set line 0} {$line < $cells} {incr line} {lappend order TH$line}
