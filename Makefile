@@ -29,7 +29,9 @@ layout: build/layout/hulvar_array.gds
 build/design/hulvar_array_sizes.tcl: design/array.py design/classe.py
 	$(MAKE) array
 
+# the folder is emptied first, because Magic would otherwise draw over the cells it saved last time
 build/layout/hulvar_array.gds: layout/hulvar_array.tcl build/design/hulvar_array_sizes.tcl
+	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hulvar_array.tcl > magic.log 2>&1 \
 		|| (tail -20 magic.log; exit 1)
