@@ -17,6 +17,21 @@ set plate_y 16.0
 set plate_pitch 1.25
 set mim_y 76.0
 set dummies 1
+set hv_finger_pitch 0.83  ;# at l = 0.45 um
+
+# The right trunks, plates and pitch move right when the widest drain switch or MIM needs it.
+set widest 0.0
+set largest 0.0
+foreach cell $drain {
+    lassign $cell side width fingers
+    set widest [expr {max($widest, $fingers * $hv_finger_pitch + 1.0)}]
+    set largest [expr {max($largest, $side)}]
+}
+set shift [expr {max(0.0, $device_x + $widest + 1.5 - [dict get $right_trunks VSS],
+                     $drain_mim_x + $largest + 1.2 + 1.5 - [dict get $right_trunks PD])}]
+dict for {net x} $right_trunks {dict set right_trunks $net [expr {$x + $shift}]}
+set plate_x [expr {$plate_x + $shift}]
+set pitch [expr {max($pitch + $shift, $output_mim + 1.2 + 10.0)}]
 
 # HELPERS
 proc snap {value} {
@@ -270,7 +285,6 @@ for {set position 0} {$position < $cells} {incr position} {
     move n [snap [expr {$mim_y - $cy0}]]um
     select clear
     lassign [bounds $instance] cx0 cy0 cx1 cy1
-    set mim_top $cy1
     cut via6 [expr {($cx0 + $cx1) / 2.0}] [expr {($cy0 + $cy1) / 2.0}] 20.0
     set ystack [expr {$mim_y - 3.0}]
     up_to_m5 $right(PO) $ystack
