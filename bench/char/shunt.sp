@@ -17,14 +17,14 @@ VCAS vcas 0 1.5
 VP0 pa0 0 dc {vpa} ac 1
 VR0 ro0 0 0
 Xsw0 pa0 0 vcas 0 hulvar_switch
-Xarr0 ro0 pa0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vgate vcas vdrv 0 hulvar_array
+Xarr0 ro0 pa0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vgate vcas vdrv 0 hulvar_array
 Cw0 pa0 0 100f
 
 * CODE 31: switch off, every drain branch closed
 VP1 pa1 0 dc {vpa} ac 1
 VR1 ro1 0 0
 Xsw1 pa1 0 vcas 0 hulvar_switch
-Xarr1 ro1 pa1 vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vgate vcas vdrv 0 hulvar_array
+Xarr1 ro1 pa1 vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv vdrv 0 vgate vcas vdrv 0 hulvar_array
 Cw1 pa1 0 100f
 
 .control
