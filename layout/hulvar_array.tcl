@@ -31,7 +31,8 @@ set shift [expr {max(0.0, $device_x + $widest + 1.5 - [dict get $right_trunks VS
                      $drain_mim_x + $largest + 1.2 + 1.5 - [dict get $right_trunks PD])}]
 dict for {net x} $right_trunks {dict set right_trunks $net [expr {$x + $shift}]}
 set plate_x [expr {$plate_x + $shift}]
-set pitch [expr {max($pitch + $shift, $output_mim + 1.2 + 10.0)}]
+set plate_end [expr {$plate_x + ([lindex $output_plate 1] + 1 + [lindex $drain_plate 1]) * $plate_pitch + 1.5}]
+set pitch [expr {max($pitch + $shift, $output_mim + 1.2 + 10.0, $plate_end)}]
 
 # HELPERS
 proc snap {value} {
@@ -255,7 +256,7 @@ for {set position 0} {$position < $cells} {incr position} {
     # plate resistors, each a chain of straight legs
     set first [plate ro_$tag [expr {$ox + $plate_x}] [expr {$plate_y + 2.5}] {*}$output_plate $plate_width]
     plate_leads $first $right(VCAS) $right(PO)
-    set first [plate rd_$tag [expr {$ox + $plate_x + 2.0 * $plate_pitch}] $plate_y {*}$drain_plate $plate_width]
+    set first [plate rd_$tag [expr {$ox + $plate_x + ([lindex $output_plate 1] + 1) * $plate_pitch}] $plate_y {*}$drain_plate $plate_width]
     plate_leads $first $right(VDRV) $right(PD)
 
     # drain MIM, centred on the PA_D strap
@@ -289,6 +290,10 @@ for {set position 0} {$position < $cells} {incr position} {
     set ystack [expr {$mim_y - 3.0}]
     up_to_m5 $right(PO) $ystack
     rect m5 [expr {$right(PO) - 1.0}] [expr {$ystack - 0.5}] [expr {$right(PO) + 0.5}] [expr {$cy0 + 2.0}]
+    # a wide drain switch moves the trunks past the MIM, so the strap turns along its lower edge
+    if {$right(PO) - 1.0 > $cx1 - 2.0} {
+        rect m5 [expr {$cx1 - 2.0}] [expr {$cy0 + 0.5}] [expr {$right(PO) + 0.5}] [expr {$cy0 + 2.0}]
+    }
 
     # trunks
     foreach net {OFF GO} {trunk $left($net) 0.5 [expr {$switch_y + 24.0}]}

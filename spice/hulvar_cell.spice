@@ -1,5 +1,5 @@
 .subckt hulvar_cell RFOUT PA_D TH OFF VGATE VCAS VDRV VSS ld=10u wd=300u ngd=30 asd=60p add=57p psd=332u pdd=311.4u
-+ lo=30u wo=48u ngo=6 aso=11.52p ado=9.12p pso=66.88u pdo=50.28u lro=47u bro=1 lrd=48u brd=7
++ lo=30u wo=48u ngo=6 aso=11.52p ado=9.12p pso=66.88u pdo=50.28u lro=22.9u bro=3 lrd=48u brd=7
 + wn=0.5u an=0.17p pn=1.68u wp=2u ap=0.68p pp=4.68u wf=0.5u af=0.17p pf=1.68u
 
 * OUTPUT BRANCH

@@ -80,7 +80,7 @@ def test_netlist_and_layout_sizes_agree(netlist_text):
         assert f"wd={width}u" in parameters
         assert f"ngd={fingers} " in parameters
         assert "lo=30.00u" in parameters and "lrd=48.00u brd=7" in parameters
-    assert "set output_plate {95.18 2}" in sizes
+    assert "set output_plate {95.14 4}" in sizes
     assert "set drain_plate {392.26 8}" in sizes
 
 
