@@ -188,6 +188,20 @@ def fundamental_power(t, v, freq, t_start, cycles, r_load):
     return abs(fundamental(t, v, freq, t_start, cycles)) ** 2 / (2.0 * r_load)
 
 
+def harmonic_dbc(t, v, freq, t_start, cycles, order):
+    """Level of harmonic `order` of freq relative to the fundamental, in dB, over `cycles` periods."""
+    if isinstance(order, (bool, np.bool_)) or not isinstance(order, (int, np.integer)) or order < 2:
+        raise WaveformError(f"order must be an integer of at least 2, got {order!r}")
+    cycles = _cycles(cycles)
+    first = abs(fundamental(t, v, freq, t_start, cycles))
+    if first == 0.0:
+        raise WaveformError("no fundamental to refer the harmonic to")
+    harmonic = abs(fundamental(t, v, order * freq, t_start, order * cycles))
+    if harmonic == 0.0:
+        raise WaveformError(f"harmonic {order} is exactly zero")
+    return 20.0 * math.log10(harmonic / first)
+
+
 def power_dbm(watts):
     values = _array("power", watts)
     if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0.0):
@@ -240,6 +254,48 @@ def window_min(t, x, t0, t1):
     t, x = _trace(t, x)
     start, stop = _inside(t, t0, t1)
     return float(_with_points(t, x, np.array([start, stop]))[1].min())
+
+
+def crossing_time(t, x, level, t0, t1, rising=True):
+    """First time in [t0, t1] at which the trace crosses level in the given direction."""
+    t, x = _trace(t, x)
+    level = _number("level", level)
+    start, stop = _inside(t, t0, t1)
+    grid, values = _with_points(t, x, np.array([start, stop]))
+    below, above = values[:-1] < level, values[1:] >= level
+    if not rising:
+        below, above = values[:-1] > level, values[1:] <= level
+    rows = np.nonzero(below & above)[0]
+    if len(rows) == 0:
+        raise WaveformError(f"no {'rising' if rising else 'falling'} crossing of {level:g} between {start:g} and {stop:g}")
+    row = rows[0]
+    fraction = (level - values[row]) / (values[row + 1] - values[row])
+    return float(grid[row] + fraction * (grid[row + 1] - grid[row]))
+
+
+def entry_time(t, x, final, tolerance, t0):
+    """Time from which the trace stays within tolerance (a fraction) of final, searched from t0.
+
+    Returns t0 when the trace is already inside at t0. A trace outside the band at its last
+    sample never settled, which raises.
+    """
+    t, x = _trace(t, x)
+    final = _number("final", final)
+    tolerance = _number("tolerance", tolerance, positive=True)
+    start, _ = _inside(t, t0, t[-1])
+    band = tolerance * abs(final)
+    if band == 0.0:
+        raise WaveformError("final value is zero, so the band is empty")
+    grid, values = _with_points(t, x, np.array([start, t[-1]]))
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if len(outside) == 0:
+        return float(start)
+    row = int(outside[-1])
+    if row == len(values) - 1:
+        raise WaveformError(f"never settles within {100 * tolerance:g}% of {final:g}")
+    edge = final + np.sign(values[row] - final) * band
+    fraction = (edge - values[row]) / (values[row + 1] - values[row])
+    return float(grid[row] + fraction * (grid[row + 1] - grid[row]))
 
 
 # SEQUENCES

@@ -1,15 +1,21 @@
-* hulvar pd: supply current and switch-gate level with EN low
+* hulvar pd: supply current and every switch gate after EN falls on a running amplifier
 .include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
-.param code=16
+.param trf=2n code=16
 .option method=gear reltol=1e-3
 
+* CARRIER
+* 900 MHz through 50 ohm for 45 cycles, so it still runs when EN falls at 40 ns, then low
+VRF rfin_m 0 pulse(0 {vdd} {trf} 50p 50p 0.50556n 1.11111n 45)
+* held high from 1.0 to 1.5 us, so the carrier gate is seen with its input at both levels
+VRFH rfin_s rfin_m pwl(0 0 1u 0 1.00005u {vdd} 1.5u {vdd} 1.50005u 0)
+Rrf rfin_s rfin 50
+
 * ENABLE AND CODE
-* EN stays low while RFIN is held high, then low
-VEN en 0 0
-VRFH rfh_s 0 pwl(0 0 1n 0 1.05n {vdd} 100n {vdd} 100.05n 0)
-Rrfh rfh_s rfin 50
+* code 16 has both kinds of array switch on when EN falls
+VEN en_s 0 pwl(0 0 2n 0 2.1n {vdd} 40n {vdd} 40.1n 0)
+Ren en_s en 1k
 VDE det_en 0 0
 Vth0 th0_s 0 {code > 0 ? vdd : 0}
 Rth0 th0_s th0 1k
@@ -81,8 +87,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save vpa#branch vd#branch vc#branch v(xcore.gate) v(vpa_b) v(vdrv_b) v(vcas_b)
-tran 100p 200n
-wrdata pd.dat vpa#branch vd#branch vc#branch v(xcore.gate) v(vpa_b) v(vdrv_b) v(vcas_b)
+save vpa#branch vd#branch vc#branch v(en) v(xcore.gate) v(vpa_b) v(vdrv_b) v(vcas_b) v(xcore.off) v(xcore.vgate) v(xcore.xarr.x0.go) v(xcore.xarr.x0.gd) v(xcore.xarr.x1.go) v(xcore.xarr.x1.gd) v(xcore.xarr.x2.go) v(xcore.xarr.x2.gd) v(xcore.xarr.x3.go) v(xcore.xarr.x3.gd) v(xcore.xarr.x4.go) v(xcore.xarr.x4.gd) v(xcore.xarr.x5.go) v(xcore.xarr.x5.gd) v(xcore.xarr.x6.go) v(xcore.xarr.x6.gd) v(xcore.xarr.x7.go) v(xcore.xarr.x7.gd) v(xcore.xarr.x8.go) v(xcore.xarr.x8.gd) v(xcore.xarr.x9.go) v(xcore.xarr.x9.gd) v(xcore.xarr.x10.go) v(xcore.xarr.x10.gd) v(xcore.xarr.x11.go) v(xcore.xarr.x11.gd) v(xcore.xarr.x12.go) v(xcore.xarr.x12.gd) v(xcore.xarr.x13.go) v(xcore.xarr.x13.gd) v(xcore.xarr.x14.go) v(xcore.xarr.x14.gd) v(xcore.xarr.x15.go) v(xcore.xarr.x15.gd) v(xcore.xarr.x16.go) v(xcore.xarr.x16.gd) v(xcore.xarr.x17.go) v(xcore.xarr.x17.gd) v(xcore.xarr.x18.go) v(xcore.xarr.x18.gd) v(xcore.xarr.x19.go) v(xcore.xarr.x19.gd) v(xcore.xarr.x20.go) v(xcore.xarr.x20.gd) v(xcore.xarr.x21.go) v(xcore.xarr.x21.gd) v(xcore.xarr.x22.go) v(xcore.xarr.x22.gd) v(xcore.xarr.x23.go) v(xcore.xarr.x23.gd) v(xcore.xarr.x24.go) v(xcore.xarr.x24.gd) v(xcore.xarr.x25.go) v(xcore.xarr.x25.gd) v(xcore.xarr.x26.go) v(xcore.xarr.x26.gd) v(xcore.xarr.x27.go) v(xcore.xarr.x27.gd) v(xcore.xarr.x28.go) v(xcore.xarr.x28.gd) v(xcore.xarr.x29.go) v(xcore.xarr.x29.gd) v(xcore.xarr.x30.go) v(xcore.xarr.x30.gd)
+* the carrier stops at 52 ns; the steps may then grow to 2 ns
+tran 10p 2.05u 0 2n
+wrdata pd.dat vpa#branch vd#branch vc#branch v(en) v(xcore.gate) v(xcore.off) v(xcore.vgate)
+* every gate is judged from 20 ns after EN falls to the end
+meas tran gate_switch_max max v(xcore.gate) from=60n to=2.05u
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  meas tran gate_go_max_$cell max v(xcore.xarr.x{$cell}.go) from=60n to=2.05u
+  meas tran gate_gd_max_$cell max v(xcore.xarr.x{$cell}.gd) from=60n to=2.05u
+end
 .endc
 .end

@@ -22,10 +22,16 @@ SWEEP_FIRST, SWEEP_DWELL = 140e-9, 30e-9  # first TH edge and dwell per code
 SWEEP_START = 12e-9  # plate and peak figures start once the carrier has run 10 ns
 SWEEP_POWER_CYCLES = 9
 SWEEP_DET_SPAN = 2e-9
+SWEEPDOWN_WINDOWS = tuple([(140e-9 + (CELLS - code) * 30e-9, code) for code in range(CELLS, -1, -1)]
+                          + [(1220e-9, 0), (1250e-9, 1)])  # end of each window and its code: down, hold, up
 WAKE_PEAK_SPAN = 20e-9
 WAKE_STOP = 70e-9
-PD_WINDOWS = ((20e-9, 95e-9), (110e-9, 195e-9))
+PD_RUN = (10e-9, 38e-9)  # EN high and the carrier running, ahead of EN falling at 40 ns
+PD_WINDOWS = ((1.4e-6, 1.5e-6), (1.95e-6, 2.05e-6))  # RFIN held high, then low, with EN low
 SYSTEM_POWER_CYCLES = 9
+DETSTART_FINAL_SPAN = 100e-9  # the reference's final value is its mean at the end of each run
+DETSTART_TOLERANCE = 0.1
+REFERENCE_FLOOR_V = 20e-3  # a reference that never started sits near 0 V across its resistor
 
 EDGE_GUARD = 0.2e-9  # every window ends this far ahead of the next TH edge
 
@@ -152,6 +158,8 @@ def top(folder):
     emit("pout_bottom_dbm", measure.power_dbm(power0))
     emit("eta_top_pct", 100.0 * power31 / drain31)
     emit("range_db", measure.power_dbm(power31) - measure.power_dbm(power0))
+    for order in (2, 3):
+        emit(f"h{order}_dbc", measure.harmonic_dbc(time, trace31["v(rfout)"], CARRIER, start, cycles, order))
     emit("ptotal_top_mw", 1e3 * total)
     emit("pdrain_top_mw", 1e3 * drain31)
     for rail in ("vcas", "vdrv"):
@@ -177,14 +185,51 @@ def code_windows(trace, ends, codes, cycles, label):
     return powers
 
 
+# Detector devices whose terminals carry the detected carrier: drain, gate and source nodes ("0" is VSS).
+DETECTOR_DEVICES = (
+    ("follower", "v(xcore.xdet.fd)", "v(xcore.xdet.gate)", "v(xcore.xdet.hold)"),
+    ("hold sink", "v(xcore.xdet.hold)", "v(xcore.xdet.nb)", "0"),
+    ("output follower", "0", "v(xcore.xdet.filt)", "v(det)"),
+    ("output source", "v(det)", "v(xcore.xdet.pb)", "v(xcore.xdet.ven)"),
+)
+
+
+def terminal_stress(trace, devices, t0, t1):
+    """Highest gate-drain, gate-source or drain-source voltage of any device over [t0, t1], and its device."""
+    time = trace["time"]
+    worst, where = -math.inf, None
+    for name, *nodes in devices:
+        values = [trace[node] if node != "0" else 0.0 * time for node in nodes]
+        for first, second in ((0, 1), (1, 2), (0, 2)):
+            difference = values[first] - values[second]
+            stress = max(measure.window_peak(time, difference, t0, t1), -measure.window_min(time, difference, t0, t1))
+            if stress > worst:
+                worst, where = stress, name
+    return worst, where
+
+
+def detector_levels(trace, ends):
+    """Mean DET and its peak-to-peak ripple over the read span before each end."""
+    time, det = trace["time"], trace["v(det)"]
+    levels, ripples = [], []
+    for end in ends:
+        start, stop = end - EDGE_GUARD - SWEEP_DET_SPAN, end - EDGE_GUARD
+        levels.append(measure.window_mean(time, det, start, stop))
+        ripples.append(measure.window_peak(time, det, start, stop) - measure.window_min(time, det, start, stop))
+    return levels, ripples
+
+
 def sweep(folder):
-    trace = measure.read_wrdata(folder / "sweep.dat", ["v(rfout)", "v(pa_d)", "v(det)", "v(code)",
-                                                       "v(xcore.gate)", "v(vdrv_b)"])
+    names = ["v(rfout)", "v(pa_d)", "v(det)", "v(code)", "v(xcore.gate)", "v(vdrv_b)", "vpa#branch", "v(vpa_b)"]
+    names += sorted({node for _, *nodes in DETECTOR_DEVICES for node in nodes if node != "0"} - set(names))
+    trace = measure.read_wrdata(folder / "sweep.dat", names)
     time = trace["time"]
     ends = [SWEEP_FIRST + code * SWEEP_DWELL for code in range(CELLS + 1)]
     powers = code_windows(trace, ends, range(CELLS + 1), SWEEP_POWER_CYCLES, "sweep")
-    levels = [measure.window_mean(time, trace["v(det)"], end - EDGE_GUARD - SWEEP_DET_SPAN, end - EDGE_GUARD)
-              for end in ends]
+    drains = [supply_power(trace, "v(vpa_b)", "vpa#branch", end - EDGE_GUARD - SWEEP_POWER_CYCLES * PERIOD,
+                           end - EDGE_GUARD) for end in ends]
+    levels, ripples = detector_levels(trace, ends)
+    stress, _ = terminal_stress(trace, DETECTOR_DEVICES, SWEEP_START, ends[-1])
     threshold = 0.5 * measure.window_mean(time, trace["v(vdrv_b)"], SWEEP_START, ends[-1])
     turn_on = [abs(turn_on_voltages(trace, end - EDGE_GUARD - SWEEP_POWER_CYCLES * PERIOD, end - EDGE_GUARD,
                                     threshold)).max() for end in ends]
@@ -195,15 +240,18 @@ def sweep(folder):
         raise WaveformError("settled plate measures missing")
 
     dbm = [measure.power_dbm(power) for power in powers]
-    for code, (value, level) in enumerate(zip(dbm, levels)):
+    for code, (value, level, power, drain) in enumerate(zip(dbm, levels, powers, drains)):
         emit(f"pout_code{code}_dbm", value)
+        emit(f"eta_code{code}_pct", 100.0 * power / drain)
         emit(f"det_code{code}_v", level)
     emit("vpeak_max_v", measure.window_peak(time, trace["v(pa_d)"], SWEEP_START, ends[-1]))
     emit("det_rising_steps", measure.rising_steps(levels))
     emit("det_step_min_mv", 1e3 * smallest_step(levels))
     emit("det_step0_mv", 1e3 * (levels[1] - levels[0]))
+    emit("det_ripple_mv", 1e3 * max(ripples))
     emit("det_bottom_v", levels[0])
     emit("det_top_v", levels[-1])
+    emit("det_stress_v", stress)
     emit("pout_rising_steps", measure.rising_steps(dbm))
     emit("pout_step_min_db", smallest_step(dbm))
     emit("zvs_von_max_v", max(turn_on))
@@ -215,6 +263,28 @@ def sweep(folder):
     emit("plate_out_low_settled_v", min(found[name] for name in settled))
     emit("plate_low_v", min(plates[("po", "min")], plates[("pd", "min")]))
     emit("plate_high_v", max(plates[("po", "max")], plates[("pd", "max")]))
+
+
+def sweepdown(folder):
+    """Detector steps from code 31 down to code 0, the drift while code 0 is held, and the step back up."""
+    trace = measure.read_wrdata(folder / "sweepdown.dat", ["v(rfout)", "v(det)", "v(code)"])
+    ends = [end for end, _ in SWEEPDOWN_WINDOWS]
+    codes = [code for _, code in SWEEPDOWN_WINDOWS]
+    powers = code_windows(trace, ends, codes, SWEEP_POWER_CYCLES, "sweepdown")
+    levels, ripples = detector_levels(trace, ends)
+    down, held, back = levels[:CELLS + 1], levels[CELLS + 1], levels[CELLS + 2]
+    falls = [earlier - later for earlier, later in zip(down, down[1:])]
+    dbm = [measure.power_dbm(power) for power in powers[:CELLS + 1]]
+
+    for code, level in zip(codes, down):
+        emit(f"det_down_code{code}_v", level)
+    emit("det_falling_steps", measure.rising_steps(down[::-1]))
+    emit("det_fall_step_min_mv", 1e3 * min(falls))
+    emit("det_hold_drift_mv", 1e3 * abs(held - down[-1]))
+    emit("det_return_step_mv", 1e3 * (back - held))
+    emit("det_reverse_step_min_mv", 1e3 * min(min(falls), back - held))
+    emit("det_ripple_mv", 1e3 * max(ripples))
+    emit("pout_falling_steps", measure.rising_steps(dbm[::-1]))
 
 
 WAKE_CASE = re.compile(r"^\s*wake_case\s+(\d+)\s+code\s+(\d+)\s+en_ns\s+([-+0-9.eE]+)")
@@ -269,16 +339,32 @@ def fall(folder):
 
 
 def pd(folder):
-    trace = measure.read_wrdata(folder / "pd.dat", ["vpa#branch", "vd#branch", "vc#branch", "v(xcore.gate)"])
+    """Supply current and every switch gate after EN falls on a running amplifier."""
+    trace = measure.read_wrdata(folder / "pd.dat", ["vpa#branch", "vd#branch", "vc#branch", "v(en)", "v(xcore.gate)"])
     time = trace["time"]
+    enable = measure.window_mean(time, trace["v(en)"], *PD_RUN)
+    if measure.window_peak(time, trace["v(xcore.gate)"], *PD_RUN) < 0.5 * enable:
+        raise WaveformError("the switch gate did not run before EN fell")
+
     currents = []
     for start, stop in PD_WINDOWS:
+        if measure.window_peak(time, trace["v(en)"], start, stop) > 0.1 * enable:
+            raise WaveformError(f"EN is not low between {start:g} and {stop:g}")
         currents.append(-sum(measure.window_mean(time, trace[branch], start, stop)
                              for branch in ("vpa#branch", "vd#branch", "vc#branch")))
+
+    found = measures(folder / "run.log")
+    names = ["gate_switch_max"] + [f"gate_{kind}_max_{cell}" for cell in range(CELLS) for kind in ("go", "gd")]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise WaveformError(f"gate measure missing: {missing[0]} (and {len(missing) - 1} more)")
+
     emit("idd_pd_ua", 1e6 * max(currents))
     emit("ipa_pd_ua", -1e6 * min(measure.window_mean(time, trace["vpa#branch"], start, stop)
                                  for start, stop in PD_WINDOWS))
-    emit("gate_pd_max_v", measure.window_peak(time, trace["v(xcore.gate)"], PD_WINDOWS[0][0], PD_WINDOWS[-1][1]))
+    emit("gate_switch_pd_v", found["gate_switch_max"])
+    emit("gate_array_pd_v", max(found[name] for name in names[1:]))
+    emit("gate_pd_max_v", max(found[name] for name in names))
 
 
 def system(folder):
@@ -299,7 +385,39 @@ def system(folder):
     emit("pout_last_dbm", dbm[-1])
 
 
-BENCHES = {"top": top, "sweep": sweep, "wake": wake, "fall": fall, "pd": pd, "system": system, "system_full": system}
+DETSTART_CASE = re.compile(r"^\s*detstart_case\s+(\d+)\s+(edge|ramp)\b")
+
+
+def detstart(folder):
+    """From DET_EN rising, or from VDRV at 90 % in its ramp, to the reference within 10 % of its final value.
+
+    The reference current is read as the voltage across the resistor that sets it.
+    """
+    log = folder / "run.log"
+    cases = {match.group(2): int(match.group(1)) for match in log_cases(log, DETSTART_CASE, "detstart")}
+    if set(cases) != {"edge", "ramp"}:
+        raise WaveformError(f"{log}: detstart needs one edge and one ramp case, has {sorted(cases)}")
+    startup = {}
+    for kind, number in cases.items():
+        trace = measure.read_wrdata(folder / f"detstart{number}.dat", ["v(vdrv)", "v(det_en)", "v(xdet.sr)"])
+        time = trace["time"]
+        end = time[-1]
+        final = measure.window_mean(time, trace["v(xdet.sr)"], end - DETSTART_FINAL_SPAN, end)
+        if final < REFERENCE_FLOOR_V:
+            raise WaveformError(f"detstart {kind}: the reference did not start ({1e3 * final:.3g} mV)")
+        node, share = ("v(det_en)", 0.5) if kind == "edge" else ("v(vdrv)", 0.9)
+        level = share * measure.window_mean(time, trace[node], end - DETSTART_FINAL_SPAN, end)
+        start = measure.crossing_time(time, trace[node], level, time[0], end)
+        settled = measure.entry_time(time, trace["v(xdet.sr)"], final, DETSTART_TOLERANCE, start)
+        startup[kind] = settled - start
+        emit(f"reference_{kind}_mv", 1e3 * final)
+    emit("startup_edge_ns", 1e9 * startup["edge"])
+    emit("startup_ramp_ns", 1e9 * startup["ramp"])
+    emit("startup_ns", 1e9 * max(startup.values()))
+
+
+BENCHES = {"top": top, "sweep": sweep, "sweepdown": sweepdown, "wake": wake, "fall": fall, "pd": pd,
+           "system": system, "system_full": system, "detstart": detstart}
 
 
 def main(argv):

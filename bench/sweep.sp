@@ -1,4 +1,4 @@
-* hulvar sweep: drain peak, detector level and plate extremes over all 32 codes
+* hulvar sweep: drain peak, efficiency, detector level and stress, and plate extremes over all 32 codes
 .include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
@@ -89,9 +89,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b) v(xcore.xarr.x0.po) v(xcore.xarr.x0.pd) v(xcore.xarr.x1.po) v(xcore.xarr.x1.pd) v(xcore.xarr.x2.po) v(xcore.xarr.x2.pd) v(xcore.xarr.x3.po) v(xcore.xarr.x3.pd) v(xcore.xarr.x4.po) v(xcore.xarr.x4.pd) v(xcore.xarr.x5.po) v(xcore.xarr.x5.pd) v(xcore.xarr.x6.po) v(xcore.xarr.x6.pd) v(xcore.xarr.x7.po) v(xcore.xarr.x7.pd) v(xcore.xarr.x8.po) v(xcore.xarr.x8.pd) v(xcore.xarr.x9.po) v(xcore.xarr.x9.pd) v(xcore.xarr.x10.po) v(xcore.xarr.x10.pd) v(xcore.xarr.x11.po) v(xcore.xarr.x11.pd) v(xcore.xarr.x12.po) v(xcore.xarr.x12.pd) v(xcore.xarr.x13.po) v(xcore.xarr.x13.pd) v(xcore.xarr.x14.po) v(xcore.xarr.x14.pd) v(xcore.xarr.x15.po) v(xcore.xarr.x15.pd) v(xcore.xarr.x16.po) v(xcore.xarr.x16.pd) v(xcore.xarr.x17.po) v(xcore.xarr.x17.pd) v(xcore.xarr.x18.po) v(xcore.xarr.x18.pd) v(xcore.xarr.x19.po) v(xcore.xarr.x19.pd) v(xcore.xarr.x20.po) v(xcore.xarr.x20.pd) v(xcore.xarr.x21.po) v(xcore.xarr.x21.pd) v(xcore.xarr.x22.po) v(xcore.xarr.x22.pd) v(xcore.xarr.x23.po) v(xcore.xarr.x23.pd) v(xcore.xarr.x24.po) v(xcore.xarr.x24.pd) v(xcore.xarr.x25.po) v(xcore.xarr.x25.pd) v(xcore.xarr.x26.po) v(xcore.xarr.x26.pd) v(xcore.xarr.x27.po) v(xcore.xarr.x27.pd) v(xcore.xarr.x28.po) v(xcore.xarr.x28.pd) v(xcore.xarr.x29.po) v(xcore.xarr.x29.pd) v(xcore.xarr.x30.po) v(xcore.xarr.x30.pd)
+save v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b) vpa#branch v(vpa_b) v(xcore.xdet.ven) v(xcore.xdet.fd) v(xcore.xdet.gate) v(xcore.xdet.hold) v(xcore.xdet.nb) v(xcore.xdet.filt) v(xcore.xdet.pb) v(xcore.xarr.x0.po) v(xcore.xarr.x0.pd) v(xcore.xarr.x1.po) v(xcore.xarr.x1.pd) v(xcore.xarr.x2.po) v(xcore.xarr.x2.pd) v(xcore.xarr.x3.po) v(xcore.xarr.x3.pd) v(xcore.xarr.x4.po) v(xcore.xarr.x4.pd) v(xcore.xarr.x5.po) v(xcore.xarr.x5.pd) v(xcore.xarr.x6.po) v(xcore.xarr.x6.pd) v(xcore.xarr.x7.po) v(xcore.xarr.x7.pd) v(xcore.xarr.x8.po) v(xcore.xarr.x8.pd) v(xcore.xarr.x9.po) v(xcore.xarr.x9.pd) v(xcore.xarr.x10.po) v(xcore.xarr.x10.pd) v(xcore.xarr.x11.po) v(xcore.xarr.x11.pd) v(xcore.xarr.x12.po) v(xcore.xarr.x12.pd) v(xcore.xarr.x13.po) v(xcore.xarr.x13.pd) v(xcore.xarr.x14.po) v(xcore.xarr.x14.pd) v(xcore.xarr.x15.po) v(xcore.xarr.x15.pd) v(xcore.xarr.x16.po) v(xcore.xarr.x16.pd) v(xcore.xarr.x17.po) v(xcore.xarr.x17.pd) v(xcore.xarr.x18.po) v(xcore.xarr.x18.pd) v(xcore.xarr.x19.po) v(xcore.xarr.x19.pd) v(xcore.xarr.x20.po) v(xcore.xarr.x20.pd) v(xcore.xarr.x21.po) v(xcore.xarr.x21.pd) v(xcore.xarr.x22.po) v(xcore.xarr.x22.pd) v(xcore.xarr.x23.po) v(xcore.xarr.x23.pd) v(xcore.xarr.x24.po) v(xcore.xarr.x24.pd) v(xcore.xarr.x25.po) v(xcore.xarr.x25.pd) v(xcore.xarr.x26.po) v(xcore.xarr.x26.pd) v(xcore.xarr.x27.po) v(xcore.xarr.x27.pd) v(xcore.xarr.x28.po) v(xcore.xarr.x28.pd) v(xcore.xarr.x29.po) v(xcore.xarr.x29.pd) v(xcore.xarr.x30.po) v(xcore.xarr.x30.pd)
 tran 10p 1070n 0 10p
-wrdata sweep.dat v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b)
+wrdata sweep.dat v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b) vpa#branch v(vpa_b) v(xcore.xdet.ven) v(xcore.xdet.fd) v(xcore.xdet.gate) v(xcore.xdet.hold) v(xcore.xdet.nb) v(xcore.xdet.filt) v(xcore.xdet.pb)
 * each plate is judged while its switch is open: output plates after their line rises, drain plates before
 meas tran po_min_0 min v(xcore.xarr.x0.po) from=140n to=1070n
 meas tran po_max_0 max v(xcore.xarr.x0.po) from=140n to=1070n

@@ -1,4 +1,4 @@
-.subckt hulvar_cell RFOUT PA_D TH VGATE VCAS VDRV VSS ld=10u wd=120u ngd=12 asd=25.8p add=22.8p psd=145.2u pdd=124.6u
+.subckt hulvar_cell RFOUT PA_D TH OFF VGATE VCAS VDRV VSS ld=10u wd=120u ngd=12 asd=25.8p add=22.8p psd=145.2u pdd=124.6u
 
 * OUTPUT BRANCH
 * 1.35 pF unit of C_p, connected while TH is low; its size sets the range, not the top power
@@ -24,6 +24,11 @@ Xn1 GO TH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 Xp1 GO TH VGATE VDRV sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the output switch's gate, code steps are 25 ns apart
 Xn2 GD GO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
 Xp2 GD GO VGATE VDRV sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the drain switch's gate, code steps are 25 ns apart
+
+* POWER-DOWN
+* VGATE at 0 V leaves the inverter outputs floating near a PMOS threshold, so OFF pulls both gates to VSS
+Xn3 GO OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, only holds the gate once VGATE is down
+Xn4 GD OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
 
 * WIRING
 Cwo PO VSS 4f

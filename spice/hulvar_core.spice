@@ -1,10 +1,10 @@
 .subckt hulvar_core RFIN EN DET_EN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30 PA_D RFOUT DET VDRV VCAS VSS
 
 * BLOCKS
-Xen RFIN EN DET_EN GATE_IN VGATE DET_ON VDRV VSS hulvar_enable
+Xen RFIN EN DET_EN GATE_IN VGATE OFF DET_ON VDRV VSS hulvar_enable
 Xdrv GATE_IN GATE VDRV VSS hulvar_driver
 Xsw PA_D GATE VCAS VSS hulvar_switch
-Xarr RFOUT PA_D TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30 VGATE VCAS VDRV VSS hulvar_array
+Xarr RFOUT PA_D TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 TH16 TH17 TH18 TH19 TH20 TH21 TH22 TH23 TH24 TH25 TH26 TH27 TH28 TH29 TH30 OFF VGATE VCAS VDRV VSS hulvar_array
 Xdet RFOUT DET DET_ON VDRV VSS hulvar_detector
 
 * OUTPUT NETWORK

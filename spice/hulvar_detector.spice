@@ -52,8 +52,12 @@ Xsuk PB SU VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * Xtap and Xdiv with the follower's Cgs put about half of the RFOUT swing on the gate.
 Xtap RFOUT GATE cap_cmim w=6.3u l=6.3u ; 60 fF, loads RFOUT by about 30 fF in all
 Xdiv GATE VSS cap_cmim w=5.2u l=5.2u ; 41 fF, so a MIM ratio and not the follower's Cgs sets the swing
-Xfol VEN GATE HOLD VSS sg13_lv_nmos w=12u l=0.13u ng=4
+Xfol FD GATE HOLD VSS sg13_lv_nmos w=12u l=0.13u ng=4
 + as=3.18p ad=2.28p ps=20.12u pd=13.52u ; small Cgs keeps the RFOUT load low, peaks near 10 uA/um
+* The gate swings below ground at the top code, so the drain sits a bleed current times Xfd
+* under VEN to keep the gate-to-drain voltage within the lv rating at ff_cold.
+Xfd VEN FD VSS rppd w=0.5u l=30u b=0 ; 15.6 kohm, about 0.2 V at the bleed current
+Xfdc FD VSS cap_cmim w=26u l=26u ; 1 pF supplies the follower's current pulses
 Xhold HOLD VSS cap_cmim w=14u l=14u ; 0.29 pF, larger slows the detector more than it lowers ripple
 Xsink HOLD NB VSS VSS sg13_lv_nmos w=40u l=0.3u ng=5
 + as=8.8p ad=8.8p ps=50.2u pd=50.2u ; five Xbn1 units, a 15 to 22 uA bleed at 27 C, weak inversion for a low saturation voltage

@@ -1,4 +1,4 @@
-.subckt hulvar_enable RFIN EN DET_EN GATE_IN VGATE DET_ON VDRV VSS
+.subckt hulvar_enable RFIN EN DET_EN GATE_IN VGATE OFF DET_ON VDRV VSS
 
 * CARRIER GATE
 * AND(RFIN, EN) as a NAND and an inverter, so a stopped carrier or EN low leaves the switch gate low
@@ -21,6 +21,11 @@ Xpe3 EB3 EB2 VDRV VDRV sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1
 Xne4 VGATE EB3 VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; pulls VGATE low in power-down, speed not needed
 Xpe4 VGATE EB3 VDRV VDRV sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=52.64u pd=43.04u
 
+* ARRAY POWER-DOWN
+* OFF is taken from EB2, one stage ahead of VGATE, so it falls before VGATE rises at enable
+Xno OFF EB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 62 minimum gates and the wire, about 0.1 pF
+Xpo OFF EB2 VDRV VDRV sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice Xno
+
 * DETECTOR ENABLE
 Xnd1 ND DET_EN NS2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, DET_ON moves only with test mode
 Xnd2 NS2 EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, series pair
@@ -34,4 +39,5 @@ Cw1 NC VSS 2f
 Cw2 GATE_IN VSS 5f
 Cw3 VGATE VSS 150f
 Cw4 DET_ON VSS 10f
+Cw5 OFF VSS 100f
 .ends hulvar_enable

@@ -245,3 +245,85 @@ def test_rising_steps():
 def test_rising_steps_bad_input(levels):
     with pytest.raises(WaveformError):
         measure.rising_steps(levels)
+
+
+# HARMONICS
+
+def test_harmonic_levels():
+    t = uneven_grid(6 * PERIOD)
+    v = 0.8 * np.cos(OMEGA * t) + 0.08 * np.sin(2 * OMEGA * t + 0.3) + 0.008 * np.cos(3 * OMEGA * t)
+    assert measure.harmonic_dbc(t, v, FREQ, PERIOD, 4, 2) == pytest.approx(-20.0, abs=0.01)
+    assert measure.harmonic_dbc(t, v, FREQ, PERIOD, 4, 3) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_harmonic_is_relative_to_the_fundamental():
+    t = uneven_grid(6 * PERIOD)
+    v = 0.1 * np.cos(OMEGA * t) + 0.2 * np.cos(2 * OMEGA * t)
+    assert measure.harmonic_dbc(t, v, FREQ, PERIOD, 4, 2) == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, 0, 2.0, True, "2"])
+def test_harmonic_bad_order_raises(order):
+    t = uneven_grid(6 * PERIOD)
+    with pytest.raises(WaveformError):
+        measure.harmonic_dbc(t, np.cos(OMEGA * t), FREQ, PERIOD, 4, order)
+
+
+def test_harmonic_without_fundamental_raises():
+    t = np.linspace(0.0, 6 * PERIOD, 601)
+    with pytest.raises(WaveformError):
+        measure.harmonic_dbc(t, 0.0 * t, FREQ, PERIOD, 4, 2)
+
+
+# CROSSINGS AND ENTRY
+
+def test_crossing_time_interpolates_both_directions():
+    t = np.linspace(0.0, 10e-9, 11)
+    x = np.concatenate([np.linspace(0.0, 1.0, 6), np.linspace(0.8, 0.0, 5)])
+    assert measure.crossing_time(t, x, 0.25, 0.0, 10e-9) == pytest.approx(1.25e-9)
+    assert measure.crossing_time(t, x, 0.5, 0.0, 10e-9, rising=False) == pytest.approx(7.5e-9)
+    # from a window start past the rising edge, the first rising crossing is missing
+    with pytest.raises(WaveformError, match="no rising crossing"):
+        measure.crossing_time(t, x, 0.25, 6e-9, 10e-9)
+
+
+@pytest.mark.parametrize("level", [float("nan"), "0.5", None])
+def test_crossing_time_bad_level_raises(level):
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(WaveformError):
+        measure.crossing_time(t, t, level, 0.0, 1.0)
+
+
+def test_entry_time_of_overshoot():
+    t = np.linspace(0.0, 100e-9, 1001)
+    x = 1.0 + 0.5 * np.exp(-t / 10e-9)
+    # 0.5 exp(-t/tau) = 0.1 at t = tau ln 5
+    assert measure.entry_time(t, x, 1.0, 0.1, 0.0) == pytest.approx(10e-9 * math.log(5), rel=1e-3)
+    # undershoot settles at the same time
+    assert measure.entry_time(t, 2.0 - x, 1.0, 0.1, 0.0) == pytest.approx(10e-9 * math.log(5), rel=1e-3)
+
+
+def test_entry_time_already_inside_returns_the_start():
+    t = np.linspace(0.0, 100e-9, 101)
+    x = np.where(t < 20e-9, 0.0, 1.02)
+    assert measure.entry_time(t, x, 1.0, 0.1, 30e-9) == pytest.approx(30e-9)
+
+
+def test_entry_time_late_excursion_counts():
+    t = np.linspace(0.0, 100e-9, 101)
+    x = np.ones_like(t)
+    x[61:70] = 1.5  # 61 to 69 ns, back to 1.0 at 70 ns, so the band edge 1.1 is crossed at 69.8 ns
+    assert measure.entry_time(t, x, 1.0, 0.1, 0.0) == pytest.approx(69.8e-9, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("final", [0.0, float("inf")])
+def test_entry_time_bad_final_raises(final):
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(WaveformError):
+        measure.entry_time(t, t, final, 0.1, 0.0)
+
+
+def test_entry_time_never_settles_raises():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(WaveformError, match="never settles"):
+        measure.entry_time(t, t, 0.5, 0.1, 0.0)

@@ -40,7 +40,8 @@ def folder(tmp_path, monkeypatch):
 
 def top_trace(time, amplitude, drain_current):
     ones = np.ones_like(time)
-    return {"time": time, "v(rfout)": amplitude * np.cos(OMEGA * time), "v(pa_d)": 1.0 + np.sin(OMEGA * time),
+    rfout = amplitude * (np.cos(OMEGA * time) + 0.1 * np.sin(2 * OMEGA * time) + 0.03 * np.cos(3 * OMEGA * time))
+    return {"time": time, "v(rfout)": rfout, "v(pa_d)": 1.0 + np.sin(OMEGA * time),
             "vpa#branch": -drain_current * ones, "vd#branch": -2e-3 * ones, "vc#branch": 0 * ones,
             "v(vcas)": 1.5 + 0.01 * np.sin(OMEGA * time), "v(vdrv)": 1.2 + 0.02 * np.sin(OMEGA * time),
             "v(vpa_b)": 0.8 * ones, "v(vdrv_b)": 1.2 * ones, "v(vcas_b)": 1.5 * ones,
@@ -60,6 +61,8 @@ def test_top_known_answer(folder, capsys):
     assert result["vdrv_ripple_mv"] == pytest.approx(40.0, rel=0.01)
     assert result["vcas_ripple_mv"] == pytest.approx(20.0, rel=0.01)
     assert result["lv_drain_max_v"] == pytest.approx(1.3, abs=0.01)  # code 31 run, 0.8 + 0.5
+    assert result["h2_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert result["h3_dbc"] == pytest.approx(20 * math.log10(0.03), abs=0.05)
 
 
 def test_top_range_has_a_sign(folder, capsys):
@@ -100,18 +103,25 @@ def plate_log(low_cell, high_cell, missing=None, prefix=""):
     return "\n".join(lines) + "\n"
 
 
-def sweep_trace(falling_code=None):
+def sweep_trace(falling_code=None, ven=1.2):
     time = grid(post.SWEEP_FIRST + post.CELLS * post.SWEEP_DWELL + 1e-9, 10e-12)
+    ones = np.ones_like(time)
     code = np.clip(np.floor((time - post.SWEEP_FIRST) / post.SWEEP_DWELL) + 1, 0, post.CELLS)
     code[time < post.SWEEP_FIRST] = 0
     amplitude = 0.3 + 0.02 * code
-    det = 0.2 + 0.005 * code
+    # 0.2 mV of ripple at 1 GHz, two whole periods in each 2 ns read span
+    det = 0.2 + 0.005 * code + 0.1e-3 * np.sin(2 * math.pi * 1e9 * time)
     if falling_code is not None:
         det = np.where(code == falling_code, det - 0.01, det)
     gate = np.where(np.sin(OMEGA * time) > 0, 1.2, 0.0)
     drain = 0.05 + 0.5 * (1 - np.sin(OMEGA * time)) + 0.02 * code
     return {"time": time, "v(rfout)": amplitude * np.cos(OMEGA * time), "v(pa_d)": drain, "v(det)": det,
-            "v(code)": code, "v(xcore.gate)": gate, "v(vdrv_b)": 1.2 * np.ones_like(time)}
+            "v(code)": code, "v(xcore.gate)": gate, "v(vdrv_b)": 1.2 * ones,
+            "vpa#branch": -0.02 * ones, "v(vpa_b)": 0.8 * ones,
+            # follower: drain 1.0 V, gate down to -0.15 V, so 1.15 V from drain to gate
+            "v(xcore.xdet.fd)": 1.0 * ones, "v(xcore.xdet.gate)": 0.35 + 0.5 * np.sin(OMEGA * time),
+            "v(xcore.xdet.hold)": 0.3 * ones, "v(xcore.xdet.nb)": 0.25 * ones, "v(xcore.xdet.filt)": 0.3 * ones,
+            "v(xcore.xdet.pb)": 0.7 * ones, "v(xcore.xdet.ven)": ven * ones}
 
 
 def test_sweep_known_answer(folder, capsys):
@@ -120,15 +130,38 @@ def test_sweep_known_answer(folder, capsys):
     post.sweep(folder)
     result = figures(capsys)
     assert result["det_rising_steps"] == 30  # code 12 dips below code 11
+    assert result["det_step_min_mv"] == pytest.approx(-5.0, abs=0.01)
+    assert result["det_ripple_mv"] == pytest.approx(0.2, rel=0.01)
     assert result["pout_rising_steps"] == 31
     assert result["det_step0_mv"] == pytest.approx(5.0, abs=0.01)
     assert result["pout_code0_dbm"] == pytest.approx(10 * math.log10(0.3 ** 2 / 100 / 1e-3), abs=0.01)
+    # 0.9 mW and 1.6 mW into 50 ohm from 16 mW of drain power
+    assert result["eta_code0_pct"] == pytest.approx(100 * 0.3 ** 2 / 100 / 16e-3, rel=1e-3)
+    assert result["eta_code31_pct"] == pytest.approx(100 * 0.92 ** 2 / 100 / 16e-3, rel=1e-3)
+    assert result["det_stress_v"] == pytest.approx(1.15, abs=0.002)
     assert result["plate_low_v"] == pytest.approx(0.1)
     assert result["plate_high_v"] == pytest.approx(3.4)
     assert result["plate_out_low_settled_v"] == pytest.approx(0.5)
     # gate rises where sin crosses zero upwards, drain there is 0.55 + 0.02 code
     assert result["zvs_von_max_v"] == pytest.approx(0.55 + 0.62, abs=0.02)  # within one 10 ps sample
     assert result["zvs_von_worst_code"] == 31
+
+
+def test_sweep_stress_takes_the_worst_device(folder, capsys):
+    # VEN at 1.45 V puts 1.25 V from source to drain on the output source, over the follower's 1.15 V
+    write(folder / "sweep.dat", sweep_trace(ven=1.45))
+    (folder / "run.log").write_text(plate_log(0, 30))
+    post.sweep(folder)
+    assert figures(capsys)["det_stress_v"] == pytest.approx(1.45 - 0.2, abs=0.002)
+
+
+def test_sweep_missing_detector_node_fails(folder):
+    trace = sweep_trace()
+    del trace["v(xcore.xdet.gate)"]
+    write(folder / "sweep.dat", trace)
+    (folder / "run.log").write_text(plate_log(0, 30))
+    with pytest.raises(WaveformError, match="xdet.gate"):
+        post.sweep(folder)
 
 
 def test_sweep_plate_extremes_in_either_order(folder, capsys):
@@ -153,6 +186,65 @@ def test_sweep_wrong_code_fails(folder):
     (folder / "run.log").write_text(plate_log(0, 30))
     with pytest.raises(WaveformError, match="sees code"):
         post.sweep(folder)
+
+
+# SWEEPDOWN
+
+def sweepdown_trace(hold_drift=0.0, return_step=0.005, small_fall=None):
+    """Code 31 to 140 ns, then down one code per 30 ns to code 0 at 1040 ns, held to 1220 ns, then code 1."""
+    time = grid(1251e-9, 10e-12)
+    code = np.clip(31 - np.floor((time - 140e-9) / 30e-9) - 1, 0, 31)
+    code[time < 140e-9] = 31
+    code[time >= 1220e-9] = 1
+    det = 0.2 + 0.005 * code + 0.1e-3 * np.sin(2 * math.pi * 1e9 * time)
+    if small_fall is not None:
+        det = np.where(code == small_fall, det + 0.004, det)  # that code falls by only 1 mV from the one above
+    held = (time >= 1070e-9) & (time < 1220e-9)
+    det = np.where(held, det + hold_drift * (time - 1070e-9) / 150e-9, det)
+    det = np.where(time >= 1220e-9, 0.2 + hold_drift + return_step, det)
+    amplitude = 0.3 + 0.02 * code
+    return {"time": time, "v(rfout)": amplitude * np.cos(OMEGA * time), "v(det)": det, "v(code)": code}
+
+
+def test_sweepdown_known_answer(folder, capsys):
+    write(folder / "sweepdown.dat", sweepdown_trace(hold_drift=0.4e-3, small_fall=20))
+    (folder / "run.log").write_text("")
+    post.sweepdown(folder)
+    result = figures(capsys)
+    assert result["det_falling_steps"] == 31
+    assert result["pout_falling_steps"] == 31
+    assert result["det_fall_step_min_mv"] == pytest.approx(1.0, abs=0.01)
+    assert result["det_hold_drift_mv"] == pytest.approx(0.4, abs=0.01)
+    assert result["det_return_step_mv"] == pytest.approx(5.0, abs=0.02)
+    assert result["det_reverse_step_min_mv"] == pytest.approx(1.0, abs=0.01)
+    assert result["det_down_code31_v"] == pytest.approx(0.355, abs=1e-4)
+    assert result["det_ripple_mv"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_sweepdown_drift_either_way_and_the_return_step(folder, capsys):
+    write(folder / "sweepdown.dat", sweepdown_trace(hold_drift=-0.7e-3, return_step=0.0005))
+    (folder / "run.log").write_text("")
+    post.sweepdown(folder)
+    result = figures(capsys)
+    assert result["det_hold_drift_mv"] == pytest.approx(0.7, abs=0.01)
+    assert result["det_reverse_step_min_mv"] == pytest.approx(0.5, abs=0.02)  # the return step is the smaller
+
+
+def test_sweepdown_short_run_fails(folder):
+    trace = sweepdown_trace()
+    keep = trace["time"] < 1200e-9
+    trace = {name: values[keep] for name, values in trace.items()}
+    write(folder / "sweepdown.dat", trace)
+    with pytest.raises(WaveformError, match="outside the data"):
+        post.sweepdown(folder)
+
+
+def test_sweepdown_wrong_code_fails(folder):
+    trace = sweepdown_trace()
+    trace["v(code)"] = np.minimum(trace["v(code)"] + 1, 31)
+    write(folder / "sweepdown.dat", trace)
+    with pytest.raises(WaveformError, match="sees code"):
+        post.sweepdown(folder)
 
 
 # WAKE
@@ -225,16 +317,111 @@ def test_fall_missing_case_measure_fails(folder):
 
 # PD
 
-def test_pd_known_answer(folder, capsys):
-    time = grid(200e-9, 100e-12)
+def pd_files(folder, switch_gate=1e-6, array_gate=(5, "gd", 2e-3), running=True, missing=None):
+    time = np.concatenate([grid(60e-9, 10e-12), np.arange(60e-9, 2.05e-6 + 1e-9, 2e-9)])
     ones = np.ones_like(time)
-    branch = np.where(time < 100e-9, -1e-6, -3e-6)
-    write(folder / "pd.dat", {"time": time, "vpa#branch": branch, "vd#branch": -0.5e-6 * ones,
-                              "vc#branch": 0 * ones, "v(xcore.gate)": 1e-3 * ones})
+    enable = np.where((time > 2e-9) & (time < 40e-9), 1.2, 0.0)
+    gate = np.where((enable > 0) & (np.sin(OMEGA * time) > 0) & running, 1.2, 0.0)
+    high_rfin = (time > 1e-6) & (time < 1.5e-6)
+    write(folder / "pd.dat", {"time": time, "vpa#branch": np.where(high_rfin, -1e-6, -3e-6),
+                              "vd#branch": -0.5e-6 * ones, "vc#branch": -0.25e-6 * ones, "v(en)": enable,
+                              "v(xcore.gate)": gate})
+    lines = [f"gate_switch_max = {switch_gate:.6e} at= 1e-07"]
+    for cell in range(post.CELLS):
+        for kind in ("go", "gd"):
+            value = array_gate[2] if (cell, kind) == array_gate[:2] else 1e-6
+            if f"gate_{kind}_max_{cell}" != missing:
+                lines.append(f"gate_{kind}_max_{cell} = {value:.6e} at= 1e-07")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_pd_known_answer(folder, capsys):
+    pd_files(folder, switch_gate=1e-6, array_gate=(5, "gd", 0.3))
     post.pd(folder)
     result = figures(capsys)
-    assert result["idd_pd_ua"] == pytest.approx(3.5, rel=1e-3)
+    assert result["idd_pd_ua"] == pytest.approx(3.75, rel=1e-3)  # RFIN low window, 3 + 0.5 + 0.25
     assert result["ipa_pd_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert result["gate_array_pd_v"] == pytest.approx(0.3)
+    assert result["gate_switch_pd_v"] == pytest.approx(1e-6)
+    assert result["gate_pd_max_v"] == pytest.approx(0.3)
+
+
+def test_pd_takes_the_worst_gate_in_either_order(folder, capsys):
+    pd_files(folder, switch_gate=0.2, array_gate=(30, "go", 0.05))
+    post.pd(folder)
+    assert figures(capsys)["gate_pd_max_v"] == pytest.approx(0.2)
+    pd_files(folder, switch_gate=0.05, array_gate=(0, "go", 0.2))
+    post.pd(folder)
+    assert figures(capsys)["gate_pd_max_v"] == pytest.approx(0.2)
+
+
+def test_pd_missing_gate_measure_fails(folder):
+    pd_files(folder, missing="gate_go_max_17")
+    with pytest.raises(WaveformError, match="gate_go_max_17"):
+        post.pd(folder)
+
+
+def test_pd_needs_a_running_amplifier(folder):
+    pd_files(folder, running=False)
+    with pytest.raises(WaveformError, match="did not run"):
+        post.pd(folder)
+
+
+# DETSTART
+
+def detstart_files(folder, edge_settle=30e-9, ramp_settle=9.1e-6, final=0.058, order=("edge", "ramp")):
+    """Reference voltage that steps to 1.2 times its final value at enable and decays to it."""
+    log = []
+    for number, kind in enumerate(order):
+        if kind == "edge":
+            time = grid(1.05e-6, 100e-12)
+            supply = 1.2 * np.ones_like(time)
+            enable = np.where(time > 50e-9, 1.2, 0.0)
+            start, settle = 50e-9, edge_settle
+        else:
+            time = np.linspace(0.0, 12e-6, 24001)
+            supply = 1.2 * np.clip(time / 10e-6, 0.0, 1.0)
+            enable = supply
+            start, settle = 9e-6, ramp_settle - 9e-6
+        # 20 % over the final value, falling linearly to 10 % over at start + settle
+        excess = np.clip(0.2 - 0.1 * (time - start) / settle, 0.0, 0.2)
+        reference = np.where(time >= start, final * (1 + excess), 0.0)
+        reference = np.where((time >= start) & (excess < 0.1), final, reference)
+        write(folder / f"detstart{number}.dat", {"time": time, "v(vdrv)": supply, "v(det_en)": enable,
+                                                 "v(xdet.sr)": reference, "v(det)": 0.4 * enable})
+        log.append(f"detstart_case {number} {kind}")
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+def test_detstart_known_answer(folder, capsys):
+    detstart_files(folder, edge_settle=30e-9, ramp_settle=9.1e-6)
+    post.detstart(folder)
+    result = figures(capsys)
+    assert result["startup_edge_ns"] == pytest.approx(30.0, abs=0.2)
+    assert result["startup_ramp_ns"] == pytest.approx(100.0, abs=1.0)
+    assert result["startup_ns"] == pytest.approx(100.0, abs=1.0)
+    assert result["reference_edge_mv"] == pytest.approx(58.0, rel=1e-3)
+
+
+def test_detstart_takes_the_worst_case_in_either_order(folder, capsys):
+    detstart_files(folder, edge_settle=150e-9, ramp_settle=9.02e-6, order=("ramp", "edge"))
+    post.detstart(folder)
+    result = figures(capsys)
+    assert result["startup_ns"] == pytest.approx(150.0, abs=0.5)
+    assert result["startup_ramp_ns"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_detstart_reference_that_never_starts_fails(folder):
+    detstart_files(folder, final=1e-3)
+    with pytest.raises(WaveformError, match="did not start"):
+        post.detstart(folder)
+
+
+def test_detstart_missing_case_fails(folder):
+    detstart_files(folder)
+    (folder / "run.log").write_text("detstart_case 0 edge\n")
+    with pytest.raises(WaveformError, match="one edge and one ramp"):
+        post.detstart(folder)
 
 
 # SYSTEM

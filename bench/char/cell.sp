@@ -14,13 +14,13 @@ VCAS vcas 0 1.5
 VO0 ro0 0 dc 0 ac 1
 VD0 pd0 0 dc {vpa} ac 1
 VT0 th0 0 0
-X0 ro0 pd0 th0 vgate vcas vdrv 0 hulvar_cell ld=10u
+X0 ro0 pd0 th0 0 vgate vcas vdrv 0 hulvar_cell ld=10u
 
 * TH high: output branch off, drain branch on
 VO1 ro1 0 dc 0 ac 1
 VD1 pd1 0 dc {vpa} ac 1
 VT1 th1 0 {vdd}
-X1 ro1 pd1 th1 vgate vcas vdrv 0 hulvar_cell ld=10u
+X1 ro1 pd1 th1 0 vgate vcas vdrv 0 hulvar_cell ld=10u
 
 .control
 set num_threads=1
