@@ -22,8 +22,11 @@ SWEEP_FIRST, SWEEP_DWELL = 140e-9, 30e-9  # first TH edge and dwell per code
 SWEEP_START = 12e-9  # plate and peak figures start once the carrier has run 10 ns
 SWEEP_POWER_CYCLES = 9
 SWEEP_DET_SPAN = 2e-9
-SWEEPDOWN_WINDOWS = tuple([(140e-9 + (CELLS - code) * 30e-9, code) for code in range(CELLS, -1, -1)]
-                          + [(1220e-9, 0), (1250e-9, 1)])  # end of each window and its code: down, hold, up
+# end of each read window and its code: down from code 31 to 16, and from 16 to 0, held, then code 1;
+# the low run reads code 16 at 200 ns, 60 ns after its step down from code 31
+SWEEPDOWN_HIGH = tuple((140e-9 + (31 - code) * 30e-9, code) for code in range(31, 15, -1))
+SWEEPDOWN_LOW = tuple([(200e-9 + (16 - code) * 30e-9, code) for code in range(16, -1, -1)]
+                      + [(830e-9, 0), (860e-9, 1)])
 WAKE_PEAK_SPAN = 20e-9
 WAKE_STOP = 70e-9
 PD_RUN = (10e-9, 38e-9)  # EN high and the carrier running, ahead of EN falling at 40 ns
@@ -265,26 +268,29 @@ def sweep(folder):
     emit("plate_high_v", max(plates[("po", "max")], plates[("pd", "max")]))
 
 
-def sweepdown(folder):
-    """Detector steps from code 31 down to code 0, the drift while code 0 is held, and the step back up."""
-    trace = measure.read_wrdata(folder / "sweepdown.dat", ["v(rfout)", "v(det)", "v(code)"])
-    ends = [end for end, _ in SWEEPDOWN_WINDOWS]
-    codes = [code for _, code in SWEEPDOWN_WINDOWS]
-    powers = code_windows(trace, ends, codes, SWEEP_POWER_CYCLES, "sweepdown")
+def sweepdown(folder, name, windows, held):
+    """Detector steps as the code falls; with held, the drift over a held code and the step back up."""
+    trace = measure.read_wrdata(folder / f"{name}.dat", ["v(rfout)", "v(det)", "v(code)"])
+    ends = [end for end, _ in windows]
+    codes = [code for _, code in windows]
+    powers = code_windows(trace, ends, codes, SWEEP_POWER_CYCLES, name)
     levels, ripples = detector_levels(trace, ends)
-    down, held, back = levels[:CELLS + 1], levels[CELLS + 1], levels[CELLS + 2]
+    count = len(windows) - 2 if held else len(windows)
+    down = levels[:count]
     falls = [earlier - later for earlier, later in zip(down, down[1:])]
-    dbm = [measure.power_dbm(power) for power in powers[:CELLS + 1]]
+    dbm = [measure.power_dbm(power) for power in powers[:count]]
 
     for code, level in zip(codes, down):
         emit(f"det_down_code{code}_v", level)
     emit("det_falling_steps", measure.rising_steps(down[::-1]))
     emit("det_fall_step_min_mv", 1e3 * min(falls))
-    emit("det_hold_drift_mv", 1e3 * abs(held - down[-1]))
-    emit("det_return_step_mv", 1e3 * (back - held))
-    emit("det_reverse_step_min_mv", 1e3 * min(min(falls), back - held))
     emit("det_ripple_mv", 1e3 * max(ripples))
     emit("pout_falling_steps", measure.rising_steps(dbm[::-1]))
+    if held:
+        hold, back = levels[count], levels[count + 1]
+        emit("det_hold_drift_mv", 1e3 * abs(hold - down[-1]))
+        emit("det_return_step_mv", 1e3 * (back - hold))
+        emit("det_reverse_step_min_mv", 1e3 * min(min(falls), back - hold))
 
 
 WAKE_CASE = re.compile(r"^\s*wake_case\s+(\d+)\s+code\s+(\d+)\s+en_ns\s+([-+0-9.eE]+)")
@@ -416,8 +422,10 @@ def detstart(folder):
     emit("startup_ns", 1e9 * max(startup.values()))
 
 
-BENCHES = {"top": top, "sweep": sweep, "sweepdown": sweepdown, "wake": wake, "fall": fall, "pd": pd,
-           "system": system, "system_full": system, "detstart": detstart}
+BENCHES = {"top": top, "sweep": sweep, "wake": wake, "fall": fall, "pd": pd,
+           "system": system, "system_full": system, "detstart": detstart,
+           "sweepdown_high": lambda folder: sweepdown(folder, "sweepdown_high", SWEEPDOWN_HIGH, held=False),
+           "sweepdown_low": lambda folder: sweepdown(folder, "sweepdown_low", SWEEPDOWN_LOW, held=True)}
 
 
 def main(argv):

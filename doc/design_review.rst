@@ -130,3 +130,52 @@ Second reading of the plan
      - The plate bias never powers down. In power-down the gate inverters of the array run from
        VGATE, which follows EN, so every array switch is open and the bias carries no current.
      - wake bench, rows wake_plate_low and wake_plate_high; pd bench
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 24 22
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 16
+     - The detector row counts any rise, so a detector that drifts or saturates passes it, and the
+       codes only ever ascend.
+     - fixed, except the hold (pending)
+     - The sweep prints the smallest detector step and its ripple, held by rows det_step_min (at
+       least 1 mV, over three times the 0.3 mV ripple budget) and det_ripple. Two more benches step
+       the code down from 31 to 0, hold code 0 and step back up (rows det_fall_high, det_fall_low
+       and det_hold).
+     - sweep, sweepdown_high and sweepdown_low
+   * - 17
+     - When EN falls, the cell gate inverters lose their supply and leave the array gates near
+       0.3 V, and the pd bench starts with EN low so never sees it.
+     - fixed
+     - The enable gate drives a new line OFF, high while EN is low, and every cell pulls both of
+       its switch gates to VSS through two minimum NMOS devices. The pd bench now starts from a
+       running amplifier at code 16 and judges the switch gate and all 62 array gates for 2 us
+       after EN falls.
+     - pd bench, row gate_pd; fault enable_polarity
+   * - 18
+     - The detector follower sees 1.38 V from gate to drain at ff_cold.
+     - fixed
+     - The follower's drain is fed from VEN through 15.6 kohm with 1 pF to VSS, about 0.3 V below
+       VEN at its bleed current.
+     - sweep, row det_stress
+   * - 20
+     - The detector's reference is self-biased and no run shows its start-up.
+     - fixed
+     - A bench with the enable gate and the detector raises DET_EN with a fast edge, and ramps
+       VDRV over 10 us with DET_EN high.
+     - detstart bench, row det_startup
+   * - 21
+     - Harmonics in the load and the efficiency below the top code are not printed.
+     - fixed
+     - The top bench prints h2_dbc and h3_dbc at code 31, and the sweep prints the drain
+       efficiency at every code.
+     - top and sweep (figures)

@@ -190,61 +190,96 @@ def test_sweep_wrong_code_fails(folder):
 
 # SWEEPDOWN
 
-def sweepdown_trace(hold_drift=0.0, return_step=0.005, small_fall=None):
-    """Code 31 to 140 ns, then down one code per 30 ns to code 0 at 1040 ns, held to 1220 ns, then code 1."""
-    time = grid(1251e-9, 10e-12)
-    code = np.clip(31 - np.floor((time - 140e-9) / 30e-9) - 1, 0, 31)
+def sweepdown_trace(top, bottom, held=False, hold_drift=0.0, return_step=0.005, small_fall=None):
+    """Code top from `first`, then down one code per 30 ns to bottom; held for 150 ns more, then code bottom + 1.
+
+    The low run starts at code 31 and steps to code 16 at 140 ns, 60 ns ahead of its first fall.
+    """
+    first = 140e-9 if top == 31 else 200e-9
+    low_start = first + (top - 1 - bottom) * 30e-9
+    stop = low_start + 30e-9 + (180e-9 if held else 0.0)
+    time = grid(stop + 1e-9, 10e-12)
+    code = np.clip(top - np.floor((time - first) / 30e-9) - 1, bottom, top)
+    code[time < first] = top
     code[time < 140e-9] = 31
-    code[time >= 1220e-9] = 1
     det = 0.2 + 0.005 * code + 0.1e-3 * np.sin(2 * math.pi * 1e9 * time)
     if small_fall is not None:
         det = np.where(code == small_fall, det + 0.004, det)  # that code falls by only 1 mV from the one above
-    held = (time >= 1070e-9) & (time < 1220e-9)
-    det = np.where(held, det + hold_drift * (time - 1070e-9) / 150e-9, det)
-    det = np.where(time >= 1220e-9, 0.2 + hold_drift + return_step, det)
+    if held:
+        code[time >= low_start + 180e-9] = bottom + 1
+        first_read = low_start + 30e-9
+        inside = (time >= first_read) & (time < low_start + 180e-9)
+        det = np.where(inside, det + hold_drift * (time - first_read) / 150e-9, det)
+        det = np.where(time >= low_start + 180e-9, 0.2 + 0.005 * bottom + hold_drift + return_step, det)
     amplitude = 0.3 + 0.02 * code
     return {"time": time, "v(rfout)": amplitude * np.cos(OMEGA * time), "v(det)": det, "v(code)": code}
 
 
-def test_sweepdown_known_answer(folder, capsys):
-    write(folder / "sweepdown.dat", sweepdown_trace(hold_drift=0.4e-3, small_fall=20))
-    (folder / "run.log").write_text("")
-    post.sweepdown(folder)
+def run_low(folder):
+    post.sweepdown(folder, "sweepdown_low", post.SWEEPDOWN_LOW, held=True)
+
+
+def test_sweepdown_high_known_answer(folder, capsys):
+    write(folder / "sweepdown_high.dat", sweepdown_trace(31, 16, small_fall=20))
+    post.sweepdown(folder, "sweepdown_high", post.SWEEPDOWN_HIGH, held=False)
     result = figures(capsys)
-    assert result["det_falling_steps"] == 31
-    assert result["pout_falling_steps"] == 31
+    assert result["det_falling_steps"] == 15
+    assert result["pout_falling_steps"] == 15
+    assert result["det_fall_step_min_mv"] == pytest.approx(1.0, abs=0.01)
+    assert result["det_down_code31_v"] == pytest.approx(0.355, abs=1e-4)
+    assert result["det_ripple_mv"] == pytest.approx(0.2, rel=0.01)
+    assert "det_hold_drift_mv" not in result
+
+
+def test_sweepdown_low_known_answer(folder, capsys):
+    write(folder / "sweepdown_low.dat", sweepdown_trace(16, 0, held=True, hold_drift=0.4e-3, small_fall=7))
+    run_low(folder)
+    result = figures(capsys)
+    assert result["det_falling_steps"] == 16
     assert result["det_fall_step_min_mv"] == pytest.approx(1.0, abs=0.01)
     assert result["det_hold_drift_mv"] == pytest.approx(0.4, abs=0.01)
     assert result["det_return_step_mv"] == pytest.approx(5.0, abs=0.02)
     assert result["det_reverse_step_min_mv"] == pytest.approx(1.0, abs=0.01)
-    assert result["det_down_code31_v"] == pytest.approx(0.355, abs=1e-4)
-    assert result["det_ripple_mv"] == pytest.approx(0.2, rel=0.01)
+    assert result["det_down_code0_v"] == pytest.approx(0.2, abs=1e-4)
 
 
 def test_sweepdown_drift_either_way_and_the_return_step(folder, capsys):
-    write(folder / "sweepdown.dat", sweepdown_trace(hold_drift=-0.7e-3, return_step=0.0005))
-    (folder / "run.log").write_text("")
-    post.sweepdown(folder)
+    write(folder / "sweepdown_low.dat", sweepdown_trace(16, 0, held=True, hold_drift=-0.7e-3, return_step=0.0005))
+    run_low(folder)
     result = figures(capsys)
     assert result["det_hold_drift_mv"] == pytest.approx(0.7, abs=0.01)
     assert result["det_reverse_step_min_mv"] == pytest.approx(0.5, abs=0.02)  # the return step is the smaller
 
 
+def test_sweepdown_rising_step_counts_against(folder, capsys):
+    trace = sweepdown_trace(31, 16)
+    trace["v(det)"] = np.where(trace["v(code)"] == 25, trace["v(det)"] + 0.012, trace["v(det)"])
+    write(folder / "sweepdown_high.dat", trace)
+    post.sweepdown(folder, "sweepdown_high", post.SWEEPDOWN_HIGH, held=False)
+    result = figures(capsys)
+    assert result["det_falling_steps"] == 14
+    assert result["det_fall_step_min_mv"] == pytest.approx(-7.0, abs=0.01)
+
+
 def test_sweepdown_short_run_fails(folder):
-    trace = sweepdown_trace()
-    keep = trace["time"] < 1200e-9
-    trace = {name: values[keep] for name, values in trace.items()}
-    write(folder / "sweepdown.dat", trace)
+    trace = sweepdown_trace(16, 0, held=True)
+    keep = trace["time"] < 820e-9
+    write(folder / "sweepdown_low.dat", {name: values[keep] for name, values in trace.items()})
     with pytest.raises(WaveformError, match="outside the data"):
-        post.sweepdown(folder)
+        run_low(folder)
 
 
 def test_sweepdown_wrong_code_fails(folder):
-    trace = sweepdown_trace()
+    trace = sweepdown_trace(16, 0, held=True)
     trace["v(code)"] = np.minimum(trace["v(code)"] + 1, 31)
-    write(folder / "sweepdown.dat", trace)
+    write(folder / "sweepdown_low.dat", trace)
     with pytest.raises(WaveformError, match="sees code"):
-        post.sweepdown(folder)
+        run_low(folder)
+
+
+def test_sweepdown_missing_trace_fails(folder):
+    with pytest.raises(WaveformError, match="cannot read"):
+        run_low(folder)
 
 
 # WAKE

@@ -1,4 +1,4 @@
-* hulvar sweepdown: detector level stepping down from code 31 to code 0, held, then one step up
+* hulvar sweepdown_high: detector level stepping down from code 31 to code 16
 .include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
@@ -11,43 +11,42 @@ VRF rfin_s 0 pulse(0 {vdd} {trf} 50p 50p 0.50556n 1.11111n)
 Rrf rfin_s rfin 50
 
 * ENABLE, TEST MODE AND CODE
-* code 31 covers the detector's start-up to 140n, then code k is held from 140n + (30-k)*30n;
-* code 0 is held from 1040n to 1220n and code 1 from 1220n
+* code 31 covers the detector's start-up to 140n, then code k is held from 140n + (30-k)*30n
 VEN en_s 0 pwl(0 0 2n 0 2.1n {vdd})
 Ren en_s en 1k
 VDE de_s 0 pwl(0 0 2n 0 2.1n {vdd})
 Rde de_s det_en 1k
-Vth0 th0_s 0 pwl(0 {vdd} 1040n {vdd} 1040.1n 0 1220n 0 1220.1n {vdd})
+Vth0 th0_s 0 {vdd}
 Rth0 th0_s th0 1k
-Vth1 th1_s 0 pwl(0 {vdd} 1010n {vdd} 1010.1n 0)
+Vth1 th1_s 0 {vdd}
 Rth1 th1_s th1 1k
-Vth2 th2_s 0 pwl(0 {vdd} 980n {vdd} 980.1n 0)
+Vth2 th2_s 0 {vdd}
 Rth2 th2_s th2 1k
-Vth3 th3_s 0 pwl(0 {vdd} 950n {vdd} 950.1n 0)
+Vth3 th3_s 0 {vdd}
 Rth3 th3_s th3 1k
-Vth4 th4_s 0 pwl(0 {vdd} 920n {vdd} 920.1n 0)
+Vth4 th4_s 0 {vdd}
 Rth4 th4_s th4 1k
-Vth5 th5_s 0 pwl(0 {vdd} 890n {vdd} 890.1n 0)
+Vth5 th5_s 0 {vdd}
 Rth5 th5_s th5 1k
-Vth6 th6_s 0 pwl(0 {vdd} 860n {vdd} 860.1n 0)
+Vth6 th6_s 0 {vdd}
 Rth6 th6_s th6 1k
-Vth7 th7_s 0 pwl(0 {vdd} 830n {vdd} 830.1n 0)
+Vth7 th7_s 0 {vdd}
 Rth7 th7_s th7 1k
-Vth8 th8_s 0 pwl(0 {vdd} 800n {vdd} 800.1n 0)
+Vth8 th8_s 0 {vdd}
 Rth8 th8_s th8 1k
-Vth9 th9_s 0 pwl(0 {vdd} 770n {vdd} 770.1n 0)
+Vth9 th9_s 0 {vdd}
 Rth9 th9_s th9 1k
-Vth10 th10_s 0 pwl(0 {vdd} 740n {vdd} 740.1n 0)
+Vth10 th10_s 0 {vdd}
 Rth10 th10_s th10 1k
-Vth11 th11_s 0 pwl(0 {vdd} 710n {vdd} 710.1n 0)
+Vth11 th11_s 0 {vdd}
 Rth11 th11_s th11 1k
-Vth12 th12_s 0 pwl(0 {vdd} 680n {vdd} 680.1n 0)
+Vth12 th12_s 0 {vdd}
 Rth12 th12_s th12 1k
-Vth13 th13_s 0 pwl(0 {vdd} 650n {vdd} 650.1n 0)
+Vth13 th13_s 0 {vdd}
 Rth13 th13_s th13 1k
-Vth14 th14_s 0 pwl(0 {vdd} 620n {vdd} 620.1n 0)
+Vth14 th14_s 0 {vdd}
 Rth14 th14_s th14 1k
-Vth15 th15_s 0 pwl(0 {vdd} 590n {vdd} 590.1n 0)
+Vth15 th15_s 0 {vdd}
 Rth15 th15_s th15 1k
 Vth16 th16_s 0 pwl(0 {vdd} 560n {vdd} 560.1n 0)
 Rth16 th16_s th16 1k
@@ -91,7 +90,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(rfout) v(det) v(code)
-tran 10p 1250n 0 10p
-wrdata sweepdown.dat v(rfout) v(det) v(code)
+tran 10p 590n 0 10p
+wrdata sweepdown_high.dat v(rfout) v(det) v(code)
 .endc
 .end
