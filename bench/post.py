@@ -198,17 +198,16 @@ DETECTOR_DEVICES = (
 
 
 def terminal_stress(trace, devices, t0, t1):
-    """Highest gate-drain, gate-source or drain-source voltage of any device over [t0, t1], and its device."""
+    """Highest gate-drain, gate-source or drain-source voltage of any of the devices over [t0, t1]."""
     time = trace["time"]
-    worst, where = -math.inf, None
-    for name, *nodes in devices:
+    worst = -math.inf
+    for _, *nodes in devices:
         values = [trace[node] if node != "0" else 0.0 * time for node in nodes]
         for first, second in ((0, 1), (1, 2), (0, 2)):
             difference = values[first] - values[second]
-            stress = max(measure.window_peak(time, difference, t0, t1), -measure.window_min(time, difference, t0, t1))
-            if stress > worst:
-                worst, where = stress, name
-    return worst, where
+            worst = max(worst, measure.window_peak(time, difference, t0, t1),
+                        -measure.window_min(time, difference, t0, t1))
+    return worst
 
 
 def detector_levels(trace, ends):
@@ -232,7 +231,7 @@ def sweep(folder):
     drains = [supply_power(trace, "v(vpa_b)", "vpa#branch", end - EDGE_GUARD - SWEEP_POWER_CYCLES * PERIOD,
                            end - EDGE_GUARD) for end in ends]
     levels, ripples = detector_levels(trace, ends)
-    stress, _ = terminal_stress(trace, DETECTOR_DEVICES, SWEEP_START, ends[-1])
+    stress = terminal_stress(trace, DETECTOR_DEVICES, SWEEP_START, ends[-1])
     threshold = 0.5 * measure.window_mean(time, trace["v(vdrv_b)"], SWEEP_START, ends[-1])
     turn_on = [abs(turn_on_voltages(trace, end - EDGE_GUARD - SWEEP_POWER_CYCLES * PERIOD, end - EDGE_GUARD,
                                     threshold)).max() for end in ends]

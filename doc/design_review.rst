@@ -134,6 +134,9 @@ Second reading of the plan
 Review of the first cut
 -----------------------
 
+Figures in this table come from the schematic, in single-corner runs of the named benches on the
+first cut with the fixes below.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 36 14 24 22
@@ -149,8 +152,10 @@ Review of the first cut
      - fixed, except the hold (pending)
      - The sweep prints the smallest detector step and its ripple, held by rows det_step_min (at
        least 1 mV, over three times the 0.3 mV ripple budget) and det_ripple. Two more benches step
-       the code down from 31 to 0, hold code 0 and step back up (rows det_fall_high, det_fall_low
-       and det_hold).
+       the code down from 31 to 0, hold code 0 for 150 ns and step back up (rows det_fall_high,
+       det_fall_low and det_hold). At tt the smallest rise is 2.15 mV with 0.09 mV of ripple, and
+       the smallest fall 2.09 mV. DET read 30 ns after the last fall is still 0.66 mV above its
+       final level, which it reaches 60 ns after the step, so row det_hold is not met yet.
      - sweep, sweepdown_high and sweepdown_low
    * - 17
      - When EN falls, the cell gate inverters lose their supply and leave the array gates near
@@ -159,23 +164,26 @@ Review of the first cut
      - The enable gate drives a new line OFF, high while EN is low, and every cell pulls both of
        its switch gates to VSS through two minimum NMOS devices. The pd bench now starts from a
        running amplifier at code 16 and judges the switch gate and all 62 array gates for 2 us
-       after EN falls.
+       after EN falls. Without the pull-downs the drain-switch gates sit at 0.47 V (tt), with them
+       every gate stays under 1.8 mV at tt, ss_hot and ff_cold.
      - pd bench, row gate_pd; fault enable_polarity
    * - 18
      - The detector follower sees 1.38 V from gate to drain at ff_cold.
      - fixed
      - The follower's drain is fed from VEN through 15.6 kohm with 1 pF to VSS, about 0.3 V below
-       VEN at its bleed current.
+       VEN at its bleed current. Its gate-to-drain voltage falls to 1.03 V at ff_cold
+       (bench/char/detector.sp with the RFOUT peak at 0.95 V).
      - sweep, row det_stress
    * - 20
      - The detector's reference is self-biased and no run shows its start-up.
      - fixed
      - A bench with the enable gate and the detector raises DET_EN with a fast edge, and ramps
-       VDRV over 10 us with DET_EN high.
+       VDRV over 10 us with DET_EN high. The reference settles within 11 to 17 ns of the edge at
+       every corner and is already within 10 % when the ramp reaches 90 %.
      - detstart bench, row det_startup
    * - 21
      - Harmonics in the load and the efficiency below the top code are not printed.
      - fixed
-     - The top bench prints h2_dbc and h3_dbc at code 31, and the sweep prints the drain
-       efficiency at every code.
+     - The top bench prints h2_dbc and h3_dbc at code 31 (-8.9 and -25.1 dBc at tt), and the
+       sweep prints the drain efficiency at every code (5.3 % at code 0 to 40.2 % at code 31, tt).
      - top and sweep (figures)
