@@ -153,8 +153,8 @@ first cut with the fixes below.
      - The sweep prints the smallest detector step and its ripple, held by rows det_step_min (at
        least 1 mV, over three times the 0.3 mV ripple budget) and det_ripple. Two more benches step
        the code down from 31 to 0, hold code 0 for 150 ns and step back up (rows det_fall_high,
-       det_fall_low and det_hold). At tt the smallest rise is 2.15 mV with 0.09 mV of ripple, and
-       the smallest fall 2.09 mV. DET read 30 ns after the last fall is still 0.66 mV above its
+       det_fall_low and det_hold). The smallest rise is 2.15 mV at tt and 1.96 mV at ff_cold, with
+       0.09 and 0.22 mV of ripple, and the smallest fall is 2.09 mV at tt. DET read 30 ns after the last fall is still 0.66 mV above its
        final level, which it reaches 60 ns after the step, so row det_hold is not met yet.
      - sweep, sweepdown_high and sweepdown_low
    * - 17
@@ -171,8 +171,8 @@ first cut with the fixes below.
      - The detector follower sees 1.38 V from gate to drain at ff_cold.
      - fixed
      - The follower's drain is fed from VEN through 15.6 kohm with 1 pF to VSS, about 0.3 V below
-       VEN at its bleed current. Its gate-to-drain voltage falls to 1.03 V at ff_cold
-       (bench/char/detector.sp with the RFOUT peak at 0.95 V).
+       VEN at its bleed current. The worst detector stress in the sweep is 0.89 V at tt and
+       0.97 V at ff_cold.
      - sweep, row det_stress
    * - 20
      - The detector's reference is self-biased and no run shows its start-up.
