@@ -154,8 +154,9 @@ first cut with the fixes below.
        least 1 mV, over three times the 0.3 mV ripple budget) and det_ripple. Two more benches step
        the code down from 31 to 0, hold code 0 for 150 ns and step back up (rows det_fall_high,
        det_fall_low and det_hold). The smallest rise is 2.15 mV at tt and 1.96 mV at ff_cold, with
-       0.09 and 0.22 mV of ripple, and the smallest fall is 2.09 mV at tt. DET read 30 ns after the last fall is still 0.66 mV above its
-       final level, which it reaches 60 ns after the step, so row det_hold is not met yet.
+       0.09 and 0.22 mV of ripple, and the smallest fall is 2.09 mV at tt. DET read 30 ns after the last fall is still 0.66 mV (tt) to
+       0.80 mV (ss_hot) above its final level, which it reaches 60 ns after the step, so row
+       det_hold is not met yet.
      - sweep, sweepdown_high and sweepdown_low
    * - 17
      - When EN falls, the cell gate inverters lose their supply and leave the array gates near
