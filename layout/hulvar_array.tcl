@@ -32,7 +32,8 @@ set shift [expr {max(0.0, $device_x + $widest + 1.5 - [dict get $right_trunks VS
 dict for {net x} $right_trunks {dict set right_trunks $net [expr {$x + $shift}]}
 set plate_x [expr {$plate_x + $shift}]
 set plate_end [expr {$plate_x + ([lindex $output_plate 1] + 1 + [lindex $drain_plate 1]) * $plate_pitch + 1.5}]
-set pitch [expr {max($pitch + $shift, $output_mim + 1.2 + 10.0, $plate_end)}]
+# the pitch stays on a 0.5 um grid, so every slice snaps alike
+set pitch [expr {ceil(2.0 * max($pitch + $shift, $output_mim + 1.2 + 10.0, $plate_end)) / 2.0}]
 
 # HELPERS
 proc snap {value} {
