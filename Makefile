@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout extract layout-plot test logic signoff clean
+.PHONY: all rtl array layout extract merged layout-plot test logic signoff clean
 
 all: rtl array
 
@@ -40,6 +40,10 @@ build/layout/hulvar_array.gds: layout/hulvar_array.tcl build/design/hulvar_array
 extract: layout
 	$(SIGNOFF) extract signoff/hulvar_array.toml
 
+# the core benches simulate this reduction of the extraction (signoff/hulvar.toml)
+merged: extract
+	$(PYTHON) layout/merge.py build/extracted/hulvar_array.spice build/extracted/hulvar_array_merged.spice
+
 # doc/hulvar_array.png is committed; this redraws it
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/hulvar_array.gds doc/hulvar_array.png
@@ -52,7 +56,7 @@ logic:
 	bash tests/logic/run_logic.sh build/logic
 
 # SIGN-OFF
-signoff: rtl array layout
+signoff: rtl array merged
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,109 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import merge  # noqa: E402
+
+HEAD = ".subckt hulvar_array RFOUT PA_D VSS"
+TAIL = ".ends hulvar_array"
+
+
+def netlist(*lines):
+    return "\n".join([HEAD, *lines, TAIL]) + "\n"
+
+
+def devices(text, model):
+    return [line for line in text.splitlines() if f" {model} " in line]
+
+
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            _, first, second, value = line.split()
+            found[tuple(sorted((first, second)))] = float(value)
+    return found
+
+
+def value(line, key):
+    return re.search(rf"\b{key}=(\S+)", line).group(1)
+
+
+def test_parallel_fingers_become_one_device():
+    text = merge.merge(netlist(
+        "X0 PA_D g VSS VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=8u l=0.45u pre_layout=0",
+        "X1 VSS g PA_D VSS sg13_hv_nmos ad=3p pd=10u as=5p ps=12u w=8u l=0.45u pre_layout=0"))
+    (line,) = devices(text, "sg13_hv_nmos")
+    assert line.startswith("X0 PA_D g VSS VSS ")
+    assert value(line, "w") == "16u" and value(line, "ng") == "2"
+    # the second finger's source is on PA_D, so its as counts as drain area
+    assert value(line, "ad") == "6p" and value(line, "as") == "5p"
+    assert value(line, "pd") == "16u" and value(line, "ps") == "16u"
+
+
+def test_fingers_on_other_gates_stay_apart():
+    text = merge.merge(netlist(
+        "X0 PA_D g1 VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=8u l=0.45u",
+        "X1 PA_D g2 VSS VSS sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=8u l=0.45u"))
+    assert len(devices(text, "sg13_hv_nmos")) == 2
+
+
+def test_resistor_legs_join_and_their_joint_capacitance_moves_to_the_ends():
+    text = merge.merge(netlist(
+        "X0 a joint VSS rppd l=20u w=0.5u",
+        "X1 joint b VSS rppd l=30u w=0.5u",
+        "X2 a PA_D VSS sg13_hv_nmos w=1u l=0.45u",
+        "X3 b RFOUT VSS sg13_hv_nmos w=1u l=0.45u",
+        "C0 joint VSS 4e-15"))
+    (line,) = devices(text, "rppd")
+    assert {line.split()[1], line.split()[2]} == {"a", "b"}
+    assert value(line, "l") == "50u"
+    caps = capacitors(text)
+    assert caps[("VSS", "a")] == pytest.approx(2e-15)
+    assert caps[("VSS", "b")] == pytest.approx(2e-15)
+    assert "joint" not in text
+
+
+def test_floating_metal_becomes_series_load_to_ground():
+    text = merge.merge(netlist(
+        "Rfloat0 island 0 1e15",
+        "C0 PA_D island 1e-15",
+        "C1 island VSS 3e-15"))
+    caps = capacitors(text)
+    assert caps == {("PA_D", "VSS"): pytest.approx(0.75e-15)}
+    assert "island" not in text
+
+
+def test_small_coupling_goes_to_ground_at_both_ends():
+    caps = capacitors(merge.merge(netlist("C0 PA_D RFOUT 5e-17", "C1 PA_D RFOUT 2e-17", "C2 PA_D VSS 1e-15")))
+    assert caps == {("PA_D", "VSS"): pytest.approx(1.07e-15), ("RFOUT", "VSS"): pytest.approx(0.07e-15)}
+
+
+def test_large_coupling_is_kept():
+    caps = capacitors(merge.merge(netlist("C0 PA_D RFOUT 2e-15")))
+    assert caps == {("PA_D", "RFOUT"): pytest.approx(2e-15)}
+
+
+@pytest.mark.parametrize("lines", [
+    ["C0 PA_D 1e-15"],
+    ["C0 PA_D RFOUT one"],
+    ["X0 a b VSS rppd l=20u w=0.5u m=2"],
+    ["X0 PA_D g VSS VSS sg13_hv_nmos w=8u"],
+    ["X0 PA_D g VSS VSS sg13_hv_nmos w=8u l=0.45u", "+ ad=1p"],
+    ["Rfloat0 island VSS 1e15"],
+])
+def test_garbled_netlist_fails(lines):
+    with pytest.raises(merge.NetlistError):
+        merge.merge(netlist(*lines))
+
+
+def test_netlist_without_subcircuit_fails():
+    with pytest.raises(merge.NetlistError):
+        merge.merge("C0 PA_D VSS 1e-15\n")
+
+
+def test_missing_file_fails(tmp_path):
+    assert merge.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
