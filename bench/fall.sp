@@ -82,14 +82,14 @@ Xcore rfin en det_en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13
 
 .control
 set num_threads=1
-save v(pa_d) v(xcore.xarr.x0.pd) v(xcore.xarr.x1.pd) v(xcore.xarr.x2.pd) v(xcore.xarr.x3.pd) v(xcore.xarr.x4.pd) v(xcore.xarr.x5.pd) v(xcore.xarr.x6.pd) v(xcore.xarr.x7.pd) v(xcore.xarr.x8.pd) v(xcore.xarr.x9.pd) v(xcore.xarr.x10.pd) v(xcore.xarr.x11.pd) v(xcore.xarr.x12.pd) v(xcore.xarr.x13.pd) v(xcore.xarr.x14.pd) v(xcore.xarr.x15.pd) v(xcore.xarr.x16.pd) v(xcore.xarr.x17.pd) v(xcore.xarr.x18.pd) v(xcore.xarr.x19.pd) v(xcore.xarr.x20.pd) v(xcore.xarr.x21.pd) v(xcore.xarr.x22.pd) v(xcore.xarr.x23.pd) v(xcore.xarr.x24.pd) v(xcore.xarr.x25.pd) v(xcore.xarr.x26.pd) v(xcore.xarr.x27.pd) v(xcore.xarr.x28.pd) v(xcore.xarr.x29.pd) v(xcore.xarr.x30.pd)
+save v(pa_d) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_pd)
 alterparam tfall=40.00n
 reset
 tran 10p 100n 0 10p
 echo "fall_case 0 tfall_ns 40.00"
 meas tran fall_vpeak_0 max v(pa_d) from=40.00n to=100n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran pd_min_0_$cell min v(xcore.xarr.x{$cell}.pd) from=40.00n to=100n
+  meas tran pd_min_0_$cell min v(xcore.xarr.x{$cell}_pd) from=40.00n to=100n
 end
 alterparam tfall=40.28n
 reset
@@ -97,7 +97,7 @@ tran 10p 100n 0 10p
 echo "fall_case 1 tfall_ns 40.28"
 meas tran fall_vpeak_1 max v(pa_d) from=40.28n to=100n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran pd_min_1_$cell min v(xcore.xarr.x{$cell}.pd) from=40.28n to=100n
+  meas tran pd_min_1_$cell min v(xcore.xarr.x{$cell}_pd) from=40.28n to=100n
 end
 alterparam tfall=40.56n
 reset
@@ -105,7 +105,7 @@ tran 10p 100n 0 10p
 echo "fall_case 2 tfall_ns 40.56"
 meas tran fall_vpeak_2 max v(pa_d) from=40.56n to=100n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran pd_min_2_$cell min v(xcore.xarr.x{$cell}.pd) from=40.56n to=100n
+  meas tran pd_min_2_$cell min v(xcore.xarr.x{$cell}_pd) from=40.56n to=100n
 end
 alterparam tfall=40.83n
 reset
@@ -113,7 +113,7 @@ tran 10p 100n 0 10p
 echo "fall_case 3 tfall_ns 40.83"
 meas tran fall_vpeak_3 max v(pa_d) from=40.83n to=100n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran pd_min_3_$cell min v(xcore.xarr.x{$cell}.pd) from=40.83n to=100n
+  meas tran pd_min_3_$cell min v(xcore.xarr.x{$cell}_pd) from=40.83n to=100n
 end
 .endc
 .end

@@ -87,15 +87,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save vpa#branch vd#branch vc#branch v(en) v(xcore.gate) v(vpa_b) v(vdrv_b) v(vcas_b) v(xcore.off) v(xcore.vgate) v(xcore.xarr.x0.go) v(xcore.xarr.x0.gd) v(xcore.xarr.x1.go) v(xcore.xarr.x1.gd) v(xcore.xarr.x2.go) v(xcore.xarr.x2.gd) v(xcore.xarr.x3.go) v(xcore.xarr.x3.gd) v(xcore.xarr.x4.go) v(xcore.xarr.x4.gd) v(xcore.xarr.x5.go) v(xcore.xarr.x5.gd) v(xcore.xarr.x6.go) v(xcore.xarr.x6.gd) v(xcore.xarr.x7.go) v(xcore.xarr.x7.gd) v(xcore.xarr.x8.go) v(xcore.xarr.x8.gd) v(xcore.xarr.x9.go) v(xcore.xarr.x9.gd) v(xcore.xarr.x10.go) v(xcore.xarr.x10.gd) v(xcore.xarr.x11.go) v(xcore.xarr.x11.gd) v(xcore.xarr.x12.go) v(xcore.xarr.x12.gd) v(xcore.xarr.x13.go) v(xcore.xarr.x13.gd) v(xcore.xarr.x14.go) v(xcore.xarr.x14.gd) v(xcore.xarr.x15.go) v(xcore.xarr.x15.gd) v(xcore.xarr.x16.go) v(xcore.xarr.x16.gd) v(xcore.xarr.x17.go) v(xcore.xarr.x17.gd) v(xcore.xarr.x18.go) v(xcore.xarr.x18.gd) v(xcore.xarr.x19.go) v(xcore.xarr.x19.gd) v(xcore.xarr.x20.go) v(xcore.xarr.x20.gd) v(xcore.xarr.x21.go) v(xcore.xarr.x21.gd) v(xcore.xarr.x22.go) v(xcore.xarr.x22.gd) v(xcore.xarr.x23.go) v(xcore.xarr.x23.gd) v(xcore.xarr.x24.go) v(xcore.xarr.x24.gd) v(xcore.xarr.x25.go) v(xcore.xarr.x25.gd) v(xcore.xarr.x26.go) v(xcore.xarr.x26.gd) v(xcore.xarr.x27.go) v(xcore.xarr.x27.gd) v(xcore.xarr.x28.go) v(xcore.xarr.x28.gd) v(xcore.xarr.x29.go) v(xcore.xarr.x29.gd) v(xcore.xarr.x30.go) v(xcore.xarr.x30.gd)
+save vpa#branch vd#branch vc#branch v(en) v(xcore.gate) v(vpa_b) v(vdrv_b) v(vcas_b) v(xcore.off) v(xcore.vgate) v(xcore.xarr.x0_go) v(xcore.xarr.x0_gd) v(xcore.xarr.x1_go) v(xcore.xarr.x1_gd) v(xcore.xarr.x2_go) v(xcore.xarr.x2_gd) v(xcore.xarr.x3_go) v(xcore.xarr.x3_gd) v(xcore.xarr.x4_go) v(xcore.xarr.x4_gd) v(xcore.xarr.x5_go) v(xcore.xarr.x5_gd) v(xcore.xarr.x6_go) v(xcore.xarr.x6_gd) v(xcore.xarr.x7_go) v(xcore.xarr.x7_gd) v(xcore.xarr.x8_go) v(xcore.xarr.x8_gd) v(xcore.xarr.x9_go) v(xcore.xarr.x9_gd) v(xcore.xarr.x10_go) v(xcore.xarr.x10_gd) v(xcore.xarr.x11_go) v(xcore.xarr.x11_gd) v(xcore.xarr.x12_go) v(xcore.xarr.x12_gd) v(xcore.xarr.x13_go) v(xcore.xarr.x13_gd) v(xcore.xarr.x14_go) v(xcore.xarr.x14_gd) v(xcore.xarr.x15_go) v(xcore.xarr.x15_gd) v(xcore.xarr.x16_go) v(xcore.xarr.x16_gd) v(xcore.xarr.x17_go) v(xcore.xarr.x17_gd) v(xcore.xarr.x18_go) v(xcore.xarr.x18_gd) v(xcore.xarr.x19_go) v(xcore.xarr.x19_gd) v(xcore.xarr.x20_go) v(xcore.xarr.x20_gd) v(xcore.xarr.x21_go) v(xcore.xarr.x21_gd) v(xcore.xarr.x22_go) v(xcore.xarr.x22_gd) v(xcore.xarr.x23_go) v(xcore.xarr.x23_gd) v(xcore.xarr.x24_go) v(xcore.xarr.x24_gd) v(xcore.xarr.x25_go) v(xcore.xarr.x25_gd) v(xcore.xarr.x26_go) v(xcore.xarr.x26_gd) v(xcore.xarr.x27_go) v(xcore.xarr.x27_gd) v(xcore.xarr.x28_go) v(xcore.xarr.x28_gd) v(xcore.xarr.x29_go) v(xcore.xarr.x29_gd) v(xcore.xarr.x30_go) v(xcore.xarr.x30_gd)
 * the carrier stops at 52 ns; the steps may then grow to 2 ns
 tran 10p 2.05u 0 2n
 wrdata pd.dat vpa#branch vd#branch vc#branch v(en) v(xcore.gate) v(xcore.off) v(xcore.vgate)
 * every gate is judged from 20 ns after EN falls to the end
 meas tran gate_switch_max max v(xcore.gate) from=60n to=2.05u
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran gate_go_max_$cell max v(xcore.xarr.x{$cell}.go) from=60n to=2.05u
-  meas tran gate_gd_max_$cell max v(xcore.xarr.x{$cell}.gd) from=60n to=2.05u
+  meas tran gate_go_max_$cell max v(xcore.xarr.x{$cell}_go) from=60n to=2.05u
+  meas tran gate_gd_max_$cell max v(xcore.xarr.x{$cell}_gd) from=60n to=2.05u
 end
 .endc
 .end

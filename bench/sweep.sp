@@ -89,164 +89,164 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b) vpa#branch v(vpa_b) v(xcore.xdet.ven) v(xcore.xdet.fd) v(xcore.xdet.gate) v(xcore.xdet.hold) v(xcore.xdet.nb) v(xcore.xdet.filt) v(xcore.xdet.pb) v(xcore.xarr.x0.po) v(xcore.xarr.x0.pd) v(xcore.xarr.x1.po) v(xcore.xarr.x1.pd) v(xcore.xarr.x2.po) v(xcore.xarr.x2.pd) v(xcore.xarr.x3.po) v(xcore.xarr.x3.pd) v(xcore.xarr.x4.po) v(xcore.xarr.x4.pd) v(xcore.xarr.x5.po) v(xcore.xarr.x5.pd) v(xcore.xarr.x6.po) v(xcore.xarr.x6.pd) v(xcore.xarr.x7.po) v(xcore.xarr.x7.pd) v(xcore.xarr.x8.po) v(xcore.xarr.x8.pd) v(xcore.xarr.x9.po) v(xcore.xarr.x9.pd) v(xcore.xarr.x10.po) v(xcore.xarr.x10.pd) v(xcore.xarr.x11.po) v(xcore.xarr.x11.pd) v(xcore.xarr.x12.po) v(xcore.xarr.x12.pd) v(xcore.xarr.x13.po) v(xcore.xarr.x13.pd) v(xcore.xarr.x14.po) v(xcore.xarr.x14.pd) v(xcore.xarr.x15.po) v(xcore.xarr.x15.pd) v(xcore.xarr.x16.po) v(xcore.xarr.x16.pd) v(xcore.xarr.x17.po) v(xcore.xarr.x17.pd) v(xcore.xarr.x18.po) v(xcore.xarr.x18.pd) v(xcore.xarr.x19.po) v(xcore.xarr.x19.pd) v(xcore.xarr.x20.po) v(xcore.xarr.x20.pd) v(xcore.xarr.x21.po) v(xcore.xarr.x21.pd) v(xcore.xarr.x22.po) v(xcore.xarr.x22.pd) v(xcore.xarr.x23.po) v(xcore.xarr.x23.pd) v(xcore.xarr.x24.po) v(xcore.xarr.x24.pd) v(xcore.xarr.x25.po) v(xcore.xarr.x25.pd) v(xcore.xarr.x26.po) v(xcore.xarr.x26.pd) v(xcore.xarr.x27.po) v(xcore.xarr.x27.pd) v(xcore.xarr.x28.po) v(xcore.xarr.x28.pd) v(xcore.xarr.x29.po) v(xcore.xarr.x29.pd) v(xcore.xarr.x30.po) v(xcore.xarr.x30.pd)
+save v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b) vpa#branch v(vpa_b) v(xcore.xdet.ven) v(xcore.xdet.fd) v(xcore.xdet.gate) v(xcore.xdet.hold) v(xcore.xdet.nb) v(xcore.xdet.filt) v(xcore.xdet.pb) v(xcore.xarr.x0_po) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_po) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_po) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_po) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_po) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_po) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_po) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_po) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_po) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_po) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_po) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_po) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_po) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_po) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_po) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_po) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_po) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_po) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_po) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_po) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_po) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_po) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_po) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_po) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_po) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_po) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_po) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_po) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_po) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_po) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_po) v(xcore.xarr.x30_pd)
 tran 10p 1070n 0 10p
 wrdata sweep.dat v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b) vpa#branch v(vpa_b) v(xcore.xdet.ven) v(xcore.xdet.fd) v(xcore.xdet.gate) v(xcore.xdet.hold) v(xcore.xdet.nb) v(xcore.xdet.filt) v(xcore.xdet.pb)
 * each plate is judged while its switch is open: output plates after their line rises, drain plates before
-meas tran po_min_0 min v(xcore.xarr.x0.po) from=140n to=1070n
-meas tran po_max_0 max v(xcore.xarr.x0.po) from=140n to=1070n
-meas tran po_settled_min_0 min v(xcore.xarr.x0.po) from=160n to=1070n
-meas tran pd_min_0 min v(xcore.xarr.x0.pd) from=12n to=140n
-meas tran pd_max_0 max v(xcore.xarr.x0.pd) from=12n to=140n
-meas tran po_min_1 min v(xcore.xarr.x1.po) from=170n to=1070n
-meas tran po_max_1 max v(xcore.xarr.x1.po) from=170n to=1070n
-meas tran po_settled_min_1 min v(xcore.xarr.x1.po) from=190n to=1070n
-meas tran pd_min_1 min v(xcore.xarr.x1.pd) from=12n to=170n
-meas tran pd_max_1 max v(xcore.xarr.x1.pd) from=12n to=170n
-meas tran po_min_2 min v(xcore.xarr.x2.po) from=200n to=1070n
-meas tran po_max_2 max v(xcore.xarr.x2.po) from=200n to=1070n
-meas tran po_settled_min_2 min v(xcore.xarr.x2.po) from=220n to=1070n
-meas tran pd_min_2 min v(xcore.xarr.x2.pd) from=12n to=200n
-meas tran pd_max_2 max v(xcore.xarr.x2.pd) from=12n to=200n
-meas tran po_min_3 min v(xcore.xarr.x3.po) from=230n to=1070n
-meas tran po_max_3 max v(xcore.xarr.x3.po) from=230n to=1070n
-meas tran po_settled_min_3 min v(xcore.xarr.x3.po) from=250n to=1070n
-meas tran pd_min_3 min v(xcore.xarr.x3.pd) from=12n to=230n
-meas tran pd_max_3 max v(xcore.xarr.x3.pd) from=12n to=230n
-meas tran po_min_4 min v(xcore.xarr.x4.po) from=260n to=1070n
-meas tran po_max_4 max v(xcore.xarr.x4.po) from=260n to=1070n
-meas tran po_settled_min_4 min v(xcore.xarr.x4.po) from=280n to=1070n
-meas tran pd_min_4 min v(xcore.xarr.x4.pd) from=12n to=260n
-meas tran pd_max_4 max v(xcore.xarr.x4.pd) from=12n to=260n
-meas tran po_min_5 min v(xcore.xarr.x5.po) from=290n to=1070n
-meas tran po_max_5 max v(xcore.xarr.x5.po) from=290n to=1070n
-meas tran po_settled_min_5 min v(xcore.xarr.x5.po) from=310n to=1070n
-meas tran pd_min_5 min v(xcore.xarr.x5.pd) from=12n to=290n
-meas tran pd_max_5 max v(xcore.xarr.x5.pd) from=12n to=290n
-meas tran po_min_6 min v(xcore.xarr.x6.po) from=320n to=1070n
-meas tran po_max_6 max v(xcore.xarr.x6.po) from=320n to=1070n
-meas tran po_settled_min_6 min v(xcore.xarr.x6.po) from=340n to=1070n
-meas tran pd_min_6 min v(xcore.xarr.x6.pd) from=12n to=320n
-meas tran pd_max_6 max v(xcore.xarr.x6.pd) from=12n to=320n
-meas tran po_min_7 min v(xcore.xarr.x7.po) from=350n to=1070n
-meas tran po_max_7 max v(xcore.xarr.x7.po) from=350n to=1070n
-meas tran po_settled_min_7 min v(xcore.xarr.x7.po) from=370n to=1070n
-meas tran pd_min_7 min v(xcore.xarr.x7.pd) from=12n to=350n
-meas tran pd_max_7 max v(xcore.xarr.x7.pd) from=12n to=350n
-meas tran po_min_8 min v(xcore.xarr.x8.po) from=380n to=1070n
-meas tran po_max_8 max v(xcore.xarr.x8.po) from=380n to=1070n
-meas tran po_settled_min_8 min v(xcore.xarr.x8.po) from=400n to=1070n
-meas tran pd_min_8 min v(xcore.xarr.x8.pd) from=12n to=380n
-meas tran pd_max_8 max v(xcore.xarr.x8.pd) from=12n to=380n
-meas tran po_min_9 min v(xcore.xarr.x9.po) from=410n to=1070n
-meas tran po_max_9 max v(xcore.xarr.x9.po) from=410n to=1070n
-meas tran po_settled_min_9 min v(xcore.xarr.x9.po) from=430n to=1070n
-meas tran pd_min_9 min v(xcore.xarr.x9.pd) from=12n to=410n
-meas tran pd_max_9 max v(xcore.xarr.x9.pd) from=12n to=410n
-meas tran po_min_10 min v(xcore.xarr.x10.po) from=440n to=1070n
-meas tran po_max_10 max v(xcore.xarr.x10.po) from=440n to=1070n
-meas tran po_settled_min_10 min v(xcore.xarr.x10.po) from=460n to=1070n
-meas tran pd_min_10 min v(xcore.xarr.x10.pd) from=12n to=440n
-meas tran pd_max_10 max v(xcore.xarr.x10.pd) from=12n to=440n
-meas tran po_min_11 min v(xcore.xarr.x11.po) from=470n to=1070n
-meas tran po_max_11 max v(xcore.xarr.x11.po) from=470n to=1070n
-meas tran po_settled_min_11 min v(xcore.xarr.x11.po) from=490n to=1070n
-meas tran pd_min_11 min v(xcore.xarr.x11.pd) from=12n to=470n
-meas tran pd_max_11 max v(xcore.xarr.x11.pd) from=12n to=470n
-meas tran po_min_12 min v(xcore.xarr.x12.po) from=500n to=1070n
-meas tran po_max_12 max v(xcore.xarr.x12.po) from=500n to=1070n
-meas tran po_settled_min_12 min v(xcore.xarr.x12.po) from=520n to=1070n
-meas tran pd_min_12 min v(xcore.xarr.x12.pd) from=12n to=500n
-meas tran pd_max_12 max v(xcore.xarr.x12.pd) from=12n to=500n
-meas tran po_min_13 min v(xcore.xarr.x13.po) from=530n to=1070n
-meas tran po_max_13 max v(xcore.xarr.x13.po) from=530n to=1070n
-meas tran po_settled_min_13 min v(xcore.xarr.x13.po) from=550n to=1070n
-meas tran pd_min_13 min v(xcore.xarr.x13.pd) from=12n to=530n
-meas tran pd_max_13 max v(xcore.xarr.x13.pd) from=12n to=530n
-meas tran po_min_14 min v(xcore.xarr.x14.po) from=560n to=1070n
-meas tran po_max_14 max v(xcore.xarr.x14.po) from=560n to=1070n
-meas tran po_settled_min_14 min v(xcore.xarr.x14.po) from=580n to=1070n
-meas tran pd_min_14 min v(xcore.xarr.x14.pd) from=12n to=560n
-meas tran pd_max_14 max v(xcore.xarr.x14.pd) from=12n to=560n
-meas tran po_min_15 min v(xcore.xarr.x15.po) from=590n to=1070n
-meas tran po_max_15 max v(xcore.xarr.x15.po) from=590n to=1070n
-meas tran po_settled_min_15 min v(xcore.xarr.x15.po) from=610n to=1070n
-meas tran pd_min_15 min v(xcore.xarr.x15.pd) from=12n to=590n
-meas tran pd_max_15 max v(xcore.xarr.x15.pd) from=12n to=590n
-meas tran po_min_16 min v(xcore.xarr.x16.po) from=620n to=1070n
-meas tran po_max_16 max v(xcore.xarr.x16.po) from=620n to=1070n
-meas tran po_settled_min_16 min v(xcore.xarr.x16.po) from=640n to=1070n
-meas tran pd_min_16 min v(xcore.xarr.x16.pd) from=12n to=620n
-meas tran pd_max_16 max v(xcore.xarr.x16.pd) from=12n to=620n
-meas tran po_min_17 min v(xcore.xarr.x17.po) from=650n to=1070n
-meas tran po_max_17 max v(xcore.xarr.x17.po) from=650n to=1070n
-meas tran po_settled_min_17 min v(xcore.xarr.x17.po) from=670n to=1070n
-meas tran pd_min_17 min v(xcore.xarr.x17.pd) from=12n to=650n
-meas tran pd_max_17 max v(xcore.xarr.x17.pd) from=12n to=650n
-meas tran po_min_18 min v(xcore.xarr.x18.po) from=680n to=1070n
-meas tran po_max_18 max v(xcore.xarr.x18.po) from=680n to=1070n
-meas tran po_settled_min_18 min v(xcore.xarr.x18.po) from=700n to=1070n
-meas tran pd_min_18 min v(xcore.xarr.x18.pd) from=12n to=680n
-meas tran pd_max_18 max v(xcore.xarr.x18.pd) from=12n to=680n
-meas tran po_min_19 min v(xcore.xarr.x19.po) from=710n to=1070n
-meas tran po_max_19 max v(xcore.xarr.x19.po) from=710n to=1070n
-meas tran po_settled_min_19 min v(xcore.xarr.x19.po) from=730n to=1070n
-meas tran pd_min_19 min v(xcore.xarr.x19.pd) from=12n to=710n
-meas tran pd_max_19 max v(xcore.xarr.x19.pd) from=12n to=710n
-meas tran po_min_20 min v(xcore.xarr.x20.po) from=740n to=1070n
-meas tran po_max_20 max v(xcore.xarr.x20.po) from=740n to=1070n
-meas tran po_settled_min_20 min v(xcore.xarr.x20.po) from=760n to=1070n
-meas tran pd_min_20 min v(xcore.xarr.x20.pd) from=12n to=740n
-meas tran pd_max_20 max v(xcore.xarr.x20.pd) from=12n to=740n
-meas tran po_min_21 min v(xcore.xarr.x21.po) from=770n to=1070n
-meas tran po_max_21 max v(xcore.xarr.x21.po) from=770n to=1070n
-meas tran po_settled_min_21 min v(xcore.xarr.x21.po) from=790n to=1070n
-meas tran pd_min_21 min v(xcore.xarr.x21.pd) from=12n to=770n
-meas tran pd_max_21 max v(xcore.xarr.x21.pd) from=12n to=770n
-meas tran po_min_22 min v(xcore.xarr.x22.po) from=800n to=1070n
-meas tran po_max_22 max v(xcore.xarr.x22.po) from=800n to=1070n
-meas tran po_settled_min_22 min v(xcore.xarr.x22.po) from=820n to=1070n
-meas tran pd_min_22 min v(xcore.xarr.x22.pd) from=12n to=800n
-meas tran pd_max_22 max v(xcore.xarr.x22.pd) from=12n to=800n
-meas tran po_min_23 min v(xcore.xarr.x23.po) from=830n to=1070n
-meas tran po_max_23 max v(xcore.xarr.x23.po) from=830n to=1070n
-meas tran po_settled_min_23 min v(xcore.xarr.x23.po) from=850n to=1070n
-meas tran pd_min_23 min v(xcore.xarr.x23.pd) from=12n to=830n
-meas tran pd_max_23 max v(xcore.xarr.x23.pd) from=12n to=830n
-meas tran po_min_24 min v(xcore.xarr.x24.po) from=860n to=1070n
-meas tran po_max_24 max v(xcore.xarr.x24.po) from=860n to=1070n
-meas tran po_settled_min_24 min v(xcore.xarr.x24.po) from=880n to=1070n
-meas tran pd_min_24 min v(xcore.xarr.x24.pd) from=12n to=860n
-meas tran pd_max_24 max v(xcore.xarr.x24.pd) from=12n to=860n
-meas tran po_min_25 min v(xcore.xarr.x25.po) from=890n to=1070n
-meas tran po_max_25 max v(xcore.xarr.x25.po) from=890n to=1070n
-meas tran po_settled_min_25 min v(xcore.xarr.x25.po) from=910n to=1070n
-meas tran pd_min_25 min v(xcore.xarr.x25.pd) from=12n to=890n
-meas tran pd_max_25 max v(xcore.xarr.x25.pd) from=12n to=890n
-meas tran po_min_26 min v(xcore.xarr.x26.po) from=920n to=1070n
-meas tran po_max_26 max v(xcore.xarr.x26.po) from=920n to=1070n
-meas tran po_settled_min_26 min v(xcore.xarr.x26.po) from=940n to=1070n
-meas tran pd_min_26 min v(xcore.xarr.x26.pd) from=12n to=920n
-meas tran pd_max_26 max v(xcore.xarr.x26.pd) from=12n to=920n
-meas tran po_min_27 min v(xcore.xarr.x27.po) from=950n to=1070n
-meas tran po_max_27 max v(xcore.xarr.x27.po) from=950n to=1070n
-meas tran po_settled_min_27 min v(xcore.xarr.x27.po) from=970n to=1070n
-meas tran pd_min_27 min v(xcore.xarr.x27.pd) from=12n to=950n
-meas tran pd_max_27 max v(xcore.xarr.x27.pd) from=12n to=950n
-meas tran po_min_28 min v(xcore.xarr.x28.po) from=980n to=1070n
-meas tran po_max_28 max v(xcore.xarr.x28.po) from=980n to=1070n
-meas tran po_settled_min_28 min v(xcore.xarr.x28.po) from=1000n to=1070n
-meas tran pd_min_28 min v(xcore.xarr.x28.pd) from=12n to=980n
-meas tran pd_max_28 max v(xcore.xarr.x28.pd) from=12n to=980n
-meas tran po_min_29 min v(xcore.xarr.x29.po) from=1010n to=1070n
-meas tran po_max_29 max v(xcore.xarr.x29.po) from=1010n to=1070n
-meas tran po_settled_min_29 min v(xcore.xarr.x29.po) from=1030n to=1070n
-meas tran pd_min_29 min v(xcore.xarr.x29.pd) from=12n to=1010n
-meas tran pd_max_29 max v(xcore.xarr.x29.pd) from=12n to=1010n
-meas tran po_min_30 min v(xcore.xarr.x30.po) from=1040n to=1070n
-meas tran po_max_30 max v(xcore.xarr.x30.po) from=1040n to=1070n
-meas tran po_settled_min_30 min v(xcore.xarr.x30.po) from=1060n to=1070n
-meas tran pd_min_30 min v(xcore.xarr.x30.pd) from=12n to=1040n
-meas tran pd_max_30 max v(xcore.xarr.x30.pd) from=12n to=1040n
+meas tran po_min_0 min v(xcore.xarr.x0_po) from=140n to=1070n
+meas tran po_max_0 max v(xcore.xarr.x0_po) from=140n to=1070n
+meas tran po_settled_min_0 min v(xcore.xarr.x0_po) from=160n to=1070n
+meas tran pd_min_0 min v(xcore.xarr.x0_pd) from=12n to=140n
+meas tran pd_max_0 max v(xcore.xarr.x0_pd) from=12n to=140n
+meas tran po_min_1 min v(xcore.xarr.x1_po) from=170n to=1070n
+meas tran po_max_1 max v(xcore.xarr.x1_po) from=170n to=1070n
+meas tran po_settled_min_1 min v(xcore.xarr.x1_po) from=190n to=1070n
+meas tran pd_min_1 min v(xcore.xarr.x1_pd) from=12n to=170n
+meas tran pd_max_1 max v(xcore.xarr.x1_pd) from=12n to=170n
+meas tran po_min_2 min v(xcore.xarr.x2_po) from=200n to=1070n
+meas tran po_max_2 max v(xcore.xarr.x2_po) from=200n to=1070n
+meas tran po_settled_min_2 min v(xcore.xarr.x2_po) from=220n to=1070n
+meas tran pd_min_2 min v(xcore.xarr.x2_pd) from=12n to=200n
+meas tran pd_max_2 max v(xcore.xarr.x2_pd) from=12n to=200n
+meas tran po_min_3 min v(xcore.xarr.x3_po) from=230n to=1070n
+meas tran po_max_3 max v(xcore.xarr.x3_po) from=230n to=1070n
+meas tran po_settled_min_3 min v(xcore.xarr.x3_po) from=250n to=1070n
+meas tran pd_min_3 min v(xcore.xarr.x3_pd) from=12n to=230n
+meas tran pd_max_3 max v(xcore.xarr.x3_pd) from=12n to=230n
+meas tran po_min_4 min v(xcore.xarr.x4_po) from=260n to=1070n
+meas tran po_max_4 max v(xcore.xarr.x4_po) from=260n to=1070n
+meas tran po_settled_min_4 min v(xcore.xarr.x4_po) from=280n to=1070n
+meas tran pd_min_4 min v(xcore.xarr.x4_pd) from=12n to=260n
+meas tran pd_max_4 max v(xcore.xarr.x4_pd) from=12n to=260n
+meas tran po_min_5 min v(xcore.xarr.x5_po) from=290n to=1070n
+meas tran po_max_5 max v(xcore.xarr.x5_po) from=290n to=1070n
+meas tran po_settled_min_5 min v(xcore.xarr.x5_po) from=310n to=1070n
+meas tran pd_min_5 min v(xcore.xarr.x5_pd) from=12n to=290n
+meas tran pd_max_5 max v(xcore.xarr.x5_pd) from=12n to=290n
+meas tran po_min_6 min v(xcore.xarr.x6_po) from=320n to=1070n
+meas tran po_max_6 max v(xcore.xarr.x6_po) from=320n to=1070n
+meas tran po_settled_min_6 min v(xcore.xarr.x6_po) from=340n to=1070n
+meas tran pd_min_6 min v(xcore.xarr.x6_pd) from=12n to=320n
+meas tran pd_max_6 max v(xcore.xarr.x6_pd) from=12n to=320n
+meas tran po_min_7 min v(xcore.xarr.x7_po) from=350n to=1070n
+meas tran po_max_7 max v(xcore.xarr.x7_po) from=350n to=1070n
+meas tran po_settled_min_7 min v(xcore.xarr.x7_po) from=370n to=1070n
+meas tran pd_min_7 min v(xcore.xarr.x7_pd) from=12n to=350n
+meas tran pd_max_7 max v(xcore.xarr.x7_pd) from=12n to=350n
+meas tran po_min_8 min v(xcore.xarr.x8_po) from=380n to=1070n
+meas tran po_max_8 max v(xcore.xarr.x8_po) from=380n to=1070n
+meas tran po_settled_min_8 min v(xcore.xarr.x8_po) from=400n to=1070n
+meas tran pd_min_8 min v(xcore.xarr.x8_pd) from=12n to=380n
+meas tran pd_max_8 max v(xcore.xarr.x8_pd) from=12n to=380n
+meas tran po_min_9 min v(xcore.xarr.x9_po) from=410n to=1070n
+meas tran po_max_9 max v(xcore.xarr.x9_po) from=410n to=1070n
+meas tran po_settled_min_9 min v(xcore.xarr.x9_po) from=430n to=1070n
+meas tran pd_min_9 min v(xcore.xarr.x9_pd) from=12n to=410n
+meas tran pd_max_9 max v(xcore.xarr.x9_pd) from=12n to=410n
+meas tran po_min_10 min v(xcore.xarr.x10_po) from=440n to=1070n
+meas tran po_max_10 max v(xcore.xarr.x10_po) from=440n to=1070n
+meas tran po_settled_min_10 min v(xcore.xarr.x10_po) from=460n to=1070n
+meas tran pd_min_10 min v(xcore.xarr.x10_pd) from=12n to=440n
+meas tran pd_max_10 max v(xcore.xarr.x10_pd) from=12n to=440n
+meas tran po_min_11 min v(xcore.xarr.x11_po) from=470n to=1070n
+meas tran po_max_11 max v(xcore.xarr.x11_po) from=470n to=1070n
+meas tran po_settled_min_11 min v(xcore.xarr.x11_po) from=490n to=1070n
+meas tran pd_min_11 min v(xcore.xarr.x11_pd) from=12n to=470n
+meas tran pd_max_11 max v(xcore.xarr.x11_pd) from=12n to=470n
+meas tran po_min_12 min v(xcore.xarr.x12_po) from=500n to=1070n
+meas tran po_max_12 max v(xcore.xarr.x12_po) from=500n to=1070n
+meas tran po_settled_min_12 min v(xcore.xarr.x12_po) from=520n to=1070n
+meas tran pd_min_12 min v(xcore.xarr.x12_pd) from=12n to=500n
+meas tran pd_max_12 max v(xcore.xarr.x12_pd) from=12n to=500n
+meas tran po_min_13 min v(xcore.xarr.x13_po) from=530n to=1070n
+meas tran po_max_13 max v(xcore.xarr.x13_po) from=530n to=1070n
+meas tran po_settled_min_13 min v(xcore.xarr.x13_po) from=550n to=1070n
+meas tran pd_min_13 min v(xcore.xarr.x13_pd) from=12n to=530n
+meas tran pd_max_13 max v(xcore.xarr.x13_pd) from=12n to=530n
+meas tran po_min_14 min v(xcore.xarr.x14_po) from=560n to=1070n
+meas tran po_max_14 max v(xcore.xarr.x14_po) from=560n to=1070n
+meas tran po_settled_min_14 min v(xcore.xarr.x14_po) from=580n to=1070n
+meas tran pd_min_14 min v(xcore.xarr.x14_pd) from=12n to=560n
+meas tran pd_max_14 max v(xcore.xarr.x14_pd) from=12n to=560n
+meas tran po_min_15 min v(xcore.xarr.x15_po) from=590n to=1070n
+meas tran po_max_15 max v(xcore.xarr.x15_po) from=590n to=1070n
+meas tran po_settled_min_15 min v(xcore.xarr.x15_po) from=610n to=1070n
+meas tran pd_min_15 min v(xcore.xarr.x15_pd) from=12n to=590n
+meas tran pd_max_15 max v(xcore.xarr.x15_pd) from=12n to=590n
+meas tran po_min_16 min v(xcore.xarr.x16_po) from=620n to=1070n
+meas tran po_max_16 max v(xcore.xarr.x16_po) from=620n to=1070n
+meas tran po_settled_min_16 min v(xcore.xarr.x16_po) from=640n to=1070n
+meas tran pd_min_16 min v(xcore.xarr.x16_pd) from=12n to=620n
+meas tran pd_max_16 max v(xcore.xarr.x16_pd) from=12n to=620n
+meas tran po_min_17 min v(xcore.xarr.x17_po) from=650n to=1070n
+meas tran po_max_17 max v(xcore.xarr.x17_po) from=650n to=1070n
+meas tran po_settled_min_17 min v(xcore.xarr.x17_po) from=670n to=1070n
+meas tran pd_min_17 min v(xcore.xarr.x17_pd) from=12n to=650n
+meas tran pd_max_17 max v(xcore.xarr.x17_pd) from=12n to=650n
+meas tran po_min_18 min v(xcore.xarr.x18_po) from=680n to=1070n
+meas tran po_max_18 max v(xcore.xarr.x18_po) from=680n to=1070n
+meas tran po_settled_min_18 min v(xcore.xarr.x18_po) from=700n to=1070n
+meas tran pd_min_18 min v(xcore.xarr.x18_pd) from=12n to=680n
+meas tran pd_max_18 max v(xcore.xarr.x18_pd) from=12n to=680n
+meas tran po_min_19 min v(xcore.xarr.x19_po) from=710n to=1070n
+meas tran po_max_19 max v(xcore.xarr.x19_po) from=710n to=1070n
+meas tran po_settled_min_19 min v(xcore.xarr.x19_po) from=730n to=1070n
+meas tran pd_min_19 min v(xcore.xarr.x19_pd) from=12n to=710n
+meas tran pd_max_19 max v(xcore.xarr.x19_pd) from=12n to=710n
+meas tran po_min_20 min v(xcore.xarr.x20_po) from=740n to=1070n
+meas tran po_max_20 max v(xcore.xarr.x20_po) from=740n to=1070n
+meas tran po_settled_min_20 min v(xcore.xarr.x20_po) from=760n to=1070n
+meas tran pd_min_20 min v(xcore.xarr.x20_pd) from=12n to=740n
+meas tran pd_max_20 max v(xcore.xarr.x20_pd) from=12n to=740n
+meas tran po_min_21 min v(xcore.xarr.x21_po) from=770n to=1070n
+meas tran po_max_21 max v(xcore.xarr.x21_po) from=770n to=1070n
+meas tran po_settled_min_21 min v(xcore.xarr.x21_po) from=790n to=1070n
+meas tran pd_min_21 min v(xcore.xarr.x21_pd) from=12n to=770n
+meas tran pd_max_21 max v(xcore.xarr.x21_pd) from=12n to=770n
+meas tran po_min_22 min v(xcore.xarr.x22_po) from=800n to=1070n
+meas tran po_max_22 max v(xcore.xarr.x22_po) from=800n to=1070n
+meas tran po_settled_min_22 min v(xcore.xarr.x22_po) from=820n to=1070n
+meas tran pd_min_22 min v(xcore.xarr.x22_pd) from=12n to=800n
+meas tran pd_max_22 max v(xcore.xarr.x22_pd) from=12n to=800n
+meas tran po_min_23 min v(xcore.xarr.x23_po) from=830n to=1070n
+meas tran po_max_23 max v(xcore.xarr.x23_po) from=830n to=1070n
+meas tran po_settled_min_23 min v(xcore.xarr.x23_po) from=850n to=1070n
+meas tran pd_min_23 min v(xcore.xarr.x23_pd) from=12n to=830n
+meas tran pd_max_23 max v(xcore.xarr.x23_pd) from=12n to=830n
+meas tran po_min_24 min v(xcore.xarr.x24_po) from=860n to=1070n
+meas tran po_max_24 max v(xcore.xarr.x24_po) from=860n to=1070n
+meas tran po_settled_min_24 min v(xcore.xarr.x24_po) from=880n to=1070n
+meas tran pd_min_24 min v(xcore.xarr.x24_pd) from=12n to=860n
+meas tran pd_max_24 max v(xcore.xarr.x24_pd) from=12n to=860n
+meas tran po_min_25 min v(xcore.xarr.x25_po) from=890n to=1070n
+meas tran po_max_25 max v(xcore.xarr.x25_po) from=890n to=1070n
+meas tran po_settled_min_25 min v(xcore.xarr.x25_po) from=910n to=1070n
+meas tran pd_min_25 min v(xcore.xarr.x25_pd) from=12n to=890n
+meas tran pd_max_25 max v(xcore.xarr.x25_pd) from=12n to=890n
+meas tran po_min_26 min v(xcore.xarr.x26_po) from=920n to=1070n
+meas tran po_max_26 max v(xcore.xarr.x26_po) from=920n to=1070n
+meas tran po_settled_min_26 min v(xcore.xarr.x26_po) from=940n to=1070n
+meas tran pd_min_26 min v(xcore.xarr.x26_pd) from=12n to=920n
+meas tran pd_max_26 max v(xcore.xarr.x26_pd) from=12n to=920n
+meas tran po_min_27 min v(xcore.xarr.x27_po) from=950n to=1070n
+meas tran po_max_27 max v(xcore.xarr.x27_po) from=950n to=1070n
+meas tran po_settled_min_27 min v(xcore.xarr.x27_po) from=970n to=1070n
+meas tran pd_min_27 min v(xcore.xarr.x27_pd) from=12n to=950n
+meas tran pd_max_27 max v(xcore.xarr.x27_pd) from=12n to=950n
+meas tran po_min_28 min v(xcore.xarr.x28_po) from=980n to=1070n
+meas tran po_max_28 max v(xcore.xarr.x28_po) from=980n to=1070n
+meas tran po_settled_min_28 min v(xcore.xarr.x28_po) from=1000n to=1070n
+meas tran pd_min_28 min v(xcore.xarr.x28_pd) from=12n to=980n
+meas tran pd_max_28 max v(xcore.xarr.x28_pd) from=12n to=980n
+meas tran po_min_29 min v(xcore.xarr.x29_po) from=1010n to=1070n
+meas tran po_max_29 max v(xcore.xarr.x29_po) from=1010n to=1070n
+meas tran po_settled_min_29 min v(xcore.xarr.x29_po) from=1030n to=1070n
+meas tran pd_min_29 min v(xcore.xarr.x29_pd) from=12n to=1010n
+meas tran pd_max_29 max v(xcore.xarr.x29_pd) from=12n to=1010n
+meas tran po_min_30 min v(xcore.xarr.x30_po) from=1040n to=1070n
+meas tran po_max_30 max v(xcore.xarr.x30_po) from=1040n to=1070n
+meas tran po_settled_min_30 min v(xcore.xarr.x30_po) from=1060n to=1070n
+meas tran pd_min_30 min v(xcore.xarr.x30_pd) from=12n to=1040n
+meas tran pd_max_30 max v(xcore.xarr.x30_pd) from=12n to=1040n
 .endc
 .end
