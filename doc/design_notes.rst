@@ -2,9 +2,10 @@ Design notes
 ============
 
 These notes keep the characterisation that set the first cut, and every design failure met on the
-way with its cause and fix. Every figure names the run that made it. All of them come from the
-schematic (transistor netlists with junction areas and estimated wire loads); nothing here is from an
-extracted layout yet.
+way with its cause and fix. Every figure names the run that made it. Figures come from the
+schematic (transistor netlists with junction areas and estimated wire loads) unless they are marked
+as coming from the core with the extracted array, which the sections on the drawn array, on output
+power with the extracted array and on the crossings are.
 
 Characterisation
 ----------------
@@ -255,6 +256,155 @@ C_s is two 67.15 um units (6.78 pF, 4509 um2 each) and each rail's decoupling is
 straps are estimated at 20 fF on each side of C_s and 200 fF on each rail. With them the top bench
 at ss_hot gives 8.14 dBm and 40.2 % (``signoff sim``, commit 8edefb3).
 
+Drawn array
+-----------
+
+layout/hulvar_array.tcl draws the array in Magic from the kit's generators with the sizes that
+design/array.py writes (``make layout``, 25 s). Each of the 31 lines is one slice: a column with the
+gate inverters and OFF pull-downs, the two hv switches, the plate resistors as straight rppd legs,
+the drain MIM on the PA_D strap and the output MIM under the RFOUT strap. The output units are
+identical, in one orientation, and reach RFOUT through equal via arrays. Line 0 sits in the middle of
+the row and each later pair of lines straddles it, so a linear gradient cancels at every code. A
+dummy slice at each end and a row of dummy MIMs above, all on VSS, surround the output units.
+
+The extraction adds most of its capacitance on the output plates. Each plate node carries about
+25 fF of wiring (18 fF of it to VSS from the MIM's bottom plate, its strap and the plate resistor),
+in series with its 1.35 pF MIM, so C_p at code 31 grows from 0.82 pF (schematic estimate) to about
+1.58 pF (arrayac at tt, extracted), and RFOUT and PA_D carry another 279 fF and 177 fF of wiring.
+On the top bench at tt this costs 0.55 dB of output power.
+
+Magic extracts every finger of a multi-finger device as a device of its own, so the array held 1028
+hv devices, 372 rppd legs and 372 floating metal pieces. The core benches ran four times slower on
+that netlist (top bench at tt, 46 s against 3.4 min with KLU). layout/merge.py reduces it
+(``make merged``) and signoff/hulvar.toml simulates the result:
+
+* the fingers of each device become one device with their summed width and junctions;
+* the legs of each plate resistor become one rppd of their summed length, with the capacitance of
+  each joint moved half to each end (the inner contact heads are dropped, about 1 % of 50 kohm);
+* each floating metal piece becomes a capacitance to VSS on every net it couples to (its series
+  load with the other nets grounded), and couplings under 0.1 fF go to VSS at both ends.
+
+It keeps 79 % of Magic's capacitance. On the top bench at ss_hot it runs in 64 s against 88 s for
+the merged fingers alone and 55 s for the schematic array, and the merged fingers alone gave the
+same figures to five digits with the floating pieces dropped (runs in build/ of commit 536b571).
+
+Output power with the extracted array
+-------------------------------------
+
+.. list-table:: Top bench, core with the extracted array (``signoff sim``, commits 536b571 and 56713ad)
+   :header-rows: 1
+
+   * - Corner
+     - pout_top
+     - eta_top
+     - range
+     - lv_drain
+   * - tt
+     - 8.71 dBm
+     - 43.0 %
+     - 10.26 dB
+     - 1.31 V
+   * - ss_hot
+     - 7.62 dBm
+     - 40.7 %
+     - 7.26 dB
+     - 1.12 V
+   * - ss_hot_bcs
+     - 7.72 dBm
+     - 36.7 %
+     - 7.50 dB
+     - 1.19 V
+   * - ss_cold
+     - 8.05 dBm
+     - 44.6 %
+     - 7.98 dB
+     - 1.14 V
+   * - ff_cold
+     - 9.45 dBm
+     - 42.7 %
+     - 11.09 dB
+     - 1.50 V
+
+The schematic array gave 8.23 dBm at ss_hot on the same deck (``--schematic``, no wire loads), so
+pout_top misses its floor at ss_hot by 0.38 dB and at ss_hot_bcs by 0.28 dB, and ss_cold keeps
+0.05 dB. The network was varied at ss_hot on copies of the bench's deck, with the array as
+extracted:
+
+.. list-table:: Attempts on pout_top at ss_hot, extracted array
+   :header-rows: 1
+
+   * - Change
+     - pout_top
+     - eta_top
+     - range
+   * - none (C_s 13.55 pF, fixed C_sh 2.9 pF)
+     - 7.63 dBm
+     - 40.6 %
+     - 7.27 dB
+   * - fixed C_sh 1.95 pF
+     - 7.84 dBm
+     - 38.2 %
+     - 7.16 dB
+   * - fixed C_sh 1.2 pF
+     - 7.96 dBm
+     - 35.8 %
+     - 7.05 dB
+   * - fixed C_sh 0.6 pF
+     - 8.02 dBm
+     - 33.8 %
+     - 6.93 dB
+   * - C_s 15.6 pF
+     - 7.75 dBm
+     - 41.1 %
+     - 6.99 dB
+   * - C_s 15.6 pF, fixed C_sh 1.5 pF
+     - 8.02 dBm
+     - 37.4 %
+     - 6.85 dB
+   * - C_s 11.6 pF, fixed C_sh 1.95 pF
+     - 7.68 dBm
+     - 37.5 %
+     - 6.99 dB
+
+Less fixed C_sh buys power with efficiency, and ss_hot_bcs is 4 points lower in efficiency than
+ss_hot, so no point of the table holds eta_top there. A larger C_s buys power with range. With the
+attempts on the schematic above (switch split, driver, C_s from 8 to 16 pF, drain-cell Q, plate
+bias) this makes three recorded attempts, and pout_top stays open with 7.62 dBm as its best figure
+at ss_hot. The lever that is left is the output plate's own capacitance in the drawn cell.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings that the ranges allow, with the
+extracted array (``signoff sim``, commit 56713ad, and a scratch configuration in build/ for fast
+transistors with large passives that is not committed). Slow and cold is the locked corner ss_cold,
+and slow transistors with small passives the locked ss_hot_bcs, so CI runs both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - top (driver, switch, array, core)
+     - detstart (detector)
+     - pd (enable gate)
+   * - ff, 85 C, 1.08 V, 0.76 V
+     - 8.04 dBm, 37.5 %, 9.52 dB, lv_drain 1.39 V
+     - 12.9 ns
+     - gate_pd 1.8 mV, idd_pd 4.75 uA
+   * - ff, 85 C, 1.08 V, 0.76 V, wcs passives
+     - 7.93 dBm, 40.0 %, 9.34 dB, lv_drain 1.31 V
+     - 12.9 ns
+     - gate_pd 1.5 mV, idd_pd 4.75 uA
+   * - ff, 0 C, 1.32 V, 0.84 V, wcs passives
+     - 9.30 dBm, 45.3 %, 11.20 dB, lv_drain 1.41 V
+     - 12.6 ns
+     - gate_pd 1.4 mV, idd_pd 5.34 uA at 85 C
+
+Fast transistors with large passives, hot and at low supply, miss pout_top (7.93 dBm) like ss_hot;
+it is the same open row, and lv_drain misses at every fast crossing as at ff_cold. Power-down
+current stays over the 2 uA stretch goal at every fast crossing, as at ff_cold. The arrayac bench
+was not run at a crossing.
+
 Open rows
 ---------
 
@@ -303,6 +453,15 @@ fall_plate_low
    bias recovers it: -0.57 V at tt and -0.61 V at ff_cold (fall bench, ``signoff sim``, commit
    8edefb3; -0.67 and -0.75 V in the first cut). The wider drain switches lowered the dip, but as
    with plate_low it is set by the phase at which the line moves, not by a size.
+
+det_hold
+   DET read 30 ns after a falling code step is still 0.66 mV (tt) and 0.80 mV (ss_hot) above its
+   final level (sweepdown_low, schematic), against 0.3 mV. It reaches that level about 60 ns after
+   the step, while RFOUT has settled in 20 ns. The lag is the hold node's tail through the
+   follower's gate bias and about 8 ns of the output follower on the 5 pF tester load. Halving the
+   52 kohm gate-bias resistor moved the down-settling from 19.9 to 19.0 ns, and a quarter of it cut
+   the gain to 0.25 V/V, under the 0.3 V/V budget (bench/char/detector.sp). One attempt is
+   recorded.
 
 Design failures
 ---------------
@@ -391,3 +550,76 @@ Control logic
    which the RTL counts as two edges, so both thresholds sit at vdd/2. d_cosim connects the first top
    module it finds, so the build names the top and reads the kit's cells as libraries. A reset held
    at 0 from time 0 never showed an edge, so the testbenches assert reset at 1 ns.
+
+Array gates floating in power-down
+   With VGATE at 0 V the gate inverters of the array left their outputs near a PMOS threshold
+   (0.47 V on the drain-switch gates at tt). The enable gate now drives OFF, high while EN is low,
+   and each cell pulls both gates to VSS through two minimum NMOS devices. They raise the core's CPU
+   rate by 29 % (120 ns of the pd deck in 82 s against 64 s).
+
+Detector follower over its rating
+   The follower's gate swings below ground, which put 1.38 V from gate to drain at ff_cold. Its
+   drain is now fed from VEN through 15.6 kohm with 1 pF to VSS.
+
+Down sweep too long for one run
+   One deck stepping from 31 to 0 needed about 13.5 min of one core, and starting the low half at
+   code 16 ran at 1.72 CPU s per ns against 0.87 from code 31. The down sweep is two decks, and the
+   low one starts at code 31 and steps to 16 at 140 ns.
+
+Shorted fingers in the drawn switches
+   The kit's MOS generator puts its own via and Metal2 on every source and drain stripe, and the
+   straps shorted them. The script turns those vias off (viasrc, viadrn and viagate 0).
+
+Label names that match each other
+   findlabel n1_2/G also matched n1_25/G, so a lead was drawn to the wrong device. Instance names
+   are zero-padded to equal length.
+
+Missing via cuts
+   Magic places via squares on a grid anchored at the origin of the cell that holds them, so some
+   0.2 um vias in the top cell wrote no cut. Each small via is a cell of its own.
+
+rppd without EXTBlock
+   Magic writes rppd without the EXTBlock layer, so KLayout and LVS did not see a resistor.
+   layout/extblock.py adds it over each resistor's poly, grown by 0.18 um.
+
+Plate resistor length
+   An rppd's l is one leg, so l=48u with seven bends is 392 um of poly. The script draws straight
+   legs in series whose lengths add to the length LVS equates with the netlist's resistor.
+
+pSD rules near the guard rings
+   The ring sat too close to a gate that had only a top contact. Gates are contacted at both ends,
+   with Metal1 pads over contacts under minimum area.
+
+Stale geometry hid the layout fault
+   A rebuild drew over the .mag cells of the previous run, so the patched script changed nothing.
+   ``make layout`` empties its folder first.
+
+Loop counter named like a node
+   The arrayac deck counted codes in a vector named code, the name of a circuit node, and ngspice
+   mixed them up. The counter has its own name.
+
+Slow solve of the extracted array
+   The default solver spent most of each operating point factoring the 6,758 equations of the
+   extracted array. The benches run with KLU, about four times faster, and the core benches use the
+   merged netlist described above.
+
+Wide drain switches moved the trunks past the output MIM
+   With 300 um of drain switch per 0.15 pF the widest drain switch pushed the PO trunk beyond the
+   output MIM, and LVS found every output plate open. The strap now turns along the MIM's lower
+   edge to the trunk.
+
+Longer output plate resistor crossed into the next slice
+   The 50 kohm output bias as two legs reached the drain resistor's joints, and as four legs it
+   pushed the drain resistor into the next slice's TH trunk. The slice pitch now covers both
+   resistors and stays on a 0.5 um grid, because an off-grid pitch snapped two slices 5 nm under the
+   Metal2 spacing (M2.b).
+
+Probes of the extracted array
+   The benches probed the plates and gates as v(xcore.xarr.x0.po), which the flat extracted netlist
+   names x0_po, so every plate measure failed. The decks now probe the extracted names, so the core
+   benches cannot run on the schematic array.
+
+Circuit fault on a drawn block
+   The fault that wired every cell's drain MIM to RFOUT patched the cell's schematic, which the core
+   no longer simulates. The circuit fault now wires the core's fixed shunt MIM to RFOUT, which cuts
+   eta_top to 28.8 % at ss_hot_bcs (top bench on a patched copy of the deck).

@@ -115,9 +115,11 @@ Second reading of the plan
      - fall bench, rows fall_plate_low and fall_vpeak
    * - 3
      - The drawn array has no configuration of kind analog, no DRC, LVS or mismatch run.
-     - not built yet (pending)
-     - The array is still schematic.
-     - pending items array_layout and array_mismatch
+     - fixed, except mismatch at two corners (pending)
+     - The array is drawn in Magic (layout/hulvar_array.tcl) and has its own configuration of kind
+       analog, signoff/hulvar_array.toml, with DRC, LVS and the arrayac bench on the extracted array.
+       signoff runs the 30 mismatch samples of cp_dnl at tt only.
+     - signoff/hulvar_array.toml (drc, lvs, row cp_dnl); fault layout_drain_mim_off_pa_d
    * - 4
      - The wake-up drain peak depends on EN's phase to the carrier.
      - fixed
@@ -134,8 +136,9 @@ Second reading of the plan
 Review of the first cut
 -----------------------
 
-Figures in this table come from the schematic, in single-corner runs of the named benches on the
-first cut with the fixes below.
+Figures in this table come from single-corner runs (``signoff sim``) of the named benches. Rows 13,
+14, 15 and 19 name whether a figure is from the schematic or from the core with the extracted array;
+rows 16 to 21 are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +149,30 @@ first cut with the fixes below.
      - Status
      - Fix
      - Covered by
+   * - 13
+     - Slow transistors with small passives (ss_hot_bcs) give eta_top 33.0 % and pout_top 8.07 dBm.
+     - eta_top fixed, pout_top open (pending)
+     - Drain-cell switches at 300 um per 0.15 pF, 50 kohm output plate bias and 2.9 pF of fixed C_sh
+       give 35.9 % on the schematic and 36.7 % with the extracted array. Output power at ss_hot_bcs is
+       8.21 dBm on the schematic and 7.72 dBm with the extracted array, which misses the floor.
+     - top bench at ss_hot_bcs, rows eta_top and pout_top
+   * - 14
+     - At ss_hot the switch takes 8.4 of 17.4 mW of drain power and pout_top is 0.04 dB over its floor
+       before extraction. Fast and hot at low supply gives 35.4 %.
+     - open (pending)
+     - The loss breakdown before and after is in the design notes. Drain power at code 31 fell from
+       17.4 to 16.2 mW (schematic), and the fast-hot crossing gives 37.5 % with the extracted array.
+       The hv device still takes 6.5 mW, and the output plates of the drawn array add 0.76 pF to
+       C_p at code 31, so pout_top is 7.62 dBm at ss_hot with the extracted array.
+     - top bench at ss_hot with probes; crossings in the design notes
+   * - 15
+     - With C_s at 13.5 pF the ZVS shunt capacitance at code 0 is below what the switch alone
+       presents, so ZVS cannot hold at the low codes.
+     - open (pending)
+     - The network analysis in the design notes shows that ZVS at code 0 at both MIM corners needs
+       C_s of 8 to 8.5 pF, which costs 0.7 dB at ss_hot that the losses cannot give back. C_s stays at
+       13.55 pF for the binding rows, so zvs is 1.43 V at tt (schematic sweep).
+     - sweep, row zvs
    * - 16
      - The detector row counts any rise, so a detector that drifts or saturates passes it, and the
        codes only ever ascend.
@@ -175,6 +202,13 @@ first cut with the fixes below.
        VEN at its bleed current. The worst detector stress in the sweep is 0.89 V at tt and
        0.97 V at ff_cold.
      - sweep, row det_stress
+   * - 19
+     - C_s and the decoupling MIMs exceed the kit's largest MIM and its generator's 8 pF.
+     - fixed
+     - C_s is two 67.15 um units, the fixed C_sh one 44 um unit and each rail's decoupling twenty
+       72 um units (156 pF), with estimated straps. The top bench at ss_hot gave 8.14 dBm and 40.2 %
+       on the schematic after the split.
+     - top bench at ss_hot
    * - 20
      - The detector's reference is self-biased and no run shows its start-up.
      - fixed
