@@ -51,6 +51,9 @@ Xdut rfout pa_d th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14
 
 .control
 set num_threads=1
+* only the port currents are kept: a plot of every node of the extracted array grew by about 90 MB
+* per analysis, and eight runs side by side ran out of memory
+save i(vrf) i(vpa)
 let count = 0
 while count < 32
   alter vcode dc = $&count
