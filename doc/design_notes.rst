@@ -623,3 +623,9 @@ Circuit fault on a drawn block
    The fault that wired every cell's drain MIM to RFOUT patched the cell's schematic, which the core
    no longer simulates. The circuit fault now wires the core's fixed shunt MIM to RFOUT, which cuts
    eta_top to 28.8 % at ss_hot_bcs (top bench on a patched copy of the deck).
+
+Array bench out of memory
+   The arrayac deck kept a plot of every node of the extracted array for each of its 34 AC
+   analyses, about 90 MB each, so eight mismatch samples side by side ran the 24 GB machine out of
+   memory and the kernel ended 23 of the 30 runs (CI run of commit ece570e). The deck now saves only
+   the two port currents, which gave the same admittances and 118 MB per run.
