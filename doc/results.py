@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
-NETLISTS = {"schematic": "schematic", "extracted": "extracted"}
+NETLISTS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted layout", "configured": "command bench"}
 
 
 def entries(config, key):
@@ -54,7 +54,10 @@ def load(run):
 def cell(entries):
     if not entries:
         return ""
-    return " / ".join(f"{float(value):.4g}" for _, value, _ in entries)
+    values = [float(value) for _, value, _ in entries]
+    if len(values) > 2:
+        return f"{min(values):.4g} to {max(values):.4g} ({len(values)} runs)"
+    return " / ".join(f"{value:.4g}" for value in values)
 
 
 def source(per_corner):
