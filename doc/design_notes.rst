@@ -376,8 +376,9 @@ Crossings
 ---------
 
 Each block's shortest bench was run once outside CI at the crossings that the ranges allow, with the
-extracted array (``signoff sim``, commit 56713ad, and a scratch configuration in build/ for fast
-transistors with large passives that is not committed). Slow and cold is the locked corner ss_cold,
+extracted array (``signoff sim``, top and detstart at commit 56713ad, pd at commit 4d9e037 after
+the probe names were mended, and a scratch configuration in build/ for fast transistors with large
+passives that is not committed). Slow and cold is the locked corner ss_cold,
 and slow transistors with small passives the locked ss_hot_bcs, so CI runs both.
 
 .. list-table::
