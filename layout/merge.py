@@ -43,6 +43,11 @@ def parameters(words, line):
     return found
 
 
+def add(capacitors, first, second, value):
+    key = tuple(sorted((first, second)))
+    capacitors[key] = capacitors.get(key, 0.0) + value
+
+
 def chains(resistors, capacitors, used):
     """Joins rppd legs in series through nodes that only two legs and capacitors touch."""
     touches = {}
@@ -78,15 +83,17 @@ def chains(resistors, capacitors, used):
                 value = capacitors.pop(pair)
                 other = pair[0] if pair[1] == node else pair[1]
                 for end in (first, second):
-                    key = tuple(sorted((end, other)))
                     if end != other:
-                        capacitors[key] = capacitors.get(key, 0.0) + value / 2.0
+                        add(capacitors, end, other, value / 2.0)
         result.append((first, second, bulk, length, width))
     return result
 
 
 def ground_floating(capacitors, floating):
-    """Replaces each floating node by its series load on every net that it couples to."""
+    """Replaces each floating node by its series load on every net that it couples to.
+
+    A coupling between two floating nodes is dropped.
+    """
     for node in sorted(floating):
         pairs = [pair for pair in capacitors if node in pair]
         if not pairs:
@@ -94,10 +101,8 @@ def ground_floating(capacitors, floating):
         branches = {(pair[0] if pair[1] == node else pair[1]): capacitors.pop(pair) for pair in pairs}
         total = sum(branches.values())
         for net, value in branches.items():
-            if net == GROUND or net in floating:
-                continue
-            key = tuple(sorted((net, GROUND)))
-            capacitors[key] = capacitors.get(key, 0.0) + value * (total - value) / total
+            if net != GROUND and net not in floating:
+                add(capacitors, net, GROUND, value * (total - value) / total)
 
 
 def lump(capacitors):
@@ -105,12 +110,11 @@ def lump(capacitors):
     for pair in [pair for pair, value in capacitors.items() if value < SMALL and GROUND not in pair]:
         value = capacitors.pop(pair)
         for node in pair:
-            key = tuple(sorted((node, GROUND)))
-            capacitors[key] = capacitors.get(key, 0.0) + value
+            add(capacitors, node, GROUND, value)
 
 
 def merge(text):
-    """Returns the netlist with each group of parallel MOS fingers as one device and parallel C summed."""
+    """Returns the reduced netlist: merged fingers, joined resistor legs and the capacitance kept."""
     head, body, tail = [], [], []
     devices = {}
     capacitors = {}
@@ -141,8 +145,7 @@ def merge(text):
         if words[0][0] in "Cc":
             if len(words) != 4:
                 raise NetlistError(f"not a capacitor: {line!r}")
-            key = tuple(sorted(words[1:3]))
-            capacitors[key] = capacitors.get(key, 0.0) + number(words[3])
+            add(capacitors, words[1], words[2], number(words[3]))
             continue
         if words[0].startswith(FLOATING):
             if len(words) != 4 or words[2] != "0":
