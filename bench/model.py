@@ -1,0 +1,497 @@
+"""Model bench: block runs at the corner, the fitted model per code, and its check against the core."""
+
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+import hulvar_model  # noqa: E402
+import measure  # noqa: E402
+from measure import WaveformError  # noqa: E402
+
+CARRIER = 900e6
+PERIOD = 1.0 / CARRIER
+LOAD = 50.0
+CELLS = 31
+CODES = CELLS + 1
+BOND_WIRE = 2e-9  # bench/lib/fixture.inc
+BOND_WIRE_Q = 60.0
+
+# SWITCH RUN
+DRAIN_SWEEP = (-0.6, 1.4, 0.05)  # V, DC sweep of PA_D at each gate level
+GATE_LEVELS = 13  # from 0 to VDRV
+CAPACITANCE_SWEEP = (0.0, 3.2, 0.05)  # V, DC levels of PA_D for the AC run with the gate low
+
+# DRIVER RUN
+DRIVER_LOAD = 10.0  # ohm from VPA to PA_D, so the switch carries about its working current
+DRIVER_START = 1e-9
+DRIVER_CYCLES = 3
+DRIVER_STOP = DRIVER_START + 12 * PERIOD
+
+# CORE RUN
+CORE_START = 1e-9  # EN and the carrier start here
+CORE_STOP = 30e-9
+CORE_CYCLES = 6  # whole periods that end 0.2 ns before the stop
+SPREAD = (0, 4, 9, 13, 18, 22, 27, 31)  # compared at every corner, with the smallest fitted step
+
+TH_LINE = "Vth{line} th{line}_s 0 {{code > {line} ? vdd : 0}}\nRth{line} th{line}_s th{line} 1k"
+CORE_PINS = ("rfin en det_en " + " ".join(f"th{line}" for line in range(CELLS))
+             + " pa_d rfout det vdrv vcas 0 hulvar_core")
+ERROR_LINE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# RUNS
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VPA",
+             "SIGNOFF_VCAS")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    settings = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VPA", "SIGNOFF_VCAS"):
+        try:
+            settings[name] = float(settings[name])
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {settings[name]!r}") from None
+    return settings
+
+
+def write_spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {kit / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    lines = log.read_text(errors="replace").splitlines()
+    errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(errors[:3]) or 'no message'}")
+    return lines
+
+
+def head(title, settings, core=False):
+    lines = [f"* hulvar model: {title}",
+             f".include {settings['SIGNOFF_HEADER']}",
+             f".include {settings['SIGNOFF_NETLIST']}"]
+    if core:
+        lines.append(f".include {ROOT / 'spice' / 'hulvar_core.spice'}")
+    return lines
+
+
+# SWITCH
+
+def switch_deck(settings):
+    vdd = settings["SIGNOFF_VDD"]
+    gate_step = vdd / (GATE_LEVELS - 1)
+    low, high, step = DRAIN_SWEEP
+    lines = head("switch current against drain and gate, and drain capacitance against voltage", settings)
+    lines += ["",
+              "* DC TABLE",
+              "Vd pa_d 0 0",
+              "Vg gate 0 0",
+              "Vcas vcas 0 {vcas}",
+              "Xdc pa_d gate vcas 0 hulvar_switch",
+              "",
+              "* CAPACITANCE",
+              "Vc pa_c 0 dc 0 ac 1",
+              "Xac pa_c 0 vcas 0 hulvar_switch",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=12"]
+    for level in range(GATE_LEVELS):
+        lines += [f"alter vg dc = {level * gate_step:.6g}",
+                  f"dc vd {low} {high} {step}",
+                  f"wrdata switch_dc{level}.dat i(vd)"]
+    for level in capacitance_levels():
+        lines += [f"alter vc dc = {level:.6g}",
+                  "ac lin 1 900meg 900meg",
+                  "let b = imag(-i(vc))",
+                  f"echo \"modelsw {level:.6g} $&b\""]
+    lines += [".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def capacitance_levels():
+    low, high, step = CAPACITANCE_SWEEP
+    return np.arange(low, high + 0.5 * step, step)
+
+
+SWITCH_LINE = re.compile(r"^modelsw (\S+) (\S+)\s*$")
+
+
+def switch_tables(folder, settings, lines):
+    vdd = settings["SIGNOFF_VDD"]
+    gates = [level * vdd / (GATE_LEVELS - 1) for level in range(GATE_LEVELS)]
+    rows, drain = [], None
+    for level in range(GATE_LEVELS):
+        trace = measure.read_wrdata(folder / f"switch_dc{level}.dat", ["v-sweep", "i(vd)"])
+        if drain is None:
+            drain = trace["v-sweep"]
+        elif len(trace["v-sweep"]) != len(drain) or np.abs(trace["v-sweep"] - drain).max() > 1e-9:
+            raise BenchError(f"switch_dc{level}.dat: drain sweep differs from the first gate level")
+        rows.append(-trace["i(vd)"])  # current into PA_D
+
+    voltage, capacitance = [], []
+    for line in lines:
+        if not line.startswith("modelsw"):
+            continue
+        match = SWITCH_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"switch: garbled line {line.strip()!r}")
+        try:
+            level, susceptance = float(match.group(1)), float(match.group(2))
+        except ValueError:
+            raise BenchError(f"switch: not a number in {line.strip()!r}") from None
+        voltage.append(level)
+        capacitance.append(susceptance / (2.0 * math.pi * CARRIER))
+    expected = capacitance_levels()
+    if len(voltage) != len(expected) or np.abs(np.array(voltage) - expected).max() > 1e-6:
+        raise BenchError(f"switch: {len(voltage)} capacitance levels, expected {len(expected)}")
+    if not all(math.isfinite(value) and value > 0.0 for value in capacitance):
+        raise BenchError("switch: drain capacitance not positive")
+    return {"drain_voltage": [float(value) for value in drain],
+            "gate_voltage": gates,
+            "current": [[float(value) for value in row] for row in rows],
+            "capacitance_voltage": voltage,
+            "capacitance": capacitance}
+
+
+# DRIVER
+
+def driver_deck(settings):
+    lines = head("switch gate from RFIN through the enable gate and the driver", settings)
+    lines += ["",
+              "* CARRIER",
+              f"VRF rfin_s 0 pulse(0 {{vdd}} {DRIVER_START} 50p 50p 0.50556n 1.11111n)",
+              "Rrf rfin_s rfin 50",
+              "",
+              "* RAILS AND LOAD",
+              "VEN en_s 0 {vdd}",
+              "Ren en_s en 1k",
+              "VDRV vdrv 0 {vdd}",
+              "VCAS vcas 0 {vcas}",
+              "VPA vpa 0 {vpa}",
+              f"Rpa vpa pa_d {DRIVER_LOAD}",
+              "",
+              "Xen rfin en 0 gate_in vgate off det_on vdrv 0 hulvar_enable",
+              "Xdrv gate_in gate vdrv 0 hulvar_driver",
+              "Xsw pa_d gate vcas 0 hulvar_switch",
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=12",
+              "save v(rfin) v(gate)",
+              f"tran 2p {DRIVER_STOP:.6g} 0 2p",
+              "wrdata driver.dat v(rfin) v(gate)",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def gate_timing(folder, settings):
+    vdd = settings["SIGNOFF_VDD"]
+    trace = measure.read_wrdata(folder / "driver.dat", ["v(rfin)", "v(gate)"])
+    time, gate = trace["time"], trace["v(gate)"]
+    start = DRIVER_STOP - DRIVER_CYCLES * PERIOD - 0.1e-9
+    stop = start + DRIVER_CYCLES * PERIOD
+    reference = measure.fundamental(time, trace["v(rfin)"], CARRIER, start, DRIVER_CYCLES)
+
+    up = measure.crossing_time(time, gate, 0.5 * vdd, start, stop, rising=True)
+    down = measure.crossing_time(time, gate, 0.5 * vdd, up, stop, rising=False)
+    rise = (measure.crossing_time(time, gate, 0.9 * vdd, up - 0.5 * PERIOD, stop, rising=True)
+            - measure.crossing_time(time, gate, 0.1 * vdd, up - 0.5 * PERIOD, stop, rising=True))
+    fall = (measure.crossing_time(time, gate, 0.1 * vdd, up, stop, rising=False)
+            - measure.crossing_time(time, gate, 0.9 * vdd, up, stop, rising=False))
+    high = measure.window_peak(time, gate, start, stop)
+    duty = (down - up) / PERIOD
+    if not (0.0 < rise < 0.5 * PERIOD and 0.0 < fall < 0.5 * PERIOD and 0.0 < duty < 1.0):
+        raise BenchError(f"driver: rise {rise:g} s, fall {fall:g} s, duty {duty:g} out of range")
+
+    # RFIN's fundamental peaks at wt = 0 in the model
+    middle = 0.5 * (up + down)
+    lag = (2.0 * math.pi * CARRIER * middle + math.atan2(reference.imag, reference.real)) % (2.0 * math.pi)
+    return {"high": high, "duty": duty, "rise": rise, "fall": fall, "lag": lag}
+
+
+# ARRAY IN THE CORE
+
+def array_deck(settings):
+    # The array is characterised inside the core, so a wiring slip between the core and the array
+    # shows in the fitted table. With equal AC drive on both ports C_s carries no AC current, so each
+    # port current is its own shunt admittance; C_s is taken once with RFOUT driven alone.
+    vdd = settings["SIGNOFF_VDD"]
+    lines = head("PA_D and RFOUT admittance of the core at 900 MHz at every code, carrier stopped", settings,
+                 core=True)
+    lines += ["",
+              "* STOPPED CARRIER AND RAILS",
+              "VRF rfin_s 0 0",
+              "Rrf rfin_s rfin 50",
+              "VEN en_s 0 {vdd}",
+              "Ren en_s en 1k",
+              "VDE det_en 0 0",
+              "VDRV vdrv 0 {vdd}",
+              "VCAS vcas 0 {vcas}",
+              "Cdet det 0 5p",
+              "",
+              "* PORTS",
+              "VP pa_d 0 dc {vpa} ac 1",
+              "VO rfout 0 dc 0 ac 1",
+              "",
+              "* CODE"]
+    lines += [f"Vth{line} th{line}_s 0 0\nRth{line} th{line}_s th{line} 1k" for line in range(CELLS)]
+    lines += ["",
+              "X" + "core " + CORE_PINS,
+              "",
+              ".control",
+              "set num_threads=1",
+              "save i(vp) i(vo)"]
+    for code in range(CODES):
+        for line in range(CELLS):
+            if code == 0 or line == code - 1:
+                lines.append(f"alter vth{line} dc = {vdd if code > line else 0}")
+        lines += ["ac lin 1 900meg 900meg",
+                  "let gp = real(-i(vp))", "let bp = imag(-i(vp))",
+                  "let go = real(-i(vo))", "let bo = imag(-i(vo))",
+                  f"echo \"modelac shunt {code} $&gp $&bp $&go $&bo\""]
+    lines += ["alter vp acmag = 0",
+              "ac lin 1 900meg 900meg",
+              "let gs = real(i(vp))", "let bs = imag(i(vp))",
+              f"echo \"modelac series {CODES - 1} $&gs $&bs 0 0\"",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+AC_LINE = re.compile(r"^modelac (shunt|series) (\d+) (\S+) (\S+) (\S+) (\S+)\s*$")
+
+
+def array_admittances(lines):
+    """Shunt admittance at PA_D and RFOUT per code, and that of C_s, from the deck's echo lines."""
+    shunt, series = {}, None
+    for line in lines:
+        if not line.startswith("modelac"):
+            continue
+        match = AC_LINE.match(line.strip())
+        if not match:
+            raise BenchError(f"array: garbled line {line.strip()!r}")
+        try:
+            values = [float(match.group(index)) for index in range(3, 7)]
+        except ValueError:
+            raise BenchError(f"array: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"array: non-finite admittance in {line.strip()!r}")
+        if match.group(1) == "series":
+            series = complex(values[0], values[1])
+        else:
+            code = int(match.group(2))
+            if code in shunt or code >= CODES:
+                raise BenchError(f"array: code {code} printed twice or out of range")
+            shunt[code] = (complex(values[0], values[1]), complex(values[2], values[3]))
+    missing = [code for code in range(CODES) if code not in shunt]
+    if missing or series is None:
+        raise BenchError(f"array: no admittance at codes {missing}" if missing else "array: no C_s admittance")
+    return [shunt[code] for code in range(CODES)], series
+
+
+# FIT
+
+def fit(settings, switch, gate, shunt, series):
+    omega = 2.0 * math.pi * CARRIER
+    vpa = settings["SIGNOFF_VPA"]
+    switch_at_supply = float(np.interp(vpa, switch["capacitance_voltage"], switch["capacitance"]))
+    codes = []
+    for code, (drain, output) in enumerate(shunt):
+        # the switch's own capacitance at PA_D comes from its table, so it is taken out here
+        entry = {"shunt_capacitance": drain.imag / omega - switch_at_supply,
+                 "shunt_conductance": drain.real,
+                 "output_capacitance": output.imag / omega,
+                 "output_conductance": output.real}
+        for key, value in entry.items():
+            if value < 0.0:
+                raise BenchError(f"code {code}: fitted {key} is negative ({value:.4g})")
+        codes.append(entry)
+    if series.imag <= 0.0 or series.real < 0.0:
+        raise BenchError(f"C_s admittance {series:.4g} is not that of a capacitor")
+    return {"source": f"bench/model.py, block runs at {settings['SIGNOFF_CORNER']}",
+            "frequency": CARRIER,
+            "supply": vpa,
+            "feed_inductance": BOND_WIRE,
+            "feed_quality": BOND_WIRE_Q,
+            "load_resistance": LOAD,
+            "series_capacitance": series.imag / omega,
+            "series_conductance": series.real,
+            "series_inductance": 0.0,
+            "switch": switch,
+            "gate": gate,
+            "codes": codes}
+
+
+def compared_codes(table):
+    steps = np.diff(table["pout_dbm"])
+    worst = int(np.argmin(steps))
+    return sorted(set(SPREAD) | {worst, worst + 1}), worst
+
+
+# CORE ON TRANSISTORS
+
+def core_deck(settings, codes):
+    lines = head("output power and phase of the core at the compared codes", settings, core=True)
+    lines += [f".include {ROOT / 'bench' / 'lib' / 'fixture.inc'}",
+              f".param code={codes[0]}",
+              "",
+              "* CARRIER",
+              f"VRF rfin_s 0 pulse(0 {{vdd}} {CORE_START} 50p 50p 0.50556n 1.11111n)",
+              "Rrf rfin_s rfin 50",
+              "",
+              "* ENABLE AND CODE",
+              f"VEN en_s 0 pwl(0 0 {CORE_START} 0 {CORE_START + 0.1e-9:.4g} {{vdd}})",
+              "Ren en_s en 1k",
+              "VDE det_en 0 0"]
+    lines += [TH_LINE.format(line=line) for line in range(CELLS)]
+    lines += ["",
+              "Xcore " + CORE_PINS,
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=12",
+              "save v(rfout) v(rfin) v(vpa_b) vpa#branch"]
+    for index, code in enumerate(codes):
+        if index:
+            lines += [f"alterparam code={code}", "reset"]
+        lines += [f"tran 5p {CORE_STOP:.6g} 0 10p",
+                  f"wrdata core{code}.dat v(rfout) v(rfin) v(vpa_b) vpa#branch"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def core_figures(folder, code):
+    trace = measure.read_wrdata(folder / f"core{code}.dat", ["v(rfout)", "v(rfin)", "v(vpa_b)", "vpa#branch"])
+    time = trace["time"]
+    start = CORE_STOP - 0.2e-9 - CORE_CYCLES * PERIOD
+    stop = start + CORE_CYCLES * PERIOD
+    output = measure.fundamental(time, trace["v(rfout)"], CARRIER, start, CORE_CYCLES)
+    reference = measure.fundamental(time, trace["v(rfin)"], CARRIER, start, CORE_CYCLES)
+    power = abs(output) ** 2 / (2.0 * LOAD)
+    supply = -measure.window_mean(time, trace["v(vpa_b)"], start, stop) * measure.window_mean(
+        time, trace["vpa#branch"], start, stop)
+    if supply <= 0.0:
+        raise BenchError(f"core at code {code}: drain supply power {supply:g} W is not positive")
+    phase = math.atan2((output / reference).imag, (output / reference).real)
+    return {"pout_dbm": measure.power_dbm(power), "phase": phase, "efficiency": power / supply}
+
+
+def largest_error(model_dbm, transistor_dbm):
+    """Largest |model - transistor| over the codes that both hold, in dB."""
+    codes = sorted(transistor_dbm)
+    if not codes:
+        raise BenchError("no transistor codes to compare")
+    for code in codes:
+        if code not in model_dbm:
+            raise BenchError(f"code {code} has no model figure")
+    return max(abs(model_dbm[code] - transistor_dbm[code]) for code in codes)
+
+
+# OUTPUT
+
+def emit(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def main():
+    settings = environment()
+    folder = Path(settings["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+
+    # BLOCK RUNS
+    switch = switch_tables(folder, settings, run_deck(folder, "switch", switch_deck(settings)))
+    run_deck(folder, "driver", driver_deck(settings))
+    gate = gate_timing(folder, settings)
+    shunt, series = array_admittances(run_deck(folder, "array", array_deck(settings)))
+
+    # MODEL
+    data = fit(settings, switch, gate, shunt, series)
+    path = folder / "parameters.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    table = hulvar_model.code_table(hulvar_model.load_parameters(path))
+    model_dbm = dict(enumerate(table["pout_dbm"]))
+    codes, worst = compared_codes(table)
+
+    # TRANSISTORS
+    run_deck(folder, "core", core_deck(settings, codes))
+    transistor = {code: core_figures(folder, code) for code in codes}
+
+    # FIGURES
+    emit("pout_error_db", largest_error(model_dbm, {code: figures["pout_dbm"] for code, figures in transistor.items()}))
+    emit("model_step_min_db", float(np.min(np.diff(table["pout_dbm"]))))
+    emit("model_step_min_code", worst)
+    emit("model_range_db", table["pout_dbm"][-1] - table["pout_dbm"][0])
+    emit("switch_ron_ohm", 1.0 / hulvar_model.parse_parameters(data).switch.conductance(
+        np.array([0.05]), np.array([settings["SIGNOFF_VDD"]]))[0])
+    emit("gate_duty_pct", 100.0 * gate["duty"])
+    emit("gate_rise_ps", 1e12 * gate["rise"])
+    emit("gate_fall_ps", 1e12 * gate["fall"])
+    emit("cs_pf", 1e12 * data["series_capacitance"])
+    for code in range(CODES):
+        emit(f"model_pout_dbm_{code}", table["pout_dbm"][code])
+        emit(f"model_phase_deg_{code}", math.degrees(table["phase"][code]))
+        emit(f"model_eta_pct_{code}", 100.0 * table["efficiency"][code])
+    for code in codes:
+        emit(f"tran_pout_dbm_{code}", transistor[code]["pout_dbm"])
+        emit(f"tran_phase_deg_{code}", math.degrees(transistor[code]["phase"]))
+        emit(f"tran_eta_pct_{code}", 100.0 * transistor[code]["efficiency"])
+
+    write_csv(folder / "model_table.csv", ["code", "amplitude_v", "phase_deg", "pout_dbm", "eta_pct"],
+              [[code, f"{table['amplitude'][code]:.6g}", f"{math.degrees(table['phase'][code]):.6g}",
+                f"{table['pout_dbm'][code]:.6g}", f"{100.0 * table['efficiency'][code]:.6g}"]
+               for code in range(CODES)])
+    write_csv(folder / "model_transistor.csv", ["code", "pout_dbm", "phase_deg", "eta_pct", "model_pout_dbm"],
+              [[code, f"{transistor[code]['pout_dbm']:.6g}", f"{math.degrees(transistor[code]['phase']):.6g}",
+                f"{100.0 * transistor[code]['efficiency']:.6g}", f"{model_dbm[code]:.6g}"] for code in codes])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, WaveformError, hulvar_model.ParameterError, ArithmeticError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
