@@ -30,6 +30,10 @@ BOND_WIRE_Q = 60.0
 DRAIN_SWEEP = (-0.6, 1.4, 0.05)  # V, DC sweep of PA_D at each gate level
 GATE_LEVELS = 13  # from 0 to VDRV
 CAPACITANCE_SWEEP = (0.0, 3.2, 0.05)  # V, DC levels of PA_D for the AC run with the gate low
+STEP_START = 0.2e-9  # gate steps of the lag run, PA_D held at VPA
+STEP_HOLD = 2e-9
+STEP_TAIL = 1e-9  # the lag is fitted over this long after each edge
+LAGS = np.arange(0.0, 600e-12, 1e-12)  # s, time constants tried
 
 # DRIVER RUN
 DRIVER_LOAD = 10.0  # ohm from VPA to PA_D, so the switch carries about its working current
@@ -41,7 +45,12 @@ DRIVER_STOP = DRIVER_START + 12 * PERIOD
 CORE_START = 1e-9  # EN and the carrier start here
 CORE_STOP = 30e-9
 CORE_CYCLES = 6  # whole periods that end 0.2 ns before the stop
-SPREAD = (0, 4, 9, 13, 18, 22, 27, 31)  # compared at every corner, with the smallest fitted step
+SPREAD = (0, 4, 9, 13, 18, 22, 27, 31)
+SWING_FIRST = 5e-9  # end of code 31's window in the swing run
+SWING_DWELL = 4.5e-9  # per code after it
+SWING_EDGE = 0.1e-9
+SWING_GUARD = 0.1e-9  # each window's measure ends this far ahead of the next step
+SWING_CYCLES = 2  # compared at every corner, with the smallest fitted step
 
 TH_LINE = "Vth{line} th{line}_s 0 {{code > {line} ? vdd : 0}}\nRth{line} th{line}_s th{line} 1k"
 CORE_PINS = ("rfin en det_en " + " ".join(f"th{line}" for line in range(CELLS))
@@ -101,8 +110,9 @@ def head(title, settings, core=False):
 
 # SWITCH
 
-def switch_deck(settings):
+def switch_deck(settings, gate):
     vdd = settings["SIGNOFF_VDD"]
+    rise, fall = gate["rise"] / 0.8, gate["fall"] / 0.8
     gate_step = vdd / (GATE_LEVELS - 1)
     low, high, step = DRAIN_SWEEP
     lines = head("switch current against drain and gate, and drain capacitance against voltage", settings)
@@ -116,6 +126,12 @@ def switch_deck(settings):
               "* CAPACITANCE",
               "Vc pa_c 0 dc 0 ac 1",
               "Xac pa_c 0 vcas 0 hulvar_switch",
+              "",
+              "* LAG",
+              "* gate steps with the driver's edges, so the current's build-up after each edge can be timed",
+              "Vs pa_s 0 {vpa}",
+              f"Vsg gate_s 0 pulse(0 {{vdd}} {STEP_START} {rise:.4g} {fall:.4g} {STEP_HOLD} {4 * STEP_HOLD})",
+              "Xstep pa_s gate_s vcas 0 hulvar_switch",
               "",
               ".control",
               "set num_threads=1",
@@ -131,7 +147,9 @@ def switch_deck(settings):
                   "ac lin 1 900meg 900meg",
                   "let b = imag(-i(vc))",
                   f"echo \"modelsw {level:.6g} $&b\""]
-    lines += [".endc",
+    lines += [f"tran 1p {STEP_START + rise + fall + STEP_HOLD + STEP_TAIL:.4g} 0 2p",
+              "wrdata switch_step.dat i(vs) v(gate_s)",
+              ".endc",
               ".end", ""]
     return "\n".join(lines)
 
@@ -144,7 +162,7 @@ def capacitance_levels():
 SWITCH_LINE = re.compile(r"^modelsw (\S+) (\S+)\s*$")
 
 
-def switch_tables(folder, settings, lines):
+def switch_tables(folder, settings, gate, lines):
     vdd = settings["SIGNOFF_VDD"]
     gates = [level * vdd / (GATE_LEVELS - 1) for level in range(GATE_LEVELS)]
     rows, drain = [], None
@@ -174,11 +192,59 @@ def switch_tables(folder, settings, lines):
         raise BenchError(f"switch: {len(voltage)} capacitance levels, expected {len(expected)}")
     if not all(math.isfinite(value) and value > 0.0 for value in capacitance):
         raise BenchError("switch: drain capacitance not positive")
-    return {"drain_voltage": [float(value) for value in drain],
-            "gate_voltage": gates,
-            "current": [[float(value) for value in row] for row in rows],
-            "capacitance_voltage": voltage,
-            "capacitance": capacitance}
+    table = {"drain_voltage": [float(value) for value in drain],
+             "gate_voltage": gates,
+             "current": [[float(value) for value in row] for row in rows],
+             "capacitance_voltage": voltage,
+             "capacitance": capacitance}
+
+    # LAGS
+    step = measure.read_wrdata(folder / "switch_step.dat", ["i(vs)", "v(gate_s)"])
+    rise, fall = gate["rise"] / 0.8, gate["fall"] / 0.8
+    vpa = settings["SIGNOFF_VPA"]
+    at_supply = [float(np.interp(vpa, drain, row)) for row in rows]
+
+    def current_of_gate(level):
+        return np.interp(level, gates, at_supply)
+
+    current = -step["i(vs)"]
+    on_end = STEP_START + rise
+    off_end = on_end + STEP_HOLD + fall
+    table["turn_on_lag"] = lag_constant(step["time"], current, step["v(gate_s)"], current_of_gate,
+                                        on_end, on_end + STEP_TAIL)
+    table["turn_off_lag"] = lag_constant(step["time"], current, step["v(gate_s)"], current_of_gate,
+                                         off_end, off_end + STEP_TAIL)
+    return table
+
+
+def first_order_lag(time, values, constants):
+    """values through a first-order lag for each time constant, one row per constant."""
+    time, values = measure._trace(time, values)
+    constants = np.asarray(constants, dtype=float)
+    if constants.ndim != 1 or len(constants) == 0 or np.any(constants < 0.0) or not np.all(np.isfinite(constants)):
+        raise BenchError("lag time constants must be a list of finite values of at least zero")
+    output = np.empty((len(constants), len(time)))
+    output[:, 0] = values[0]
+    safe = np.where(constants > 0.0, constants, 1.0)
+    for index in range(1, len(time)):
+        keep = np.where(constants > 0.0, np.exp(-(time[index] - time[index - 1]) / safe), 0.0)
+        output[:, index] = keep * output[:, index - 1] + (1.0 - keep) * values[index]
+    return output
+
+
+def lag_constant(time, current, gate, current_of_gate, start, stop, constants=LAGS):
+    """Time constant by which the current follows its DC value at the lagged gate, best over [start, stop]."""
+    time, current = measure._trace(time, current)
+    measure._inside(time, start, stop)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise BenchError(f"lag: fewer than ten samples between {start:g} and {stop:g}")
+    drives = first_order_lag(time, gate, constants)
+    error = [np.sqrt(np.mean((current_of_gate(drive[window]) - current[window]) ** 2)) for drive in drives]
+    best = int(np.argmin(error))
+    if best == len(constants) - 1:
+        raise BenchError(f"lag: best fit at the longest time constant tried ({constants[-1]:g} s)")
+    return float(constants[best])
 
 
 # DRIVER
@@ -320,22 +386,99 @@ def array_admittances(lines):
     return [shunt[code] for code in range(CODES)], series
 
 
+# RFOUT SWING IN THE CORE
+
+def swing_windows():
+    """(code, start, end) of each code's window in the swing run, code 31 first."""
+    windows = []
+    end = SWING_FIRST
+    for code in range(CODES - 1, -1, -1):
+        windows.append((code, end - SWING_DWELL if code < CODES - 1 else 0.0, end))
+        end += SWING_DWELL
+    return windows
+
+
+def swing_deck(settings, amplitudes):
+    # The output cells' switches conduct far better under the RFOUT swing than at their DC point
+    # (at ss_hot the small-signal C_p at code 18 is a third of the swung one), so C_p is taken
+    # at each code's own amplitude. The codes step down, because a cell that opens leaves its
+    # plate below ground for tens of nanoseconds, and one that closes settles in one.
+    vdd = settings["SIGNOFF_VDD"]
+    windows = swing_windows()
+    amplitude = []
+    for code, start, end in windows:
+        amplitude += [f"{start + SWING_EDGE:.6g} {amplitudes[code]:.6g}", f"{end:.6g} {amplitudes[code]:.6g}"]
+    lines = head("RFOUT current of the core under its swing at every code, carrier stopped", settings, core=True)
+    lines += ["",
+              "* STOPPED CARRIER AND RAILS",
+              "VRF rfin_s 0 0",
+              "Rrf rfin_s rfin 50",
+              "VEN en_s 0 {vdd}",
+              "Ren en_s en 1k",
+              "VDE det_en 0 0",
+              "VDRV vdrv 0 {vdd}",
+              "VCAS vcas 0 {vcas}",
+              "Cdet det 0 5p",
+              "",
+              "* PORTS",
+              "VP pa_d 0 {vpa}",
+              f"VA amplitude 0 pwl(0 0 {' '.join(amplitude)})",
+              f"BO swing 0 V = v(amplitude) * sin({2.0 * math.pi * CARRIER:.10g} * time)",
+              "VO swing rfout 0",
+              "",
+              "* CODE"]
+    for line in range(CELLS):
+        fall = SWING_FIRST + (CELLS - 1 - line) * SWING_DWELL
+        lines += [f"Vth{line} th{line}_s 0 pwl(0 {vdd} {fall:.6g} {vdd} {fall + SWING_EDGE:.6g} 0)",
+                  f"Rth{line} th{line}_s th{line} 1k"]
+    lines += ["",
+              "Xcore " + CORE_PINS,
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=12",
+              "save i(vo) v(rfout)",
+              f"tran 5p {windows[-1][2]:.6g} 0 10p",
+              "wrdata swing.dat i(vo) v(rfout)",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def swing_admittances(folder, series):
+    """RFOUT shunt admittance per code under the swing, code 0 first; C_s is taken off."""
+    trace = measure.read_wrdata(folder / "swing.dat", ["i(vo)", "v(rfout)"])
+    time = trace["time"]
+    found = {}
+    for code, _, end in swing_windows():
+        start = end - SWING_GUARD - SWING_CYCLES * PERIOD
+        current = measure.fundamental(time, trace["i(vo)"], CARRIER, start, SWING_CYCLES)
+        voltage = measure.fundamental(time, trace["v(rfout)"], CARRIER, start, SWING_CYCLES)
+        if abs(voltage) == 0.0:
+            raise BenchError(f"swing: no RFOUT swing at code {code}")
+        found[code] = current / voltage - series
+    return [found[code] for code in range(CODES)]
+
+
 # FIT
 
-def fit(settings, switch, gate, shunt, series):
+def fit(settings, switch, gate, shunt, series, output=None):
+    """Parameter file from the block runs; output, when given, replaces the AC run's RFOUT admittances."""
     omega = 2.0 * math.pi * CARRIER
     vpa = settings["SIGNOFF_VPA"]
     switch_at_supply = float(np.interp(vpa, switch["capacitance_voltage"], switch["capacitance"]))
     codes = []
-    for code, (drain, output) in enumerate(shunt):
+    for code, (drain, small_signal) in enumerate(shunt):
+        at_output = small_signal if output is None else output[code]
         # the switch's own capacitance at PA_D comes from its table, so it is taken out here
-        entry = {"shunt_capacitance": drain.imag / omega - switch_at_supply,
-                 "shunt_conductance": drain.real,
-                 "output_capacitance": output.imag / omega,
-                 "output_conductance": output.real}
-        for key, value in entry.items():
-            if value < 0.0:
-                raise BenchError(f"code {code}: fitted {key} is negative ({value:.4g})")
+        entry = {"drain": {"capacitance": drain.imag / omega - switch_at_supply, "conductance": drain.real},
+                 "output": {"capacitance": at_output.imag / omega, "conductance": at_output.real}}
+        for side, port in entry.items():
+            for key, value in port.items():
+                if value < 0.0:
+                    raise BenchError(f"code {code}: fitted {side} {key} is negative ({value:.4g})")
         codes.append(entry)
     if series.imag <= 0.0 or series.real < 0.0:
         raise BenchError(f"C_s admittance {series:.4g} is not that of a capacitor")
@@ -442,13 +585,17 @@ def main():
     write_spiceinit(folder)
 
     # BLOCK RUNS
-    switch = switch_tables(folder, settings, run_deck(folder, "switch", switch_deck(settings)))
     run_deck(folder, "driver", driver_deck(settings))
     gate = gate_timing(folder, settings)
+    switch = switch_tables(folder, settings, gate, run_deck(folder, "switch", switch_deck(settings, gate)))
     shunt, series = array_admittances(run_deck(folder, "array", array_deck(settings)))
 
     # MODEL
-    data = fit(settings, switch, gate, shunt, series)
+    # a first table from the AC run gives each code's RFOUT swing for the swing run
+    first = hulvar_model.code_table(hulvar_model.parse_parameters(fit(settings, switch, gate, shunt, series)))
+    run_deck(folder, "swing", swing_deck(settings, first["amplitude"]))
+    output = swing_admittances(folder, series)
+    data = fit(settings, switch, gate, shunt, series, output)
     path = folder / "parameters.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
     table = hulvar_model.code_table(hulvar_model.load_parameters(path))
@@ -469,6 +616,8 @@ def main():
     emit("gate_duty_pct", 100.0 * gate["duty"])
     emit("gate_rise_ps", 1e12 * gate["rise"])
     emit("gate_fall_ps", 1e12 * gate["fall"])
+    emit("switch_turn_on_lag_ps", 1e12 * switch["turn_on_lag"])
+    emit("switch_turn_off_lag_ps", 1e12 * switch["turn_off_lag"])
     emit("cs_pf", 1e12 * data["series_capacitance"])
     for code in range(CODES):
         emit(f"model_pout_dbm_{code}", table["pout_dbm"][code])

@@ -2,10 +2,11 @@
 
 The network is the one on the chip: the bond wire (L with its series loss) from the drain
 supply to PA_D, the shunt capacitance at PA_D with its loss, C_s from PA_D to RFOUT, the
-output-side capacitance C_p with its loss at RFOUT, and the load. Each lossy capacitance is
-the parallel G and C that the array's AC run gives at the carrier. The switch at PA_D is a
+output-side capacitance C_p with its loss at RFOUT, and the load. Each lossy capacitance is the
+parallel G and C that an AC run gives at the carrier. The switch at PA_D is a
 current table i(v_drain, v_gate) from a DC run of the switch, in parallel with its drain
-capacitance against voltage, and its gate follows the driver's trapezoid.
+capacitance against voltage. Its current follows the driver's trapezoid through a first-order
+lag, a long one on the rising edge and a short one on the falling edge.
 
 The period is cut into equal segments. In each one the switch is frozen at the conductance
 i(v)/v and the capacitance that the last pass found at the segment's middle, so the network
@@ -35,6 +36,8 @@ PASSES = 80
 RELAXATION = 0.5  # share of each pass's new drain waveform that is taken
 TOLERANCE = 1e-6  # V, largest change of the drain waveform between passes
 SMALL_DRAIN = 1e-3  # V, below which the switch takes its slope at the origin
+GATE_POINTS = 2048  # per period, for the switch's lags
+LAG_PERIODS = 8
 
 
 class ParameterError(ValueError):
@@ -80,6 +83,8 @@ class Switch:
     current: np.ndarray  # A, one row per gate voltage
     capacitance_voltage: np.ndarray  # V, rising
     capacitance: np.ndarray  # F
+    turn_on_lag: float  # s, time constant of the current behind a rising gate
+    turn_off_lag: float  # s, the same for a falling gate
 
     def current_at(self, drain, gate):
         drain = np.clip(drain, self.drain_voltage[0], self.drain_voltage[-1])
@@ -114,8 +119,6 @@ class Gate:
 class Port:
     capacitance: float  # F to VSS, the switch's own excluded at PA_D
     conductance: float  # S to VSS
-    branch_capacitance: float  # F of a series R and C to VSS, none when zero
-    branch_resistance: float  # ohm
 
 
 @dataclass
@@ -140,11 +143,8 @@ class Parameters:
 
 
 def _port(where, table):
-    port = Port(*(_number(f"{where}.{key}", _field(table, key, where), minimum=0.0)
-                  for key in ("capacitance", "conductance", "branch_capacitance", "branch_resistance")))
-    if port.branch_capacitance > 0.0 and port.branch_resistance <= 0.0:
-        raise ParameterError(f"{where}.branch_resistance must be above 0 with a branch capacitance")
-    return port
+    return Port(*(_number(f"{where}.{key}", _field(table, key, where), minimum=0.0)
+                  for key in ("capacitance", "conductance")))
 
 
 def parse_parameters(data):
@@ -159,14 +159,18 @@ def parse_parameters(data):
     rows = _field(switch_table, "current", "switch")
     if not isinstance(rows, list) or len(rows) != len(gate_voltage):
         raise ParameterError(f"switch.current must hold one row per gate voltage ({len(gate_voltage)})")
-    current = np.array([_vector(f"switch.current[{index}]", row) for index, row in enumerate(rows)])
-    if current.shape[1] != len(drain_voltage):
+    current = [_vector(f"switch.current[{index}]", row) for index, row in enumerate(rows)]
+    if any(len(row) != len(drain_voltage) for row in current):
         raise ParameterError(f"switch.current rows must hold one value per drain voltage ({len(drain_voltage)})")
+    current = np.array(current)
     capacitance_voltage = _vector("switch.capacitance_voltage", _field(switch_table, "capacitance_voltage", "switch"),
                                   rising=True)
     capacitance = _vector("switch.capacitance", _field(switch_table, "capacitance", "switch"), minimum=0.0)
     if len(capacitance) != len(capacitance_voltage):
         raise ParameterError("switch.capacitance must hold one value per capacitance_voltage")
+
+    lags = [_number(f"switch.{key}", _field(switch_table, key, "switch"), minimum=0.0)
+            for key in ("turn_on_lag", "turn_off_lag")]
 
     gate = Gate(_number("gate.high", _field(gate_table, "high", "gate"), above=0.0),
                 _number("gate.duty", _field(gate_table, "duty", "gate"), above=0.0),
@@ -192,7 +196,7 @@ def parse_parameters(data):
         _number("series_capacitance", _field(data, "series_capacitance", where), above=0.0),
         _number("series_conductance", _field(data, "series_conductance", where), minimum=0.0),
         _number("series_inductance", _field(data, "series_inductance", where), minimum=0.0),
-        Switch(drain_voltage, gate_voltage, current, capacitance_voltage, capacitance),
+        Switch(drain_voltage, gate_voltage, current, capacitance_voltage, capacitance, *lags),
         gate,
         codes)
     if parameters.series_inductance > 0.0 and min(code.output.capacitance for code in codes) <= 0.0:
@@ -229,6 +233,29 @@ def gate_voltage(gate, frequency, phase):
     return gate.high * np.clip(np.minimum(rising, falling), 0.0, 1.0)
 
 
+def switch_drive(parameters, phase, points=GATE_POINTS, periods=LAG_PERIODS):
+    """Gate voltage that the switch current follows: the trapezoid through the switch's two lags.
+
+    The cascode's current builds up well after its gate has risen, so the lag on the rising edge
+    is much longer than the one on the falling edge.
+    """
+    switch = parameters.switch
+    step = 1.0 / (parameters.frequency * points)
+    grid = 2.0 * math.pi * np.arange(points * periods + 1) / points
+    gate = gate_voltage(parameters.gate, parameters.frequency, grid)
+    rising = math.exp(-step / switch.turn_on_lag) if switch.turn_on_lag > 0.0 else 0.0
+    falling = math.exp(-step / switch.turn_off_lag) if switch.turn_off_lag > 0.0 else 0.0
+    drive = np.empty_like(gate)
+    drive[0] = gate[0]
+    for index in range(1, len(gate)):
+        keep = rising if gate[index] > drive[index - 1] else falling
+        drive[index] = keep * drive[index - 1] + (1.0 - keep) * gate[index]
+
+    # the last period has forgotten the start
+    last = slice(len(grid) - points - 1, len(grid))
+    return np.interp(np.mod(phase, 2.0 * math.pi), grid[last] - grid[last][0], drive[last])
+
+
 # NETWORK
 #
 # States: node voltages (PA_D, RFOUT, and the joint between the series inductance and C_s
@@ -241,20 +268,14 @@ class Network:
         self.code = parameters.codes[code]
         self.omega = 2.0 * math.pi * parameters.frequency
 
-        # PA_D and RFOUT, then the joint under a series inductance and the inner node of each branch
-        self.nodes = 2
-        self.joint = self._node() if parameters.series_inductance > 0.0 else None
-        self.branches = [(port, self._node()) for port in (0, 1)
-                         if (self.code.drain, self.code.output)[port].branch_capacitance > 0.0]
+        # PA_D and RFOUT, and the joint under a series inductance
+        self.joint = 2 if parameters.series_inductance > 0.0 else None
+        self.nodes = 2 if self.joint is None else 3
         self.inductors = 2 if self.joint is not None else 1
         self.feed = self.nodes
         self.charge = self.nodes + self.inductors
         self.one = self.charge + 1
         self.size = self.one + 1
-
-    def _node(self):
-        self.nodes += 1
-        return self.nodes - 1
 
     def matrix(self, switch_capacitance, switch_conductance):
         p = self.parameters
@@ -272,10 +293,6 @@ class Network:
         for node, port in ((drain, self.code.drain), (output, self.code.output)):
             between(capacitance, node, None, port.capacitance)
             between(conductance, node, None, port.conductance)
-        for node, inner in self.branches:
-            port = (self.code.drain, self.code.output)[node]
-            between(capacitance, inner, None, port.branch_capacitance)
-            between(conductance, inner, node, 1.0 / port.branch_resistance)
         between(capacitance, drain, None, switch_capacitance)
         between(conductance, drain, None, switch_conductance)
         between(conductance, output, None, 1.0 / p.load_resistance)
@@ -331,7 +348,7 @@ def solve_code(parameters, code, segments=SEGMENTS):
     start = parameters.gate.lag - math.pi * parameters.gate.duty  # the switch's turn-on
     phases = start + step * np.arange(segments + 1)
     middles = phases[:-1] + 0.5 * step
-    gate = gate_voltage(parameters.gate, parameters.frequency, middles)
+    gate = switch_drive(parameters, middles)
     dynamic = [index for index in range(network.size) if index not in (network.charge, network.one)]
 
     drain_middle = np.full(segments, parameters.supply)

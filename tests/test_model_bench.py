@@ -1,0 +1,216 @@
+import importlib.util
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+FREQ = 900e6
+PERIOD = 1.0 / FREQ
+OMEGA = 2.0 * math.pi * FREQ
+
+
+def write_trace(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def trapezoid(t, high, start, rise, width, fall, period):
+    # 0 to 100 % ramps, start of the rising ramp at `start`
+    phase = np.mod(t - start, period)
+    up = np.clip(phase / rise, 0.0, 1.0)
+    down = np.clip((rise + width + fall - phase) / fall, 0.0, 1.0)
+    return high * np.minimum(up, down)
+
+
+# LAG
+
+def test_first_order_lag_of_a_step():
+    time = np.linspace(0.0, 1e-9, 2001)
+    step = np.where(time >= 0.1e-9, 1.0, 0.0)
+    lagged = bench.first_order_lag(time, step, [0.0, 100e-12, 200e-12])
+    at = np.searchsorted(time, 0.3e-9)
+    assert lagged[0, at] == pytest.approx(1.0)
+    assert lagged[1, at] == pytest.approx(1.0 - math.exp(-2.0), abs=2e-3)
+    assert lagged[2, at] == pytest.approx(1.0 - math.exp(-1.0), abs=2e-3)
+
+
+def test_first_order_lag_rejects_a_negative_constant():
+    with pytest.raises(bench.BenchError):
+        bench.first_order_lag([0.0, 1.0], [0.0, 1.0], [-1e-12])
+
+
+@pytest.mark.parametrize("constant", [40e-12, 160e-12])
+def test_lag_constant_found(constant):
+    time = np.linspace(0.0, 3e-9, 3001)
+    gate = trapezoid(time, 1.2, 0.2e-9, 80e-12, 1.5e-9, 60e-12, 10e-9)
+    drive = bench.first_order_lag(time, gate, [constant])[0]
+
+    def current_of_gate(level):
+        return 0.15 * np.clip(level - 0.4, 0.0, None)
+
+    current = current_of_gate(drive)
+    on = bench.lag_constant(time, current, gate, current_of_gate, 0.28e-9, 1.28e-9)
+    off = bench.lag_constant(time, current, gate, current_of_gate, 1.84e-9, 2.84e-9)
+    assert on == pytest.approx(constant, abs=1.5e-12)
+    assert off == pytest.approx(constant, abs=1.5e-12)
+
+
+def test_lag_constant_beyond_the_range_fails():
+    time = np.linspace(0.0, 3e-9, 3001)
+    gate = trapezoid(time, 1.2, 0.2e-9, 80e-12, 1.5e-9, 60e-12, 10e-9)
+    current = 0.1 * bench.first_order_lag(time, gate, [2e-9])[0]
+    with pytest.raises(bench.BenchError, match="longest"):
+        bench.lag_constant(time, current, gate, lambda level: 0.1 * level, 0.28e-9, 1.28e-9)
+
+
+def test_lag_constant_outside_the_data_fails():
+    time = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(bench.WaveformError):
+        bench.lag_constant(time, time, time, lambda level: level, 0.5e-9, 2e-9)
+
+
+# DRIVER
+
+def test_gate_timing(tmp_path):
+    start, rise, fall, duty = 0.31e-9, 100e-12, 55e-12, 0.46
+    time = np.arange(0.0, bench.DRIVER_STOP + 1e-12, 1e-12)
+    # RFIN's fundamental peaks in the middle of its high half, at 0.2 ns
+    rfin = trapezoid(time, 1.2, 0.2e-9 - 0.25 * PERIOD - 25e-12, 50e-12, 0.5 * PERIOD - 50e-12, 50e-12, PERIOD)
+    gate = trapezoid(time, 1.2, start - 0.5 * rise / 0.8, rise / 0.8, duty * PERIOD - 0.5 * (rise + fall) / 0.8,
+                     fall / 0.8, PERIOD)
+    write_trace(tmp_path / "driver.dat", {"time": time, "v(rfin)": rfin, "v(gate)": gate})
+    timing = bench.gate_timing(tmp_path, {"SIGNOFF_VDD": 1.2})
+    assert timing["duty"] == pytest.approx(duty, abs=2e-3)
+    assert timing["rise"] == pytest.approx(rise, abs=1e-12)
+    assert timing["fall"] == pytest.approx(fall, abs=1e-12)
+    assert timing["high"] == pytest.approx(1.2)
+    middle = start + 0.5 * duty * PERIOD
+    assert timing["lag"] == pytest.approx(OMEGA * (middle - 0.2e-9), abs=0.01)
+
+
+def test_gate_timing_missing_trace_fails(tmp_path):
+    with pytest.raises(bench.WaveformError):
+        bench.gate_timing(tmp_path, {"SIGNOFF_VDD": 1.2})
+
+
+# ARRAY
+
+def test_array_admittances():
+    lines = [f"modelac shunt {code} {0.001 * code} {0.03 + 0.001 * code} {0.1 - 0.001 * code} 0.15"
+             for code in range(32)] + ["modelac series 31 0.0002 0.0766 0 0", "other text"]
+    shunt, series = bench.array_admittances(lines)
+    assert shunt[5][0] == pytest.approx(complex(0.005, 0.035))
+    assert shunt[5][1] == pytest.approx(complex(0.095, 0.15))
+    assert shunt[31][0] == pytest.approx(complex(0.031, 0.061))
+    assert series == complex(0.0002, 0.0766)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["modelac shunt 0 1 2 3"], "garbled"),
+    (["modelac shunt 0 1 2 x 4"], "not a number"),
+    (["modelac shunt 0 1 2 nan 4"], "non-finite"),
+    (["modelac shunt 0 1 2 3 4", "modelac shunt 0 1 2 3 4"], "twice"),
+    (["modelac shunt 0 1 2 3 4", "modelac series 31 1 2 0 0"], "no admittance at codes"),
+    ([f"modelac shunt {code} 1 2 3 4" for code in range(32)], "no C_s"),
+])
+def test_array_admittances_bad_input_fails(lines, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.array_admittances(lines)
+
+
+# CORE
+
+def test_core_figures(tmp_path):
+    time = np.arange(0.0, bench.CORE_STOP + 1e-12, 1e-12)
+    amplitude, phase = 0.9, math.radians(70.0)
+    rfin = trapezoid(time, 1.2, -0.25 * PERIOD - 25e-12, 50e-12, 0.5 * PERIOD - 50e-12, 50e-12, PERIOD)
+    write_trace(tmp_path / "core7.dat", {"time": time,
+                                          "v(rfout)": amplitude * np.cos(OMEGA * time + phase),
+                                          "v(rfin)": rfin,
+                                          "v(vpa_b)": np.full_like(time, 0.8),
+                                          "vpa#branch": np.full_like(time, -0.02)})
+    figures = bench.core_figures(tmp_path, 7)
+    power = amplitude ** 2 / 100.0
+    assert figures["pout_dbm"] == pytest.approx(10.0 * math.log10(power / 1e-3), abs=1e-3)
+    assert figures["phase"] == pytest.approx(phase, abs=1e-3)
+    assert figures["efficiency"] == pytest.approx(power / 0.016, rel=1e-3)
+
+
+def test_core_figures_without_supply_fails(tmp_path):
+    time = np.arange(0.0, bench.CORE_STOP + 1e-12, 1e-12)
+    write_trace(tmp_path / "core3.dat", {"time": time, "v(rfout)": np.cos(OMEGA * time),
+                                          "v(rfin)": np.cos(OMEGA * time), "v(vpa_b)": np.full_like(time, 0.8),
+                                          "vpa#branch": np.full_like(time, 0.01)})
+    with pytest.raises(bench.BenchError, match="not positive"):
+        bench.core_figures(tmp_path, 3)
+
+
+def test_core_figures_missing_vector_fails(tmp_path):
+    time = np.arange(0.0, bench.CORE_STOP + 1e-12, 1e-12)
+    write_trace(tmp_path / "core3.dat", {"time": time, "v(rfout)": np.cos(OMEGA * time)})
+    with pytest.raises(bench.WaveformError, match="no vector"):
+        bench.core_figures(tmp_path, 3)
+
+
+# COMPARISON
+
+def test_largest_error_in_both_orders():
+    assert bench.largest_error({0: 1.0, 5: 0.0, 9: 3.0}, {0: 0.5, 5: 0.8}) == pytest.approx(0.8)
+    assert bench.largest_error({0: 0.5, 5: 0.8}, {0: 1.0, 5: 0.0}) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("transistor", [{}, {4: 1.0}])
+def test_largest_error_bad_input_fails(transistor):
+    with pytest.raises(bench.BenchError):
+        bench.largest_error({0: 1.0}, transistor)
+
+
+def test_compared_codes_hold_the_smallest_step():
+    levels = list(np.linspace(-1.0, 9.0, 32))
+    levels[17] = levels[16] + 0.01
+    codes, worst = bench.compared_codes({"pout_dbm": levels})
+    assert worst == 16
+    assert {0, 16, 17, 31} <= set(codes)
+    assert len(codes) >= 8
+    assert codes == sorted(codes)
+
+
+# SWING
+
+def test_swing_windows_step_down_from_the_top():
+    windows = bench.swing_windows()
+    assert [code for code, _, _ in windows] == list(range(31, -1, -1))
+    assert windows[0] == (31, 0.0, bench.SWING_FIRST)
+    for (_, _, end), (_, start, _) in zip(windows, windows[1:]):
+        assert start == pytest.approx(end)
+
+
+def test_swing_admittances(tmp_path):
+    series = complex(1e-4, OMEGA * 13.5e-12)
+    admittance = {code: complex(0.001 * code, OMEGA * (2e-12 + 0.5e-12 * (31 - code))) for code in range(32)}
+    stop = bench.swing_windows()[-1][2]
+    time = np.arange(0.0, stop + 1e-12, 1e-12)
+    voltage = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for code, start, end in bench.swing_windows():
+        inside = (time >= start) & (time < end)
+        phasor = (0.3 + 0.01 * code) * np.exp(1j * OMEGA * time[inside])
+        voltage[inside] = phasor.real
+        current[inside] = ((admittance[code] + series) * phasor).real
+    write_trace(tmp_path / "swing.dat", {"time": time, "i(vo)": current, "v(rfout)": voltage})
+    found = bench.swing_admittances(tmp_path, series)
+    for code in (0, 16, 31):
+        assert found[code] == pytest.approx(admittance[code], rel=1e-3)
+
+
+def test_swing_admittances_missing_trace_fails(tmp_path):
+    with pytest.raises(bench.WaveformError):
+        bench.swing_admittances(tmp_path, 0j)
