@@ -461,8 +461,19 @@ det_hold
    the step, while RFOUT has settled in 20 ns. The lag is the hold node's tail through the
    follower's gate bias and about 8 ns of the output follower on the 5 pF tester load. Halving the
    52 kohm gate-bias resistor moved the down-settling from 19.9 to 19.0 ns, and a quarter of it cut
-   the gain to 0.25 V/V, under the 0.3 V/V budget (bench/char/detector.sp). One attempt is
-   recorded.
+   the gain to 0.25 V/V, under the 0.3 V/V budget (bench/char/detector.sp).
+
+   Two further attempts ran in the same deck at tt, detector alone, against 19.9 ns down-settling,
+   0.32 V/V and 0.068 mV ripple for the design as drawn:
+
+   #. hold sink of seven units instead of five, for a faster discharge: 19.5 ns, 0.31 V/V,
+      0.080 mV;
+   #. hold capacitor of 0.2 pF instead of 0.29 pF: 19.2 ns, 0.32 V/V, 0.092 mV.
+
+   Neither moves the down-settling by more than a nanosecond, against the 30 ns that the row
+   needs, because the tail after a falling step is the hold node discharging through the bleed
+   while the follower is cut off, and a faster bleed costs gain and ripple. Three attempts are
+   recorded. The best figure stays 0.66 mV at tt (CI run of commit ece570e).
 
 Design failures
 ---------------
