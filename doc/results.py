@@ -8,7 +8,12 @@ import tomllib
 from pathlib import Path
 
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+RST_BEGIN, RST_END = ".. results begin", ".. results end"
 NETLISTS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted layout", "configured": "command bench"}
+# signoff marks a run "schematic" when any listed cell is; in hulvar.toml only the array is drawn
+SCHEMATIC_WITH_ARRAY = "transistors, extracted array"
+COMMAND_SOURCES = {"model": "model fitted to the transistors", "logic": "RTL in Icarus",
+                   "flow": "routed layout"}
 
 
 def entries(config, key):
@@ -60,9 +65,22 @@ def cell(entries):
     return " / ".join(f"{value:.4g}" for value in values)
 
 
-def source(per_corner):
+def source(per_corner, row, extracted_leaf):
+    """What a row's figures were simulated on, from signoff's marking and the configuration."""
     kinds = sorted({netlist for entries in per_corner.values() for _, _, netlist in entries})
-    return ", ".join(NETLISTS[kind] for kind in kinds)
+    named = []
+    for kind in kinds:
+        if kind == "configured":
+            named.append(COMMAND_SOURCES.get(row["figure"].split(".")[0], NETLISTS[kind]))
+        elif kind == "schematic" and extracted_leaf:
+            named.append(SCHEMATIC_WITH_ARRAY)
+        else:
+            named.append(NETLISTS[kind])
+    return ", ".join(named)
+
+
+def has_extracted_leaf(config):
+    return any("extracted" in cell or "layout" in cell for cell in entries(config, "cell"))
 
 
 def status(item, row):
@@ -75,19 +93,44 @@ def status(item, row):
     return {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
 
 
-def table(run, config):
+def table_rows(run, config):
     report, items, values = load(run)
     judged = {item["name"]: item for item in items}
     names = corners(config)
-    lines = [f"{config.name}: signoff {report['version']}, verdict {report['verdict']}.", "",
-             "| Row | Limit | Unit | " + " | ".join(names) + " | From | Status |",
-             "|---|---|---|" + "---|" * len(names) + "---|---|"]
+    extracted_leaf = has_extracted_leaf(config)
+    body = []
     for name, row in rows(config).items():
         per_corner = values.get(name, {})
-        lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cell(per_corner.get(corner, [])) for corner in names)
-                     + f" | {source(per_corner)} | {status(judged.get(name), row)} |")
+        body.append([name, limit(row), row.get("unit", "")]
+                    + [cell(per_corner.get(corner, [])) for corner in names]
+                    + [source(per_corner, row, extracted_leaf), status(judged.get(name), row)])
+    caption = f"{config.name}: signoff {report['version']}, verdict {report['verdict']}."
+    return caption, ["Row", "Limit", "Unit"] + names + ["From", "Status"], body
+
+
+def table(run, config):
+    caption, header, body = table_rows(run, config)
+    lines = [caption, "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(line) + " |" for line in body]
     return "\n".join(lines)
+
+
+def rst_table(run, config):
+    caption, header, body = table_rows(run, config)
+    lines = [caption, "", ".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + body:
+        lines.append("   * - " + (line[0] or " "))
+        lines += ["     - " + (entry or " ") for entry in line[1:]]
+    return "\n".join(lines)
+
+
+def replace_between(path, begin, end, body):
+    text = path.read_text()
+    if begin not in text or end not in text:
+        raise ValueError(f"{path}: no results markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + begin + "\n" + body + "\n" + end + tail)
 
 
 def main(argv=None):
@@ -96,17 +139,18 @@ def main(argv=None):
     parser.add_argument("--config", nargs="+", default=["signoff/hulvar.toml", "signoff/hulvar_array.toml"],
                         help="configurations, each read from build/signoff/NAME")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
+    parser.add_argument("--runs", default="build/signoff", help="folder holding build/signoff/NAME")
     args = parser.parse_args(argv)
-    readme = Path(args.readme)
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"{readme}: no results markers", file=sys.stderr)
+    runs = [(Path(args.runs) / Path(config).stem, Path(config)) for config in args.config]
+    try:
+        replace_between(Path(args.readme), BEGIN, END, "\n\n".join(
+            [f"Run: {args.label}."] + [table(run, config) for run, config in runs]))
+        replace_between(Path(args.datasheet), RST_BEGIN, RST_END, "\n\n" + "\n\n".join(
+            [f"Run: {args.label}."] + [rst_table(run, config) for run, config in runs]) + "\n")
+    except ValueError as error:
+        print(error, file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    tables = [table(Path("build/signoff") / Path(config).stem, Path(config)) for config in args.config]
-    body = "\n\n".join([f"Run: {args.label}."] + tables)
-    readme.write_text(head + BEGIN + "\n" + body + "\n" + END + tail)
     return 0
 
 
