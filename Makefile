@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout extract merged layout-plot test logic signoff clean
+.PHONY: all rtl array layout extract merged layout-plot test logic flow signoff clean
 
 all: rtl array
 
@@ -54,6 +54,10 @@ test: rtl
 
 logic:
 	bash tests/logic/run_logic.sh build/logic
+
+# CONTROL LOGIC LAYOUT
+flow:
+	bash flow/run_flow.sh build/flow
 
 # SIGN-OFF
 signoff: rtl array merged
