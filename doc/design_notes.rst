@@ -406,6 +406,57 @@ it is the same open row, and lv_drain misses at every fast crossing as at ff_col
 current stays over the 2 uA stretch goal at every fast crossing, as at ff_cold. The arrayac bench
 was not run at a crossing.
 
+Control logic layout
+--------------------
+
+hulvar_ctrl is placed and routed by the kit's stock OpenROAD flow, from synthesis (Yosys with the
+slang front end) to detailed route and fill, on a 132 um square die at 30 % core utilisation. The
+flow bench runs ``bash flow/run_flow.sh build/flow``, also ``make flow``. The flow repairs timing
+at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The figures are then
+taken by OpenSTA on the routed netlist and the flow's extracted SPEF, one corner per session, with a
+5 % derate early and late. The violation count is the detailed router's.
+
+The constraints in flow/hulvar_ctrl.sdc are:
+
+* CLK at 25 ns, with 0.2 ns of setup and 0.05 ns of hold uncertainty.
+* Inputs move on the falling edge of CLK within 1 ns (11.5 to 13.5 ns after the rising edge), with
+  0.5 ns edges.
+* Outputs must settle 12.5 ns after the rising edge. Each is loaded by 0.47 pF, the gate inverter of
+  one array cell (about 4 fF) and a line across the 2.66 mm array at the flow's 0.17 fF/um.
+* Port delays count from the registers' mean clock arrival, so the SDC is read again once the tree
+  is built and the timing is repaired there.
+
+The kit's flow lists sg13g2_lgcp_1 as dont_use, which only keeps the tools from adding one. The
+instance in the RTL is kept, the tree is built behind it and EN is timed against it as a
+clock-gating check. The script fails if the routed netlist has no sg13g2_lgcp_1.
+
+.. list-table:: Flow bench
+   :header-rows: 1
+
+   * - Run
+     - Registers
+     - slack_slow_ns
+     - slack_fast_ns
+     - route_violations
+     - Wall time
+   * - ``signoff sim signoff/hulvar.toml flow``, commit ff5d5c8
+     - 44
+     - 0.352
+     - 0.117
+     - 0
+     - 49 s
+   * - the same script on the RTL with the test-mode sequencer (commit 20f06c6), scratch copy
+     - 49
+     - 0.312
+     - 0.100
+     - 0
+     - 51 s
+
+The worst slack is a hold check at both corners, from tm_pipe[1] to the DET_EN register, two
+flip-flops on the same leaf of the tree with no logic between them. Setup slack is over 10 ns at
+both corners. Synthesis merges tm_pipe[2] into the DET_EN register because both load test_mode, so
+the 45 registers of the RTL become 44.
+
 Open rows
 ---------
 

@@ -11,7 +11,7 @@ set_input_transition 0.5 [get_ports CLK]
 set_input_transition 0.5 $inputs
 
 # Every output is loaded as a TH line: the gate inverter of one array cell (2.5 um of 0.13 um gate,
-# about 4 fF) and a wire across the 2.66 mm array at 0.17 fF/um. DET_EN has less.
+# about 4 fF) and a wire across the 2.66 mm array at 0.17 fF/um. The other outputs have less.
 set_load 0.47 [all_outputs]
 
 # DERATES

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Figures: OpenSTA on the routed netlist and the flow's own SPEF, one corner's Liberty per session with
-# the 5% derate, and the detailed router's violation count from the flow's route metrics.
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -42,6 +40,8 @@ if ! grep -q "^ *sg13g2_lgcp_1 " "$results/6_final.v" 2>/dev/null; then
 fi
 
 # TIMING
+# The slack comes from OpenSTA on the routed netlist and the flow's SPEF, with one corner's Liberty
+# per session and the 5% derate, and not from the flow's own report, which holds both corners at once.
 for corner in slow fast; do
     case $corner in
         slow) liberty=$platform_dir/lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
