@@ -445,12 +445,15 @@ clock-gating check. The script fails if the routed netlist has no sg13g2_lgcp_1.
      - 0.117
      - 0
      - 49 s
-   * - the same script on the RTL with the test-mode sequencer (commit 20f06c6), scratch copy
+   * - the same script on the RTL with the test-mode sequencer (commit 20f06c6, unchanged up to
+       0611062), scratch copy
      - 49
      - 0.312
      - 0.100
      - 0
      - 51 s
+
+``make flow`` at commit 0522dd8 gave the same figures as the first row in 48 s.
 
 The worst slack is a hold check at both corners, from tm_pipe[1] to the DET_EN register, two
 flip-flops on the same leaf of the tree with no logic between them. Setup slack is over 10 ns at
