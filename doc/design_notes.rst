@@ -288,6 +288,32 @@ It keeps 79 % of Magic's capacitance. On the top bench at ss_hot it runs in 64 s
 the merged fingers alone and 55 s for the schematic array, and the merged fingers alone gave the
 same figures to five digits with the floating pieces dropped (runs in build/ of commit 536b571).
 
+Array mismatch at the slow and fast corners
+   signoff runs the 30 fixed-seed mismatch samples of cp_dnl at tt only, so ``make array-mismatch``
+   runs the same arrayac bench with 30 samples at ss_hot and at ff_cold (``signoff sim`` on two
+   cores, 25 minutes of CPU, commit 10a7e00, extracted array). It is not part of CI.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - cp_dnl_min_lsb over 30 samples
+        - C_p at code 0 and 31 (pF)
+        - C_sh at code 0 and 31 (pF)
+        - lowest output cell Q
+      * - ss_hot
+        - -0.0231 to -0.0086
+        - 15.2, 1.87
+        - 2.37, 4.74
+        - 0.67
+      * - ff_cold
+        - -0.0049 to -0.0023
+        - 32.3, 1.84
+        - 2.12, 3.94
+        - 2.29
+
+   Every sample holds the -0.5 LSB limit with more than 20 times margin.
+
 Output power with the extracted array
 -------------------------------------
 
