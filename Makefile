@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout extract merged layout-plot test logic signoff clean
+.PHONY: all rtl array layout extract merged array-mismatch layout-plot test logic flow signoff clean
 
 all: rtl array
 
@@ -44,6 +44,10 @@ extract: layout
 merged: extract
 	$(PYTHON) layout/merge.py build/extracted/hulvar_array.spice build/extracted/hulvar_array_merged.spice
 
+# signoff runs the mismatch samples of cp_dnl at tt only; this runs them at the row's other corners
+array-mismatch: layout
+	$(SIGNOFF) sim signoff/hulvar_array.toml arrayac --corner ss_hot,ff_cold --samples 30 -j 2 --out build/mismatch
+
 # doc/hulvar_array.png is committed; this redraws it
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/hulvar_array.gds doc/hulvar_array.png
@@ -54,6 +58,10 @@ test: rtl
 
 logic:
 	bash tests/logic/run_logic.sh build/logic
+
+# CONTROL LOGIC LAYOUT
+flow:
+	bash flow/run_flow.sh build/flow
 
 # SIGN-OFF
 signoff: rtl array merged

@@ -288,6 +288,32 @@ It keeps 79 % of Magic's capacitance. On the top bench at ss_hot it runs in 64 s
 the merged fingers alone and 55 s for the schematic array, and the merged fingers alone gave the
 same figures to five digits with the floating pieces dropped (runs in build/ of commit 536b571).
 
+Array mismatch at the slow and fast corners
+   signoff runs the 30 fixed-seed mismatch samples of cp_dnl at tt only, so ``make array-mismatch``
+   runs the same arrayac bench with 30 samples at ss_hot and at ff_cold (``signoff sim`` on two
+   cores, 25 minutes of CPU, commit 10a7e00, extracted array). It is not part of CI.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - cp_dnl_min_lsb over 30 samples
+        - C_p at code 0 and 31 (pF)
+        - C_sh at code 0 and 31 (pF)
+        - lowest output cell Q
+      * - ss_hot
+        - -0.0231 to -0.0086
+        - 15.2, 1.87
+        - 2.37, 4.74
+        - 0.67
+      * - ff_cold
+        - -0.0049 to -0.0023
+        - 32.3, 1.84
+        - 2.12, 3.94
+        - 2.29
+
+   Every sample holds the -0.5 LSB limit with more than 20 times margin.
+
 Output power with the extracted array
 -------------------------------------
 
@@ -406,6 +432,60 @@ it is the same open row, and lv_drain misses at every fast crossing as at ff_col
 current stays over the 2 uA stretch goal at every fast crossing, as at ff_cold. The arrayac bench
 was not run at a crossing.
 
+Control logic layout
+--------------------
+
+hulvar_ctrl is placed and routed by the kit's stock OpenROAD flow, from synthesis (Yosys with the
+slang front end) to detailed route and fill, on a 132 um square die at 30 % core utilisation. The
+flow bench runs ``bash flow/run_flow.sh build/flow``, also ``make flow``. The flow repairs timing
+at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together. The figures are then
+taken by OpenSTA on the routed netlist and the flow's extracted SPEF, one corner per session, with a
+5 % derate early and late. The violation count is the detailed router's.
+
+The constraints in flow/hulvar_ctrl.sdc are:
+
+* CLK at 25 ns, with 0.2 ns of setup and 0.05 ns of hold uncertainty.
+* Inputs move on the falling edge of CLK within 1 ns (11.5 to 13.5 ns after the rising edge), with
+  0.5 ns edges.
+* Outputs must settle 12.5 ns after the rising edge. Each is loaded by 0.47 pF, the gate inverter of
+  one array cell (about 4 fF) and a line across the 2.66 mm array at the flow's 0.17 fF/um.
+* Port delays count from the registers' mean clock arrival, so the SDC is read again once the tree
+  is built and the timing is repaired there.
+
+The kit's flow lists sg13g2_lgcp_1 as dont_use, which only keeps the tools from adding one. The
+instance in the RTL is kept, the tree is built behind it and EN is timed against it as a
+clock-gating check. The script fails if the routed netlist has no sg13g2_lgcp_1.
+
+.. list-table:: Flow bench
+   :header-rows: 1
+
+   * - Run
+     - Registers
+     - slack_slow_ns
+     - slack_fast_ns
+     - route_violations
+     - Wall time
+   * - ``signoff sim signoff/hulvar.toml flow``, commit ff5d5c8
+     - 44
+     - 0.352
+     - 0.117
+     - 0
+     - 49 s
+   * - the same script on the RTL with the test-mode sequencer (commit 20f06c6, unchanged up to
+       0611062), scratch copy
+     - 49
+     - 0.312
+     - 0.100
+     - 0
+     - 51 s
+
+``make flow`` at commit 0522dd8 gave the same figures as the first row in 48 s.
+
+The worst slack is a hold check at both corners, from tm_pipe[1] to the DET_EN register, two
+flip-flops on the same leaf of the tree with no logic between them. Setup slack is over 10 ns at
+both corners. Synthesis merges tm_pipe[2] into the DET_EN register because both load test_mode, so
+the 45 registers of the RTL become 44.
+
 Open rows
 ---------
 
@@ -461,8 +541,19 @@ det_hold
    the step, while RFOUT has settled in 20 ns. The lag is the hold node's tail through the
    follower's gate bias and about 8 ns of the output follower on the 5 pF tester load. Halving the
    52 kohm gate-bias resistor moved the down-settling from 19.9 to 19.0 ns, and a quarter of it cut
-   the gain to 0.25 V/V, under the 0.3 V/V budget (bench/char/detector.sp). One attempt is
-   recorded.
+   the gain to 0.25 V/V, under the 0.3 V/V budget (bench/char/detector.sp).
+
+   Two further attempts ran in the same deck at tt, detector alone, against 19.9 ns down-settling,
+   0.32 V/V and 0.068 mV ripple for the design as drawn:
+
+   #. hold sink of seven units instead of five, for a faster discharge: 19.5 ns, 0.31 V/V,
+      0.080 mV;
+   #. hold capacitor of 0.2 pF instead of 0.29 pF: 19.2 ns, 0.32 V/V, 0.092 mV.
+
+   Neither moves the down-settling by more than a nanosecond, against the 30 ns that the row
+   needs, because the tail after a falling step is the hold node discharging through the bleed
+   while the follower is cut off, and a faster bleed costs gain and ripple. Three attempts are
+   recorded. The best figure stays 0.66 mV at tt (CI run of commit ece570e).
 
 Design failures
 ---------------
