@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
+import evm  # noqa: E402
 import hulvar_model  # noqa: E402
 import measure  # noqa: E402
 from measure import WaveformError  # noqa: E402
@@ -609,6 +610,9 @@ def main():
     # FIGURES
     emit("pout_error_db", largest_error(model_dbm, {code: figures["pout_dbm"] for code, figures in transistor.items()}))
     emit("model_step_min_db", float(np.min(np.diff(table["pout_dbm"]))))
+    modulation = evm.evm_figures(table["amplitude"], table["phase"])
+    emit("evm_db", modulation["evm_db"])
+    emit("acpr_db", modulation["acpr_db"])
     emit("model_step_min_code", worst)
     emit("model_range_db", table["pout_dbm"][-1] - table["pout_dbm"][0])
     emit("switch_ron_ohm", 1.0 / hulvar_model.parse_parameters(data).switch.conductance(
@@ -635,12 +639,15 @@ def main():
     write_csv(folder / "model_transistor.csv", ["code", "pout_dbm", "phase_deg", "eta_pct", "model_pout_dbm"],
               [[code, f"{transistor[code]['pout_dbm']:.6g}", f"{math.degrees(transistor[code]['phase']):.6g}",
                 f"{100.0 * transistor[code]['efficiency']:.6g}", f"{model_dbm[code]:.6g}"] for code in codes])
+    write_csv(folder / "model_constellation.csv", ["received_i", "received_q", "reference_i", "reference_q"],
+              [[f"{received.real:.6g}", f"{received.imag:.6g}", f"{reference.real:.6g}", f"{reference.imag:.6g}"]
+               for received, reference in zip(modulation["received"], modulation["reference"])])
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, WaveformError, hulvar_model.ParameterError, ArithmeticError, OSError) as error:
+    except (BenchError, WaveformError, ValueError, ArithmeticError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
