@@ -398,6 +398,96 @@ attempts on the schematic above (switch split, driver, C_s from 8 to 16 pF, drai
 bias) this makes three recorded attempts, and pout_top stays open with 7.62 dBm as its best figure
 at ss_hot. The lever that is left is the output plate's own capacitance in the drawn cell.
 
+Model
+-----
+
+model/hulvar_model.py gives the amplitude and phase of the RFOUT fundamental, relative to RFIN's,
+the output power and the drain efficiency at every code. It solves the periodic steady state of
+the output network (bond wire with its loss, shunt capacitance at PA_D, C_s, C_p at RFOUT, 50 ohm)
+with the switch at PA_D. The period is cut into 256 segments, each one linear with the switch
+frozen at the conductance and capacitance of the last pass, and carried across by one matrix
+exponential as in design/classe.py. The passes repeat until the drain waveform moves by less than
+1 uV. With a near-ideal switch in the design set's own network (a series resonator of loaded Q 200
+keeps the load current sinusoidal) it gives K_P within 0.15 % at q of 1.0 and 1.5.
+
+The model bench (``bench/model.py``, bench ``model`` in signoff/hulvar.toml) fits the parameter
+file at each corner from block runs through the kit's models and the extracted array:
+
+* the driver, from RFIN through the enable gate, into the switch with PA_D fed from VPA through
+  10 ohm: duty, edges and delay at the switch gate;
+* the switch: a DC table of its current against drain (-0.6 to 1.4 V) and gate voltage, its drain
+  capacitance from an AC run at 900 MHz with the gate low (0 to 3.2 V), and two lags of its
+  current behind gate steps with the driver's edges, PA_D held at VPA;
+* the array as the core wires it, with the carrier stopped: the shunt admittance at PA_D and RFOUT
+  at 900 MHz at every code, with both ports driven alike, and C_s with RFOUT driven alone;
+* RFOUT again, in one transient that steps the code down from 31 to 0, driven at each code's own
+  swing from a first pass of the model.
+
+The bench then runs the core on transistors, as the top bench does, at codes 0, 4, 9, 13, 18, 22,
+27 and 31 and at both codes of the smallest fitted step, 30 ns per code with the power taken over
+the last six periods. It takes about 5 minutes of one core per corner.
+
+.. list-table:: Model bench (``signoff sim``), model against the core with the extracted array
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - pout_error_db, largest over the compared codes
+     - 0.34 dB (code 0)
+     - 0.41 dB (code 0)
+   * - model / transistors, code 0
+     - -1.22 / -1.56 dBm
+     - 0.76 / 0.35 dBm
+   * - model / transistors, code 18
+     - 3.41 / 3.26 dBm
+     - 4.72 / 4.66 dBm
+   * - model / transistors, code 31
+     - 8.91 / 8.71 dBm
+     - 7.88 / 7.62 dBm
+   * - smallest fitted step
+     - 0.20 dB (code 0 to 1)
+     - 0.15 dB (code 30 to 31)
+   * - switch on-resistance at 50 mV, turn-on and turn-off lags
+     - 1.91 ohm, 158 ps, 38 ps
+     - 2.65 ohm, 140 ps, 66 ps
+   * - gate duty, rise, fall
+     - 49.7 %, 100 ps, 55 ps
+     - 50.2 %, 144 ps, 79 ps
+   * - EVM, ACPR of pi/4-DQPSK from the table (model)
+     - -30.6 dB, -28.7 dB
+     - not printed in this run
+
+The tt run is that of commit cf29e1a and the ss_hot run that of the bench at commit 9c0a5e8,
+before it printed the EVM. The model reads high at every compared code, by 0.2 to 0.4 dB. The
+other three corners were not run with this bench yet.
+
+The first fit missed by far more, and each fix came from a block run:
+
+* With the DC table alone and the switch capacitance from a slow ramp, the model was 0.97 dB high
+  at code 0 (tt). VPA sits on the knee where the middle node stops following PA_D (3.5 pF at 0.6 V,
+  0.9 pF at 0.8 V in the AC run), and the ramp's coarse steps put 2.7 pF there, so too much was
+  taken off the core's shunt capacitance. The bench now subtracts the AC run's own value.
+* Replaying the core's PA_D and gate waveforms into the switch alone showed that the cascode's
+  current builds up for about 150 ps after its gate has risen, and passes 50 mA where the DC table
+  gives 160 mA. A gate step with PA_D at VPA times this as a first-order lag (158 ps at tt), and
+  with it the error at tt fell to 0.41 dB.
+* At ss_hot the output cells' switches conduct far worse under the RFOUT swing than at their DC
+  point. At code 18 the swung C_p is 5.3 pF against 7.6 pF in the AC run, and the small-signal fit
+  left the model 1.09 dB low there. The swing run brought ss_hot to 0.41 dB.
+* The output loss as a series R and C instead of the parallel G and C moved code 0 by 0.002 dB at
+  tt, so the parallel form is kept.
+* A fast ramp of PA_D just after turn-off shows the middle node following PA_D up to 1.16 V
+  (4.5 pF up to 1.2 V, against 0.75 V in the AC run). Taking that capacitance together with the
+  fitted lags put every code 0.24 to 0.83 dB low at tt, so the AC value stays.
+
+Row model_steps holds the smallest rise of the fitted power between adjacent codes to 0.05 dB, a
+third of the 0.15 dB per step that the ideal network gives, because the EVM picks codes from this
+table. The planted fault tests/faults/core_array_line_16_on_15.patch wires the array's TH16 pin to
+the TH15 net in the core, so codes 16 and 17 leave the array alike. On a patched copy of commit
+9c0a5e8 at tt the fitted step from code 16 to 17 is 0.003 dB and model_steps fails, while
+pout_error_db stays 0.34 dB, because the core on transistors carries the same slip.
+
 Crossings
 ---------
 
