@@ -34,6 +34,7 @@ CAPACITANCE_SWEEP = (0.0, 3.2, 0.05)  # V, DC levels of PA_D for the AC run with
 STEP_START = 0.2e-9  # gate steps of the lag run, PA_D held at VPA
 STEP_HOLD = 2e-9
 STEP_TAIL = 1e-9  # the lag is fitted over this long after each edge
+STEP_MARGIN = 0.1e-9
 LAGS = np.arange(0.0, 600e-12, 1e-12)  # s, time constants tried
 
 # DRIVER RUN
@@ -90,13 +91,17 @@ def write_spiceinit(folder):
 def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    messages = folder / f"{name}.err"
     deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+
+    # stderr goes to a file of its own, because its warnings would land inside the echoed lines
+    with open(log, "w") as output, open(messages, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=errors)
     lines = log.read_text(errors="replace").splitlines()
-    errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(errors[:3]) or 'no message'}")
+    found = [line.strip() for line in lines + messages.read_text(errors="replace").splitlines()
+             if ERROR_LINE.search(line)]
+    if result.returncode != 0 or found:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}: {'; '.join(found[:3]) or 'no message'}")
     return lines
 
 
@@ -131,7 +136,7 @@ def switch_deck(settings, gate):
               "* LAG",
               "* gate steps with the driver's edges, so the current's build-up after each edge can be timed",
               "Vs pa_s 0 {vpa}",
-              f"Vsg gate_s 0 pulse(0 {{vdd}} {STEP_START} {rise:.4g} {fall:.4g} {STEP_HOLD} {4 * STEP_HOLD})",
+              f"Vsg gate_s 0 pulse(0 {{vdd}} {STEP_START} {rise:.6g} {fall:.6g} {STEP_HOLD} {4 * STEP_HOLD})",
               "Xstep pa_s gate_s vcas 0 hulvar_switch",
               "",
               ".control",
@@ -148,7 +153,7 @@ def switch_deck(settings, gate):
                   "ac lin 1 900meg 900meg",
                   "let b = imag(-i(vc))",
                   f"echo \"modelsw {level:.6g} $&b\""]
-    lines += [f"tran 1p {STEP_START + rise + fall + STEP_HOLD + STEP_TAIL:.4g} 0 2p",
+    lines += [f"tran 1p {STEP_START + rise + fall + STEP_HOLD + STEP_TAIL + STEP_MARGIN:.6g} 0 2p",
               "wrdata switch_step.dat i(vs) v(gate_s)",
               ".endc",
               ".end", ""]
