@@ -47,12 +47,15 @@ DRIVER_STOP = DRIVER_START + 12 * PERIOD
 CORE_START = 1e-9  # EN and the carrier start here
 CORE_STOP = 30e-9
 CORE_CYCLES = 6  # whole periods that end 0.2 ns before the stop
-SPREAD = (0, 4, 9, 13, 18, 22, 27, 31)
-SWING_FIRST = 5e-9  # end of code 31's window in the swing run
+SPREAD = (0, 4, 9, 13, 18, 22, 27, 31)  # compared at every corner, with the smallest fitted step
+
+# SWING RUN
+FIRST_SEGMENTS = 128  # of the first model pass, which only sets the swing
+SWING_FIRST = 5e-9  # end of code 31's window
 SWING_DWELL = 4.5e-9  # per code after it
 SWING_EDGE = 0.1e-9
 SWING_GUARD = 0.1e-9  # each window's measure ends this far ahead of the next step
-SWING_CYCLES = 2  # compared at every corner, with the smallest fitted step
+SWING_CYCLES = 2
 
 TH_LINE = "Vth{line} th{line}_s 0 {{code > {line} ? vdd : 0}}\nRth{line} th{line}_s th{line} 1k"
 CORE_PINS = ("rfin en det_en " + " ".join(f"th{line}" for line in range(CELLS))
@@ -597,8 +600,9 @@ def main():
     shunt, series = array_admittances(run_deck(folder, "array", array_deck(settings)))
 
     # MODEL
-    # a first table from the AC run gives each code's RFOUT swing for the swing run
-    first = hulvar_model.code_table(hulvar_model.parse_parameters(fit(settings, switch, gate, shunt, series)))
+    # a first table from the AC run, on a coarser grid, gives each code's RFOUT swing for the swing run
+    first = hulvar_model.code_table(hulvar_model.parse_parameters(fit(settings, switch, gate, shunt, series)),
+                                    segments=FIRST_SEGMENTS)
     run_deck(folder, "swing", swing_deck(settings, first["amplitude"]))
     output = swing_admittances(folder, series)
     data = fit(settings, switch, gate, shunt, series, output)
