@@ -425,42 +425,59 @@ file at each corner from block runs through the kit's models and the extracted a
 
 The bench then runs the core on transistors, as the top bench does, at codes 0, 4, 9, 13, 18, 22,
 27 and 31 and at both codes of the smallest fitted step, 30 ns per code with the power taken over
-the last six periods. It takes about 5 minutes of one core per corner.
+the last six periods.
 
 .. list-table:: Model bench (``signoff sim``), model against the core with the extracted array
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_hot
-   * - pout_error_db, largest over the compared codes
-     - 0.34 dB (code 0)
-     - 0.41 dB (code 0)
-   * - model / transistors, code 0
+   * - Corner
+     - pout_error_db (code)
+     - code 0, model / transistors
+     - code 31, model / transistors
+     - smallest fitted step (codes)
+     - turn-on / turn-off lag
+     - EVM / ACPR (model)
+   * - tt
+     - 0.34 dB (0)
      - -1.22 / -1.56 dBm
-     - 0.76 / 0.35 dBm
-   * - model / transistors, code 18
-     - 3.41 / 3.26 dBm
-     - 4.72 / 4.66 dBm
-   * - model / transistors, code 31
      - 8.91 / 8.71 dBm
+     - 0.20 dB (0 to 1)
+     - 158 / 38 ps
+     - -30.6 / -28.7 dB
+   * - ss_hot
+     - 0.41 dB (0)
+     - 0.76 / 0.35 dBm
      - 7.88 / 7.62 dBm
-   * - smallest fitted step
-     - 0.20 dB (code 0 to 1)
-     - 0.15 dB (code 30 to 31)
-   * - switch on-resistance at 50 mV, turn-on and turn-off lags
-     - 1.91 ohm, 158 ps, 38 ps
-     - 2.65 ohm, 140 ps, 66 ps
-   * - gate duty, rise, fall
-     - 49.7 %, 100 ps, 55 ps
-     - 50.2 %, 144 ps, 79 ps
-   * - EVM, ACPR of pi/4-DQPSK from the table (model)
-     - -30.6 dB, -28.7 dB
-     - not printed in this run
+     - 0.15 dB (30 to 31)
+     - 140 / 66 ps
+     - -31.6 / -29.3 dB
+   * - ss_hot_bcs
+     - 0.21 dB (31)
+     - 0.33 / 0.22 dBm
+     - 7.92 / 7.71 dBm
+     - 0.19 dB (0 to 1)
+     - 140 / 66 ps
+     - -32.2 / -29.8 dB
+   * - ss_cold
+     - 0.43 dB (0)
+     - 0.50 / 0.06 dBm
+     - 8.43 / 8.05 dBm
+     - 0.16 dB (30 to 31)
+     - 131 / 71 ps
+     - -33.3 / -30.9 dB
+   * - ff_cold
+     - 0.18 dB (0)
+     - -1.46 / -1.64 dBm
+     - 9.61 / 9.45 dBm
+     - 0.20 dB (0 to 1)
+     - 184 / 24 ps
+     - -26.8 / -25.3 dB
 
-The tt run is that of commit cf29e1a and the ss_hot run that of the bench at commit 9c0a5e8,
-before it printed the EVM. The model reads high at every compared code, by 0.2 to 0.4 dB. The
-other three corners were not run with this bench yet.
+The tt and ss_hot runs are those of commit 689a402, ss_cold and ff_cold those of commit 2aff10d,
+and ss_hot_bcs that of commit 4a75a6e, whose model stopped its passes at 1 uV instead of 10 uV.
+The model reads high by up to 0.43 dB at every compared code except codes 9 to 22 at ss_hot_bcs,
+where it is up to 0.08 dB low, and ss_cold keeps the least margin against the 0.5 dB limit. Each
+run took 4.1 to 5.1 minutes of wall time, two at a time.
 
 The first fit missed by far more, and each fix came from a block run:
 
