@@ -502,8 +502,9 @@ Row model_steps holds the smallest rise of the fitted power between adjacent cod
 third of the 0.15 dB per step that the ideal network gives, because the EVM picks codes from this
 table. The planted fault tests/faults/core_array_line_16_on_15.patch wires the array's TH16 pin to
 the TH15 net in the core, so codes 16 and 17 leave the array alike. On a patched copy of commit
-9c0a5e8 at tt the fitted step from code 16 to 17 is 0.003 dB and model_steps fails, while
-pout_error_db stays 0.34 dB, because the core on transistors carries the same slip.
+07c1eef at tt the fitted step from code 16 to 17 is 0.003 dB and model_steps fails, while
+pout_error_db stays 0.34 dB, because the core on transistors carries the same slip (2.90 dBm at
+both codes). The same run without the patch gives 0.20 dB.
 
 Crossings
 ---------
