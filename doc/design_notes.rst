@@ -504,7 +504,7 @@ table. The planted fault tests/faults/core_array_line_16_on_15.patch wires the a
 the TH15 net in the core, so codes 16 and 17 leave the array alike. On a patched copy of commit
 07c1eef at tt the fitted step from code 16 to 17 is 0.003 dB and model_steps fails, while
 pout_error_db stays 0.34 dB, because the core on transistors carries the same slip (2.90 dBm at
-both codes). The same run without the patch gives 0.20 dB.
+both codes). The unpatched run of commit 689a402 gives 0.20 dB there.
 
 Crossings
 ---------
