@@ -41,12 +41,12 @@ def model_table(run, corner):
     """Model and transistor output power per code from one model run's CSV files."""
     folder = Path(run) / "spec" / "model" / corner
     model = read_csv(folder / "model_table.csv", ["code", "pout_dbm"])
-    transistors = read_csv(folder / "transistor_pout.csv", ["code", "pout_dbm"])
+    transistors = read_csv(folder / "model_transistor.csv", ["code", "pout_dbm"])
     return model, transistors
 
 
 def constellation(run, corner):
-    return read_csv(Path(run) / "spec" / "model" / corner / "constellation.csv",
+    return read_csv(Path(run) / "spec" / "model" / corner / "model_constellation.csv",
                     ["received_i", "received_q", "reference_i", "reference_q"])
 
 
