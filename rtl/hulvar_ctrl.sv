@@ -1,4 +1,4 @@
-// hulvar_ctrl holds the amplitude code and drives the thermometer lines.
+// hulvar_ctrl holds the amplitude code, steps it in test mode and drives the thermometer lines.
 `timescale 1ns/1ps
 
 module hulvar_ctrl (
@@ -9,7 +9,8 @@ module hulvar_ctrl (
     input  logic        TM,
     input  logic        STEP,
     output logic [30:0] TH,
-    output logic        DET_EN
+    output logic        DET_EN,
+    output logic        LAST
 );
 
     // CLOCK GATE
@@ -51,14 +52,29 @@ module hulvar_ctrl (
     assign test_entry = tm_pipe[1] & ~tm_pipe[2];
     assign step_rise  = step_pipe[1] & ~step_pipe[2];
 
+    // DETECTOR START-UP WAIT
+    // Counting starts at the edge that raises DET_EN, so the first step lands 200 ns after it,
+    // the limit of the detector's start-up row. STEP edges seen before then are dropped.
+    localparam int STARTUP_CLOCKS = 8;
+
+    logic [3:0] wait_count;
+    logic       started;
+
+    always_ff @(posedge clk_gated or negedge reset_n)
+        if (!reset_n)        wait_count <= '0;
+        else if (!test_mode) wait_count <= '0;
+        else if (!started)   wait_count <= wait_count + 4'd1;
+
+    assign started = wait_count == 4'(STARTUP_CLOCKS);
+
     // CODE REGISTER
     logic [4:0] code;
 
     always_ff @(posedge clk_gated or negedge reset_n)
-        if (!reset_n)                            code <= 5'd0;
-        else if (!test_mode)                     code <= CODE;
-        else if (test_entry)                     code <= 5'd0;
-        else if (step_rise && code != 5'd31)     code <= code + 5'd1;
+        if (!reset_n)                                   code <= 5'd0;
+        else if (!test_mode)                            code <= CODE;
+        else if (test_entry)                            code <= 5'd0;
+        else if (step_rise && started && code != 5'd31) code <= code + 5'd1;
 
     // THERMOMETER DECODER
     always_ff @(posedge clk_gated or negedge reset_n)
@@ -70,5 +86,11 @@ module hulvar_ctrl (
                 TH[i] <= code > 5'(i);
             DET_EN <= test_mode;
         end
+
+    // LAST-CODE FLAG
+    // Held low on the entry edge, because the code register still holds the normal-mode code there.
+    always_ff @(posedge clk_gated or negedge reset_n)
+        if (!reset_n) LAST <= 1'b0;
+        else          LAST <= test_mode & ~test_entry & (code == 5'd31);
 
 endmodule
