@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import WaveformError  # noqa: E402
@@ -32,6 +34,7 @@ WAKE_STOP = 70e-9
 PD_RUN = (10e-9, 38e-9)  # EN high and the carrier running, ahead of EN falling at 40 ns
 PD_WINDOWS = ((1.4e-6, 1.5e-6), (1.95e-6, 2.05e-6))  # RFIN held high, then low, with EN low
 SYSTEM_POWER_CYCLES = 9
+SYSTEM_LAST_ALIGN = 0.2e-9  # LAST and TH30 leave the logic on the same edge through equal bridges
 DETSTART_FINAL_SPAN = 100e-9  # the reference's final value is its mean at the end of each run
 DETSTART_TOLERANCE = 0.1
 REFERENCE_FLOOR_V = 20e-3  # a reference that never started sits near 0 V across its resistor
@@ -372,9 +375,8 @@ def pd(folder):
     emit("gate_pd_max_v", max(found[name] for name in names))
 
 
-def system(folder):
-    """Output power in the last cycles of each code that the logic applied, in the order applied."""
-    trace = measure.read_wrdata(folder / "system.dat", ["v(rfout)", "v(code)"])
+def system_schedule(folder):
+    """End time and expected code of each window, in the order that the deck applied them."""
     found = measures(folder / "run.log")
     try:
         count = int(found["system_codes"])
@@ -382,12 +384,66 @@ def system(folder):
         wanted = [int(found[f"system_code_{index}"]) for index in range(count)]
     except KeyError as error:
         raise WaveformError(f"system schedule missing: {error}") from None
+    return ends, wanted
+
+
+def system_power(trace, ends, wanted):
     powers = code_windows(trace, ends, wanted, SYSTEM_POWER_CYCLES, "system")
     dbm = [measure.power_dbm(power) for power in powers]
     emit("rising_steps", measure.rising_steps(dbm))
     emit("step_min_db", smallest_step(dbm))
     emit("pout_first_dbm", dbm[0])
     emit("pout_last_dbm", dbm[-1])
+
+
+def system(folder):
+    """Output power in the last cycles of each code that the logic applied, in the order applied."""
+    trace = measure.read_wrdata(folder / "system.dat", ["v(rfout)", "v(code)"])
+    system_power(trace, *system_schedule(folder))
+
+
+def rising_crossings(time, trace, level, t0, t1):
+    inside = (time >= t0) & (time <= t1)
+    values = trace[inside]
+    return int(np.sum((values[:-1] < level) & (values[1:] >= level)))
+
+
+def last_flag(trace, end):
+    """Rises of LAST up to end, and the time from the code observer reaching 31 to the rise.
+
+    The lag is nan when LAST does not rise exactly once or the observer never reaches 31 near it.
+    """
+    time, last, code = trace["time"], trace["v(last)"], trace["v(code)"]
+    threshold = 0.5 * measure.window_mean(time, trace["v(vdrv_b)"], time[0], end)
+    rises = rising_crossings(time, last, threshold, time[0], end)
+    if rises != 1:
+        return rises, math.nan
+    rise = measure.crossing_time(time, last, threshold, time[0], end)
+    if measure.window_min(time, last, rise + EDGE_GUARD, end) < threshold:
+        return rises, math.nan
+    try:
+        reached = measure.crossing_time(time, code, CELLS - 0.5, max(time[0], rise - 25e-9), end)
+    except WaveformError:
+        return rises, math.nan
+    return rises, rise - reached
+
+
+def system_full(folder):
+    """The test-mode run: output power and DET per code as the sequencer steps, and the LAST flag."""
+    trace = measure.read_wrdata(folder / "system.dat", ["v(rfout)", "v(code)", "v(det)", "v(last)", "v(vdrv_b)"])
+    ends, wanted = system_schedule(folder)
+    system_power(trace, ends, wanted)
+    levels, ripples = detector_levels(trace, ends)
+    emit("det_rising_steps", measure.rising_steps(levels))
+    emit("det_step_min_mv", 1e3 * smallest_step(levels))
+    emit("det_ripple_mv", 1e3 * max(ripples))
+    emit("det_bottom_v", levels[0])
+    emit("det_top_v", levels[-1])
+    rises, lag = last_flag(trace, ends[-1])
+    emit("last_rises", rises)
+    if not math.isnan(lag):
+        emit("last_lag_ns", 1e9 * lag)
+    emit("last_at_code31", float(wanted[-1] == CELLS and not math.isnan(lag) and abs(lag) <= SYSTEM_LAST_ALIGN))
 
 
 DETSTART_CASE = re.compile(r"^\s*detstart_case\s+(\d+)\s+(edge|ramp)\b")
@@ -422,7 +478,7 @@ def detstart(folder):
 
 
 BENCHES = {"top": top, "sweep": sweep, "wake": wake, "fall": fall, "pd": pd,
-           "system": system, "system_full": system, "detstart": detstart,
+           "system": system, "system_full": system_full, "detstart": detstart,
            "sweepdown_high": lambda folder: sweepdown(folder, "sweepdown_high", SWEEPDOWN_HIGH, held=False),
            "sweepdown_low": lambda folder: sweepdown(folder, "sweepdown_low", SWEEPDOWN_LOW, held=True)}
 

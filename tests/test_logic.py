@@ -41,8 +41,8 @@ def test_bench_and_reset_test_pass(tmp_path):
 
     checks = figures((tmp_path / "out" / "hulvar_ctrl_tb.log").read_text())["checks"]
     samples = figures((tmp_path / "out" / "hulvar_ctrl_reset_tb.log").read_text())["samples"]
-    assert int(checks) > 300
-    assert int(samples) > 20
+    assert int(checks) > 1000
+    assert int(samples) > 100
 
 
 # PLANTED BUGS
@@ -55,6 +55,13 @@ def test_decoder_off_by_one_is_caught(tmp_path):
 
 def test_step_level_is_caught(tmp_path):
     tree = copy_tree(tmp_path, "logic_step_level.patch")
+    result = run_logic(tree, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    assert int(figures(result.stdout)["failures"]) > 0
+
+
+def test_skipped_startup_wait_is_caught(tmp_path):
+    tree = copy_tree(tmp_path, "logic_no_startup_wait.patch")
     result = run_logic(tree, tmp_path / "out")
     assert result.returncode == 0, result.stderr
     assert int(figures(result.stdout)["failures"]) > 0
@@ -121,6 +128,8 @@ def cosim(tmp_path_factory):
 @pytest.mark.parametrize("name, level", [
     ("th0_code0", 0.0), ("th7_code8", 1.2), ("th8_code8", 0.0), ("th0_code31", 1.2),
     ("th30_code31", 1.2), ("th0_back", 0.0), ("det_en_normal", 0.0), ("det_en_test", 1.2),
+    ("last_normal", 0.0), ("th29_code30", 1.2), ("th30_code30", 0.0), ("last_code30", 0.0),
+    ("last_code31", 1.2),
 ])
 def test_cosim_levels(cosim, name, level):
     assert cosim[name] == pytest.approx(level, abs=1e-3)
@@ -134,3 +143,7 @@ def test_cosim_edges(cosim):
     # every line on the same edge, after the clock by the bridge and register delays
     assert cosim["th0_edge"] == pytest.approx(cosim["th7_edge"], abs=1e-12)
     assert 0.1e-9 < cosim["th7_edge"] - cosim["clk_edge"] < 0.3e-9
+
+    # LAST rises on the edge that applies code 31
+    assert cosim["last_edge"] == pytest.approx(cosim["th30_edge"], abs=1e-12)
+    assert cosim["th30_edge"] == pytest.approx(2005.2e-9, abs=0.1e-9)

@@ -502,6 +502,137 @@ def test_system_missing_schedule_fails(folder):
         post.system(folder)
 
 
+# SYSTEM_FULL
+
+FULL_ENDS = [387.5e-9 + 50e-9 * code for code in range(32)]
+
+
+def system_full_files(folder, last_rise=FULL_ENDS[30], det_dip=None, ripple_code=5, last_glitch=None,
+                      drop=None):
+    """Test-mode run with code k from FULL_ENDS[k - 1], DET rising 4 mV per code with 0.2 mV of ripple
+    at ripple_code and 0.1 mV elsewhere, and LAST at 1.2 V from last_rise."""
+    time = grid(FULL_ENDS[-1] + 1e-9, 10e-12)
+    code = np.searchsorted(np.array(FULL_ENDS), time, side="right").astype(float)
+    code = np.minimum(code, 31)
+    ripple = np.where(code == ripple_code, 0.1e-3, 0.05e-3)
+    det = 0.3 + 4e-3 * code + ripple * np.sin(2 * math.pi * 1e9 * time)
+    if det_dip is not None:
+        det = np.where(code == det_dip, det - 6e-3, det)
+    last = np.zeros_like(time) if last_rise is None else np.where(time >= last_rise, 1.2, 0.0)
+    if last_glitch is not None:
+        last = np.where((time >= last_glitch) & (time < last_glitch + 1e-9), 1.2, last)
+    columns = {"time": time, "v(rfout)": (0.3 + 0.02 * code) * np.cos(OMEGA * time), "v(code)": code,
+               "v(det)": det, "v(last)": last, "v(vdrv_b)": 1.2 * np.ones_like(time)}
+    if drop:
+        del columns[drop]
+    write(folder / "system.dat", columns)
+    log = "system_codes = 32\n" + "".join(f"system_code_{index} = {index}\nsystem_end_{index} = {end * 1e9:g}\n"
+                                           for index, end in enumerate(FULL_ENDS))
+    (folder / "run.log").write_text(log)
+
+
+def test_system_full_known_answer(folder, capsys):
+    system_full_files(folder)
+    post.system_full(folder)
+    result = figures(capsys)
+    assert result["rising_steps"] == 31
+    assert result["det_rising_steps"] == 31
+    assert result["det_step_min_mv"] == pytest.approx(4.0, abs=0.01)
+    assert result["det_ripple_mv"] == pytest.approx(0.2, rel=0.01)
+    assert result["det_bottom_v"] == pytest.approx(0.3, abs=1e-5)
+    assert result["det_top_v"] == pytest.approx(0.3 + 31 * 4e-3, abs=1e-5)
+    assert result["last_rises"] == 1
+    assert result["last_lag_ns"] == pytest.approx(0.0, abs=0.02)
+    assert result["last_at_code31"] == 1
+
+
+def test_system_full_det_dip_has_a_sign(folder, capsys):
+    system_full_files(folder, det_dip=17)
+    post.system_full(folder)
+    result = figures(capsys)
+    assert result["det_rising_steps"] == 30  # code 17 falls below code 16
+    assert result["det_step_min_mv"] == pytest.approx(-2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple_code", [3, 28])
+def test_system_full_ripple_takes_the_worst_code_in_either_order(folder, capsys, ripple_code):
+    system_full_files(folder, ripple_code=ripple_code)
+    post.system_full(folder)
+    assert figures(capsys)["det_ripple_mv"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_system_full_last_within_the_edge_guard(folder, capsys):
+    system_full_files(folder, last_rise=FULL_ENDS[30] + 0.15e-9)
+    post.system_full(folder)
+    result = figures(capsys)
+    assert result["last_lag_ns"] == pytest.approx(0.15, abs=0.02)
+    assert result["last_at_code31"] == 1
+
+
+@pytest.mark.parametrize("last_rise", [FULL_ENDS[29], FULL_ENDS[30] - 0.3e-9, FULL_ENDS[30] + 0.3e-9,
+                                       FULL_ENDS[30] + 25e-9])
+def test_system_full_last_off_code_31_fails(folder, capsys, last_rise):
+    system_full_files(folder, last_rise=last_rise)
+    post.system_full(folder)
+    assert figures(capsys)["last_at_code31"] == 0
+
+
+def test_system_full_last_never_rising_fails(folder, capsys):
+    system_full_files(folder, last_rise=None)
+    post.system_full(folder)
+    result = figures(capsys)
+    assert result["last_rises"] == 0
+    assert "last_lag_ns" not in result
+    assert result["last_at_code31"] == 0
+
+
+def test_system_full_last_glitch_fails(folder, capsys):
+    system_full_files(folder, last_glitch=FULL_ENDS[10] - 10e-9)
+    post.system_full(folder)
+    result = figures(capsys)
+    assert result["last_rises"] == 2
+    assert result["last_at_code31"] == 0
+
+
+def test_system_full_last_falling_before_the_end_fails(folder, capsys):
+    system_full_files(folder)
+    trace = (folder / "system.dat").read_text().splitlines()
+    names = trace[0].split()
+    column = names.index("v(last)")
+    rows = []
+    for line in trace[1:]:
+        values = line.split()
+        if float(values[0]) > FULL_ENDS[31] - 10e-9:
+            values[column] = "0"
+        rows.append(" ".join(values))
+    (folder / "system.dat").write_text("\n".join([trace[0]] + rows) + "\n")
+    post.system_full(folder)
+    assert figures(capsys)["last_at_code31"] == 0
+
+
+@pytest.mark.parametrize("column", ["v(det)", "v(last)", "v(vdrv_b)"])
+def test_system_full_missing_trace_fails(folder, column):
+    system_full_files(folder, drop=column)
+    with pytest.raises(WaveformError):
+        post.system_full(folder)
+
+
+def test_system_full_garbled_schedule_fails(folder):
+    system_full_files(folder)
+    log = (folder / "run.log").read_text().replace("system_end_12 = 987.5", "system_end_12 = 9x7.5")
+    (folder / "run.log").write_text(log)
+    with pytest.raises(WaveformError):
+        post.system_full(folder)
+
+
+def test_system_full_lost_step_fails(folder):
+    system_full_files(folder)
+    log = (folder / "run.log").read_text().replace("system_code_31 = 31", "system_code_31 = 30")
+    (folder / "run.log").write_text(log)
+    with pytest.raises(WaveformError, match="sees code"):
+        post.system_full(folder)
+
+
 # LOG
 
 def test_measures_rejects_conflicting_values(tmp_path):

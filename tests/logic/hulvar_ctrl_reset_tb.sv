@@ -11,8 +11,9 @@ module hulvar_ctrl_reset_tb;
     logic        step = 1'b0;
     wire  [30:0] th;
     wire         det_en;
+    wire         last;
 
-    logic [31:0] unknown = '0;  // output bits seen as x or z
+    logic [32:0] unknown = '0;  // output bits seen as x or z
     int          samples = 0;
 
     hulvar_ctrl dut (
@@ -23,16 +24,17 @@ module hulvar_ctrl_reset_tb;
         .TM     (tm),
         .STEP   (step),
         .TH     (th),
-        .DET_EN (det_en)
+        .DET_EN (det_en),
+        .LAST   (last)
     );
 
     always #12.5 if (clock_on) clk = ~clk;
 
     task automatic sample(input string label);
-        logic [31:0] outputs;
-        outputs = {det_en, th};
+        logic [32:0] outputs;
+        outputs = {last, det_en, th};
         samples++;
-        for (int i = 0; i < 32; i++)
+        for (int i = 0; i < 33; i++)
             if ($isunknown(outputs[i]) && !unknown[i]) begin
                 unknown[i] = 1'b1;
                 $display("UNKNOWN %0t %s: output bit %0d is %b", $time, label, i, outputs[i]);
@@ -66,6 +68,22 @@ module hulvar_ctrl_reset_tb;
         clocks(4, "release in power-down");
         en = 1'b1;
         clocks(8, "after power-up");
+
+        // reset asserted in test mode at code 31, with LAST high
+        tm = 1'b1;
+        clocks(12, "test-mode entry");
+        repeat (31) begin
+            step = 1'b1;
+            clocks(1, "stepping");
+            step = 1'b0;
+            clocks(1, "stepping");
+        end
+        clocks(3, "code 31");
+        #5 rst_n = 1'b0;
+        #1 sample("reset in test mode");
+        clocks(2, "reset in test mode");
+        rst_n = 1'b1;
+        clocks(8, "release in test mode");
 
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", $countones(unknown));
