@@ -19,7 +19,7 @@ array of MIM capacitors in the output network, so the load seen by the switch mo
                                        |      \---- peak detector -> DET (test mode)
            C_p: 31 switched output MIMs of 1.35 pF, to VSS
 
- CLK, RST_N, EN, CODE[4:0], TM, STEP -> hulvar_ctrl (code register, thermometer decoder) -> TH[30:0]
+ CLK, RST_N, EN, CODE[4:0], TM, STEP -> hulvar_ctrl (code register, sequencer, decoder) -> TH[30:0], DET_EN, LAST
 ```
 
 Code 31 opens every output MIM and closes every drain MIM; each code step below it closes one output
@@ -98,7 +98,7 @@ hulvar_array.toml: signoff 1.6c, verdict PASS.
 | layout/merge.py | merges the extracted array's parallel fingers and resistor legs for the core benches |
 | spice/hulvar_detector.spice | source-follower peak detector on RFOUT for test mode |
 | spice/hulvar_core.spice | the blocks with C_s (two MIM units), the fixed C_sh MIM and 156 pF of decoupling on VCAS and VDRV |
-| rtl/hulvar_ctrl.sv | code register, registered 5-to-31 thermometer decoder, EN clock gate, test mode |
+| rtl/hulvar_ctrl.sv | code register, registered 5-to-31 thermometer decoder, EN clock gate, test-mode sequencer |
 | design/classe.py | sub-optimum Class-E design set with finite DC feed, and the per-code ZVS schedule |
 
 ## Ports
@@ -115,6 +115,33 @@ hulvar_array.toml: signoff 1.6c, verdict PASS.
 | VDRV | supply | 1.08 to 1.32 V |
 | VCAS | supply | 1.5 V bench rail |
 | VSS | ground | |
+
+### Control logic
+
+hulvar_ctrl runs on CLK (40 MHz in the benches) through the kit's clock-gate cell, so EN low freezes
+it. Every output is registered.
+
+| Port | Type | Notes |
+|---|---|---|
+| CLK | in | logic clock, gated by EN |
+| RST_N | in | asynchronous reset, released after two clock edges |
+| EN | in | clock enable |
+| CODE[4:0] | in | amplitude code, registered while test mode is off |
+| TM | in | test mode, through a two-stage synchroniser |
+| STEP | in | tester strobe through a two-stage synchroniser, whose rising edge steps the code in test mode |
+| TH[30:0] | out | thermometer lines, TH[i] high when the code exceeds i |
+| DET_EN | out | detector enable, high in test mode |
+| LAST | out | high while code 31 is applied in test mode |
+
+In normal mode CODE is registered on each clock edge and reaches TH on the next one. On the
+synchronised rising edge of TM the sequencer clears the code and raises DET_EN, then waits eight
+clocks (200 ns, the limit of the detector's start-up row det_startup). Each synchronised rising edge
+of STEP after the wait steps the code by one, up to 31, and the new code reaches TH on the third
+clock edge after the first one that samples STEP high. STEP edges seen during the wait are dropped,
+as is a STEP that is already high at entry. STEP must stay high and low for at least one clock each,
+so its shortest period is 50 ns. The wait counts running clocks only, so a tester that takes EN low
+in test mode must leave and enter test mode again to give the detector a fresh wait. Reset in test
+mode with TM held high enters test mode again after the synchronisers refill.
 
 ## Building and testing
 
