@@ -5,7 +5,7 @@ These notes keep the characterisation that set the first cut, and every design f
 way with its cause and fix. Every figure names the run that made it. Figures come from the
 schematic (transistor netlists with junction areas and estimated wire loads) unless they are marked
 as coming from the core with the extracted array, which the sections on the drawn array, on output
-power with the extracted array and on the crossings are.
+power with the extracted array, on the crossings and on test mode are.
 
 Characterisation
 ----------------
@@ -406,6 +406,83 @@ it is the same open row, and lv_drain misses at every fast crossing as at ff_col
 current stays over the 2 uA stretch goal at every fast crossing, as at ff_cold. The arrayac bench
 was not run at a crossing.
 
+Test mode
+---------
+
+On the synchronised rising edge of TM the sequencer in hulvar_ctrl clears the code and raises
+DET_EN, then holds code 0 for eight clocks. That wait is 200 ns, the limit of row det_startup,
+against 11.0 to 16.8 ns measured over the five corners (CI run of commit ece570e, detstart), so a
+detector that meets its row has started before the first step. A STEP edge that arrives inside the
+wait is dropped rather than held, so after the wait the tester gets exactly one code per STEP pulse.
+LAST is registered with TH. It is held low on the entry edge, where the code register still holds
+the normal-mode code, so that entry from code 31 does not flag.
+
+STEP passes a two-stage synchroniser and an edge detector, so it must be high and low for at least
+one clock each. Its shortest period is therefore two clocks, and each code is applied for 50 ns,
+against the 30 ns dwell of the sweep. The sequencer only steps up, so the tester never reads DET
+after a falling step (row det_hold) except at entry, where code 0 is held through the whole wait.
+
+The logic bench compares the RTL at every clock edge with a cycle model written in the testbench,
+over normal mode, entry, both edges of the wait, all 32 codes, STEP at code 31, exit, power-down and
+reset in the middle of test mode. ``bash tests/logic/run_logic.sh build/logic`` at commit 6ce85be
+made 1378 checks with no failure and found no unknown output in 117 samples of the reset test. Each planted logic
+case, applied to a copy, is caught:
+
+.. list-table:: Planted logic cases (tests/cases, and the decoder fault in tests/faults)
+   :header-rows: 1
+
+   * - Case
+     - failures
+     - unknown_outputs
+   * - decoder compares with >= (logic_decoder_off_by_one)
+     - 1059
+     - 0
+   * - STEP acts on its level (logic_step_level)
+     - 301
+     - 0
+   * - start-up wait skipped (logic_no_startup_wait)
+     - 249
+     - 0
+   * - TH left out of reset (logic_th_no_reset)
+     - 34
+     - 31
+
+The test-mode run is system_full. TM is high from the start, the sequencer is entered at 137.5 ns,
+a STEP pulse inside the wait is dropped, and STEP then rises every 50 ns from the earliest edge
+that the wait lets through. Output power and DET are read at the end of every code, over the same
+windows as in the sweep. The figures below come from ``signoff sim signoff/hulvar.toml system_full
+--corner tt`` at commit 6ce85be, on the transistor netlists with the extracted array.
+
+.. list-table:: Test-mode run at tt (system_full)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code steps at which output power rises (rising_steps)
+     - 31 of 31
+   * - smallest power step
+     - 0.203 dB
+   * - output power at codes 0 and 31
+     - -1.55 and 8.71 dBm
+   * - code steps at which DET rises (det_rising_steps)
+     - 31 of 31
+   * - smallest DET step
+     - 1.80 mV (code 0 to 1)
+   * - largest DET ripple over the read span
+     - 0.080 mV
+   * - DET at codes 0 and 31
+     - 0.507 and 0.753 V
+   * - LAST rises exactly once, on the edge that applies code 31 (last_at_code31)
+     - 1 (within 0.001 ns of the code observer)
+
+The smallest DET step is the first, as in the sweep, which gives 1.92 mV there at tt with a 30 ns
+dwell (CI run of commit ece570e). ngspice reported 1566 s of analysis time for the run, about a
+minute over the 25 minutes aimed at. Its length is set by the 32 codes at the shortest STEP period
+(1600 ns) and the 312.5 ns of reset, synchronisation and wait ahead of the first step. The carrier
+starts at 250 ns to save time in the wait. The first cut of the deck, with the carrier from 200 ns
+and the first step one clock later, ran 1938 ns in about 28 minutes (commit 20f06c6, from the wall
+time at one full core) and gave the same counts, with 1.81 mV as the smallest DET step.
+
 Open rows
 ---------
 
@@ -551,6 +628,16 @@ Control logic
    which the RTL counts as two edges, so both thresholds sit at vdd/2. d_cosim connects the first top
    module it finds, so the build names the top and reads the kit's cells as libraries. A reset held
    at 0 from time 0 never showed an edge, so the testbenches assert reset at 1 ns.
+
+Test mode after reset
+   The first logic bench expected code 0 on TH as soon as reset was released with TM high. The TM
+   synchroniser refills after reset, so TH follows CODE for two clocks before the entry edge clears
+   the code. The behaviour is kept, because the clear and the wait still come before any step, and
+   the testbench expects CODE there.
+
+Analysis time not printed
+   ``rusage cputime`` printed nothing in batch mode, so the first test-mode run left no CPU figure.
+   The deck asks for ``rusage time trantime``.
 
 Array gates floating in power-down
    With VGATE at 0 V the gate inverters of the array left their outputs near a PMOS threshold
