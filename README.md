@@ -160,14 +160,14 @@ SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, a run ends SIG
 | `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
 
-In the CI run of commit ece570e (fresh clone, 8 cores) the sign-off of signoff/hulvar.toml took 2859
-s (2648 s for the benches, 211 s for the faults), and the whole run took about 55 minutes, over the
-30 minutes aimed at. The core benches simulate the extracted array, and the longest runs are the
-sweep (about 11 minutes of one core at ss_hot) and system_full (about 25 minutes). system_full now
-runs the test-mode sequence over 1913 ns, for which ngspice reported 1566 s of analysis time at tt
-(`signoff sim`, commit 6ce85be). In that run the array configuration ran out of memory in its bench.
-Commit a271015 mended the bench, and `signoff run signoff/hulvar_array.toml` then passed in 193 s in
-the same clone.
+In the CI run of commit ece570e (fresh clone, 8 cores) the sign-off of signoff/hulvar.toml took
+2859 s (2648 s for the benches, 211 s for the faults), and the whole run took about 55 minutes, over
+the 30 minutes aimed at. The core benches simulate the extracted array, and the longest runs are the
+sweep (about 11 minutes of one core at ss_hot) and system_full (about 25 minutes). In that run the
+array configuration ran out of memory in its bench. Commit a271015 mended the bench, and
+`signoff run signoff/hulvar_array.toml` then passed in 193 s in the same clone. system_full now runs
+the test-mode sequence over 1913 ns, for which ngspice reported 1566 s of analysis time at tt
+(`signoff sim`, commit 6ce85be).
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. bench/post.py turns each run's traces into figures.
