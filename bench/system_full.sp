@@ -3,7 +3,7 @@
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
 .include bench/lib/hulvar_ctrl_cosim.inc
-.param trf=300n
+.param trf=250n
 .option method=gear reltol=1e-3
 
 * CARRIER

@@ -479,9 +479,16 @@ The smallest DET step is the first, as in the sweep, which gives 1.92 mV there a
 dwell (CI run of commit ece570e). ngspice reported 1566 s of analysis time for the run, about a
 minute over the 25 minutes aimed at. Its length is set by the 32 codes at the shortest STEP period
 (1600 ns) and the 312.5 ns of reset, synchronisation and wait ahead of the first step. The carrier
-starts at 250 ns to save time in the wait. The first cut of the deck, with the carrier from 200 ns
-and the first step one clock later, ran 1938 ns in about 28 minutes (commit 20f06c6, from the wall
-time at one full core) and gave the same counts, with 1.81 mV as the smallest DET step.
+starts at 250 ns to save time in the wait. Two other runs at tt bound that choice:
+
+- carrier from 200 ns and the first step one clock later, 1938 ns (commit 20f06c6): the same counts
+  and 1.81 mV as the smallest DET step, in about 28 minutes of one core (from the wall time, since
+  that deck printed no analysis time);
+- carrier from 300 ns (commit 7412bdb): the same counts, but DET at code 0 read 0.03 mV under its
+  settled level (1.83 mV as the first step), and 1762 s of analysis time on a busier machine.
+
+The analysis time of the same deck moves by about a tenth with the load from other runs, so the
+deck keeps 250 ns, which leaves DET 112 ns to settle at code 0.
 
 Open rows
 ---------
