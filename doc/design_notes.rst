@@ -485,10 +485,11 @@ starts at 250 ns to save time in the wait. Two other runs at tt bound that choic
   and 1.81 mV as the smallest DET step, in about 28 minutes of one core (from the wall time, since
   that deck printed no analysis time);
 - carrier from 300 ns (commit 7412bdb): the same counts, but DET at code 0 read 0.03 mV under its
-  settled level (1.83 mV as the first step), and 1762 s of analysis time on a busier machine.
+  settled level (1.83 mV as the first step), and 1762 s of analysis time.
 
-The analysis time of the same deck moves by about a tenth with the load from other runs, so the
-deck keeps 250 ns, which leaves DET 112 ns to settle at code 0.
+The shorter carrier saved no analysis time in that pair of runs, which shared the machine with other
+work, and it cut the settling at code 0, so the deck keeps 250 ns. That leaves DET 112 ns to settle
+at code 0.
 
 Open rows
 ---------
