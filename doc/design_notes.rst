@@ -552,10 +552,11 @@ taken by OpenSTA on the routed netlist and the flow's extracted SPEF, one corner
 
 The constraints in flow/hulvar_ctrl.sdc are:
 
-* CLK at 25 ns, with 0.2 ns of setup and 0.05 ns of hold uncertainty.
-* Inputs move on the falling edge of CLK within 1 ns (11.5 to 13.5 ns after the rising edge), with
+* CLK at 12.5 ns (80 MHz, the fastest clock of the logic), with 0.2 ns of setup and 0.05 ns of hold
+  uncertainty.
+* Inputs move on the falling edge of CLK within 1 ns (5.25 to 7.25 ns after the rising edge), with
   0.5 ns edges.
-* Outputs must settle 12.5 ns after the rising edge. Each is loaded by 0.47 pF, the gate inverter of
+* Outputs must settle 6.25 ns after the rising edge. Each is loaded by 0.47 pF, the gate inverter of
   one array cell (about 4 fF) and a line across the 2.66 mm array at the flow's 0.17 fF/um.
 * Port delays count from the registers' mean clock arrival, so the SDC is read again once the tree
   is built and the timing is repaired there.
@@ -587,7 +588,10 @@ clock-gating check. The script fails if the routed netlist has no sg13g2_lgcp_1.
      - 0
      - 51 s
 
-``make flow`` at commit 0522dd8 gave the same figures as the first row in 48 s.
+``make flow`` at commit 0522dd8 gave the same figures as the first row in 48 s. Both rows were
+timed at 40 MHz. With the clock at 80 MHz and the sixteen-clock wait, ``bash flow/run_flow.sh
+build/flow`` gave 0.340 ns, 0.111 ns and no violation in 51 s (the working tree after commit
+28c6401, before the change was committed).
 
 The worst slack is a hold check at both corners, from tm_pipe[1] to the DET_EN register, two
 flip-flops on the same leaf of the tree with no logic between them. Setup slack is over 10 ns at
@@ -598,7 +602,8 @@ Test mode
 ---------
 
 On the synchronised rising edge of TM the sequencer in hulvar_ctrl clears the code and raises
-DET_EN, then holds code 0 for eight clocks. That wait is 200 ns, the limit of row det_startup,
+DET_EN, then holds code 0 for sixteen clocks. At 80 MHz, the fastest clock, that wait is 200 ns,
+the limit of row det_startup,
 against 11.0 to 16.8 ns measured over the five corners (CI run of commit ece570e, detstart), so a
 detector that meets its row has started before the first step. A STEP edge that arrives inside the
 wait is dropped rather than held, so after the wait the tester gets exactly one code per STEP pulse.
@@ -606,8 +611,10 @@ LAST is registered with TH. It is held low on the entry edge, where the code reg
 the normal-mode code, so that entry from code 31 does not flag.
 
 STEP passes a two-stage synchroniser and an edge detector, so it must be high and low for at least
-one clock each. Its shortest period is therefore two clocks, and each code is applied for 50 ns,
-against the 30 ns dwell of the sweep. The sequencer only steps up, so the tester never reads DET
+one clock each. Its shortest period is therefore two clocks. The first version clocked the logic at
+40 MHz, which applied each code for 50 ns and made the test-mode run the longest run of CI (below).
+The logic now runs at up to 80 MHz, and system_full clocks it there, so each code is applied for
+25 ns against the 30 ns dwell of the sweep. The sequencer only steps up, so the tester never reads DET
 after a falling step (row det_hold) except at entry, where code 0 is held through the whole wait.
 
 The logic bench compares the RTL at every clock edge with a cycle model written in the testbench,
@@ -635,9 +642,10 @@ case, applied to a copy, is caught:
      - 34
      - 31
 
-The test-mode run is system_full. TM is high from the start, the sequencer is entered at 137.5 ns,
-a STEP pulse inside the wait is dropped, and STEP then rises every 50 ns from the earliest edge
-that the wait lets through. Output power and DET are read at the end of every code, over the same
+The test-mode run is system_full. TM is high from the start, and a STEP pulse inside the wait is
+dropped. In the first version (40 MHz) the sequencer was entered at 137.5 ns and STEP rose every
+50 ns from the earliest edge that the wait let through. At 80 MHz it is entered at 81.25 ns and
+STEP rises every 25 ns from 250 ns. The table is from the first version. Output power and DET are read at the end of every code, over the same
 windows as in the sweep. The figures below come from ``signoff sim signoff/hulvar.toml system_full
 --corner tt`` at commit 6ce85be, on the transistor netlists with the extracted array.
 

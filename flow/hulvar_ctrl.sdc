@@ -1,7 +1,7 @@
 current_design hulvar_ctrl
 
 # CLOCK
-create_clock -name CLK -period 25.0 [get_ports CLK]
+create_clock -name CLK -period 12.5 [get_ports CLK]
 set_clock_uncertainty -setup 0.2 [get_clocks CLK]
 set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 
@@ -23,7 +23,7 @@ set_timing_derate -late 1.05
 # settle half a period after the rising edge, which leaves the array's gate inverters the rest.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival CLK]
-set_input_delay {*}$outside -max 13.5 $inputs
-set_input_delay {*}$outside -min 11.5 $inputs
-set_output_delay {*}$outside -max 12.5 [all_outputs]
+set_input_delay {*}$outside -max 7.25 $inputs
+set_input_delay {*}$outside -min 5.25 $inputs
+set_output_delay {*}$outside -max 6.25 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -53,19 +53,19 @@ module hulvar_ctrl (
     assign step_rise  = step_pipe[1] & ~step_pipe[2];
 
     // DETECTOR START-UP WAIT
-    // Counting starts at the edge that raises DET_EN, so the first step lands 200 ns after it,
-    // the limit of the detector's start-up row. STEP edges seen before then are dropped.
-    localparam int STARTUP_CLOCKS = 8;
+    // Counting starts at the edge that raises DET_EN. At the fastest clock (80 MHz) the first step
+    // lands 200 ns later, the limit of the detector's start-up row, and earlier STEP edges are dropped.
+    localparam int STARTUP_CLOCKS = 16;
 
-    logic [3:0] wait_count;
+    logic [4:0] wait_count;
     logic       started;
 
     always_ff @(posedge clk_gated or negedge reset_n)
         if (!reset_n)        wait_count <= '0;
         else if (!test_mode) wait_count <= '0;
-        else if (!started)   wait_count <= wait_count + 4'd1;
+        else if (!started)   wait_count <= wait_count + 5'd1;
 
-    assign started = wait_count == 4'(STARTUP_CLOCKS);
+    assign started = wait_count == 5'(STARTUP_CLOCKS);
 
     // CODE REGISTER
     logic [4:0] code;

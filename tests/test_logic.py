@@ -146,4 +146,4 @@ def test_cosim_edges(cosim):
 
     # LAST rises on the edge that applies code 31
     assert cosim["last_edge"] == pytest.approx(cosim["th30_edge"], abs=1e-12)
-    assert cosim["th30_edge"] == pytest.approx(2005.2e-9, abs=0.1e-9)
+    assert cosim["th30_edge"] == pytest.approx(2205.2e-9, abs=0.1e-9)

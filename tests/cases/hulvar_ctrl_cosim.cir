@@ -8,8 +8,8 @@ cclk clk 0 50f
 vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
 ven en 0 {vdd}
 vtm tm 0 pwl(0 0 192.5n 0 192.6n {vdd})
-* STEP from 417.5 ns, after the start-up wait, every 50 ns; code 31 reaches TH at 2005 ns
-vstep step 0 pulse(0 {vdd} 417.5n 100p 100p 24.9n 50n)
+* STEP from 617.5 ns, after the start-up wait, every 50 ns; code 31 reaches TH at 2205 ns
+vstep step 0 pulse(0 {vdd} 617.5n 100p 100p 24.9n 50n)
 
 * CODES 0, 8, 31, 0
 vcode0 code0 0 pwl(0 0 142.5n 0 142.6n {vdd} 167.5n {vdd} 167.6n 0)
@@ -22,7 +22,7 @@ vcode4 code4 0 pwl(0 0 142.5n 0 142.6n {vdd} 167.5n {vdd} 167.6n 0)
 
 .control
 set num_threads=1
-tran 10p 2030n 0 10p
+tran 10p 2230n 0 10p
 
 * LEVELS
 meas tran th0_code0 find v(th0) at=142n
@@ -34,10 +34,10 @@ meas tran th0_back find v(th0) at=217n
 meas tran det_en_normal find v(det_en) at=217n
 meas tran det_en_test find v(det_en) at=267n
 meas tran last_normal find v(last) at=192n
-meas tran th29_code30 find v(th29) at=1995n
-meas tran th30_code30 find v(th30) at=1995n
-meas tran last_code30 find v(last) at=1995n
-meas tran last_code31 find v(last) at=2020n
+meas tran th29_code30 find v(th29) at=2195n
+meas tran th30_code30 find v(th30) at=2195n
+meas tran last_code30 find v(last) at=2195n
+meas tran last_code31 find v(last) at=2220n
 
 * EDGES
 meas tran clk_edge when v(clk)=0.6 rise=7

@@ -35,8 +35,8 @@ module hulvar_ctrl_tb;
 
     // REFERENCE MODEL
     // A clock edge counts only while EN is high. TM and STEP act two counted edges after they are
-    // sampled, and the first step is taken eight edges (200 ns) after the edge that raises DET_EN.
-    localparam int STARTUP_EDGES = 8;
+    // sampled, and the first step is taken sixteen edges after the edge that raises DET_EN.
+    localparam int STARTUP_EDGES = 16;
 
     bit          model_valid = 1'b0;  // set by the first reset
     int          model_code;
@@ -228,7 +228,7 @@ module hulvar_ctrl_tb;
         // STEP rising during the wait is dropped, also when it is held into the end of the wait
         step_pulses(1, 1, 1);
         step = 1'b1;
-        clocks(8);
+        clocks(STARTUP_EDGES);
         expect_state(0, 1'b1, 1'b0, "STEP during the start-up wait");
         step = 1'b0;
         clocks(4);
@@ -238,7 +238,7 @@ module hulvar_ctrl_tb;
         tm = 1'b0;
         clocks(6);
         enter_test_mode("re-entry for the early STEP");
-        clocks(4);
+        clocks(STARTUP_EDGES - 4);
         step_pulses(1, 2, 2);
         clocks(6);
         expect_state(0, 1'b1, 1'b0, "STEP one edge early");
@@ -247,7 +247,7 @@ module hulvar_ctrl_tb;
         tm = 1'b0;
         clocks(6);
         enter_test_mode("re-entry for the first STEP");
-        clocks(5);
+        clocks(STARTUP_EDGES - 3);
         step_pulses(1, 2, 2);
         expect_state(1, 1'b1, 1'b0, "STEP on the first allowed edge");
         checks++;
@@ -366,6 +366,7 @@ module hulvar_ctrl_tb;
         step_pulses(1, 1, 1);
         clocks(3);
         expect_state(0, 1'b1, 1'b0, "STEP in the wait after reset");
+        clocks(STARTUP_EDGES - 8);
         step_pulses(1);
         expect_state(1, 1'b1, 1'b0, "STEP after reset");
 
@@ -384,7 +385,7 @@ module hulvar_ctrl_tb;
         expect_state(0, 1'b1, 1'b0, "STEP in the wait restarted by reset");
 
         // reset at code 31 clears LAST
-        clocks(4);
+        clocks(STARTUP_EDGES - 4);
         step_pulses(31, 1, 1);
         clocks(2);
         expect_state(31, 1'b1, 1'b1, "code 31 before reset");

@@ -118,8 +118,9 @@ hulvar_array.toml: signoff 1.6c, verdict PASS.
 
 ### Control logic
 
-hulvar_ctrl runs on CLK (40 MHz in the benches) through the kit's clock-gate cell, so EN low freezes
-it. Every output is registered.
+hulvar_ctrl runs on CLK, at up to 80 MHz, through the kit's clock-gate cell, so EN low freezes it.
+Every output is registered. The benches clock it at 40 MHz in normal mode and at 80 MHz in test
+mode.
 
 | Port | Type | Notes |
 |---|---|---|
@@ -134,12 +135,12 @@ it. Every output is registered.
 | LAST | out | high while code 31 is applied in test mode |
 
 In normal mode CODE is registered on each clock edge and reaches TH on the next one. On the
-synchronised rising edge of TM the sequencer clears the code and raises DET_EN, then waits eight
-clocks (200 ns, the limit of the detector's start-up row det_startup). Each synchronised rising edge
+synchronised rising edge of TM the sequencer clears the code and raises DET_EN, then waits sixteen
+clocks (200 ns at 80 MHz, the limit of the detector's start-up row det_startup). Each synchronised rising edge
 of STEP after the wait steps the code by one, up to 31, and the new code reaches TH on the third
 clock edge after the first one that samples STEP high. STEP edges seen during the wait are dropped,
 as is a STEP that is already high at entry. STEP must stay high and low for at least one clock each,
-so its shortest period is 50 ns. The wait counts running clocks only, so a tester that takes EN low
+so its shortest period is two clocks (25 ns at 80 MHz). The wait counts running clocks only, so a tester that takes EN low
 in test mode must leave and enter test mode again to give the detector a fresh wait. Reset in test
 mode with TM held high enters test mode again after the synchronisers refill.
 
