@@ -34,49 +34,52 @@ column, which is signoff's own marking, reads schematic there. In signoff/hulvar
 figure is from the extracted array.
 
 <!-- results begin -->
-Run: the CI run of commit ece570e (.ci/run in a fresh clone) for signoff/hulvar.toml, and signoff run of signoff/hulvar_array.toml at commit a271015 in the same clone.
+Run: the CI run of commit ece570e (.ci/run in a fresh clone) for signoff/hulvar.toml and signoff run of signoff/hulvar_array.toml at commit a271015 in the same clone, which predate the model, the sequencer and the flow; rows added since read not run, and their figures from signoff sim runs are given in doc/datasheet.rst and doc/design_notes.rst.
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_top | at least 8 | dBm | 8.705 | 7.617 | 7.708 | 8.048 | 9.448 | schematic | missed, pending |
-| eta_top | at least 35 | % | 43.02 | 40.74 | 36.8 | 44.55 | 42.7 | schematic | met |
-| range | at least 7 | dB | 10.26 | 7.261 | 7.491 | 7.984 | 11.09 | schematic | met |
-| vpeak | at most 3.6 | V | 2.179 | 2.017 | 2.172 | 2.091 | 2.315 | schematic | met |
-| vpeak_wake | at most 3.6 | V | 2.478 | 2.205 | 2.31 | 2.341 | 2.628 | schematic | met |
-| wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | schematic | met |
-| detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | schematic | met |
-| ptotal_top | at most 45 | mW | 23.65 |  |  |  |  | schematic | met |
+| pout_top | at least 8 | dBm | 8.705 | 7.617 | 7.708 | 8.048 | 9.448 | transistors, extracted array | missed, pending |
+| eta_top | at least 35 | % | 43.02 | 40.74 | 36.8 | 44.55 | 42.7 | transistors, extracted array | met |
+| range | at least 7 | dB | 10.26 | 7.261 | 7.491 | 7.984 | 11.09 | transistors, extracted array | met |
+| vpeak | at most 3.6 | V | 2.179 | 2.017 | 2.172 | 2.091 | 2.315 | transistors, extracted array | met |
+| vpeak_wake | at most 3.6 | V | 2.478 | 2.205 | 2.31 | 2.341 | 2.628 | transistors, extracted array | met |
+| wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, extracted array | met |
+| detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, extracted array | met |
+| ptotal_top | at most 45 | mW | 23.65 |  |  |  |  | transistors, extracted array | met |
 | evm | at most -16 | dB |  |  |  |  |  |  | stretch |
-| pd_current | at most 2 | uA | 1.042 | 0.1054 | 0.1053 | 0.1054 | 5.343 | schematic | stretch |
-| function_full | at least 31 |  | 31 |  |  |  |  | schematic | met |
-| function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | schematic | met |
-| det_startup | at most 200 | ns | 12.89 | 15.27 | 13.29 | 16.8 | 11.04 | schematic | met |
+| pd_current | at most 2 | uA | 1.042 | 0.1054 | 0.1053 | 0.1054 | 5.343 | transistors, extracted array | stretch |
+| function_full | at least 31 |  | 31 |  |  |  |  | transistors, extracted array | met |
+| function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, extracted array | met |
+| det_startup | at most 200 | ns | 12.89 | 15.27 | 13.29 | 16.8 | 11.04 | transistors, extracted array | met |
 | model_agreement | at most 0.5 | dB |  |  |  |  |  |  | missed, pending |
-| logic_bench | at most 0 |  | 0 |  |  |  |  | command bench | met |
-| logic_reset | at most 0 |  | 0 |  |  |  |  | command bench | met |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
+| logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | slack_slow | at least 0 | ns |  |  |  |  |  |  | missed, pending |
 | slack_fast | at least 0 | ns |  |  |  |  |  |  | missed, pending |
 | route_violations | at most 0 |  |  |  |  |  |  |  | missed, pending |
-| pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | schematic | met |
-| plate_high | at most 3.3 | V | 2.538 | 2.38 | 2.454 | 2.437 | 2.683 | schematic | met |
-| plate_low | at least 0.2 | V | -0.6402 | -0.5902 | -0.6147 | -0.6176 | -0.4335 | schematic | missed, pending |
-| wake_plate_high | at most 3.3 | V | 2.798 | 2.543 | 2.566 | 2.668 | 2.952 | schematic | met |
-| wake_plate_low | at least 0.2 | V | 0.4883 | 0.5702 | 0.5828 | 0.5387 | 0.5035 | schematic | met |
-| fall_plate_low | at least 0.2 | V | -0.5097 | -0.3458 | -0.3319 | -0.3687 | -0.5619 | schematic | missed, pending |
-| fall_vpeak | at most 3.6 | V | 2.065 | 1.807 | 1.949 | 1.87 | 2.325 | schematic | met |
-| zvs | at most 0.3 | V | 1.468 | 1.232 | 1.136 | 1.311 | 1.502 | schematic | missed, pending |
-| vcas_ripple | at most 50 | mV | 29.41 | 22.62 | 29.77 | 22.86 | 38.29 | schematic | met |
-| vdrv_ripple | at most 50 | mV | 23.83 | 16.84 | 20.86 | 17.08 | 33.03 | schematic | met |
-| lv_drain | at most 1.3 | V | 1.306 | 1.125 | 1.185 | 1.138 | 1.5 | schematic | missed, pending |
-| gate_pd | at most 0.1 | V | 0.001432 | 0.001639 | 0.002032 | 0.001508 | 0.001492 | schematic | met |
-| det_step_min | at least 1 | mV | 1.922 | 3.49 | 3.409 | 4.346 | 1.795 | schematic | met |
-| det_ripple | at most 0.3 | mV | 0.07516 | 0.06324 | 0.0922 | 0.08513 | 0.1916 | schematic | met |
-| det_fall_high | at least 1 | mV | 7.259 | 4.242 |  |  |  | schematic | met |
-| det_fall_low | at least 1 | mV | 1.834 | 3.338 |  |  |  | schematic | met |
-| det_hold | at most 0.3 | mV | 0.6633 | 0.7739 |  |  |  | schematic | missed, pending |
-| det_stress | at most 1.3 | V | 0.893 | 0.8281 | 0.8394 | 0.8343 | 0.9767 | schematic | met |
+| det_fall_high | at least 1 | mV | 7.259 | 4.242 |  |  |  | transistors, extracted array | met |
+| det_fall_low | at least 1 | mV | 1.834 | 3.338 |  |  |  | transistors, extracted array | met |
+| det_hold | at most 0.3 | mV | 0.6633 | 0.7739 |  |  |  | transistors, extracted array | missed, pending |
+| pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, extracted array | met |
+| plate_high | at most 3.3 | V | 2.538 | 2.38 | 2.454 | 2.437 | 2.683 | transistors, extracted array | met |
+| plate_low | at least 0.2 | V | -0.6402 | -0.5902 | -0.6147 | -0.6176 | -0.4335 | transistors, extracted array | missed, pending |
+| wake_plate_high | at most 3.3 | V | 2.798 | 2.543 | 2.566 | 2.668 | 2.952 | transistors, extracted array | met |
+| wake_plate_low | at least 0.2 | V | 0.4883 | 0.5702 | 0.5828 | 0.5387 | 0.5035 | transistors, extracted array | met |
+| fall_plate_low | at least 0.2 | V | -0.5097 | -0.3458 | -0.3319 | -0.3687 | -0.5619 | transistors, extracted array | missed, pending |
+| fall_vpeak | at most 3.6 | V | 2.065 | 1.807 | 1.949 | 1.87 | 2.325 | transistors, extracted array | met |
+| zvs | at most 0.3 | V | 1.468 | 1.232 | 1.136 | 1.311 | 1.502 | transistors, extracted array | missed, pending |
+| vcas_ripple | at most 50 | mV | 29.41 | 22.62 | 29.77 | 22.86 | 38.29 | transistors, extracted array | met |
+| vdrv_ripple | at most 50 | mV | 23.83 | 16.84 | 20.86 | 17.08 | 33.03 | transistors, extracted array | met |
+| lv_drain | at most 1.3 | V | 1.306 | 1.125 | 1.185 | 1.138 | 1.5 | transistors, extracted array | missed, pending |
+| gate_pd | at most 0.1 | V | 0.001432 | 0.001639 | 0.002032 | 0.001508 | 0.001492 | transistors, extracted array | met |
+| det_step_min | at least 1 | mV | 1.922 | 3.49 | 3.409 | 4.346 | 1.795 | transistors, extracted array | met |
+| det_ripple | at most 0.3 | mV | 0.07516 | 0.06324 | 0.0922 | 0.08513 | 0.1916 | transistors, extracted array | met |
+| det_stress | at most 1.3 | V | 0.893 | 0.8281 | 0.8394 | 0.8343 | 0.9767 | transistors, extracted array | met |
+| model_steps | at least 0.05 | dB |  |  |  |  |  |  | not run |
+| tm_det_steps | at least 31 |  |  |  |  |  |  |  | not run |
+| tm_last | at least 1 |  |  |  |  |  |  |  | not run |
 
 hulvar_array.toml: signoff 1.6c, verdict PASS.
 
@@ -163,21 +166,19 @@ SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, a run ends SIG
 
 In the CI run of commit ece570e (fresh clone, 8 cores) the sign-off of signoff/hulvar.toml took
 2859 s (2648 s for the benches, 211 s for the faults), and the whole run took about 55 minutes, over
-the 30 minutes aimed at. The core benches simulate the extracted array, and the longest runs are the
-sweep (about 11 minutes of one core at ss_hot) and system_full (about 25 minutes). In that run the
-array configuration ran out of memory in its bench. Commit a271015 mended the bench, and
-`signoff run signoff/hulvar_array.toml` then passed in 193 s in the same clone. system_full now runs
-the test-mode sequence over 1913 ns, for which ngspice reported 1566 s of analysis time at tt
-(`signoff sim`, commit 6ce85be).
+the 30 minutes aimed at. Since then the model bench (about 4.5 minutes of one core per corner, run
+again under its planted fault), the flow bench (about 50 s) and the test-mode run have been added.
+The test-mode run took 1566 s of analysis time at tt with the logic at 40 MHz, and the logic now
+runs at 80 MHz there to halve it. The configurations now run side by side. No whole CI run of the
+current revision has been timed yet.
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. bench/post.py turns each run's traces into figures.
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
-The datasheet (doc/datasheet.rst) still gives the first cut's figures from the CI run of commit
-c64c435 on the schematic, with its curves in doc/pout_per_code.png drawn by doc/plots.py; that script
-needs matplotlib, which CI does not install because CI draws no plot. doc/hulvar_array.png shows one
-end of the drawn array (``make layout-plot``).
+The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
+drawn by doc/plots.py (which needs matplotlib, not installed by CI) from the runs that each plot
+names. doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
 
 ## Open items
 
