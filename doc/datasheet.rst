@@ -541,9 +541,9 @@ the chosen code, and the receiver applies the matched filter. The same runs gave
 ACPR, taken as the power in the worse 800 kHz band next to the +-400 kHz main channel over the power
 in the main channel, was -28.7, -29.3, -29.8, -30.9 and -25.3 dB.
 
-The test-mode run at tt (system_full, first version at 40 MHz, ``signoff sim`` at commit 6ce85be)
+The test-mode run at tt (system_full with the logic at 80 MHz, ``signoff sim`` at commit efe1b8b)
 stepped through all 32 codes. Output power and DET rose at all 31 steps, with a smallest DET step of
-1.80 mV, and LAST rose once, on the edge that applied code 31. The stock OpenROAD flow closes
+1.91 mV, and LAST rose once, on the edge that applied code 31. The stock OpenROAD flow closes
 hulvar_ctrl at 80 MHz with 0.340 ns of slack at the slow corner and 0.111 ns at the fast corner
 (5 % derate) and no routing violation (flow script run before commit efe1b8b).
 

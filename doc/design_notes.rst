@@ -645,7 +645,7 @@ case, applied to a copy, is caught:
 The test-mode run is system_full. TM is high from the start, and a STEP pulse inside the wait is
 dropped. In the first version (40 MHz) the sequencer was entered at 137.5 ns and STEP rose every
 50 ns from the earliest edge that the wait let through. At 80 MHz it is entered at 81.25 ns and
-STEP rises every 25 ns from 250 ns. The table is from the first version. Output power and DET are read at the end of every code, over the same
+STEP rises every 25 ns from 250 ns. The table is from the first version, and the 80 MHz run follows it. Output power and DET are read at the end of every code, over the same
 windows as in the sweep. The figures below come from ``signoff sim signoff/hulvar.toml system_full
 --corner tt`` at commit 6ce85be, on the transistor netlists with the extracted array.
 
@@ -682,6 +682,12 @@ starts at 250 ns to save time in the wait. Two other runs at tt bound that choic
   that deck printed no analysis time);
 - carrier from 300 ns (commit 7412bdb): the same counts, but DET at code 0 read 0.03 mV under its
   settled level (1.83 mV as the first step), and 1762 s of analysis time.
+
+At 80 MHz (``signoff sim signoff/hulvar.toml system_full --corner tt`` on commit efe1b8b, transistor
+netlists with the extracted array) the run is 1070 ns long and took 877 s of analysis time against
+1566 s. Output power and DET rose at all 31 steps (-1.55 to 8.71 dBm, DET 0.507 to 0.753 V), the
+smallest DET step was 1.91 mV, the largest ripple over the read span 0.28 mV, and LAST rose once, on
+the edge that applied code 31.
 
 The shorter carrier saved no analysis time in that pair of runs, which shared the machine with other
 work, and it cut the settling at code 0, so the deck keeps 250 ns. That leaves DET 112 ns to settle
