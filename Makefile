@@ -64,23 +64,11 @@ flow:
 	bash flow/run_flow.sh build/flow
 
 # SIGN-OFF
-# The configurations run side by side, because the array's fills the cores that the long core
-# benches leave idle at the end; each log is printed when its run ends.
 signoff: rtl array merged
-	@mkdir -p build/logs; \
-	pids=""; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		$(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
-	done; \
-	status=0; \
-	for entry in $$pids; do \
-		pid=$${entry%%:*}; config=$${entry#*:}; \
-		if wait $$pid; then result=0; else result=$$?; status=1; fi; \
-		echo "signoff run $$config (exit $$result)"; \
-		cat build/logs/signoff_$$(basename $$config .toml).log; \
-	done; \
-	exit $$status
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -169,7 +169,7 @@ In the CI run of commit ece570e (fresh clone, 8 cores) the sign-off of signoff/h
 the 30 minutes aimed at. Since then the model bench (about 4.5 minutes of one core per corner, run
 again under its planted fault), the flow bench (about 50 s) and the test-mode run have been added.
 The test-mode run took 1566 s of analysis time at tt with the logic at 40 MHz, and the logic now
-runs at 80 MHz there, which took 877 s (`signoff sim`, commit efe1b8b). The configurations now run side by side. No whole CI run of the
+runs at 80 MHz there, which took 877 s (`signoff sim`, commit efe1b8b). No whole CI run of the
 current revision has been timed yet.
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
