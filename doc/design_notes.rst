@@ -856,6 +856,12 @@ Test mode after reset
    the code. The behaviour is kept, because the clear and the wait still come before any step, and
    the testbench expects CODE there.
 
+Test-mode run too long at 40 MHz
+   With the logic at 40 MHz the shortest STEP period is 50 ns, so the 32-code test-mode run needed
+   1913 ns and 1566 s of analysis time at tt and would have been the longest run of CI. The logic
+   now runs at up to 80 MHz with a sixteen-clock wait (200 ns there), and the run needs 1070 ns and
+   877 s (``signoff sim`` at commit efe1b8b). The flow closes at 80 MHz.
+
 Analysis time not printed
    ``rusage cputime`` printed nothing in batch mode, so the first test-mode run left no CPU figure.
    The deck asks for ``rusage time trantime``.
