@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,7 @@ DRIVER_STOP = DRIVER_START + 12 * PERIOD
 CORE_START = 1e-9  # EN and the carrier start here
 CORE_STOP = 30e-9
 CORE_CYCLES = 6  # whole periods that end 0.2 ns before the stop
+CORE_RUNS = 5  # ngspice runs at once, one thread each
 SPREAD = (0, 4, 9, 13, 18, 22, 27, 31)  # compared at every corner, with the smallest fitted step
 
 # SWING RUN
@@ -513,10 +515,10 @@ def compared_codes(table):
 
 # CORE ON TRANSISTORS
 
-def core_deck(settings, codes):
-    lines = head("output power and phase of the core at the compared codes", settings, core=True)
+def core_deck(settings, code):
+    lines = head(f"output power and phase of the core at code {code}", settings, core=True)
     lines += [f".include {ROOT / 'bench' / 'lib' / 'fixture.inc'}",
-              f".param code={codes[0]}",
+              f".param code={code}",
               "",
               "* CARRIER",
               f"VRF rfin_s 0 pulse(0 {{vdd}} {CORE_START} 50p 50p 0.50556n 1.11111n)",
@@ -535,13 +537,10 @@ def core_deck(settings, codes):
               "set wr_singlescale",
               "set wr_vecnames",
               "set numdgt=12",
-              "save v(rfout) v(rfin) v(vpa_b) vpa#branch"]
-    for index, code in enumerate(codes):
-        if index:
-            lines += [f"alterparam code={code}", "reset"]
-        lines += [f"tran 5p {CORE_STOP:.6g} 0 10p",
-                  f"wrdata core{code}.dat v(rfout) v(rfin) v(vpa_b) vpa#branch"]
-    lines += [".endc", ".end", ""]
+              "save v(rfout) v(rfin) v(vpa_b) vpa#branch",
+              f"tran 5p {CORE_STOP:.6g} 0 10p",
+              f"wrdata core{code}.dat v(rfout) v(rfin) v(vpa_b) vpa#branch",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -613,7 +612,9 @@ def main():
     codes, worst = compared_codes(table)
 
     # TRANSISTORS
-    run_deck(folder, "core", core_deck(settings, codes))
+    # the compared codes are independent runs, so a few go side by side to shorten the bench
+    with ThreadPoolExecutor(max_workers=CORE_RUNS) as pool:
+        list(pool.map(lambda code: run_deck(folder, f"core{code}", core_deck(settings, code)), codes))
     transistor = {code: core_figures(folder, code) for code in codes}
 
     # FIGURES
