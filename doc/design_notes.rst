@@ -736,11 +736,42 @@ plate_low
    -0.34 V at ss_hot at the end of the 30 ns dwell, 50 kohm), not the first dip, so no size in the
    cell moves this row. It needs the plate charged before the switch opens.
 
+   The row's window opens at the edge of the cell's line, while the switch still conducts, so the
+   plate enters it at 0 V. A cell whose switch ties the plate to VSS, as in the plan, cannot hold
+   0.2 V from that instant, whatever happens after the switch opens. Attempts recorded:
+
+   #. Plate bias from VCAS instead of VDRV (design failure "Output plates dipped below ground at the
+      top code"): it lifted the plates that sat at -0.12 V at tt 20 ns after opening, but a bias
+      acts too slowly to move the first swing.
+   #. 50 kohm instead of 25 kohm: the same first dip, with a slower recovery.
+   #. 10 kohm (the output plate resistors at a fifth of their length in a copy of the extracted
+      array, sweep at tt, ``signoff sim`` at commit 3e2a9f2): -0.605 V against -0.640 V for the
+      first dip, and 0.44 V against -0.19 V 20 ns after each opening, at about five times the bias
+      loss of the open plates at code 31.
+
+   The best figure is -0.605 V at tt (attempt 3). The design keeps 50 kohm and -0.64 V at tt (CI
+   run of commit ece570e), because the fifth of the resistor does not bring the row within reach
+   and costs efficiency at the top code.
+
 fall_plate_low
    A drain switch that opens while PA_D is high leaves its plate below ground until the 200 kohm
    bias recovers it: -0.57 V at tt and -0.61 V at ff_cold (fall bench, ``signoff sim``, commit
    8edefb3; -0.67 and -0.75 V in the first cut). The wider drain switches lowered the dip, but as
    with plate_low it is set by the phase at which the line moves, not by a size.
+
+   As with plate_low, the window opens at the line's edge with the plate at 0 V, so a drain switch
+   to VSS cannot hold 0.2 V from there on. Attempts recorded:
+
+   #. Wider drain switches (300 um per 0.15 pF): -0.67 to -0.57 V at tt.
+   #. The step at four phases of the carrier, 0.28 ns apart (the fall bench's own cases, extracted
+      array, ``signoff sim`` at commit 3e2a9f2, tt): -0.445, -0.479, -0.510 and -0.414 V, so no
+      phase of the line keeps every plate above ground, and retiming alone cannot meet the row.
+   #. 50 kohm drain plate bias instead of 200 kohm (the resistors at a quarter of their length in a
+      copy of the extracted array, same run conditions): -0.502 V against -0.510 V, with four times
+      the bias current while the drain switches are closed.
+
+   The best figure stays -0.51 V at tt (run above) and -0.56 V at ff_cold (CI run of commit
+   ece570e).
 
 det_hold
    DET read 30 ns after a falling code step is still 0.66 mV (tt) and 0.80 mV (ss_hot) above its
