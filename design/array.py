@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import classe  # noqa: E402
 
 CELLS = 31
+# The core's C_s is 15.6 pF, where the ideal network has no ZVS point at code 0, so the shape of the
+# drain steps comes from the schedule at 13.55 pF.
 C_S = 13.55e-12
 
 # CELL FIGURES AT TT

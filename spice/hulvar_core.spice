@@ -8,13 +8,14 @@ Xarr RFOUT PA_D TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14
 Xdet RFOUT DET DET_ON VDRV VSS hulvar_detector
 
 * OUTPUT NETWORK
-* series C_s, 13.5 pF as two 67 um units, each under the kit's 5625 um2 and 8 pF. It sets the top
-* power: the 8 pF that would leave room for ZVS at code 0 gives 0.7 dB less at ss_hot
-Xcs1 PA_D RFOUT cap_cmim w=67.15u l=67.15u
-Xcs2 PA_D RFOUT cap_cmim w=67.15u l=67.15u
-* fixed part of C_sh, 2.9 pF: more C_sh lowers the switch's peak current and loss, at some cost in power,
-* and keeps eta_top at ss_hot_bcs, where every MIM is 10% small
-Xcsh PA_D VSS cap_cmim w=44u l=44u
+* series C_s, 15.6 pF as two 72 um units, each under the kit's 5625 um2 and 8 pF. It sets the top
+* power: 13.55 pF left pout_top 0.1 dB short at ss_hot with the array as drawn, and 8 pF, which would
+* leave room for ZVS at code 0, gives 0.7 dB less
+Xcs1 PA_D RFOUT cap_cmim w=72.05u l=72.05u
+Xcs2 PA_D RFOUT cap_cmim w=72.05u l=72.05u
+* fixed part of C_sh, 2.4 pF: more C_sh lowers the switch's peak current and loss, at some cost in power;
+* it sets the balance of pout_top at ss_hot against eta_top at ss_hot_bcs, where every MIM is 10% small
+Xcsh PA_D VSS cap_cmim w=40u l=40u
 
 * DECOUPLING
 * 156 pF on each rail keeps the resonance with the 1 nH feed under 0.5 GHz; 72 um units stay under the
