@@ -6,32 +6,41 @@ source ../design/hulvar_array_sizes.tcl
 # SLICE PLAN (um, from the slice's lower left)
 set pitch 49.0
 set left_trunks {TH 0.5 OFF 1.5 GD 2.5 GO 3.5}
-set right_trunks {VSS 28.0 VGATE 29.0 VDRV 30.0 PO 31.0 PD 32.0 VCAS 33.0}
+set right_trunks {VSS 28.0 VGATE 29.0 VDRV 30.0 PD 32.0 VCAS 33.0}
 set buses {OFF 1.5 VSS 4.0 VGATE 6.5 VDRV 8.5 VCAS 10.5}
 set device_x 5.0
 set logic_y 14.0
 set drain_mim_x 12.0
 set switch_y 44.0
+set output_x 24.5
 set plate_x 35.0
 set plate_y 16.0
 set plate_pitch 1.25
-set mim_y 76.0
+set output_plate_x 34.0
 set dummies 1
 set hv_finger_pitch 0.83  ;# at l = 0.45 um
 
 # The right trunks, plates and pitch move right when the widest drain switch or MIM needs it.
 set widest 0.0
 set largest 0.0
+set tallest 0.0
 foreach cell $drain {
     lassign $cell side width fingers
     set widest [expr {max($widest, $fingers * $hv_finger_pitch + 1.0)}]
     set largest [expr {max($largest, $side)}]
+    set tallest [expr {max($tallest, $width / $fingers)}]
 }
 set shift [expr {max(0.0, $device_x + $widest + 1.5 - [dict get $right_trunks VSS],
                      $drain_mim_x + $largest + 1.2 + 1.5 - [dict get $right_trunks PD])}]
 dict for {net x} $right_trunks {dict set right_trunks $net [expr {$x + $shift}]}
 set plate_x [expr {$plate_x + $shift}]
-set plate_end [expr {$plate_x + ([lindex $output_plate 1] + 1 + [lindex $drain_plate 1]) * $plate_pitch + 1.5}]
+set plate_end [expr {$plate_x + [lindex $drain_plate 1] * $plate_pitch + 1.5}]
+
+# The output switch sits above the tallest drain switch, right below the output MIM's lower right
+# corner, so its drain rises straight into the MIM's bottom plate.
+set output_y [expr {ceil($switch_y + $tallest + 4.0)}]
+set mim_y [expr {$output_y + 12.0}]
+
 # the pitch stays on a 0.5 um grid, so every slice snaps alike
 set pitch [expr {ceil(2.0 * max($pitch + $shift, $output_mim + 1.2 + 10.0, $plate_end)) / 2.0}]
 
@@ -134,14 +143,15 @@ proc up_to_m5 {x y} {
 }
 
 # A multi-finger switch: drains join on m2 to the trunk at xd, sources to xs, the gate strap to xg.
-proc switch_straps {instance fingers xg xd xs} {
+# The drain strap runs 1 um below the fingers' centre, or above it for a side of 1. Returns the
+# heights of the drain and gate straps.
+proc switch_straps {instance fingers xg xd xs {side -1}} {
     lassign [where $instance/D0 1] x0 ymid
     lassign [where $instance/S1 1] x1 -
     lassign [where $instance/G] xgate ygate
     set step [expr {$x1 - $x0}]
-    lassign [bounds $instance] - bottom - top
-    set ydrain [expr {$ymid - 1.0}]
-    set ysource [expr {$ymid + 1.0}]
+    set ydrain [expr {$ymid + $side * 1.0}]
+    set ysource [expr {$ymid - $side * 1.0}]
     set ymid [snap $ymid]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set x [snap [expr {$x0 + $stripe * $step}]]
@@ -159,6 +169,7 @@ proc switch_straps {instance fingers xg xd xs} {
     cut via2 $xs $ysource
     gate_pad $xgate $ygate 0.6
     lead $xgate $ygate $xg
+    return [list [snap $ydrain] $ygate]
 }
 
 # A one-finger gate device: drain to the trunk at xd (left), source to xs (right), gate to xg (left),
@@ -244,20 +255,35 @@ for {set position 0} {$position < $cells} {incr position} {
         set y [expr {$top + 1.5}]
     }
 
-    # switches
-    set instance so_$tag
-    lassign [device sg13_hv_nmos $instance $x $switch_y \
-                 w $output_finger l 0.45 nf $output_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - - top
-    switch_straps $instance $output_fingers $left(GO) $right(PO) $right(VSS)
+    # drain switch
     set instance sd_$tag
-    lassign [device sg13_hv_nmos $instance $x [expr {$top + 1.5}] \
+    lassign [device sg13_hv_nmos $instance $x $switch_y \
         w [expr {$drain_width / $drain_fingers}] l 0.45 nf $drain_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - - switch_top
-    switch_straps $instance $drain_fingers $left(GD) $right(PD) $right(VSS)
+    lassign [switch_straps $instance $drain_fingers $left(GD) $right(PD) $right(VSS)] drain_strap_y
 
-    # plate resistors, each a chain of straight legs
-    set first [plate ro_$tag [expr {$ox + $plate_x}] [expr {$plate_y + 2.5}] {*}$output_plate $plate_width]
-    plate_leads $first $right(VCAS) $right(PO)
-    set first [plate rd_$tag [expr {$ox + $plate_x + ([lindex $output_plate 1] + 1) * $plate_pitch}] $plate_y {*}$drain_plate $plate_width]
+    # output switch
+    # Its drains join above the fingers' centre and rise through one via stack into the MIM's
+    # bottom plate, because every fF on the plate node adds to C_p at the top code.
+    set instance so_$tag
+    lassign [device sg13_hv_nmos $instance [expr {$ox + $output_x}] $output_y \
+                 w $output_finger l 0.45 nf $output_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - output_right
+    set stack_x [snap [expr {$output_right - 0.4}]]
+    lassign [switch_straps $instance $output_fingers $left(GO) $stack_x $right(VSS) 1] plate_strap_y output_gate_y
+    up_to_m5 $stack_x $plate_strap_y
+    rect m5 [expr {$stack_x - 0.5}] [expr {$plate_strap_y - 0.25}] [expr {$stack_x + 0.5}] [expr {$mim_y + 1.0}]
+
+    # output plate resistor beside the switch, its plate end on the drain strap
+    set ends [plate ro_$tag [expr {$ox + $output_plate_x}] [expr {$plate_strap_y - 0.4}] {*}$output_plate $plate_width]
+    lassign [lindex $ends 0] xa ya
+    rect m1 [expr {$xa - 0.15}] [expr {$ya - 0.15}] [expr {$xa + 0.15}] [expr {$ya + 0.15}]
+    cut via1 $xa $ya
+    rect m2 [expr {$xa - 0.15}] [expr {min($ya, $plate_strap_y) - 0.15}] [expr {$xa + 0.15}] [expr {max($ya, $plate_strap_y) + 0.15}]
+    rect m2 [expr {$stack_x - 0.15}] [expr {$plate_strap_y - 0.15}] [expr {$xa + 0.15}] [expr {$plate_strap_y + 0.15}]
+    lassign [lindex $ends 1] xb yb
+    head_lead $xb $yb $right(VCAS)
+
+    # drain plate resistor
+    set first [plate rd_$tag [expr {$ox + $plate_x}] $plate_y {*}$drain_plate $plate_width]
     plate_leads $first $right(VDRV) $right(PD)
 
     # drain MIM, centred on the PA_D strap
@@ -288,20 +314,14 @@ for {set position 0} {$position < $cells} {incr position} {
     select clear
     lassign [bounds $instance] cx0 cy0 cx1 cy1
     cut via6 [expr {($cx0 + $cx1) / 2.0}] [expr {($cy0 + $cy1) / 2.0}] 20.0
-    set ystack [expr {$mim_y - 3.0}]
-    up_to_m5 $right(PO) $ystack
-    rect m5 [expr {$right(PO) - 1.0}] [expr {$ystack - 0.5}] [expr {$right(PO) + 0.5}] [expr {$cy0 + 2.0}]
-    # a wide drain switch moves the trunks past the MIM, so the strap turns along its lower edge
-    if {$right(PO) - 1.0 > $cx1 - 2.0} {
-        rect m5 [expr {$cx1 - 2.0}] [expr {$cy0 + 0.5}] [expr {$right(PO) + 0.5}] [expr {$cy0 + 2.0}]
-    }
 
     # trunks
-    foreach net {OFF GO} {trunk $left($net) 0.5 [expr {$switch_y + 24.0}]}
+    trunk $left(OFF) 0.5 [expr {$switch_y + 24.0}]
+    trunk $left(GO) 0.5 [expr {$output_gate_y + 0.25}]
     trunk $left(GD) 0.5 $switch_top
     trunk $left(TH) 0.0 [expr {$switch_y - 2.0}]
     foreach net {VSS VGATE VDRV VCAS} {trunk $right($net) 0.5 [expr {$switch_y + 26.0}]}
-    foreach net {PO PD} {trunk $right($net) [expr {$logic_y}] [expr {$ystack + 0.25}]}
+    trunk $right(PD) $logic_y [expr {$drain_strap_y + 0.25}]
     dict for {net y} $buses {
         if {[info exists right($net)]} {set xt $right($net)} else {set xt $left($net)}
         cut via3 $xt $y
