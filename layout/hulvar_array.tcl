@@ -143,9 +143,10 @@ proc up_to_m5 {x y} {
 }
 
 # A multi-finger switch: drains join on m2 to the trunk at xd, sources to xs, the gate strap to xg.
-# The drain strap runs 1 um below the fingers' centre, or above it for a side of 1. Returns the
+# The drain strap runs 1 um below the fingers' centre, or above it for a side of 1. With inner set,
+# the drains are the stripes between fingers and the sources take both outer stripes. Returns the
 # heights of the drain and gate straps.
-proc switch_straps {instance fingers xg xd xs {side -1}} {
+proc switch_straps {instance fingers xg xd xs {side -1} {inner 0}} {
     lassign [where $instance/D0 1] x0 ymid
     lassign [where $instance/S1 1] x1 -
     lassign [where $instance/G] xgate ygate
@@ -155,17 +156,17 @@ proc switch_straps {instance fingers xg xd xs {side -1}} {
     set ymid [snap $ymid]
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set x [snap [expr {$x0 + $stripe * $step}]]
-        if {$stripe % 2 == 0} {
+        if {($stripe + $inner) % 2 == 0} {
             cut via1 $x $ydrain
         } else {
             cut via1 $x $ysource
         }
     }
-    set x0 [snap $x0]
-    set x1 [snap $x1]
-    rect m2 [expr {$x0 - 0.15}] [expr {$ydrain - 0.15}] [expr {$xd + 0.15}] [expr {$ydrain + 0.15}]
+    set first_drain [snap [expr {$x0 + $inner * $step}]]
+    set first_source [snap [expr {$x0 + (1 - $inner) * $step}]]
+    rect m2 [expr {$first_drain - 0.15}] [expr {$ydrain - 0.15}] [expr {$xd + 0.15}] [expr {$ydrain + 0.15}]
     cut via2 $xd $ydrain
-    rect m2 [expr {$x1 - 0.15}] [expr {$ysource - 0.15}] [expr {$xs + 0.15}] [expr {$ysource + 0.15}]
+    rect m2 [expr {$first_source - 0.15}] [expr {$ysource - 0.15}] [expr {$xs + 0.15}] [expr {$ysource + 0.15}]
     cut via2 $xs $ysource
     gate_pad $xgate $ygate 0.6
     lead $xgate $ygate $xg
@@ -263,12 +264,13 @@ for {set position 0} {$position < $cells} {incr position} {
 
     # output switch
     # Its drains join above the fingers' centre and rise through one via stack into the MIM's
-    # bottom plate, because every fF on the plate node adds to C_p at the top code.
+    # bottom plate, because every fF on the plate node adds to C_p at the top code. The drains
+    # take the three inner stripes, the smaller junction, as in the cell's netlist.
     set instance so_$tag
     lassign [device sg13_hv_nmos $instance [expr {$ox + $output_x}] $output_y \
                  w $output_finger l 0.45 nf $output_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - output_right
     set stack_x [snap [expr {$output_right - 0.4}]]
-    lassign [switch_straps $instance $output_fingers $left(GO) $stack_x $right(VSS) 1] plate_strap_y output_gate_y
+    lassign [switch_straps $instance $output_fingers $left(GO) $stack_x $right(VSS) 1 1] plate_strap_y output_gate_y
     up_to_m5 $stack_x $plate_strap_y
     rect m5 [expr {$stack_x - 0.5}] [expr {$plate_strap_y - 0.25}] [expr {$stack_x + 0.5}] [expr {$mim_y + 1.0}]
 
