@@ -4,16 +4,15 @@
 source ../design/hulvar_array_sizes.tcl
 
 # SLICE PLAN (um, from the slice's lower left)
-set pitch 49.0
 set left_trunks {TH 0.5 OFF 1.5 GD 2.5 GO 3.5}
-set right_trunks {VSS 28.0 VGATE 29.0 VDRV 30.0 PD 32.0 VCAS 33.0}
+set right_trunks {VSS 28.0 VGATE 29.0 VDRV 30.0 PD 31.0 VCAS 32.0}
 set buses {OFF 1.5 VSS 4.0 VGATE 6.5 VDRV 8.5 VCAS 10.5}
 set device_x 5.0
 set logic_y 14.0
 set drain_mim_x 12.0
 set switch_y 44.0
 set output_x 24.5
-set plate_x 35.0
+set plate_x 34.0
 set plate_y 16.0
 set plate_pitch 1.25
 set output_plate_x 34.0
@@ -42,7 +41,7 @@ set output_y [expr {ceil($switch_y + $tallest + 4.0)}]
 set mim_y [expr {$output_y + 12.0}]
 
 # the pitch stays on a 0.5 um grid, so every slice snaps alike
-set pitch [expr {ceil(2.0 * max($pitch + $shift, $output_mim + 1.2 + 10.0, $plate_end)) / 2.0}]
+set pitch [expr {ceil(2.0 * max($output_mim + 1.2 + 10.0, $plate_end)) / 2.0}]
 
 # HELPERS
 proc snap {value} {
@@ -366,7 +365,9 @@ proc dummy {name x y} {
     return [list $cx0 $cy0 $cx1 $cy1]
 }
 
-set top_y [expr {$mim_y + $mim_side + 4.0}]
+# 10 um from the units, because the dummies' plates sit on VSS and a closer row couples RFOUT and
+# every output plate to it
+set top_y [expr {$mim_y + $mim_side + 10.0}]
 for {set slice 0} {$slice < $slices} {incr slice} {
     dummy dummy_top_$slice [expr {$slice * $pitch + 1.0}] $top_y
 }
