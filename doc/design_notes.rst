@@ -944,3 +944,103 @@ Array bench out of memory
    analyses, about 90 MB each, so eight mismatch samples side by side ran the 24 GB machine out of
    memory and the kernel ended 23 of the 30 runs (CI run of commit ece570e). The deck now saves only
    the two port currents, which gave the same admittances and 118 MB per run.
+
+Output plate capacitance
+------------------------
+
+At code 31 every output switch is open, so each output MIM reaches VSS only through its plate
+node x<N>_po, and whatever that node carries adds to C_p in series with the 1.35 pF MIM. In the
+extraction of commit 6576c38 each plate node carried about 34.5 fF of wiring. We split it by
+layer from the node's area and perimeter in Magic's flat extraction, with the kit's extraction
+coefficients, and the couplings are Magic's own:
+
+* the MIM's Metal5 bottom plate, 31.2 um square, about 11 fF to the substrate;
+* the Metal3 PO trunk, 60 um long between the VDRV and PD trunks at 1 um pitch, about 3.6 fF to
+  each of them and 3.8 fF to the substrate;
+* the switch's Metal2 drain strap, 53 um long across the VSS, VGATE and VDRV trunks, and the
+  resistor's lead to the trunk, about 4.7 fF;
+* the Metal5 strap along the MIM's lower edge to the trunk, about 2 fF;
+* the switch's drain stripes, which had the outer stripes and so the larger junction (11.52 um2
+  against 9.12 um2 in the cell's netlist).
+
+The script now places the output switch just below the MIM's lower right corner. Its drains take
+the three inner stripes, join on a short Metal2 strap above the fingers and rise through one via
+stack and a Metal5 tab into the bottom plate. The output plate resistor stands beside the MIM with
+its plate end on the same strap, and the PO trunk is gone. The drain switch takes the old output
+switch's place. With the resistor moved and the trunk gone the slice pitch closes from 80.5 to
+73.5 um, and the dummy row sits 10 um above the units instead of 4 um. A plate node now carries
+about 15 fF to VSS, of which the bottom plate is 11 fF, and 1.5 fF to its own gate.
+
+Every figure below is from the extracted array at the named commit: C_p from ``signoff sim
+signoff/hulvar_array.toml arrayac --corner ss_hot,tt --samples 0 -j 2``, and the power figures
+from ``signoff sim signoff/hulvar.toml top --corner ss_hot,ss_hot_bcs -j 2`` after ``make
+merged``. cp_dnl_min_lsb is the nominal run at tt.
+
+.. list-table:: Output plate changes, extracted array
+   :header-rows: 1
+
+   * - Commit and change
+     - C_p(31) ss_hot
+     - C_p(0) ss_hot
+     - cp_dnl_min tt
+     - pout_top ss_hot
+     - eta_top ss_hot
+     - pout_top ss_hot_bcs
+     - eta_top ss_hot_bcs
+     - range ss_hot
+   * - 6576c38, as drawn before
+     - 1.872 pF
+     - 15.24 pF
+     - -0.00004 LSB
+     - 7.617 dBm
+     - 40.74 %
+     - 7.708 dBm
+     - 36.80 %
+     - 7.26 dB
+   * - 6e37a7a, switch below the MIM, no PO trunk
+     - 1.470 pF
+     - 15.12 pF
+     - -0.00010 LSB
+     - 7.809 dBm
+     - 40.87 %
+     - 7.900 dBm
+     - 36.78 %
+     - 7.48 dB
+   * - dd6176a, drains on the inner stripes
+     - 1.351 pF
+     - 15.08 pF
+     - -0.00007 LSB
+     - 7.866 dBm
+     - 40.88 %
+     - 7.957 dBm
+     - 36.77 %
+     - 7.54 dB
+   * - 44f29a9, pitch 73.5 um, dummy row 10 um away
+     - 1.338 pF
+     - 15.06 pF
+     - -0.00012 LSB
+     - 7.874 dBm
+     - 40.86 %
+     - 7.964 dBm
+     - 36.74 %
+     - 7.54 dB
+
+``signoff run signoff/hulvar_array.toml -j 2`` on commit ecf40c6, which holds the layout of
+44f29a9, passes DRC, LVS and cp_dnl (-0.0126 LSB at worst over the 30 samples at tt), and LVS
+still catches the drain MIM fault, whose hunk moved to the script's new line numbers.
+
+A Metal5 ring 1.4 um wide around each output bottom plate, meant to catch the top plate's fringe,
+raised C_p(31) at ss_hot to 1.362 pF over 44f29a9 (arrayac as above), because the plate node gained
+more than RFOUT lost, so it was not kept.
+
+C_p(31) fell by 0.53 pF and pout_top rose by 0.26 dB at both slow corners, about 0.5 dB per pF.
+pout_top still misses 8 dBm by 0.13 dB at ss_hot and 0.04 dB at ss_hot_bcs. What is left at RFOUT
+is mostly fixed by the floorplan:
+
+* the bottom plates, 31 times 11 fF, which no placement removes, because the same Metal5 would
+  sit on RFOUT if the MIM were turned over;
+* RFOUT's own 288 fF to VSS, most of it, by the same coefficients, the fringe of the MIMs' top
+  plates and the 20 um TopMetal2 strap over the 42 um gaps between units.
+
+A narrower RFOUT strap would trade capacitance for resistance that the extraction does not model,
+and a tighter row of output units needs their gate lines routed away from their slices.
