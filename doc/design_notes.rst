@@ -1025,13 +1025,46 @@ merged``. cp_dnl_min_lsb is the nominal run at tt.
      - 36.74 %
      - 7.54 dB
 
+The other corners move the same way. The figures are from ``signoff sim signoff/hulvar.toml top
+--corner tt,ss_cold,ff_cold -j 2`` on the extracted array of each commit, and arrayac at ff_cold
+gives C_p(31) of 1.325 pF on 44f29a9.
+
+.. list-table:: Top bench at the other corners, extracted array
+   :header-rows: 1
+
+   * - Corner
+     - pout_top 6576c38 and 44f29a9
+     - eta_top
+     - range
+     - lv_drain
+   * - tt
+     - 8.705, 8.996 dBm
+     - 43.02, 43.25 %
+     - 10.26, 10.58 dB
+     - 1.306, 1.322 V
+   * - ss_cold
+     - 8.048, 8.326 dBm
+     - 44.55, 44.84 %
+     - 7.98, 8.28 dB
+     - 1.138, 1.155 V
+   * - ff_cold
+     - 9.448, 9.766 dBm
+     - 42.70, 42.98 %
+     - 11.09, 11.42 dB
+     - 1.500, 1.523 V
+
+range and eta_top hold at every corner. The larger swing at the top code lifts lv_drain, an open
+row, by 16 mV at tt and 23 mV at ff_cold.
+
 ``signoff run signoff/hulvar_array.toml -j 2`` on commit ecf40c6, which holds the layout of
 44f29a9, passes DRC, LVS and cp_dnl (-0.0126 LSB at worst over the 30 samples at tt), and LVS
 still catches the drain MIM fault, whose hunk moved to the script's new line numbers.
 
 A Metal5 ring 1.4 um wide around each output bottom plate, meant to catch the top plate's fringe,
 raised C_p(31) at ss_hot to 1.362 pF over 44f29a9 (arrayac as above), because the plate node gained
-more than RFOUT lost, so it was not kept.
+more than RFOUT lost, so it was not kept. A 10 um RFOUT strap with 10 um via arrays, in place of
+20 um, gave 1.319 pF, only 19 fF less, and was not kept either, because it doubles the strap's
+resistance, which the extraction leaves out.
 
 C_p(31) fell by 0.53 pF and pout_top rose by 0.26 dB at both slow corners, about 0.5 dB per pF.
 pout_top still misses 8 dBm by 0.13 dB at ss_hot and 0.04 dB at ss_hot_bcs. What is left at RFOUT
@@ -1040,7 +1073,7 @@ is mostly fixed by the floorplan:
 * the bottom plates, 31 times 11 fF, which no placement removes, because the same Metal5 would
   sit on RFOUT if the MIM were turned over;
 * RFOUT's own 288 fF to VSS, most of it, by the same coefficients, the fringe of the MIMs' top
-  plates and the 20 um TopMetal2 strap over the 42 um gaps between units.
+  plates and the TopMetal2 strap's edges over the 42 um gaps between units.
 
-A narrower RFOUT strap would trade capacitance for resistance that the extraction does not model,
-and a tighter row of output units needs their gate lines routed away from their slices.
+A tighter row of output units, away from the slices that hold their gate logic, would shorten the
+strap, but it needs the gate lines routed along the row.
