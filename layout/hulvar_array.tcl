@@ -19,7 +19,8 @@ set output_plate_x 34.0
 set dummies 1
 set hv_finger_pitch 0.83  ;# at l = 0.45 um
 
-# The right trunks, plates and pitch move right when the widest drain switch or MIM needs it.
+# The right trunks, plates and pitch move right when the widest drain switch, the drain MIM or the
+# output plate resistor needs it.
 set widest 0.0
 set largest 0.0
 set tallest 0.0
@@ -30,7 +31,8 @@ foreach cell $drain {
     set tallest [expr {max($tallest, $width / $fingers)}]
 }
 set shift [expr {max(0.0, $device_x + $widest + 1.5 - [dict get $right_trunks VSS],
-                     $drain_mim_x + $largest + 1.2 + 1.5 - [dict get $right_trunks PD])}]
+                     $drain_mim_x + $largest + 1.2 + 1.5 - [dict get $right_trunks PD],
+                     $output_plate_x + [lindex $output_plate 1] * $plate_pitch + 1.5 - [dict get $right_trunks VSS])}]
 dict for {net x} $right_trunks {dict set right_trunks $net [expr {$x + $shift}]}
 set plate_x [expr {$plate_x + $shift}]
 set plate_end [expr {$plate_x + [lindex $drain_plate 1] * $plate_pitch + 1.5}]
