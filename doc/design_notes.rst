@@ -1056,9 +1056,12 @@ gives C_p(31) of 1.325 pF on 44f29a9.
 range and eta_top hold at every corner. The larger swing at the top code lifts lv_drain, an open
 row, by 16 mV at tt and 23 mV at ff_cold.
 
-``signoff run signoff/hulvar_array.toml -j 2`` on commit ecf40c6, which holds the layout of
-44f29a9, passes DRC, LVS and cp_dnl (-0.0126 LSB at worst over the 30 samples at tt), and LVS
-still catches the drain MIM fault, whose hunk moved to the script's new line numbers.
+``signoff run signoff/hulvar_array.toml -j 1`` on commit 454d8b2, whose extraction is the same
+as that of 44f29a9, passes DRC, LVS and cp_dnl (-0.0126 LSB at worst over the 30 samples at tt),
+and LVS still catches the drain MIM fault, whose hunk moved to the script's new line numbers. The
+sweep bench at ff_cold on 454d8b2 (``signoff sim signoff/hulvar.toml sweep --corner ff_cold``)
+gives 1.499 V for zvs and -0.444 V for plate_low, both open rows, and holds pout_steps, plate_high
+and the detector rows.
 
 A Metal5 ring 1.4 um wide around each output bottom plate, meant to catch the top plate's fringe,
 raised C_p(31) at ss_hot to 1.362 pF over 44f29a9 (arrayac as above), because the plate node gained
