@@ -1061,7 +1061,9 @@ as that of 44f29a9, passes DRC, LVS and cp_dnl (-0.0126 LSB at worst over the 30
 and LVS still catches the drain MIM fault, whose hunk moved to the script's new line numbers. The
 sweep bench at ff_cold on 454d8b2 (``signoff sim signoff/hulvar.toml sweep --corner ff_cold``)
 gives 1.499 V for zvs and -0.444 V for plate_low, both open rows, and holds pout_steps, plate_high
-and the detector rows.
+and the detector rows. At tt the same bench gives, for 6576c38 and 454d8b2, zvs of 1.468 and
+1.467 V, plate_low of -0.640 and -0.633 V and plate_high of 2.538 and 2.613 V, so the lighter
+plates leave the open plate and ZVS rows where they were.
 
 A Metal5 ring 1.4 um wide around each output bottom plate, meant to catch the top plate's fringe,
 raised C_p(31) at ss_hot to 1.362 pF over 44f29a9 (arrayac as above), because the plate node gained
