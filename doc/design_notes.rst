@@ -251,7 +251,7 @@ The margins left on the schematic are 0.14 dB for pout_top (ss_hot) and 0.9 poin
 Legal MIM units
 ---------------
 
-C_s is two 67.15 um units (6.78 pF, 4509 um2 each) and each rail's decoupling is 20 units of 72 um
+C_s was first two 67.15 um units (6.78 pF, 4509 um2 each), now two 72.05 um units (see below), and each rail's decoupling is 20 units of 72 um
 (7.79 pF, 5184 um2), 156 pF in all, so no MIM exceeds rule MIM.g or the generator's 8 pF. The
 straps are estimated at 20 fF on each side of C_s and 200 fF on each rail. With them the top bench
 at ss_hot gives 8.14 dBm and 40.2 % (``signoff sim``, commit 8edefb3).
@@ -267,11 +267,12 @@ identical, in one orientation, and reach RFOUT through equal via arrays. Line 0 
 the row and each later pair of lines straddles it, so a linear gradient cancels at every code. A
 dummy slice at each end and a row of dummy MIMs above, all on VSS, surround the output units.
 
-The extraction adds most of its capacitance on the output plates. Each plate node carries about
-25 fF of wiring (18 fF of it to VSS from the MIM's bottom plate, its strap and the plate resistor),
-in series with its 1.35 pF MIM, so C_p at code 31 grows from 0.82 pF (schematic estimate) to about
-1.58 pF (arrayac at tt, extracted), and RFOUT and PA_D carry another 279 fF and 177 fF of wiring.
-On the top bench at tt this costs 0.55 dB of output power.
+In the first drawing the extraction added most of its capacitance on the output plates. Each
+plate node carried about 25 fF of wiring (18 fF of it to VSS from the MIM's bottom plate, its strap
+and the plate resistor), in series with its 1.35 pF MIM, so C_p at code 31 grew from 0.82 pF
+(schematic estimate) to about 1.58 pF (arrayac at tt, extracted), and RFOUT and PA_D carried
+another 279 fF and 177 fF of wiring. On the top bench at tt this cost 0.55 dB of output power. The
+plates have since been redrawn (see Output plate capacitance).
 
 Magic extracts every finger of a multi-finger device as a device of its own, so the array held 1028
 hv devices, 372 rppd legs and 372 floating metal pieces. The core benches ran four times slower on
@@ -395,8 +396,237 @@ extracted:
 Less fixed C_sh buys power with efficiency, and ss_hot_bcs is 4 points lower in efficiency than
 ss_hot, so no point of the table holds eta_top there. A larger C_s buys power with range. With the
 attempts on the schematic above (switch split, driver, C_s from 8 to 16 pF, drain-cell Q, plate
-bias) this makes three recorded attempts, and pout_top stays open with 7.62 dBm as its best figure
-at ss_hot. The lever that is left is the output plate's own capacitance in the drawn cell.
+bias) this made three recorded attempts with 7.62 dBm as the best figure at ss_hot on that drawing.
+The lever that was left, the output plate's own capacitance in the drawn cell, is taken up in the
+next two sections, which close the row.
+
+Output plate capacitance
+------------------------
+
+At code 31 every output switch is open, so each output MIM reaches VSS only through its plate
+node x<N>_po, and whatever that node carries adds to C_p in series with the 1.35 pF MIM. In the
+extraction of commit 6576c38 each plate node carried about 34.5 fF of wiring. We split it by
+layer from the node's area and perimeter in Magic's flat extraction, with the kit's extraction
+coefficients, and the couplings are Magic's own:
+
+* the MIM's Metal5 bottom plate, 31.2 um square, about 11 fF to the substrate;
+* the Metal3 PO trunk, 60 um long between the VDRV and PD trunks at 1 um pitch, about 3.6 fF to
+  each of them and 3.8 fF to the substrate;
+* the switch's Metal2 drain strap, 53 um long across the VSS, VGATE and VDRV trunks, and the
+  resistor's lead to the trunk, about 4.7 fF;
+* the Metal5 strap along the MIM's lower edge to the trunk, about 2 fF;
+* the switch's drain stripes, which had the outer stripes and so the larger junction (11.52 um2
+  against 9.12 um2 in the cell's netlist).
+
+The script now places the output switch just below the MIM's lower right corner. Its drains take
+the three inner stripes, join on a short Metal2 strap above the fingers and rise through one via
+stack and a Metal5 tab into the bottom plate. The output plate resistor stands beside the MIM with
+its plate end on the same strap, and the PO trunk is gone. The drain switch takes the old output
+switch's place. With the resistor moved and the trunk gone the slice pitch closes from 80.5 to
+73.5 um, and the dummy row sits 10 um above the units instead of 4 um. A plate node now carries
+about 15 fF to VSS, of which the bottom plate is 11 fF, and 1.5 fF to its own gate.
+
+Every figure below is from the extracted array at the named commit: C_p from ``signoff sim
+signoff/hulvar_array.toml arrayac --corner ss_hot,tt --samples 0 -j 2``, and the power figures
+from ``signoff sim signoff/hulvar.toml top --corner ss_hot,ss_hot_bcs -j 2`` after ``make
+merged``. cp_dnl_min_lsb is the nominal run at tt.
+
+.. list-table:: Output plate changes, extracted array
+   :header-rows: 1
+
+   * - Commit and change
+     - C_p(31) ss_hot
+     - C_p(0) ss_hot
+     - cp_dnl_min tt
+     - pout_top ss_hot
+     - eta_top ss_hot
+     - pout_top ss_hot_bcs
+     - eta_top ss_hot_bcs
+     - range ss_hot
+   * - 6576c38, as drawn before
+     - 1.872 pF
+     - 15.24 pF
+     - -0.00004 LSB
+     - 7.617 dBm
+     - 40.74 %
+     - 7.708 dBm
+     - 36.80 %
+     - 7.26 dB
+   * - 6e37a7a, switch below the MIM, no PO trunk
+     - 1.470 pF
+     - 15.12 pF
+     - -0.00010 LSB
+     - 7.809 dBm
+     - 40.87 %
+     - 7.900 dBm
+     - 36.78 %
+     - 7.48 dB
+   * - dd6176a, drains on the inner stripes
+     - 1.351 pF
+     - 15.08 pF
+     - -0.00007 LSB
+     - 7.866 dBm
+     - 40.88 %
+     - 7.957 dBm
+     - 36.77 %
+     - 7.54 dB
+   * - 44f29a9, pitch 73.5 um, dummy row 10 um away
+     - 1.338 pF
+     - 15.06 pF
+     - -0.00012 LSB
+     - 7.874 dBm
+     - 40.86 %
+     - 7.964 dBm
+     - 36.74 %
+     - 7.54 dB
+
+The other corners move the same way. The figures are from ``signoff sim signoff/hulvar.toml top
+--corner tt,ss_cold,ff_cold -j 2`` on the extracted array of each commit, and arrayac at ff_cold
+gives C_p(31) of 1.325 pF on 44f29a9.
+
+.. list-table:: Top bench at the other corners, extracted array
+   :header-rows: 1
+
+   * - Corner
+     - pout_top 6576c38 and 44f29a9
+     - eta_top
+     - range
+     - lv_drain
+   * - tt
+     - 8.705, 8.996 dBm
+     - 43.02, 43.25 %
+     - 10.26, 10.58 dB
+     - 1.306, 1.322 V
+   * - ss_cold
+     - 8.048, 8.326 dBm
+     - 44.55, 44.84 %
+     - 7.98, 8.28 dB
+     - 1.138, 1.155 V
+   * - ff_cold
+     - 9.448, 9.766 dBm
+     - 42.70, 42.98 %
+     - 11.09, 11.42 dB
+     - 1.500, 1.523 V
+
+range and eta_top hold at every corner. The larger swing at the top code lifts lv_drain, an open
+row, by 16 mV at tt and 23 mV at ff_cold.
+
+``signoff run signoff/hulvar_array.toml -j 1`` on commit 454d8b2, whose extraction is the same
+as that of 44f29a9, passes DRC, LVS and cp_dnl (-0.0126 LSB at worst over the 30 samples at tt),
+and LVS still catches the drain MIM fault, whose hunk moved to the script's new line numbers. The
+sweep bench at ff_cold on 454d8b2 (``signoff sim signoff/hulvar.toml sweep --corner ff_cold``)
+gives 1.499 V for zvs and -0.444 V for plate_low, both open rows, and holds pout_steps, plate_high
+and the detector rows. At tt the same bench gives, for 6576c38 and 454d8b2, zvs of 1.468 and
+1.467 V, plate_low of -0.640 and -0.633 V and plate_high of 2.538 and 2.613 V, so the lighter
+plates leave the open plate and ZVS rows where they were.
+
+A Metal5 ring 1.4 um wide around each output bottom plate, meant to catch the top plate's fringe,
+raised C_p(31) at ss_hot to 1.362 pF over 44f29a9 (arrayac as above), because the plate node gained
+more than RFOUT lost, so it was not kept. A 10 um RFOUT strap with 10 um via arrays, in place of
+20 um, gave 1.319 pF, only 19 fF less, and was not kept either, because it doubles the strap's
+resistance, which the extraction leaves out.
+
+C_p(31) fell by 0.53 pF and pout_top rose by 0.26 dB at both slow corners, about 0.5 dB per pF.
+pout_top still misses 8 dBm by 0.13 dB at ss_hot and 0.04 dB at ss_hot_bcs. What is left at RFOUT
+is mostly fixed by the floorplan:
+
+* the bottom plates, 31 times 11 fF, which no placement removes, because the same Metal5 would
+  sit on RFOUT if the MIM were turned over;
+* RFOUT's own 288 fF to VSS, most of it, by the same coefficients, the fringe of the MIMs' top
+  plates and the TopMetal2 strap's edges over the 42 um gaps between units.
+
+A tighter row of output units, away from the slices that hold their gate logic, would shorten the
+strap, but it needs the gate lines routed along the row.
+
+Network retuned for the drawn plates
+------------------------------------
+
+With C_p at code 31 down to 1.34 pF, the network was moved along the same trade as in the attempts
+above, on the top bench at ss_hot and ss_hot_bcs (``signoff sim``, extracted array of commit
+454d8b2, copies of the core netlist):
+
+.. list-table:: Network changes on the redrawn plates, top bench, extracted array
+   :header-rows: 1
+
+   * - C_s, fixed C_sh
+     - pout_top ss_hot
+     - pout_top ss_hot_bcs
+     - eta_top ss_hot_bcs
+     - range ss_hot
+   * - 13.55 pF, 2.9 pF (44 um)
+     - 7.874 dBm
+     - 7.964 dBm
+     - 36.74 %
+     - 7.54 dB
+   * - 13.55 pF, 2.4 pF (40 um)
+     - 7.977 dBm
+     - 8.018 dBm
+     - 35.35 %
+     - 7.48 dB
+   * - 13.55 pF, 2.0 pF (37 um)
+     - 8.042 dBm
+     - 8.043 dBm
+     - 34.36 %
+     - 7.43 dB
+   * - 15.6 pF, 2.9 pF
+     - 7.979 dBm
+     - 8.088 dBm
+     - 37.21 %
+     - 7.24 dB
+   * - 15.6 pF, 2.4 pF (kept)
+     - 8.078 dBm
+     - 8.138 dBm
+     - 35.81 %
+     - 7.19 dB
+
+Only the larger C_s with the smaller fixed C_sh holds pout_top, eta_top and range together at both
+slow corners. C_s is now two 72.05 um units (about 7.8 pF and 5191 um2 each), still inside rule
+MIM.g and the generator's 8 pF, and the fixed C_sh one 40 um unit. At 15.6 pF the ideal network
+has no ZVS point at code 0, so design/array.py keeps the drain steps' shape from its schedule at
+13.55 pF. The margins are thin: 0.08 dB for pout_top at ss_hot, 0.8 points for eta_top at
+ss_hot_bcs and 0.19 dB for range at ss_hot.
+
+The top bench at every corner on the merged design (``signoff sim``, commit ab8ade6, extracted
+array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pout_top
+     - eta_top
+     - range
+     - lv_drain
+   * - tt
+     - 9.26 dBm
+     - 42.5 %
+     - 10.15 dB
+     - 1.35 V
+   * - ss_hot
+     - 8.08 dBm
+     - 39.9 %
+     - 7.19 dB
+     - 1.16 V
+   * - ss_hot_bcs
+     - 8.14 dBm
+     - 35.8 %
+     - 7.32 dB
+     - 1.22 V
+   * - ss_cold
+     - 8.59 dBm
+     - 44.0 %
+     - 7.85 dB
+     - 1.18 V
+   * - ff_cold
+     - 10.05 dBm
+     - 42.5 %
+     - 10.95 dB
+     - 1.56 V
+
+The larger swing at the top code lifts lv_drain, an open row, from 1.52 to 1.56 V at ff_cold. On the
+same candidate the sweep at ss_hot held pout_steps, the detector rows and plate_high, with zvs at
+1.19 V (an open row, 1.21 V before), and the model bench at ss_cold gave 0.456 dB for
+model_agreement (``signoff sim``, commit 454d8b2 with the new network).
 
 Model
 -----
@@ -975,141 +1205,3 @@ Array bench out of memory
    analyses, about 90 MB each, so eight mismatch samples side by side ran the 24 GB machine out of
    memory and the kernel ended 23 of the 30 runs (CI run of commit ece570e). The deck now saves only
    the two port currents, which gave the same admittances and 118 MB per run.
-
-Output plate capacitance
-------------------------
-
-At code 31 every output switch is open, so each output MIM reaches VSS only through its plate
-node x<N>_po, and whatever that node carries adds to C_p in series with the 1.35 pF MIM. In the
-extraction of commit 6576c38 each plate node carried about 34.5 fF of wiring. We split it by
-layer from the node's area and perimeter in Magic's flat extraction, with the kit's extraction
-coefficients, and the couplings are Magic's own:
-
-* the MIM's Metal5 bottom plate, 31.2 um square, about 11 fF to the substrate;
-* the Metal3 PO trunk, 60 um long between the VDRV and PD trunks at 1 um pitch, about 3.6 fF to
-  each of them and 3.8 fF to the substrate;
-* the switch's Metal2 drain strap, 53 um long across the VSS, VGATE and VDRV trunks, and the
-  resistor's lead to the trunk, about 4.7 fF;
-* the Metal5 strap along the MIM's lower edge to the trunk, about 2 fF;
-* the switch's drain stripes, which had the outer stripes and so the larger junction (11.52 um2
-  against 9.12 um2 in the cell's netlist).
-
-The script now places the output switch just below the MIM's lower right corner. Its drains take
-the three inner stripes, join on a short Metal2 strap above the fingers and rise through one via
-stack and a Metal5 tab into the bottom plate. The output plate resistor stands beside the MIM with
-its plate end on the same strap, and the PO trunk is gone. The drain switch takes the old output
-switch's place. With the resistor moved and the trunk gone the slice pitch closes from 80.5 to
-73.5 um, and the dummy row sits 10 um above the units instead of 4 um. A plate node now carries
-about 15 fF to VSS, of which the bottom plate is 11 fF, and 1.5 fF to its own gate.
-
-Every figure below is from the extracted array at the named commit: C_p from ``signoff sim
-signoff/hulvar_array.toml arrayac --corner ss_hot,tt --samples 0 -j 2``, and the power figures
-from ``signoff sim signoff/hulvar.toml top --corner ss_hot,ss_hot_bcs -j 2`` after ``make
-merged``. cp_dnl_min_lsb is the nominal run at tt.
-
-.. list-table:: Output plate changes, extracted array
-   :header-rows: 1
-
-   * - Commit and change
-     - C_p(31) ss_hot
-     - C_p(0) ss_hot
-     - cp_dnl_min tt
-     - pout_top ss_hot
-     - eta_top ss_hot
-     - pout_top ss_hot_bcs
-     - eta_top ss_hot_bcs
-     - range ss_hot
-   * - 6576c38, as drawn before
-     - 1.872 pF
-     - 15.24 pF
-     - -0.00004 LSB
-     - 7.617 dBm
-     - 40.74 %
-     - 7.708 dBm
-     - 36.80 %
-     - 7.26 dB
-   * - 6e37a7a, switch below the MIM, no PO trunk
-     - 1.470 pF
-     - 15.12 pF
-     - -0.00010 LSB
-     - 7.809 dBm
-     - 40.87 %
-     - 7.900 dBm
-     - 36.78 %
-     - 7.48 dB
-   * - dd6176a, drains on the inner stripes
-     - 1.351 pF
-     - 15.08 pF
-     - -0.00007 LSB
-     - 7.866 dBm
-     - 40.88 %
-     - 7.957 dBm
-     - 36.77 %
-     - 7.54 dB
-   * - 44f29a9, pitch 73.5 um, dummy row 10 um away
-     - 1.338 pF
-     - 15.06 pF
-     - -0.00012 LSB
-     - 7.874 dBm
-     - 40.86 %
-     - 7.964 dBm
-     - 36.74 %
-     - 7.54 dB
-
-The other corners move the same way. The figures are from ``signoff sim signoff/hulvar.toml top
---corner tt,ss_cold,ff_cold -j 2`` on the extracted array of each commit, and arrayac at ff_cold
-gives C_p(31) of 1.325 pF on 44f29a9.
-
-.. list-table:: Top bench at the other corners, extracted array
-   :header-rows: 1
-
-   * - Corner
-     - pout_top 6576c38 and 44f29a9
-     - eta_top
-     - range
-     - lv_drain
-   * - tt
-     - 8.705, 8.996 dBm
-     - 43.02, 43.25 %
-     - 10.26, 10.58 dB
-     - 1.306, 1.322 V
-   * - ss_cold
-     - 8.048, 8.326 dBm
-     - 44.55, 44.84 %
-     - 7.98, 8.28 dB
-     - 1.138, 1.155 V
-   * - ff_cold
-     - 9.448, 9.766 dBm
-     - 42.70, 42.98 %
-     - 11.09, 11.42 dB
-     - 1.500, 1.523 V
-
-range and eta_top hold at every corner. The larger swing at the top code lifts lv_drain, an open
-row, by 16 mV at tt and 23 mV at ff_cold.
-
-``signoff run signoff/hulvar_array.toml -j 1`` on commit 454d8b2, whose extraction is the same
-as that of 44f29a9, passes DRC, LVS and cp_dnl (-0.0126 LSB at worst over the 30 samples at tt),
-and LVS still catches the drain MIM fault, whose hunk moved to the script's new line numbers. The
-sweep bench at ff_cold on 454d8b2 (``signoff sim signoff/hulvar.toml sweep --corner ff_cold``)
-gives 1.499 V for zvs and -0.444 V for plate_low, both open rows, and holds pout_steps, plate_high
-and the detector rows. At tt the same bench gives, for 6576c38 and 454d8b2, zvs of 1.468 and
-1.467 V, plate_low of -0.640 and -0.633 V and plate_high of 2.538 and 2.613 V, so the lighter
-plates leave the open plate and ZVS rows where they were.
-
-A Metal5 ring 1.4 um wide around each output bottom plate, meant to catch the top plate's fringe,
-raised C_p(31) at ss_hot to 1.362 pF over 44f29a9 (arrayac as above), because the plate node gained
-more than RFOUT lost, so it was not kept. A 10 um RFOUT strap with 10 um via arrays, in place of
-20 um, gave 1.319 pF, only 19 fF less, and was not kept either, because it doubles the strap's
-resistance, which the extraction leaves out.
-
-C_p(31) fell by 0.53 pF and pout_top rose by 0.26 dB at both slow corners, about 0.5 dB per pF.
-pout_top still misses 8 dBm by 0.13 dB at ss_hot and 0.04 dB at ss_hot_bcs. What is left at RFOUT
-is mostly fixed by the floorplan:
-
-* the bottom plates, 31 times 11 fF, which no placement removes, because the same Metal5 would
-  sit on RFOUT if the MIM were turned over;
-* RFOUT's own 288 fF to VSS, most of it, by the same coefficients, the fringe of the MIMs' top
-  plates and the TopMetal2 strap's edges over the 42 um gaps between units.
-
-A tighter row of output units, away from the slices that hold their gate logic, would shorten the
-strap, but it needs the gate lines routed along the row.
