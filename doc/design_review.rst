@@ -205,9 +205,10 @@ rows 16 to 21 are from the schematic.
    * - 19
      - C_s and the decoupling MIMs exceed the kit's largest MIM and its generator's 8 pF.
      - fixed
-     - C_s is two 67.15 um units, the fixed C_sh one 44 um unit and each rail's decoupling twenty
-       72 um units (156 pF), with estimated straps. The top bench at ss_hot gave 8.14 dBm and 40.2 %
-       on the schematic after the split.
+     - C_s was split into two 67.15 um units, the fixed C_sh into one 44 um unit and each rail's
+       decoupling into twenty 72 um units (156 pF), with estimated straps. The top bench at ss_hot
+       gave 8.14 dBm and 40.2 % on the schematic after the split. With the redrawn output plates
+       C_s is now two 72.05 um units and the fixed C_sh one 40 um unit, all inside the same rules.
      - top bench at ss_hot
    * - 20
      - The detector's reference is self-biased and no run shows its start-up.

@@ -11,9 +11,9 @@ array of MIM capacitors in the output network, so the load seen by the switch mo
                                        |
  RFIN, EN -> enable (AND) -> driver -> switch (lv under hv, hv gate on VCAS)
                                        |
-           C_sh: switch drain + fixed 2.9 pF MIM + 31 switched drain MIMs
+           C_sh: switch drain + fixed 2.4 pF MIM + 31 switched drain MIMs
                                        |
-                                     C_s 13.5 pF
+                                     C_s 15.6 pF
                                        |
                                        + RFOUT ---- 50 ohm load
                                        |      \---- peak detector -> DET (test mode)
