@@ -1093,6 +1093,10 @@ Bench faults
    The carrier now sits in each deck. A plate measure written as ``x$cell.po`` read a variable named
    ``cell.po``; ngspice needs ``x{$cell}.po``. Plate extremes first included closed switches, whose
    plates sit at 0 V and ring below it, so each plate is now judged only while its switch is open.
+   After the fixed C_sh became a 40 um unit, the shunt-MIM fault still named the 44 um line, so its
+   patch failed and signoff failed the faults check (CI run of commit 6197d9f). The patch now names
+   the 40 um line, and tests/test_faults.py dry-runs every fault patch against the tree in
+   ``make test``.
 
 Peak detector
    A lone NMOS follower into the 5 pF tester load could not meet 0.3 mV of ripple and 30 ns of

@@ -12,7 +12,7 @@ RST_BEGIN, RST_END = ".. results begin", ".. results end"
 NETLISTS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted layout", "configured": "command bench"}
 # signoff marks a run "schematic" when any listed cell is; in hulvar.toml only the array is drawn
 SCHEMATIC_WITH_ARRAY = "transistors, extracted array"
-COMMAND_SOURCES = {"model": "model fitted to the transistors", "logic": "RTL in Icarus",
+COMMAND_SOURCES = {"model": "model fitted to the transistors, extracted array", "logic": "RTL in Icarus",
                    "flow": "routed layout"}
 
 
@@ -68,6 +68,10 @@ def cell(entries):
 def source(per_corner, row, extracted_leaf):
     """What a row's figures were simulated on, from signoff's marking and the configuration."""
     kinds = sorted({netlist for entries in per_corner.values() for _, _, netlist in entries})
+    bench = row["figure"].split(".")[0]
+    # the model bench lists its cells, so signoff marks it by their netlists, but its figures are the model's
+    if kinds and bench == "model":
+        return COMMAND_SOURCES[bench]
     named = []
     for kind in kinds:
         if kind == "configured":
@@ -83,9 +87,17 @@ def has_extracted_leaf(config):
     return any("extracted" in cell or "layout" in cell for cell in entries(config, "cell"))
 
 
-def status(item, row):
+def within(row, value):
+    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+
+
+def status(item, row, per_corner=None):
     if row.get("stretch"):
-        return "stretch"
+        # signoff does not judge stretch rows, so they are held against their goal here
+        values = [float(value) for entries in (per_corner or {}).values() for _, value, _ in entries]
+        if not values:
+            return "stretch, not run"
+        return "stretch, met" if all(within(row, value) for value in values) else "stretch, missed"
     if item is None:
         return "not run"
     if item["status"] == "fail" and item.get("pending"):
@@ -103,7 +115,7 @@ def table_rows(run, config):
         per_corner = values.get(name, {})
         body.append([name, limit(row), row.get("unit", "")]
                     + [cell(per_corner.get(corner, [])) for corner in names]
-                    + [source(per_corner, row, extracted_leaf), status(judged.get(name), row)])
+                    + [source(per_corner, row, extracted_leaf), status(judged.get(name), row, per_corner)])
     caption = f"{config.name}: signoff {report['version']}, verdict {report['verdict']}."
     return caption, ["Row", "Limit", "Unit"] + names + ["From", "Status"], body
 
