@@ -80,7 +80,7 @@ the flow rows (routed layout). The array's own configuration is on the extracted
 .. results begin
 
 
-Run: the CI run of commit ece570e (.ci/run in a fresh clone) for signoff/hulvar.toml and signoff run of signoff/hulvar_array.toml at commit a271015 in the same clone, which predate the model, the sequencer and the flow; rows added since read not run, and their figures from signoff sim runs are given in doc/datasheet.rst and doc/design_notes.rst.
+Run: the CI run of commit e78473e (.ci/run in a fresh clone, 8 cores, 3458 s).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
@@ -100,51 +100,51 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - pout_top
      - at least 8
      - dBm
-     - 8.705
-     - 7.617
-     - 7.708
-     - 8.048
-     - 9.448
+     - 9.265
+     - 8.078
+     - 8.138
+     - 8.592
+     - 10.05
      - transistors, extracted array
-     - missed, pending
+     - met
    * - eta_top
      - at least 35
      - %
-     - 43.02
-     - 40.74
-     - 36.8
-     - 44.55
-     - 42.7
+     - 42.52
+     - 39.87
+     - 35.81
+     - 44
+     - 42.47
      - transistors, extracted array
      - met
    * - range
      - at least 7
      - dB
-     - 10.26
-     - 7.261
-     - 7.491
-     - 7.984
-     - 11.09
+     - 10.15
+     - 7.186
+     - 7.321
+     - 7.854
+     - 10.95
      - transistors, extracted array
      - met
    * - vpeak
      - at most 3.6
      - V
-     - 2.179
-     - 2.017
-     - 2.172
-     - 2.091
-     - 2.315
+     - 2.269
+     - 2.084
+     - 2.224
+     - 2.178
+     - 2.415
      - transistors, extracted array
      - met
    * - vpeak_wake
      - at most 3.6
      - V
-     - 2.478
-     - 2.205
-     - 2.31
-     - 2.341
-     - 2.628
+     - 2.51
+     - 2.26
+     - 2.349
+     - 2.408
+     - 2.652
      - transistors, extracted array
      - met
    * - wake
@@ -170,7 +170,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - ptotal_top
      - at most 45
      - mW
-     - 23.65
+     - 26.25
      -  
      -  
      -  
@@ -180,13 +180,13 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - evm
      - at most -16
      - dB
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     - stretch
+     - -27.45
+     - -29.56
+     - -29.17
+     - -30.32
+     - -24.62
+     - model fitted to the transistors, extracted array
+     - stretch, met
    * - pd_current
      - at most 2
      - uA
@@ -196,7 +196,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 0.1054
      - 5.343
      - transistors, extracted array
-     - stretch
+     - stretch, missed
    * - function_full
      - at least 31
      -  
@@ -230,13 +230,13 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - model_agreement
      - at most 0.5
      - dB
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     - missed, pending
+     - 0.4038
+     - 0.4495
+     - 0.248
+     - 0.4561
+     - 0.2128
+     - model fitted to the transistors, extracted array
+     - met
    * - logic_bench
      - at most 0
      -  
@@ -260,38 +260,38 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - slack_slow
      - at least 0
      - ns
+     - 0.34
      -  
      -  
      -  
      -  
-     -  
-     -  
-     - missed, pending
+     - routed layout
+     - met
    * - slack_fast
      - at least 0
      - ns
+     - 0.1106
      -  
      -  
      -  
      -  
-     -  
-     -  
-     - missed, pending
+     - routed layout
+     - met
    * - route_violations
      - at most 0
      -  
+     - 0
      -  
      -  
      -  
      -  
-     -  
-     -  
-     - missed, pending
+     - routed layout
+     - met
    * - det_fall_high
      - at least 1
      - mV
-     - 7.259
-     - 4.242
+     - 8.759
+     - 4.695
      -  
      -  
      -  
@@ -300,8 +300,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_fall_low
      - at least 1
      - mV
-     - 1.834
-     - 3.338
+     - 2.007
+     - 3.922
      -  
      -  
      -  
@@ -310,8 +310,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_hold
      - at most 0.3
      - mV
-     - 0.6633
-     - 0.7739
+     - 0.6618
+     - 0.7945
      -  
      -  
      -  
@@ -330,173 +330,173 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - plate_high
      - at most 3.3
      - V
-     - 2.538
-     - 2.38
-     - 2.454
-     - 2.437
-     - 2.683
+     - 2.684
+     - 2.489
+     - 2.569
+     - 2.565
+     - 2.857
      - transistors, extracted array
      - met
    * - plate_low
      - at least 0.2
      - V
-     - -0.6402
-     - -0.5902
-     - -0.6147
-     - -0.6176
-     - -0.4335
+     - -0.622
+     - -0.5891
+     - -0.6151
+     - -0.6177
+     - -0.4682
      - transistors, extracted array
      - missed, pending
    * - wake_plate_high
      - at most 3.3
      - V
-     - 2.798
-     - 2.543
-     - 2.566
-     - 2.668
-     - 2.952
+     - 2.912
+     - 2.642
+     - 2.679
+     - 2.767
+     - 3.082
      - transistors, extracted array
      - met
    * - wake_plate_low
      - at least 0.2
      - V
-     - 0.4883
-     - 0.5702
-     - 0.5828
-     - 0.5387
-     - 0.5035
+     - 0.5057
+     - 0.5787
+     - 0.5986
+     - 0.5404
+     - 0.5138
      - transistors, extracted array
      - met
    * - fall_plate_low
      - at least 0.2
      - V
-     - -0.5097
-     - -0.3458
-     - -0.3319
-     - -0.3687
-     - -0.5619
+     - -0.515
+     - -0.339
+     - -0.3244
+     - -0.3683
+     - -0.567
      - transistors, extracted array
      - missed, pending
    * - fall_vpeak
      - at most 3.6
      - V
-     - 2.065
-     - 1.807
+     - 2.151
+     - 1.868
+     - 2.001
      - 1.949
-     - 1.87
-     - 2.325
+     - 2.402
      - transistors, extracted array
      - met
    * - zvs
      - at most 0.3
      - V
-     - 1.468
-     - 1.232
-     - 1.136
-     - 1.311
-     - 1.502
+     - 1.465
+     - 1.188
+     - 1.116
+     - 1.266
+     - 1.522
      - transistors, extracted array
      - missed, pending
    * - vcas_ripple
      - at most 50
      - mV
-     - 29.41
-     - 22.62
-     - 29.77
-     - 22.86
-     - 38.29
+     - 29.54
+     - 22.56
+     - 29.62
+     - 22.94
+     - 38.59
      - transistors, extracted array
      - met
    * - vdrv_ripple
      - at most 50
      - mV
-     - 23.83
-     - 16.84
-     - 20.86
-     - 17.08
-     - 33.03
+     - 23.07
+     - 16.07
+     - 20.02
+     - 16.3
+     - 32.26
      - transistors, extracted array
      - met
    * - lv_drain
      - at most 1.3
      - V
-     - 1.306
-     - 1.125
-     - 1.185
-     - 1.138
-     - 1.5
+     - 1.355
+     - 1.159
+     - 1.217
+     - 1.182
+     - 1.564
      - transistors, extracted array
      - missed, pending
    * - gate_pd
      - at most 0.1
      - V
-     - 0.001432
-     - 0.001639
-     - 0.002032
-     - 0.001508
-     - 0.001492
+     - 0.001466
+     - 0.001662
+     - 0.002069
+     - 0.001529
+     - 0.001502
      - transistors, extracted array
      - met
    * - det_step_min
      - at least 1
      - mV
-     - 1.922
-     - 3.49
-     - 3.409
-     - 4.346
-     - 1.795
+     - 2.102
+     - 4.079
+     - 4.01
+     - 5.148
+     - 1.96
      - transistors, extracted array
      - met
    * - det_ripple
      - at most 0.3
      - mV
-     - 0.07516
-     - 0.06324
-     - 0.0922
-     - 0.08513
-     - 0.1916
+     - 0.08284
+     - 0.07302
+     - 0.09571
+     - 0.09972
+     - 0.2066
      - transistors, extracted array
      - met
    * - det_stress
      - at most 1.3
      - V
-     - 0.893
-     - 0.8281
-     - 0.8394
-     - 0.8343
-     - 0.9767
+     - 0.8933
+     - 0.8283
+     - 0.8397
+     - 0.864
+     - 0.9673
      - transistors, extracted array
      - met
    * - model_steps
      - at least 0.05
      - dB
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     - not run
+     - 0.1987
+     - 0.1583
+     - 0.1841
+     - 0.1738
+     - 0.1999
+     - model fitted to the transistors, extracted array
+     - met
    * - tm_det_steps
      - at least 31
      -  
+     - 31
      -  
      -  
      -  
      -  
-     -  
-     -  
-     - not run
+     - transistors, extracted array
+     - met
    * - tm_last
      - at least 1
      -  
+     - 1
      -  
      -  
      -  
      -  
-     -  
-     -  
-     - not run
+     - transistors, extracted array
+     - met
 
 hulvar_array.toml: signoff 1.6c, verdict PASS.
 
@@ -514,7 +514,7 @@ hulvar_array.toml: signoff 1.6c, verdict PASS.
    * - cp_dnl
      - at least -0.5
      - LSB
-     - -0.01118 to -0.005372 (30 runs)
+     - -0.01261 to -0.004036 (30 runs)
      -  
      -  
      - extracted layout
@@ -527,25 +527,24 @@ Model, EVM, test mode and flow
 
 model/hulvar_model.py solves the Class-E network per code with parameters that the model bench
 fits at each corner from runs of the switch, the driver and the array as wired in the core. The
-bench then runs the core on transistors at ten codes. From ``signoff sim signoff/hulvar.toml model``
-(commits 689a402 to 4a75a6e, one run per corner), the largest difference in output power was
-0.34 dB at tt, 0.41 dB at ss_hot, 0.21 dB at ss_hot_bcs, 0.43 dB at ss_cold and 0.18 dB at
-ff_cold, against 0.5 dB.
+bench then runs the core on transistors at ten codes. In the CI run of commit e78473e (.ci/run in a fresh clone, 8 cores) the largest difference in
+output power was 0.40 dB at tt, 0.45 dB at ss_hot, 0.25 dB at ss_hot_bcs, 0.46 dB at ss_cold and
+0.21 dB at ff_cold, against 0.5 dB, and the smallest step of the fitted table was 0.16 dB.
 
 The EVM is taken from pi/4-DQPSK at 600 ksps with root-raised-cosine shaping (roll-off 0.35),
 500 symbols from a fixed seed. The envelope is sampled at 16 samples per symbol, so the code is
 updated at 9.6 MHz. Its peak is scaled onto the amplitude of the top code, and each sample takes
 the code whose fitted amplitude is nearest. The phase path is ideal apart from the fitted phase of
-the chosen code, and the receiver applies the matched filter. The same runs gave an EVM of -30.6,
--31.6, -32.2, -33.3 and -26.8 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
+the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -27.5,
+-29.6, -29.2, -30.3 and -24.6 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
 ACPR, taken as the power in the worse 800 kHz band next to the +-400 kHz main channel over the power
-in the main channel, was -28.7, -29.3, -29.8, -30.9 and -25.3 dB.
+in the main channel, was -25.7, -27.3, -27.1, -28.0 and -23.1 dB.
 
-The test-mode run at tt (system_full with the logic at 80 MHz, ``signoff sim`` at commit efe1b8b)
-stepped through all 32 codes. Output power and DET rose at all 31 steps, with a smallest DET step of
-1.91 mV, and LAST rose once, on the edge that applied code 31. The stock OpenROAD flow closes
-hulvar_ctrl at 80 MHz with 0.340 ns of slack at the slow corner and 0.111 ns at the fast corner
-(5 % derate) and no routing violation (flow script run before commit efe1b8b).
+The test-mode run at tt (system_full, logic at 80 MHz, same run) stepped through all 32 codes.
+Output power and DET rose at all 31 steps, with a smallest DET step of 2.07 mV, and LAST rose once,
+on the edge that applied code 31. The stock OpenROAD flow closes hulvar_ctrl at 80 MHz with
+0.340 ns of slack at the slow corner and 0.111 ns at the fast corner (5 % derate) and no routing
+violation.
 
 Curves
 ------
@@ -564,7 +563,7 @@ Limits of this revision
 -----------------------
 
 The rows still open are listed in signoff/pending with their best figures. Output power at the
-top code is 7.6 dBm at ss_hot and 7.7 dBm at ss_hot_bcs with the extracted array, under the
-8 dBm floor. Zero-voltage switching does not hold at the low codes, and the lv switch's drain, the
-array plates just after a code step and the detector's hold after a falling step miss their
-project rows. Power-down current is 5.3 uA at ff_cold and 85 C, over the 2 uA stretch goal.
+top code holds the 8 dBm floor at every corner with the extracted array, with 0.08 dB to spare at
+ss_hot. Zero-voltage switching does not hold at the low codes, and the lv switch's drain, the array
+plates just after a code step and the detector's hold after a falling step miss their project rows.
+Power-down current is 5.3 uA at ff_cold and 85 C, over the 2 uA stretch goal.

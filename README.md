@@ -34,58 +34,58 @@ column, which is signoff's own marking, reads schematic there. In signoff/hulvar
 figure is from the extracted array.
 
 <!-- results begin -->
-Run: the CI run of commit ece570e (.ci/run in a fresh clone) for signoff/hulvar.toml and signoff run of signoff/hulvar_array.toml at commit a271015 in the same clone, which predate the model, the sequencer and the flow; rows added since read not run, and their figures from signoff sim runs are given in doc/datasheet.rst and doc/design_notes.rst.
+Run: the CI run of commit e78473e (.ci/run in a fresh clone, 8 cores, 3458 s).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_top | at least 8 | dBm | 8.705 | 7.617 | 7.708 | 8.048 | 9.448 | transistors, extracted array | missed, pending |
-| eta_top | at least 35 | % | 43.02 | 40.74 | 36.8 | 44.55 | 42.7 | transistors, extracted array | met |
-| range | at least 7 | dB | 10.26 | 7.261 | 7.491 | 7.984 | 11.09 | transistors, extracted array | met |
-| vpeak | at most 3.6 | V | 2.179 | 2.017 | 2.172 | 2.091 | 2.315 | transistors, extracted array | met |
-| vpeak_wake | at most 3.6 | V | 2.478 | 2.205 | 2.31 | 2.341 | 2.628 | transistors, extracted array | met |
+| pout_top | at least 8 | dBm | 9.265 | 8.078 | 8.138 | 8.592 | 10.05 | transistors, extracted array | met |
+| eta_top | at least 35 | % | 42.52 | 39.87 | 35.81 | 44 | 42.47 | transistors, extracted array | met |
+| range | at least 7 | dB | 10.15 | 7.186 | 7.321 | 7.854 | 10.95 | transistors, extracted array | met |
+| vpeak | at most 3.6 | V | 2.269 | 2.084 | 2.224 | 2.178 | 2.415 | transistors, extracted array | met |
+| vpeak_wake | at most 3.6 | V | 2.51 | 2.26 | 2.349 | 2.408 | 2.652 | transistors, extracted array | met |
 | wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, extracted array | met |
 | detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, extracted array | met |
-| ptotal_top | at most 45 | mW | 23.65 |  |  |  |  | transistors, extracted array | met |
-| evm | at most -16 | dB |  |  |  |  |  |  | stretch |
-| pd_current | at most 2 | uA | 1.042 | 0.1054 | 0.1053 | 0.1054 | 5.343 | transistors, extracted array | stretch |
+| ptotal_top | at most 45 | mW | 26.25 |  |  |  |  | transistors, extracted array | met |
+| evm | at most -16 | dB | -27.45 | -29.56 | -29.17 | -30.32 | -24.62 | model fitted to the transistors, extracted array | stretch, met |
+| pd_current | at most 2 | uA | 1.042 | 0.1054 | 0.1053 | 0.1054 | 5.343 | transistors, extracted array | stretch, missed |
 | function_full | at least 31 |  | 31 |  |  |  |  | transistors, extracted array | met |
 | function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, extracted array | met |
 | det_startup | at most 200 | ns | 12.89 | 15.27 | 13.29 | 16.8 | 11.04 | transistors, extracted array | met |
-| model_agreement | at most 0.5 | dB |  |  |  |  |  |  | missed, pending |
+| model_agreement | at most 0.5 | dB | 0.4038 | 0.4495 | 0.248 | 0.4561 | 0.2128 | model fitted to the transistors, extracted array | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
-| slack_slow | at least 0 | ns |  |  |  |  |  |  | missed, pending |
-| slack_fast | at least 0 | ns |  |  |  |  |  |  | missed, pending |
-| route_violations | at most 0 |  |  |  |  |  |  |  | missed, pending |
-| det_fall_high | at least 1 | mV | 7.259 | 4.242 |  |  |  | transistors, extracted array | met |
-| det_fall_low | at least 1 | mV | 1.834 | 3.338 |  |  |  | transistors, extracted array | met |
-| det_hold | at most 0.3 | mV | 0.6633 | 0.7739 |  |  |  | transistors, extracted array | missed, pending |
+| slack_slow | at least 0 | ns | 0.34 |  |  |  |  | routed layout | met |
+| slack_fast | at least 0 | ns | 0.1106 |  |  |  |  | routed layout | met |
+| route_violations | at most 0 |  | 0 |  |  |  |  | routed layout | met |
+| det_fall_high | at least 1 | mV | 8.759 | 4.695 |  |  |  | transistors, extracted array | met |
+| det_fall_low | at least 1 | mV | 2.007 | 3.922 |  |  |  | transistors, extracted array | met |
+| det_hold | at most 0.3 | mV | 0.6618 | 0.7945 |  |  |  | transistors, extracted array | missed, pending |
 | pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, extracted array | met |
-| plate_high | at most 3.3 | V | 2.538 | 2.38 | 2.454 | 2.437 | 2.683 | transistors, extracted array | met |
-| plate_low | at least 0.2 | V | -0.6402 | -0.5902 | -0.6147 | -0.6176 | -0.4335 | transistors, extracted array | missed, pending |
-| wake_plate_high | at most 3.3 | V | 2.798 | 2.543 | 2.566 | 2.668 | 2.952 | transistors, extracted array | met |
-| wake_plate_low | at least 0.2 | V | 0.4883 | 0.5702 | 0.5828 | 0.5387 | 0.5035 | transistors, extracted array | met |
-| fall_plate_low | at least 0.2 | V | -0.5097 | -0.3458 | -0.3319 | -0.3687 | -0.5619 | transistors, extracted array | missed, pending |
-| fall_vpeak | at most 3.6 | V | 2.065 | 1.807 | 1.949 | 1.87 | 2.325 | transistors, extracted array | met |
-| zvs | at most 0.3 | V | 1.468 | 1.232 | 1.136 | 1.311 | 1.502 | transistors, extracted array | missed, pending |
-| vcas_ripple | at most 50 | mV | 29.41 | 22.62 | 29.77 | 22.86 | 38.29 | transistors, extracted array | met |
-| vdrv_ripple | at most 50 | mV | 23.83 | 16.84 | 20.86 | 17.08 | 33.03 | transistors, extracted array | met |
-| lv_drain | at most 1.3 | V | 1.306 | 1.125 | 1.185 | 1.138 | 1.5 | transistors, extracted array | missed, pending |
-| gate_pd | at most 0.1 | V | 0.001432 | 0.001639 | 0.002032 | 0.001508 | 0.001492 | transistors, extracted array | met |
-| det_step_min | at least 1 | mV | 1.922 | 3.49 | 3.409 | 4.346 | 1.795 | transistors, extracted array | met |
-| det_ripple | at most 0.3 | mV | 0.07516 | 0.06324 | 0.0922 | 0.08513 | 0.1916 | transistors, extracted array | met |
-| det_stress | at most 1.3 | V | 0.893 | 0.8281 | 0.8394 | 0.8343 | 0.9767 | transistors, extracted array | met |
-| model_steps | at least 0.05 | dB |  |  |  |  |  |  | not run |
-| tm_det_steps | at least 31 |  |  |  |  |  |  |  | not run |
-| tm_last | at least 1 |  |  |  |  |  |  |  | not run |
+| plate_high | at most 3.3 | V | 2.684 | 2.489 | 2.569 | 2.565 | 2.857 | transistors, extracted array | met |
+| plate_low | at least 0.2 | V | -0.622 | -0.5891 | -0.6151 | -0.6177 | -0.4682 | transistors, extracted array | missed, pending |
+| wake_plate_high | at most 3.3 | V | 2.912 | 2.642 | 2.679 | 2.767 | 3.082 | transistors, extracted array | met |
+| wake_plate_low | at least 0.2 | V | 0.5057 | 0.5787 | 0.5986 | 0.5404 | 0.5138 | transistors, extracted array | met |
+| fall_plate_low | at least 0.2 | V | -0.515 | -0.339 | -0.3244 | -0.3683 | -0.567 | transistors, extracted array | missed, pending |
+| fall_vpeak | at most 3.6 | V | 2.151 | 1.868 | 2.001 | 1.949 | 2.402 | transistors, extracted array | met |
+| zvs | at most 0.3 | V | 1.465 | 1.188 | 1.116 | 1.266 | 1.522 | transistors, extracted array | missed, pending |
+| vcas_ripple | at most 50 | mV | 29.54 | 22.56 | 29.62 | 22.94 | 38.59 | transistors, extracted array | met |
+| vdrv_ripple | at most 50 | mV | 23.07 | 16.07 | 20.02 | 16.3 | 32.26 | transistors, extracted array | met |
+| lv_drain | at most 1.3 | V | 1.355 | 1.159 | 1.217 | 1.182 | 1.564 | transistors, extracted array | missed, pending |
+| gate_pd | at most 0.1 | V | 0.001466 | 0.001662 | 0.002069 | 0.001529 | 0.001502 | transistors, extracted array | met |
+| det_step_min | at least 1 | mV | 2.102 | 4.079 | 4.01 | 5.148 | 1.96 | transistors, extracted array | met |
+| det_ripple | at most 0.3 | mV | 0.08284 | 0.07302 | 0.09571 | 0.09972 | 0.2066 | transistors, extracted array | met |
+| det_stress | at most 1.3 | V | 0.8933 | 0.8283 | 0.8397 | 0.864 | 0.9673 | transistors, extracted array | met |
+| model_steps | at least 0.05 | dB | 0.1987 | 0.1583 | 0.1841 | 0.1738 | 0.1999 | model fitted to the transistors, extracted array | met |
+| tm_det_steps | at least 31 |  | 31 |  |  |  |  | transistors, extracted array | met |
+| tm_last | at least 1 |  | 1 |  |  |  |  | transistors, extracted array | met |
 
 hulvar_array.toml: signoff 1.6c, verdict PASS.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| cp_dnl | at least -0.5 | LSB | -0.01118 to -0.005372 (30 runs) |  |  | extracted layout | met |
+| cp_dnl | at least -0.5 | LSB | -0.01261 to -0.004036 (30 runs) |  |  | extracted layout | met |
 <!-- results end -->
 
 ## Blocks
@@ -164,21 +164,19 @@ SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, a run ends SIG
 | `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
 
-In the CI run of commit ece570e (fresh clone, 8 cores) the sign-off of signoff/hulvar.toml took
-2859 s (2648 s for the benches, 211 s for the faults), and the whole run took about 55 minutes, over
-the 30 minutes aimed at. Since then the model bench (about 4.5 minutes of one core per corner, run
-again under its planted fault), the flow bench (about 50 s) and the test-mode run have been added.
-The test-mode run took 1566 s of analysis time at tt with the logic at 40 MHz, and the logic now
-runs at 80 MHz there, which took 877 s (`signoff sim`, commit efe1b8b). No whole CI run of the
-current revision has been timed yet.
+The CI run of commit e78473e (fresh clone, 8 cores) took 3458 s, about
+58 minutes: 2621 s for the benches of signoff/hulvar.toml, 503 s for its four faults and
+190 s for the array's configuration, with the build and the tests before them. That is under the
+60 minutes allowed but not near the 30 minutes aimed at. The bench runs hold about 18,000 CPU seconds (from their files' times),
+most of them the 32-code sweep (ten runs, since vpeak repeats it at 0.84 V) and the wake-up deck.
+The model bench runs its ten core runs five at a time, which cut it from 285 s to 166 s at tt.
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. bench/post.py turns each run's traces into figures.
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
 The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
-drawn by doc/plots.py (which needs matplotlib, not installed by CI) from the runs that each plot
-names. doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
+drawn by doc/plots.py (which needs matplotlib, not installed by CI) from the CI run of commit e78473e (.ci/run in a fresh clone, 8 cores). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
 
 ## Open items
 
