@@ -770,6 +770,12 @@ it is the same open row, and lv_drain misses at every fast crossing as at ff_col
 current stays over the 2 uA stretch goal at every fast crossing, as at ff_cold. The arrayac bench
 was not run at a crossing.
 
+After the plates were redrawn and the network retuned, only the top bench was run again at a
+crossing: fast transistors at 85 C, 1.08 V and 0.76 V (``signoff sim signoff/hulvar.toml top
+--corner ff_cold --at temp=85 --at vdd=1.08 --at vpa=0.76``, commit 99be3fb, extracted array) give
+8.56 dBm, 37.5 %, 9.39 dB and lv_drain 1.43 V, so pout_top and eta_top hold there. The other
+crossings were not rerun on the new network.
+
 Control logic layout
 --------------------
 
