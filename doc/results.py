@@ -69,14 +69,13 @@ def source(per_corner, row, extracted_leaf):
     """What a row's figures were simulated on, from signoff's marking and the configuration."""
     kinds = sorted({netlist for entries in per_corner.values() for _, _, netlist in entries})
     bench = row["figure"].split(".")[0]
-    # the model bench lists its cells, so signoff marks it by their netlists, but its figures are the model's
-    if kinds and bench == "model":
+    # a command bench is named by what it runs, whatever netlists signoff marks it with (the model
+    # bench lists its cells, so signoff marks it schematic)
+    if kinds and bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
     named = []
     for kind in kinds:
-        if kind == "configured":
-            named.append(COMMAND_SOURCES.get(row["figure"].split(".")[0], NETLISTS[kind]))
-        elif kind == "schematic" and extracted_leaf:
+        if kind == "schematic" and extracted_leaf:
             named.append(SCHEMATIC_WITH_ARRAY)
         else:
             named.append(NETLISTS[kind])
