@@ -564,6 +564,6 @@ Limits of this revision
 
 The rows still open are listed in signoff/pending with their best figures. Output power at the
 top code holds the 8 dBm floor at every corner with the extracted array, with 0.08 dB to spare at
-ss_hot. Zero-voltage switching does not hold at the low codes, and the lv switch's drain, the array
+ss_hot (CI run of commit e78473e, transistors with the extracted array, as are the figures below). Zero-voltage switching does not hold at the low codes, and the lv switch's drain, the array
 plates just after a code step and the detector's hold after a falling step miss their project rows.
 Power-down current is 5.3 uA at ff_cold and 85 C, over the 2 uA stretch goal.

@@ -169,7 +169,8 @@ The CI run of commit e78473e (fresh clone, 8 cores) took 3458 s, about
 190 s for the array's configuration, with the build and the tests before them. That is under the
 60 minutes allowed but not near the 30 minutes aimed at. The bench runs hold about 18,000 CPU seconds (from their files' times),
 most of them the 32-code sweep (ten runs, since vpeak repeats it at 0.84 V) and the wake-up deck.
-The model bench runs its ten core runs five at a time, which cut it from 285 s to 166 s at tt.
+The model bench runs its ten core runs five at a time, which cut it from 285 s to 166 s at tt
+(`signoff sim` of the model bench before and after commit 3e2a9f2, extracted array, same figures).
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. bench/post.py turns each run's traces into figures.
