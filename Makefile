@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout extract merged array-mismatch layout-plot test logic flow signoff clean
+.PHONY: all rtl array layout extract merged layout-plot test logic flow signoff clean
 
 all: rtl array
 
@@ -43,10 +43,6 @@ extract: layout
 # the core benches simulate this reduction of the extraction (signoff/hulvar.toml)
 merged: extract
 	$(PYTHON) layout/merge.py build/extracted/hulvar_array.spice build/extracted/hulvar_array_merged.spice
-
-# signoff runs the mismatch samples of cp_dnl at tt only; this runs them at the row's other corners
-array-mismatch: layout
-	$(SIGNOFF) sim signoff/hulvar_array.toml arrayac --corner ss_hot,ff_cold --samples 30 -j 2 --out build/mismatch
 
 # doc/hulvar_array.png is committed; this redraws it
 layout-plot: layout

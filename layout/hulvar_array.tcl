@@ -18,6 +18,10 @@ set plate_pitch 1.25
 set output_plate_x 34.0
 set dummies 1
 set hv_finger_pitch 0.83  ;# at l = 0.45 um
+set stack_half 0.8
+set output_gap 0.75  ;# keeps the plate node's coupling to the VSS plates low
+set pa_d_half 14.0
+set ground_plates {}
 
 # The right trunks, plates and pitch move right when the widest drain switch, the drain MIM or the
 # output plate resistor needs it.
@@ -143,35 +147,79 @@ proc up_to_m5 {x y} {
     cut via4 $x $y
 }
 
-# A multi-finger switch: drains join on m2 to the trunk at xd, sources to xs, the gate strap to xg.
-# The drain strap runs 1 um below the fingers' centre, or above it for a side of 1. With inner set,
-# the drains are the stripes between fingers and the sources take both outer stripes. Returns the
-# heights of the drain and gate straps.
-proc switch_straps {instance fingers xg xd xs {side -1} {inner 0}} {
+# column of via1 squares on a contact stripe at x, centres from y0 up to y1
+proc stripe_vias {x y0 y1} {
+    for {set y $y0} {$y <= $y1 + 0.001} {set y [expr {$y + 0.5}]} {
+        cut via1 $x $y
+    }
+}
+
+# metal plates on m3 to top, joined by via areas, over a box that already holds m2
+proc plate_stack {x0 y0 x1 y1 top} {
+    set layers {m2 m3 m4 m5}
+    set vias {via2 via3 via4}
+    for {set index 0} {$index < [lsearch $layers $top]} {incr index} {
+        rect [lindex $layers [expr {$index + 1}]] $x0 $y0 $x1 $y1
+        rect [lindex $vias $index] [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    }
+}
+
+# A multi-finger switch whose drain and source straps are m2 plates over the two halves of the
+# fingers, each stripe joined to its own plate by a column of vias, because the straps carry the
+# cell's RF current. The plates stand gap um off the centre line. The drain plate lies below the centre (side -1) or above it (side 1). With
+# inner set, the drains are the stripes between fingers and the sources take both outer stripes.
+# Thin leads still join the drain plate to the trunk at xd (none for an empty xd) and the source
+# plate and the guard ring to xs. Returns the drain and source plates as {x0 y0 x1 y1} and the gate's height.
+proc switch_plates {instance fingers xg xd xs {side -1} {inner 0} {gap 0.35}} {
     lassign [where $instance/D0 1] x0 ymid
     lassign [where $instance/S1 1] x1 -
     lassign [where $instance/G] xgate ygate
+    lassign [where $instance/B] xring yring
     set step [expr {$x1 - $x0}]
-    set ydrain [expr {$ymid + $side * 1.0}]
-    set ysource [expr {$ymid - $side * 1.0}]
     set ymid [snap $ymid]
+    # 0.75 um short of the gate contact keeps the plate 0.24 um from the gate's m2 lead
+    set reach [snap [expr {abs($ygate - $ymid) - 0.75}]]
+    set near [expr {$ymid + $side * $gap}]
+    set far [expr {$ymid + $side * $reach}]
+    set drain_y [list [expr {min($near, $far)}] [expr {max($near, $far)}]]
+    set near [expr {$ymid - $side * $gap}]
+    set far [expr {$ymid - $side * $reach}]
+    set source_y [list [expr {min($near, $far)}] [expr {max($near, $far)}]]
+
+    set drains {}
+    set sources {}
     for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
         set x [snap [expr {$x0 + $stripe * $step}]]
         if {($stripe + $inner) % 2 == 0} {
-            cut via1 $x $ydrain
+            lappend drains $x
+            lassign $drain_y ya yb
         } else {
-            cut via1 $x $ysource
+            lappend sources $x
+            lassign $source_y ya yb
         }
+        stripe_vias $x [expr {$ya + 0.25}] [expr {$yb - 0.25}]
     }
-    set first_drain [snap [expr {$x0 + $inner * $step}]]
-    set first_source [snap [expr {$x0 + (1 - $inner) * $step}]]
-    rect m2 [expr {$first_drain - 0.15}] [expr {$ydrain - 0.15}] [expr {$xd + 0.15}] [expr {$ydrain + 0.15}]
-    cut via2 $xd $ydrain
-    rect m2 [expr {$first_source - 0.15}] [expr {$ysource - 0.15}] [expr {$xs + 0.15}] [expr {$ysource + 0.15}]
+    set plates {}
+    foreach xs_list [list $drains $sources] ys [list $drain_y $source_y] {
+        lassign $ys ya yb
+        set box [list [expr {[lindex $xs_list 0] - 0.15}] $ya [expr {[lindex $xs_list end] + 0.15}] $yb]
+        rect m2 {*}$box
+        lappend plates $box
+    }
+    if {$xd ne ""} {
+        lassign $drain_y ya yb
+        set ydrain [snap [expr {($ya + $yb) / 2.0}]]
+        rect m2 [lindex $drains 0] [expr {$ydrain - 0.15}] [expr {$xd + 0.15}] [expr {$ydrain + 0.15}]
+        cut via2 $xd $ydrain
+    }
+    lassign $source_y ya yb
+    set ysource [snap [expr {($ya + $yb) / 2.0}]]
+    rect m2 [lindex $sources 0] [expr {$ysource - 0.15}] [expr {$xs + 0.15}] [expr {$ysource + 0.15}]
     cut via2 $xs $ysource
+    ring_lead $xring $yring $xs
     gate_pad $xgate $ygate 0.6
     lead $xgate $ygate $xg
-    return [list [snap $ydrain] $ygate]
+    return [list {*}$plates $ygate]
 }
 
 # A one-finger gate device: drain to the trunk at xd (left), source to xs (right), gate to xg (left),
@@ -258,22 +306,35 @@ for {set position 0} {$position < $cells} {incr position} {
     }
 
     # drain switch
+    # Its source plate rises to the VSS band on TopMetal1 and its drain plate to the drain MIM's
+    # bottom plate, both through via areas, because the drain cells carry PA_D's RF current.
     set instance sd_$tag
     lassign [device sg13_hv_nmos $instance $x $switch_y \
         w [expr {$drain_width / $drain_fingers}] l 0.45 nf $drain_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - - switch_top
-    lassign [switch_straps $instance $drain_fingers $left(GD) $right(PD) $right(VSS)] drain_strap_y
+    lassign [switch_plates $instance $drain_fingers $left(GD) $right(PD) $right(VSS)] drain_box source_plate
+    set drain_strap_y [snap [expr {([lindex $drain_box 1] + [lindex $drain_box 3]) / 2.0}]]
+    plate_stack {*}$drain_box m4
+    plate_stack {*}$source_plate m5
+    lappend ground_plates $source_plate
 
     # output switch
-    # Its drains join above the fingers' centre and rise through one via stack into the MIM's
-    # bottom plate, because every fF on the plate node adds to C_p at the top code. The drains
-    # take the three inner stripes, the smaller junction, as in the cell's netlist.
+    # Its drains take the three inner stripes, the smaller junction, as in the cell's netlist, and
+    # rise through one via stack at the right end into the MIM's bottom plate. The stack is kept
+    # narrow, because every fF on the plate node adds to C_p at the top code.
     set instance so_$tag
     lassign [device sg13_hv_nmos $instance [expr {$ox + $output_x}] $output_y \
                  w $output_finger l 0.45 nf $output_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - output_right
     set stack_x [snap [expr {$output_right - 0.4}]]
-    lassign [switch_straps $instance $output_fingers $left(GO) $stack_x $right(VSS) 1 1] plate_strap_y output_gate_y
-    up_to_m5 $stack_x $plate_strap_y
-    rect m5 [expr {$stack_x - 0.5}] [expr {$plate_strap_y - 0.25}] [expr {$stack_x + 0.5}] [expr {$mim_y + 1.0}]
+    lassign [switch_plates $instance $output_fingers $left(GO) "" $right(VSS) 1 1 $output_gap] plate_box source_plate output_gate_y
+    lassign $plate_box - py0 - py1
+    set plate_strap_y [snap [expr {($py0 + $py1) / 2.0}]]
+    set stack [list [expr {$stack_x - $stack_half}] $py0 [expr {$stack_x + $stack_half}] $py1]
+    rect m2 [lindex $plate_box 2] $py0 [lindex $stack 2] $py1
+    plate_stack {*}$stack m4
+    rect via4 [expr {[lindex $stack 0] + 0.1}] [expr {$py0 + 0.1}] [expr {[lindex $stack 2] - 0.1}] [expr {$py1 - 0.1}]
+    rect m5 [lindex $stack 0] $py0 [lindex $stack 2] [expr {$mim_y + 1.0}]
+    plate_stack {*}$source_plate m5
+    lappend ground_plates $source_plate
 
     # output plate resistor beside the switch, its plate end on the drain strap
     set ends [plate ro_$tag [expr {$ox + $output_plate_x}] [expr {$plate_strap_y - 0.4}] {*}$output_plate $plate_width]
@@ -302,9 +363,12 @@ for {set position 0} {$position < $cells} {incr position} {
     lassign [bounds $instance] cx0 cy0 cx1 cy1
     set cyc [expr {($cy0 + $cy1) / 2.0}]
     set cxc [expr {($cx0 + $cx1) / 2.0}]
-    cut via6 $cxc $cyc 4.0
-    rect m5 $cx1 [expr {$cyc - 1.0}] [expr {$right(PD) + 0.5}] [expr {$cyc + 1.0}]
-    up_to_m5 $right(PD) $cyc
+    cut via6 $cxc $cyc [expr {$drain_side - 1.0}]
+
+    # bottom plate straight up to the drain switch's drain plate
+    lassign $drain_box dx0 dy0 dx1 dy1
+    rect m5 $cx0 $cyc $cx1 $dy1
+    rect via4 [expr {max($cx0, $dx0) + 0.1}] [expr {$dy0 + 0.1}] [expr {min($cx1, $dx1) - 0.1}] [expr {$dy1 - 0.1}]
 
     # output MIM
     set instance co_$tag
@@ -323,7 +387,7 @@ for {set position 0} {$position < $cells} {incr position} {
     trunk $left(GO) 0.5 [expr {$output_gate_y + 0.25}]
     trunk $left(GD) 0.5 $switch_top
     trunk $left(TH) 0.0 [expr {$switch_y - 2.0}]
-    foreach net {VSS VGATE VDRV VCAS} {trunk $right($net) 0.5 [expr {$switch_y + 26.0}]}
+    foreach net {VSS VGATE VDRV VCAS} {trunk $right($net) 0.5 [expr {$output_y + 12.0}]}
     trunk $right(PD) $logic_y [expr {$drain_strap_y + 0.25}]
     dict for {net y} $buses {
         if {[info exists right($net)]} {set xt $right($net)} else {set xt $left($net)}
@@ -337,19 +401,50 @@ for {set position 0} {$position < $cells} {incr position} {
 # BUSES AND STRAPS
 dict for {net y} $buses {
     rect m4 0 [expr {$y - 0.6}] $width [expr {$y + 0.6}]
-    box values 0 [snap [expr {$y - 0.6}]]um 1um [snap [expr {$y + 0.6}]]um
-    label $net w m4
+    if {$net ne "VSS"} {
+        box values 0 [snap [expr {$y - 0.6}]]um 1um [snap [expr {$y + 0.6}]]um
+        label $net w m4
+    }
 }
 set x0 [expr {$dummies * $pitch}]
 set x1 [expr {($dummies + $cells) * $pitch}]
+set centre [expr {($x0 + $x1) / 2.0}]
+
+# PA_D and RFOUT are labelled at the middle of the row, where the core feeds them, so no cell is
+# more than half the row from its port.
 set drain_y [expr {$logic_y + 12.0}]
-rect m7 $x0 [expr {$drain_y - 2.0}] $x1 [expr {$drain_y + 2.0}]
-box values ${x0}um [snap [expr {$drain_y - 2.0}]]um [expr {$x0 + 2.0}]um [snap [expr {$drain_y + 2.0}]]um
-label PA_D w m7
+rect m7 $x0 [expr {$drain_y - $pa_d_half}] $x1 [expr {$drain_y + $pa_d_half}]
+box values [snap [expr {$centre - 1.0}]]um [snap [expr {$drain_y - $pa_d_half}]]um [snap [expr {$centre + 1.0}]]um [snap [expr {$drain_y + $pa_d_half}]]um
+label PA_D c m7
 set rf_y [expr {$mim_y + $mim_side / 2.0}]
 rect m7 $x0 [expr {$rf_y - 10.0}] $x1 [expr {$rf_y + 10.0}]
-box values ${x0}um [snap [expr {$rf_y - 10.0}]]um [expr {$x0 + 2.0}]um [snap [expr {$rf_y + 10.0}]]um
-label RFOUT w m7
+box values [snap [expr {$centre - 1.0}]]um [snap [expr {$rf_y - 10.0}]]um [snap [expr {$centre + 1.0}]]um [snap [expr {$rf_y + 10.0}]]um
+label RFOUT c m7
+
+# VSS BAND
+# TopMetal1 over both switches' source plates, under a TopMetal2 strap over the whole switch band,
+# both labelled once at the middle of the row. Every cell returns its RF current through the two
+# wide top metals, less than a quarter of an ohm from the port, because one thin bus along the row
+# would leave the far cells with hundreds of ohms.
+set band_y0 1e9
+set band_y1 -1e9
+foreach plate $ground_plates {
+    set band_y0 [expr {min($band_y0, [lindex $plate 1])}]
+    set band_y1 [expr {max($band_y1, [lindex $plate 3])}]
+}
+rect m6 $x0 $band_y0 $x1 $band_y1
+foreach plate $ground_plates {
+    lassign $plate gx0 gy0 gx1 gy1
+    rect via5 [expr {$gx0 + 0.05}] [expr {max($gy0, $band_y0 + 0.35) + 0.05}] [expr {$gx1 - 0.05}] [expr {min($gy1, $band_y1 - 0.35) - 0.05}]
+}
+set ground_y0 [expr {$drain_y + $pa_d_half + 2.5}]
+set ground_y1 [expr {$rf_y - 10.0 - 12.0}]
+rect m7 $x0 $ground_y0 $x1 $ground_y1
+for {set slice $dummies} {$slice < $dummies + $cells} {incr slice} {
+    rect via6 [expr {$slice * $pitch + 1.0}] [expr {$band_y0 + 0.5}] [expr {($slice + 1) * $pitch - 1.0}] [expr {$band_y1 - 0.5}]
+}
+box values [snap [expr {$centre - 1.0}]]um [snap $ground_y0]um [snap [expr {$centre + 1.0}]]um [snap $ground_y1]um
+label VSS c m7
 
 # DUMMY MIMS
 # One at each end of the row and a row above it, both plates on VSS. Every unit faces the same
