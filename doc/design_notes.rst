@@ -628,6 +628,284 @@ same candidate the sweep at ss_hot held pout_steps, the detector rows and plate_
 1.19 V (an open row, 1.21 V before), and the model bench at ss_cold gave 0.456 dB for
 model_agreement (``signoff sim``, commit 454d8b2 with the new network).
 
+Losses with the drawn array
+---------------------------
+
+``bench/char/losses.py`` now also runs on an extracted array, which has no cell instances to probe.
+The array's power is the sum over its ports of v times i over the same 18 periods. The bias and gate
+ports (TH, OFF, VGATE, VCAS, VDRV) carry a zero-volt source in series. The current into RFOUT and
+PA_D is taken by KCL, from probes on every other branch of the core's node and on the core's port,
+because a source in series with either RF port of the resistive extraction stalled the transient
+at its first time points. VSS is the bench's ground and carries no power. On the schematic array
+the port total agrees with the sum of the cell probes to 0.2 uW, and on the merged extraction the
+KCL figures agree with series probes to four digits.
+
+Both extracted columns are today's drawing (commit 4669915, ``make merged``). The capacitance-only
+column is the merged netlist that signoff/hulvar.toml signs off. The resistive column is signoff's
+own extraction with ``parasitics = "rc"`` on the array's cell, from a scratch copy of
+signoff/hulvar.toml without the ``extracted`` key. Its cells.spice holds 14,808 wire resistors
+(1.9 mohm and up), and its top bench took 10 minutes. Each column is ``signoff sim ... top
+--corner ss_hot`` (with ``--schematic`` for the first, on the scratch copy for the last), followed
+by ``bench/char/losses.py`` of commit 70e20a3 on that run folder.
+
+.. list-table:: Code 31, ss_hot, top bench with probes (mW)
+   :header-rows: 1
+
+   * - Branch
+     - schematic array
+     - extracted, capacitance only
+     - extracted, with wire resistance
+   * - drain supply
+     - 17.96
+     - 16.11
+     - 21.20
+   * - load, all harmonics
+     - 7.63
+     - 6.95
+     - 6.65
+   * - load, fundamental
+     - 6.89 (8.38 dBm)
+     - 6.43 (8.08 dBm)
+     - 5.84 (7.66 dBm)
+   * - hv device
+     - 7.37
+     - 6.46
+     - 9.00
+   * - lv device
+     - 1.66
+     - 1.53
+     - 1.87
+   * - array, all ports
+     - 0.85
+     - 0.77
+     - 3.13
+   * - array, through PA_D
+     - 0.39
+     - 0.37
+     - 2.72
+   * - array, through RFOUT
+     - 0.30
+     - 0.24
+     - 0.33
+   * - array, bias and gate ports
+     - 0.16
+     - 0.16
+     - 0.09
+   * - drain cells and output cells (schematic only)
+     - 0.55 and 0.30
+     -
+     -
+   * - fixed C_sh
+     - 0.00
+     - 0.00
+     - 0.00
+   * - bond wire resistance
+     - 0.70
+     - 0.68
+     - 0.68
+   * - driver supply (not in drain power)
+     - 4.61
+     - 4.62
+     - 4.61
+
+.. list-table:: Top bench at ss_hot, same runs
+   :header-rows: 1
+
+   * - Array
+     - pout_top
+     - eta_top
+     - range
+   * - schematic
+     - 8.380 dBm
+     - 38.34 %
+     - 7.49 dB
+   * - extracted, capacitance only
+     - 8.078 dBm
+     - 39.87 %
+     - 7.19 dB
+   * - extracted, with wire resistance
+     - 7.662 dBm
+     - 27.54 %
+     - 1.09 dB
+
+With its wire resistance the array takes 2.7 mW through PA_D, seven times as much as on capacitance
+alone, and the switch loses 2.9 mW more, because the drain cells' shunt capacitance now has a Q near 1
+and the drain waveform moves away from the tuned one. Code 0 gives 6.58 dBm, so the code sets almost
+nothing. The arrayac bench on the same resistive extraction (scratch copy of
+signoff/hulvar_array.toml, ``--samples 0``) shows the cause:
+
+.. list-table:: arrayac, today's drawing, extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - q_drain_span, capacitance only
+     - 229.8
+     - 37.3
+     - 52.0
+   * - q_drain_span, with wire resistance
+     - 1.42
+     - 1.29
+     - 1.54
+   * - q_output_min, capacitance only
+     - 1.378
+     - 0.685
+     - 2.356
+   * - q_output_min, with wire resistance
+     - 0.033
+     - 0.072
+     - 0.058
+   * - C_p at code 0, capacitance only
+     - 27.75 pF
+     - 15.06 pF
+     - 32.29 pF
+   * - C_p at code 0, with wire resistance
+     - 5.11 pF
+     - 4.33 pF
+     - 5.52 pF
+   * - cp_dnl_min_lsb, with wire resistance
+     - -1.13
+     - -1.06
+     - -1.13
+
+Output cell Q at the slow corner
+--------------------------------
+
+At ss_hot q_output_min is 0.69 on the schematic array and 0.68 on the capacitance-only extraction,
+against 1.39 and 1.38 at tt. That extraction adds no resistance, so the switch alone sets it. The
+cell's Q is close to 1/(w Ron C) of its 1.35 pF MIM, which for Ron of 180 ohm gives about 0.7.
+``bench/char/output_switch.sp`` (``bench/char/run.sh`` at each corner, kit models) gives the 48 um
+switch's on-resistance, and its threshold and slope from the conductance at VDRV and 0.1 V above:
+
+.. list-table:: 48 um output switch, 10 mV across it
+   :header-rows: 1
+
+   * - Corner
+     - Ron, gate at VDRV
+     - Ron, gate at 1.5 V
+     - threshold
+     - slope
+   * - tt (1.20 V)
+     - 95.3 ohm
+     - 62.6 ohm
+     - 0.653 V
+     - 19.2 mS/V
+   * - ss_hot (1.08 V)
+     - 180.4 ohm
+     - 86.8 ohm
+     - 0.707 V
+     - 14.9 mS/V
+   * - ss_cold (1.08 V)
+     - 145.2 ohm
+     - 63.3 ohm
+     - 0.772 V
+     - 22.3 mS/V
+   * - ff_cold (1.32 V)
+     - 61.3 ohm
+     - 50.2 ohm
+     - 0.525 V
+     - 20.5 mS/V
+
+At ss_hot the gate overdrive is 0.37 V against 0.55 V at tt, from the lowest driver supply and the
+slow threshold, and the slope is 0.77 of tt's, from the mobility at 85 C. Together they make Ron 1.9
+times tt's. A Q of 1.2 needs about 105 ohm, which the gate at VDRV reaches only with about 85 um, and
+every micrometre adds off capacitance at code 31. A gate at 1.5 V gives 87 ohm at 48 um. The length
+is already the kit's minimum for the hv device (0.45 um, rule Gat.a3).
+
+Every attempt ran on scratch copies of spice/hulvar_cell.spice and of the array netlist written by
+design/array.py, with the committed files unchanged (commit 4669915). q_output_min and C_p come from
+``signoff sim signoff/hulvar_array.toml arrayac --corner ss_hot,tt,ff_cold --schematic --samples 0``
+and the power figures from ``signoff sim signoff/hulvar.toml top --corner ss_hot,ss_hot_bcs
+--schematic``, each on a copy of the configuration that names the scratch netlists. Every figure is
+from the schematic array.
+
+* Wider switch: 64 um in eight fingers and 84 um in ten.
+* Gate from VCAS: each cell's output gate comes from an hv NOR of TH and OFF on VCAS (two 4 um
+  sg13_hv_pmos in series, two 1 um sg13_hv_nmos in parallel), which replaces the OFF pull-down on
+  that gate. The lv inverter on VGATE stays and drives only the drain switch's inverter, so no lv
+  device sees more than VDRV. It was run with the 48 um switch and with 42 um.
+* Cascode: the output switch as the main switch's pair, an hv device of 52 um with its gate on VCAS
+  over a 48 um sg13_lv_nmos in twelve fingers that the cell's inverter drives. No level shift is
+  needed, and the lv drain stays under the hv gate less its threshold (0.87 V at most at ff_cold,
+  code 31, top bench, code steps not run).
+
+.. list-table:: Output cell attempts, schematic array
+   :header-rows: 1
+
+   * - Cell
+     - q_output_min ss_hot, tt, ff_cold
+     - C_p(31) ss_hot
+     - pout_top ss_hot, ss_hot_bcs
+     - eta_top ss_hot, ss_hot_bcs
+     - range ss_hot, ss_hot_bcs
+   * - 48 um, gate at VDRV (today)
+     - 0.692, 1.393, 2.384
+     - 0.686 pF
+     - 8.380, 8.382 dBm
+     - 38.34, 34.23 %
+     - 7.49, 7.56 dB
+   * - 64 um, gate at VDRV
+     - 0.910, 1.850, 3.177
+     - 0.847 pF
+     - 8.313, 8.324 dBm
+     - 38.42, 34.32 %
+     - 8.94, 8.86 dB
+   * - 84 um, gate at VDRV
+     - 1.181, 2.417, 4.169
+     - 1.043 pF
+     - 8.230, 8.251 dBm
+     - 38.50, 34.41 %
+     - 9.89, 9.64 dB
+   * - 48 um, gate from VCAS
+     - 1.377, 2.097, 2.907
+     - 0.645 pF
+     - 8.400, 8.400 dBm
+     - 38.36, 34.24 %
+     - 10.67, 10.28 dB
+   * - 42 um, gate from VCAS
+     - 1.207, 1.838, 2.546
+     - 0.585 pF
+     - 8.422, 8.419 dBm
+     - 38.30, 34.18 %
+     - 10.39, 10.07 dB
+   * - cascode, 52 um hv on VCAS over 48 um lv
+     - 1.224, 1.846, 2.512
+     - 0.812 pF
+     - 8.353, 8.362 dBm
+     - 38.71, 34.55 %
+     - 10.32, 9.99 dB
+
+A wider switch buys Q with off capacitance, 5 fF per cell for each 16 um, and loses 0.15 dB of
+pout_top at ss_hot at 84 um while still short of 1.2. The gate from VCAS meets 1.2 with no cost in
+power or efficiency. C_p(31) even falls by 1.3 fF per cell, most likely because the NOR's 1 um hv
+pull-down holds the off gate less firmly than the lv inverter did (not separated further). Every higher Q lowers the code-0 power, so range grows by 1.4 to 3.2
+dB. The cascode meets 1.2 at 52 um, with 0.3 points more efficiency at ss_hot_bcs and 0.03 dB less
+power, and puts its hv gates on VCAS (vcas_ripple 34.5 mV at ss_hot_bcs against 29.6 mV).
+
+Power-down was checked on one cell in its four static states at ss_hot, ff_cold and ff at 85 C (DC
+operating point, EN low means VGATE at 0 V and OFF at VDRV). A plain hv inverter on VCAS in place of
+the lv one is not usable:
+
+* in power-down with TH low its pmos fights the lv OFF pull-down, which leaves the gate at 0.16 V
+  (ss_hot) and 0.12 V (ff_cold), over the 0.1 V of row gate_pd, and draws 57 uA (ss_hot) and 90 uA
+  (ff_cold) from VCAS for each such cell;
+* while running with TH low its 1.5 V gate sits on the lv devices that share the node: the OFF
+  pull-down's drain, the drain inverter's nmos gate and its pmos gate to drain, all over 1.3 V.
+
+The NOR holds the gate at 0.2 mV in power-down at ss_hot, adds 0.1 uA on VCAS across the four cells,
+and on the pd bench at ff_cold and 85 C (a copy of the deck that probes the schematic's gate names)
+gives idd_pd_ua of 5.39 uA against 5.34 and gate_pd_max_v of 1.8 mV against 2.0 mV.
+
+No circuit change is committed. Every candidate holds pout_top of 8.10 dBm at ss_hot on the
+schematic, but none reaches 35.8 % for eta_top at ss_hot_bcs there, and neither does today's cell
+(34.23 %), because the network was retuned for the extracted plates. Against today's schematic
+the gate from VCAS at 48 um moves pout_top by +0.02 dB and eta_top by +0.02 points, so it should
+keep the extracted 8.08 dBm and 35.8 %, but that holds only once the NOR is drawn and extracted. It
+adds four hv devices per cell and drops one lv pull-down, so the cell's slice in layout/hulvar_array.tcl has to
+be redrawn for it.
+
 Model
 -----
 
