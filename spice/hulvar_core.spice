@@ -13,9 +13,10 @@ Xdet RFOUT DET DET_ON VDRV VSS hulvar_detector
 * leave room for ZVS at code 0, gives 0.7 dB less
 Xcs1 PA_D RFOUT cap_cmim w=72.05u l=72.05u
 Xcs2 PA_D RFOUT cap_cmim w=72.05u l=72.05u
-* fixed part of C_sh, 2.4 pF: more C_sh lowers the switch's peak current and loss, at some cost in power;
-* it sets the balance of pout_top at ss_hot against eta_top at ss_hot_bcs, where every MIM is 10% small
-Xcsh PA_D VSS cap_cmim w=40u l=40u
+* fixed part of C_sh, 2.1 pF: more C_sh lowers the switch's peak current and loss, at some cost in power;
+* it sets the balance of pout_top at ss_hot against eta_top at ss_hot_bcs, where every MIM is 10% small.
+* It gave 0.3 pF to the drawn array, whose wide PA_D strap and ground add about that much at code 31
+Xcsh PA_D VSS cap_cmim w=37.4u l=37.4u
 
 * DECOUPLING
 * 156 pF on each rail keeps the resonance with the 1 nH feed under 0.5 GHz; 72 um units stay under the

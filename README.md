@@ -11,7 +11,7 @@ array of MIM capacitors in the output network, so the load seen by the switch mo
                                        |
  RFIN, EN -> enable (AND) -> driver -> switch (lv under hv, hv gate on VCAS)
                                        |
-           C_sh: switch drain + fixed 2.4 pF MIM + 31 switched drain MIMs
+           C_sh: switch drain + fixed 2.1 pF MIM + 31 switched drain MIMs
                                        |
                                      C_s 15.6 pF
                                        |
