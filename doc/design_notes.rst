@@ -640,7 +640,8 @@ at its first time points. VSS is the bench's ground and carries no power. On the
 the port total agrees with the sum of the cell probes to 0.2 uW, and on the merged extraction the
 KCL figures agree with series probes to four digits.
 
-Both extracted columns are today's drawing (commit 4669915, ``make merged``). The capacitance-only
+Both extracted columns are the drawing before its current paths were redrawn (commit 4669915,
+``make merged``). The capacitance-only
 column is the merged netlist that signoff/hulvar.toml signs off. The resistive column is signoff's
 own extraction with ``parasitics = "rc"`` on the array's cell, from a scratch copy of
 signoff/hulvar.toml without the ``extracted`` key. Its cells.spice holds 14,808 wire resistors
@@ -734,7 +735,7 @@ and the drain waveform moves away from the tuned one. Code 0 gives 6.58 dBm, so 
 nothing. The arrayac bench on the same resistive extraction (scratch copy of
 signoff/hulvar_array.toml, ``--samples 0``) shows the cause:
 
-.. list-table:: arrayac, today's drawing, extracted
+.. list-table:: arrayac, drawing of commit 4669915, extracted
    :header-rows: 1
 
    * - Figure
@@ -769,6 +770,113 @@ signoff/hulvar_array.toml, ``--samples 0``) shows the cause:
      - -1.13
      - -1.06
      - -1.13
+
+Current paths of the drawn array
+--------------------------------
+
+In the first drawing every switch returned its RF current through a 0.3 um Metal3 trunk and a
+1.2 um Metal4 bus along the 2.4 mm row, labelled at one end, and the straps of each switch were
+0.3 um Metal2 with one via per stripe. The redraw (commit 59b88a4) keeps the slice plan, the
+devices and the line order, and changes the paths that carry RF current:
+
+* each switch's drain and source straps are Metal2 plates over the two halves of its fingers, every
+  stripe joined to its plate by a column of vias at 0.5 um;
+* the source plates rise through via areas on Metal3 to Metal5 and TopVia1 into a TopMetal1 band
+  over both switches, which TopVia2 arrays join to a 21 um TopMetal2 strap over the switch band;
+* each drain switch's drain plate rises into its drain MIM's bottom plate, which is extended on
+  Metal5 straight up to it, in place of the trunk beside the slice;
+* each output switch's drain plate rises at its right end through a 1.6 um via stack into its
+  MIM, and its plates stand 0.75 um off the fingers' centre line to keep the plate node's coupling
+  to the ground plates low;
+* PA_D is 28 um of TopMetal2, and PA_D, RFOUT and VSS are each labelled once at the middle of the
+  row, where the core feeds them, so no cell is more than half a row from its port;
+* the array's configuration extracts with wire resistance, and its operating points take a 1 Gohm
+  shunt on every node (``rshunt``), without which the gmin and source stepping of the resistive
+  netlist failed at several codes.
+
+The intermediate drawings were run in the working tree and not committed. Each line is ``signoff
+sim signoff/hulvar_array.toml arrayac --samples 0`` at the named corner, extracted with wire
+resistance:
+
+.. list-table:: arrayac with wire resistance, tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Drawing
+     - q_drain_span
+     - q_output_min
+     - cp_dnl_min_lsb
+     - C_p at code 31 (pF)
+   * - first drawing (commit 4669915)
+     - 1.42 / 1.29 / 1.54
+     - 0.06 / 0.08 / 0.06
+     - -1.13 / -1.06 / -1.13
+     - 1.289 / 1.295 / 1.281
+   * - plates, via areas and the TopMetal1 band, VSS still labelled at one end
+     - 23.2 / 12.9 / 39.5
+     - 0.76 / 0.48 / 1.06
+     - -0.24 / -0.22 / -0.21
+     - 1.379 / 1.384 / 1.371
+   * - and the TopMetal2 ground strap, all three ports at the middle
+     - 127 / 24.7 / 131
+     - 1.19 / 0.62 / 1.90
+     - -0.028 / -0.025 / -0.021
+     - 1.445 / 1.450 / 1.436
+   * - and the output plates off the centre line, narrow stack (commit 59b88a4)
+     - 120 / 24.5 / 136
+     - 1.18 / 0.62 / 1.88
+     - -0.028 / -0.026 / -0.021
+     - 1.374 / 1.379 / 1.366
+
+A drawing with each slice's ground as a piece of its own, labelled in every slice and listed as
+``joined``, passed LVS but left the pieces unjoined in the resistive netlist that signoff
+simulates: they reached the VSS port only through the substrate, some 14 kohm away, and
+q_drain_span fell to 1.3. The ground is therefore one piece with one port.
+
+The wiring costs capacitance as well. At tt the plate nodes of the output cells carry 51 fF more
+to VSS than in the first drawing and C_p at code 31 is 41 fF higher (1.374 against 1.333 pF), and
+PA_D gains about 0.3 pF from its wide strap and the ground strap beside it, which the fixed C_sh
+gives back (2.4 to 2.1 pF, commit 719ed16).
+
+To see what is left, copies of the tt and ss_hot run folders were rerun by hand with the wire
+resistors of one net group scaled by 1e-4 (ngspice on the deck and netlist that signoff wrote):
+
+.. list-table:: Wire resistance removed by net group (q_drain_span on the third drawing of the table above, q_output_min on the fourth before its ground strap grew by 4 um)
+   :header-rows: 1
+
+   * - Group shorted
+     - q_output_min at tt
+     - q_drain_span at ss_hot
+   * - none
+     - 1.175
+     - 24.7
+   * - every wire
+     - 1.376
+     - 32.7
+   * - VSS
+     - 1.249
+     - 27.8
+   * - RFOUT
+     - 1.247
+     -
+   * - PA_D
+     -
+     - 28.4
+   * - output plates
+     - 1.207
+     -
+   * - drain plates
+     -
+     - 25.1
+
+The output cells lose most of their Q to the two straps that all 31 of them share at code 0,
+RFOUT and the ground, and the drain cells to the ground and PA_D. With every wire shorted, the
+drain span's Q at ss_hot is 32.7, against 37.3 on the first drawing's capacitance-only
+extraction, because the new plates add capacitance at PA_D at code 0. Drain switches 1.5 times
+wider (450 um per 0.15 pF, fingers up to 15 um, from a cell Q of 37.5 to 55.7 at ss_hot in
+``bench/char/cell.sp``) gave q_drain_span 28.9 at ss_hot and 122 at tt, with the row 11 % longer
+and C_p at code 31 at 1.41 pF. That costs pout_top more than the binding rows can give at ss_hot,
+so it was not kept. Fingers of 20 um kept the row's length, but Magic's generator drew two of the
+31 drain switches with overlapping devices, which failed DRC and LVS.
 
 Output cell Q at the slow corner
 --------------------------------
@@ -1309,6 +1417,28 @@ det_hold
 
 Design failures
 ---------------
+
+Capacitance-only extraction hid the array's ground
+   The first drawn array passed DRC, LVS and every row on a capacitance-only extraction, although
+   each switch returned its RF current through a 0.3 um Metal3 trunk and a 1.2 um Metal4 bus
+   labelled at one end of the 2.4 mm row (about 176 ohm end to end). Such an extraction puts no
+   resistance in series with any cell, so the cells' Q, the range and cp_dnl read as if the wiring
+   were ideal. With wire resistance the drain cells' Q fell to 1.4 and the range at ss_hot to
+   1.1 dB. The array's configuration now extracts with wire resistance and holds the cells' Q by
+   rows (q_drain, q_output), and the current paths are drawn in wide top metal (see Current paths
+   of the drawn array).
+
+Ground pieces left unjoined
+   A ground cut at every slice and listed as ``joined`` passed LVS, but the resistive netlist that
+   signoff simulates kept the pieces apart, joined only through the substrate, and the drain
+   cells' Q fell to 1.3. The ground is one piece with one port at the middle of the row.
+
+Operating points of the resistive array
+   With wire resistance, the operating points of arrayac fell back to gmin stepping at most codes,
+   and on one drawing gmin and source stepping both failed at code 0 ("singular matrix" on an
+   output plate resistor's leg), so the run did not finish in 10 minutes. A 1 Gohm shunt on every
+   node (``rshunt=1e9`` in the array's configuration) finishes the same deck in 114 s. At 900 MHz it
+   adds under 1e-7 S at RFOUT against admittances of 1e-3 S and more.
 
 Cell gate logic set the simulation time
    The first cell gated both switch drivers with EN through NOR gates, seven lv devices per cell.
