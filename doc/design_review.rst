@@ -223,3 +223,39 @@ rows 16 to 21 are from the schematic.
      - The top bench prints h2_dbc and h3_dbc at code 31 (-8.9 and -25.1 dBc at tt), and the
        sweep prints the drain efficiency at every code (5.3 % at code 0 to 40.2 % at code 31, tt).
      - top and sweep (figures)
+
+Review of the drawn array, the model and the logic
+--------------------------------------------------
+
+Figures come from the runs that each row names, with the array extracted with its wire resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 24 22
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 26
+     - The cp_dnl row named no corners, so its 30 mismatch samples ran at tt alone, and the
+       pending list blamed the tool for it.
+     - fixed
+     - The locked row names tt, ss_hot and ff_cold, so sign-off runs all 30 samples at each. The
+       'tool:' row and its stand-in make target are gone.
+     - cp_dnl in signoff/hulvar_array.toml
+   * - 29
+     - The array's RF current paths are signal-width metal (a 0.3 um Metal3 trunk and a 1.2 um
+       Metal4 ground bus along the 2.4 mm row, labelled once), which a capacitance-only extraction
+       hides. With wire resistance: cp_dnl -1.13 LSB, drain-span Q 1.4, lowest output-cell Q
+       0.03 to 0.13, and at ss_hot 7.66 dBm, 27.5 % and 1.1 dB of range.
+     - fixed; q_drain and q_output pending at ss_hot
+     - The array's configuration extracts with wire resistance, with rows q_drain and q_output on
+       arrayac. The switch straps are plates with via columns, the ground is TopMetal1 and
+       TopMetal2 over the switch band, PA_D is 28 um of TopMetal2, and PA_D, RFOUT and VSS are fed
+       at the middle of the row. With wire resistance arrayac gives cp_dnl -0.028 LSB and
+       drain-span Q 120 at tt (24.5 at ss_hot, pending), and the top bench at ss_hot on
+       signoff's full resistive extraction 8.05 dBm, 39.2 % and 7.06 dB (commit 719ed16, fixed
+       C_sh 2.1 pF).
+     - arrayac at tt, ss_hot and ff_cold with wire resistance; top bench at every corner
