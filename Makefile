@@ -40,9 +40,12 @@ build/layout/hulvar_array.gds: layout/hulvar_array.tcl build/design/hulvar_array
 extract: layout
 	$(SIGNOFF) extract signoff/hulvar_array.toml
 
-# the core benches simulate this reduction of the extraction (signoff/hulvar.toml)
+# the core benches simulate this reduction of the extraction (signoff/hulvar.toml); it is removed
+# when its admittance at RFOUT and PA_D leaves the extraction's by more than merge_check allows
 merged: extract
 	$(PYTHON) layout/merge.py build/extracted/hulvar_array.spice build/extracted/hulvar_array_merged.spice
+	$(PYTHON) layout/merge_check.py build/extracted/hulvar_array.spice build/extracted/hulvar_array_merged.spice \
+		build/merge_check || (rm -f build/extracted/hulvar_array_merged.spice; exit 1)
 
 # signoff runs the mismatch samples of cp_dnl at tt only; this runs them at the row's other corners
 array-mismatch: layout

@@ -1,0 +1,126 @@
+"""Compares the reduced array netlist with Magic's extraction at RFOUT and PA_D at 900 MHz.
+
+Both netlists run layout/merge_check.sp at tt with the kit's models, two ngspice runs side by side.
+The check fails when the admittance at a port and code moves by more than ADMITTANCE of its
+magnitude, or its conductance, which sets the cells' Q, by more than CONDUCTANCE.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+DECK = Path(__file__).resolve().parent / "merge_check.sp"
+CODES = (0, 16, 31)
+PORTS = ("rfout", "pa_d")
+ADMITTANCE = 0.01
+CONDUCTANCE = 0.02
+
+LINE = re.compile(r"^\s*mergecheck code\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+class CheckError(ValueError):
+    pass
+
+
+def read_admittances(log_path):
+    """Admittance at each (code, port) that the deck printed in its log."""
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise CheckError(f"{log_path}: cannot read ({error.strerror})") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.lstrip().startswith("mergecheck"):
+            continue
+        match = LINE.match(line)
+        if not match or match.group(2) not in PORTS:
+            raise CheckError(f"{log_path}:{number}: garbled line {line.strip()!r}")
+        try:
+            code = int(match.group(1))
+            value = complex(float(match.group(3)), float(match.group(4)))
+        except ValueError:
+            raise CheckError(f"{log_path}:{number}: not a number in {line.strip()!r}") from None
+        if code not in CODES:
+            raise CheckError(f"{log_path}:{number}: code {code} is not one of {CODES}")
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise CheckError(f"{log_path}:{number}: non-finite admittance")
+        key = (code, match.group(2))
+        if key in found:
+            raise CheckError(f"{log_path}:{number}: code {code} at {key[1]} printed twice")
+        found[key] = value
+    missing = [key for key in ((code, port) for code in CODES for port in PORTS) if key not in found]
+    if missing:
+        raise CheckError(f"{log_path}: no admittance at {missing}")
+    return found
+
+
+def figures(full, reduced):
+    """Relative errors at each point and the worst of each kind, with where it was found."""
+    points = {}
+    for key in sorted(full):
+        if key not in reduced:
+            raise CheckError(f"the reduced netlist gave no admittance at code {key[0]} {key[1]}")
+        if abs(full[key]) == 0.0 or full[key].real == 0.0:
+            raise CheckError(f"the extraction gave no admittance at code {key[0]} {key[1]}")
+        points[key] = {"admittance": abs(reduced[key] - full[key]) / abs(full[key]),
+                       "conductance": (reduced[key].real - full[key].real) / full[key].real}
+    worst_admittance = max(points, key=lambda key: (points[key]["admittance"], key))
+    worst_conductance = max(points, key=lambda key: (abs(points[key]["conductance"]), key))
+    return {"points": points,
+            "admittance": (points[worst_admittance]["admittance"], worst_admittance),
+            "conductance": (points[worst_conductance]["conductance"], worst_conductance)}
+
+
+def simulate(netlist, folder):
+    """Starts the deck on one netlist in its own folder; returns the process."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not os.environ.get("PDK_ROOT") or not kit.is_file():
+        raise CheckError(f"no kit .spiceinit at {kit} (set PDK_ROOT)")
+    if not Path(netlist).is_file():
+        raise CheckError(f"{netlist}: no such netlist")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit, folder / ".spiceinit")
+    shutil.copy(DECK, folder / "run.sp")
+    shutil.copy(netlist, folder / "netlist.spice")
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("full", help="Magic's extraction with wire resistance")
+    parser.add_argument("reduced", help="what layout/merge.py wrote from it")
+    parser.add_argument("folder", help="folder for the two runs")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(args.folder)
+        runs = {name: simulate(netlist, folder / name) for name, netlist in (("full", args.full),
+                                                                              ("reduced", args.reduced))}
+        for name, run in runs.items():
+            if run.wait() != 0:
+                raise CheckError(f"ngspice failed on the {name} netlist, see {folder / name / 'run.log'}")
+        result = figures(*(read_admittances(folder / name / "run.log") for name in runs))
+    except (OSError, CheckError) as error:
+        print(f"merge_check: {error}", file=sys.stderr)
+        return 1
+    for (code, port), point in result["points"].items():
+        print(f"code {code:2d} {port:5s}  admittance {100 * point['admittance']:.3f} %  "
+              f"conductance {100 * point['conductance']:+.3f} %")
+    admittance, (code, port) = result["admittance"]
+    print(f"worst admittance error {100 * admittance:.3f} % at code {code} {port} (limit {100 * ADMITTANCE:g} %)")
+    conductance, (code, port) = result["conductance"]
+    print(f"worst conductance error {100 * conductance:+.3f} % at code {code} {port} (limit {100 * CONDUCTANCE:g} %)")
+    if admittance > ADMITTANCE or abs(conductance) > CONDUCTANCE:
+        print("merge_check: the reduced netlist is off by more than the limits", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
