@@ -315,6 +315,140 @@ Array mismatch at the slow and fast corners
 
    Every sample holds the -0.5 LSB limit with more than 20 times margin.
 
+Reduced resistive netlist
+-------------------------
+
+signoff/hulvar_array.toml extracts the array with its wire resistance (``parasitics = "rc"``), and
+``make merged`` reduces that extraction for the core benches. The full extraction ran the top bench
+at tt in 706 s, against 74 s for the capacitance-only merge, so the core benches simulate the
+reduction instead. layout/merge.py works on the netlist's structure alone (Magic's NET__piece
+names, device terminals and ports), in this order:
+
+* the contact head between two rppd legs becomes one node, and wires under 0.01 ohm are joints;
+* the terminals of each finger group (gate, bulk and each diffusion net) become one node, and the
+  fingers connect to it through a resistor that keeps their mean spreading resistance with every
+  other terminal grounded, so a group fed at one end keeps its strap resistance;
+* couplings under 0.1 fF go to VSS at both ends, then every other wire node between exactly two
+  wires folds into them, its capacitance split in proportion to their conductances;
+* the fingers of one size become m copies of one finger with the mean junction areas.
+
+Two steps of the capacitance-only merge are left out of the resistive path, because each moved the
+admittance at the ports by more than the check allows (arrayac deck at 900 MHz, tt, against the
+full extraction):
+
+* Joined rppd legs raised the susceptance at RFOUT at code 0 by 6.2 %. The kit's rppd puts half of
+  its body capacitance at each end, and one 392 um body puts 18.6 fF on its drain plate where the
+  first 49 um leg, behind its 12 kohm, shows 4.2 fF. The legs stay separate rppd devices.
+* Fingers joined as one device with ng fingers raised the conductance at PA_D at code 0 by 23 %,
+  with the drain switches off. In the kit's PSP model an off hv switch of 58 fingers of 10 um
+  loses 1.6e-4 S at 900 MHz with ng=58 against 1.4e-5 S as 58 single fingers or as m=58, while
+  the on-resistance agrees within 0.5 %. The same difference is in the capacitance-only merge,
+  whose conductance at PA_D at code 0 is 32 % above its own extraction's.
+
+Folding nodes with three or more wires gave 30 % fewer nodes but split the couplings over many
+node pairs, and the KLU factorisation of the top bench took 81 s against 25 s per run. Moving the
+couplings under 0.1 fF to VSS after the fold, as the capacitance-only merge does, raised the
+susceptance at PA_D by 0.6 %, so they are moved before it.
+
+.. list-table:: Netlist sizes (extraction and reduction of the same build)
+   :header-rows: 1
+
+   * - Netlist
+     - Nodes
+     - Devices
+     - R
+     - C
+   * - Magic, with wire resistance
+     - 6625
+     - 1683 (1214 fingers, 372 rppd legs, 97 MIM)
+     - 15250 (372 on floating pieces)
+     - 13581
+   * - Reduced
+     - 2612
+     - 717 (248 MOS as m copies, 372 rppd legs, 97 MIM)
+     - 4661
+     - 2645
+   * - Capacitance-only merge
+     - 162
+     - 407
+     - 0
+     - 823
+
+The reduction keeps 6.21 pF of the extraction's 7.89 pF, the rest being the floating pieces'
+series loads and couplings within one net.
+
+``make merged`` runs layout/merge_check.py, which simulates layout/merge_check.sp on both netlists
+(RFOUT and PA_D driven in turn, codes 0, 16 and 31, tt, 17 s for the extraction) and removes the
+reduced netlist when an admittance moves by more than 1 % of its magnitude or a conductance by
+more than 2 %. The deck sets rshunt to 1 Tohm, without which the operating point of the resistive
+netlists fell back to gmin and source stepping, once for seven minutes.
+
+.. list-table:: Reduced against full extraction at 900 MHz (``make merged``, tt)
+   :header-rows: 1
+
+   * - Code
+     - Port
+     - Admittance error
+     - Conductance error
+   * - 0
+     - RFOUT
+     - 0.131 %
+     - -0.073 %
+   * - 0
+     - PA_D
+     - 0.025 %
+     - -0.146 %
+   * - 16
+     - RFOUT
+     - 0.110 %
+     - -0.023 %
+   * - 16
+     - PA_D
+     - 0.039 %
+     - -0.220 %
+   * - 31
+     - RFOUT
+     - 0.193 %
+     - +0.266 %
+   * - 31
+     - PA_D
+     - 0.057 %
+     - -0.161 %
+
+The top bench at tt (``signoff sim signoff/hulvar.toml top --corner tt``, schematic blocks with the
+extracted array) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array netlist
+     - pout_top_dbm
+     - eta_top_pct
+     - range_db
+     - Run time
+   * - Capacitance-only merge
+     - 9.2646
+     - 42.521
+     - 10.152
+     - 74 s
+   * - Full resistive extraction
+     - 9.0886
+     - 30.596
+     - 1.9905
+     - 706 s
+   * - Reduced resistive netlist
+     - 9.0902
+     - 30.642
+     - 1.9882
+     - 125 s
+
+The full extraction's run is of an earlier extraction of the same drawing (15261 R against 15250).
+Against the capacitance-only merge, the resistance of the present drawing costs 12 points of
+efficiency and 8 dB of range, mostly in VSS: the switches' sources sit 15 to 536 ohm from the VSS port, and with VSS made ideal the
+admittance at RFOUT at code 0 grows about four times. signoff accepts the reduced netlist with the
+array's default ``parasitics = "c"`` in signoff/hulvar.toml (netgen: circuits match uniquely), and
+``parasitics = "rc"`` there gives the same figures 8 s later, so it is not set.
+
 Output power with the extracted array
 -------------------------------------
 

@@ -306,7 +306,7 @@ def reduce_wires(wires, capacitors, fingers, legs, others, ports, floating):
     resistances = spreading(graph, [(members, weights) for _, members in groups], kept)
 
     wire_side, device_side = {}, {}
-    for (ordered, members), resistance in zip(groups, resistances):
+    for (_, members), resistance in zip(groups, resistances):
         head = min(members, key=joints.rank)
         inner = head if resistance < SHORT else f"{head}__fingers"
         for node in members:
