@@ -318,11 +318,16 @@ Array mismatch at the slow and fast corners
 Reduced resistive netlist
 -------------------------
 
-signoff/hulvar_array.toml extracts the array with its wire resistance (``parasitics = "rc"``), and
-``make merged`` reduces that extraction for the core benches. The full extraction ran the top bench
-at tt in 706 s, against 74 s for the capacitance-only merge, so the core benches simulate the
-reduction instead. layout/merge.py works on the netlist's structure alone (Magic's NET__piece
-names, device terminals and ports), in this order:
+``make merged`` extracts the array with its wire resistance (layout/extract.toml) and reduces that
+extraction twice: with each finger group as m copies of one finger (build/extracted/hulvar_array_rc.spice)
+and with one instance per finger (build/extracted/hulvar_array_fingers.spice, ``--repeat``), which
+keeps each finger's mismatch draw. signoff/hulvar_array.toml signs off on the second, whose arrayac
+run at tt takes 34 s against 114 s on the full extraction, with the same figures to four digits.
+The full extraction ran the top bench at tt in 706 s against 125 s for the first reduction and 74 s
+for the capacitance-only merge. Because the reduction takes the core benches about twice as long,
+which CI's time does not allow, signoff/hulvar.toml still simulates the capacitance-only merge, and
+``make top-rc`` records the top bench on the reduction. layout/merge.py works on the netlist's
+structure alone (Magic's NET__piece names, device terminals and ports), in this order:
 
 * the contact head between two rppd legs becomes one node, and wires under 0.01 ohm are joints;
 * the terminals of each finger group (gate, bulk and each diffusion net) become one node, and the
@@ -342,8 +347,9 @@ full extraction):
 * Fingers joined as one device with ng fingers raised the conductance at PA_D at code 0 by 23 %,
   with the drain switches off. In the kit's PSP model an off hv switch of 58 fingers of 10 um
   loses 1.6e-4 S at 900 MHz with ng=58 against 1.4e-5 S as 58 single fingers or as m=58, while
-  the on-resistance agrees within 0.5 %. The same difference is in the capacitance-only merge,
-  whose conductance at PA_D at code 0 is 32 % above its own extraction's.
+  the on-resistance agrees within 0.5 %. The capacitance-only merge had the same difference, 32 %
+  above its own extraction's conductance at PA_D at code 0, and now joins its fingers by m as well.
+  The schematic's cells and switch still give their devices ng fingers.
 
 Folding nodes with three or more wires gave 30 % fewer nodes but split the couplings over many
 node pairs, and the KLU factorisation of the top bench took 81 s against 25 s per run. Moving the

@@ -1,6 +1,6 @@
 """Reduces Magic's extracted hulvar_array netlist for the core benches.
 
-Parallel MOS fingers become one device, the straight legs of each rppd become one resistor of their
+Parallel MOS fingers of one size become m copies of one finger (see copies), the straight legs of each rppd become one resistor of their
 summed length (the inner contact heads are dropped), and capacitance is kept: a leg joint's
 capacitance moves half to each end of its resistor, a floating piece of metal becomes a capacitance
 to VSS at each net it couples to (its series load with the other nets grounded), and a coupling
@@ -10,7 +10,7 @@ An extraction with wire resistance is reduced otherwise. The contact head betwee
 becomes one node, and the terminals of each finger group become one node behind a resistor that
 keeps the group's mean spreading resistance. Couplings under SMALL go to VSS first, then each wire
 node between two wires folds into them, its capacitance split by conductance. The rppd legs stay
-apart and the fingers are joined by m (see copies).
+apart.
 """
 
 import argparse
@@ -407,33 +407,6 @@ def device_nodes(words):
     return list(range(1, end - 1))
 
 
-def fingers_joined(fingers):
-    """Parallel fingers as one device of their summed width with ng fingers."""
-    devices = {}
-    for finger in fingers:
-        drain, gate, source, bulk = finger["nodes"]
-        values = finger["values"]
-        key = (finger["model"], gate, bulk, frozenset((drain, source)), values["l"])
-        if key in devices:
-            first = devices[key]
-            swap = first["drain"] != drain
-            for name in SUMMED:
-                into = SWAPPED.get(name, name) if swap else name
-                first["sums"][into] += number(values.get(name, "0"))
-            first["fingers"] += 1
-        else:
-            devices[key] = {"name": finger["name"], "drain": drain, "gate": gate, "source": source, "bulk": bulk,
-                            "model": finger["model"], "values": values, "fingers": 1,
-                            "sums": {name: number(values.get(name, "0")) for name in SUMMED}}
-    for device in devices.values():
-        sums = device["sums"]
-        device["values"] = dict(device["values"])
-        device["values"].update({"w": f"{sums['w'] * 1e6:.6g}u", "ng": str(device["fingers"]),
-                                 "as": f"{sums['as'] * 1e12:.6g}p", "ad": f"{sums['ad'] * 1e12:.6g}p",
-                                 "ps": f"{sums['ps'] * 1e6:.6g}u", "pd": f"{sums['pd'] * 1e6:.6g}u"})
-    return devices
-
-
 def copies(fingers):
     """Parallel fingers of one size as m copies of one finger with the mean junctions.
 
@@ -468,8 +441,12 @@ def copies(fingers):
     return devices
 
 
-def merge(text):
-    """Returns the reduced netlist: merged fingers, joined resistor legs and the capacitance kept."""
+def merge(text, repeat=False):
+    """Returns the reduced netlist: merged fingers, joined resistor legs and the capacitance kept.
+
+    With repeat, m copies are written as that many instances of one finger, so that each finger
+    keeps its own mismatch draw.
+    """
     head, body, tail = [], [], []
     fingers, legs, others, wires = [], [], [], []
     capacitors = {}
@@ -557,7 +534,7 @@ def merge(text):
             words[1:4] = leg["nodes"]
             merged.append(" ".join(words))
     else:
-        devices = fingers_joined(fingers)
+        devices = copies(fingers)
         used = {node for line in body for node in line.split()[1:] if "=" not in node}
         used.update(node for device in devices.values() for node in (device["drain"], device["gate"], device["source"]))
         resistors = [[*leg["nodes"], leg["length"], leg["width"], leg["extra"]] for leg in legs]
@@ -568,9 +545,13 @@ def merge(text):
     if not wires:
         lump(capacitors)
     for device in devices.values():
-        fields = " ".join(f"{key}={value}" for key, value in device["values"].items())
-        merged.append(f"{device['name']} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
-                      f"{device['model']} {fields}")
+        values = dict(device["values"])
+        count = int(values.pop("m", "1")) if repeat else 1
+        fields = " ".join(f"{key}={value}" for key, value in values.items())
+        for index in range(count):
+            name = f"{device['name']}_{index}" if count > 1 else device["name"]
+            merged.append(f"{name} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
+                          f"{device['model']} {fields}")
     for index, (first, second, ohms) in enumerate(reduced):
         merged.append(f"Rm{index} {first} {second} {ohms:.6g}")
     for index, ((first, second), value) in enumerate(sorted(capacitors.items())):
@@ -582,9 +563,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", help="netlist that signoff extract wrote")
     parser.add_argument("target")
+    parser.add_argument("--repeat", action="store_true", help="one instance per finger in place of m copies")
     args = parser.parse_args(argv)
     try:
-        text = merge(Path(args.source).read_text())
+        text = merge(Path(args.source).read_text(), repeat=args.repeat)
     except (OSError, NetlistError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1

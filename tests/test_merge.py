@@ -32,16 +32,16 @@ def value(line, key):
     return re.search(rf"\b{key}=(\S+)", line).group(1)
 
 
-def test_parallel_fingers_become_one_device():
+def test_parallel_fingers_become_m_copies_of_one_finger():
     text = merge.merge(netlist(
         "X0 PA_D g VSS VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=8u l=0.45u pre_layout=0",
         "X1 VSS g PA_D VSS sg13_hv_nmos ad=3p pd=10u as=5p ps=12u w=8u l=0.45u pre_layout=0"))
     (line,) = devices(text, "sg13_hv_nmos")
     assert line.startswith("X0 PA_D g VSS VSS ")
-    assert value(line, "w") == "16u" and value(line, "ng") == "2"
+    assert value(line, "w") == "8u" and value(line, "m") == "2" and "ng=" not in line
     # the second finger's source is on PA_D, so its as counts as drain area
-    assert value(line, "ad") == "6p" and value(line, "as") == "5p"
-    assert value(line, "pd") == "16u" and value(line, "ps") == "16u"
+    assert value(line, "ad") == "3p" and value(line, "as") == "2.5p"
+    assert value(line, "pd") == "8u" and value(line, "ps") == "8u"
 
 
 def test_fingers_on_other_gates_stay_apart():
@@ -180,6 +180,23 @@ def test_fingers_on_their_own_nodes_become_m_copies_behind_their_mean_spreading(
     assert value(line, "pd") == "8u" and value(line, "ps") == "8u"
     # half the current in each finger: the mean drain voltage is (10 + 30) / 4 ohm per ampere
     assert wires(text) == {tuple(sorted(("PA_D", drain))): pytest.approx(10.0)}
+
+
+def test_repeat_writes_one_instance_per_finger_with_no_m():
+    lines = ["Rw0 PA_D PA_D__d1 10", "Rw1 PA_D PA_D__d2 30",
+             "X0 PA_D__d1 g VSS VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=8u l=0.45u pre_layout=0",
+             "X1 VSS g PA_D__d2 VSS sg13_hv_nmos ad=3p pd=10u as=5p ps=12u w=8u l=0.45u pre_layout=0",
+             "X2 PA_D__d1 g VSS VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=4u l=0.45u pre_layout=0"]
+    copied = merge.merge(netlist(*lines))
+    repeated = merge.merge(netlist(*lines), repeat=True)
+    assert len(devices(copied, "sg13_hv_nmos")) == 2
+    found = devices(repeated, "sg13_hv_nmos")
+    assert len(found) == 3
+    assert all(" m=" not in line for line in found)
+    names = sorted(line.split()[0] for line in found)
+    assert len(set(names)) == 3
+    assert sorted(value(line, "w") for line in found) == ["4u", "8u", "8u"]
+    assert wires(repeated) == wires(copied)
 
 
 def test_resistor_legs_stay_apart_with_their_heads_joined():
