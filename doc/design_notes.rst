@@ -787,7 +787,9 @@ own extraction with ``parasitics = "rc"`` on the array's cell, from a scratch co
 signoff/hulvar.toml without the ``extracted`` key. Its cells.spice holds 14,808 wire resistors
 (1.9 mohm and up), and its top bench took 10 minutes. Each column is ``signoff sim ... top
 --corner ss_hot`` (with ``--schematic`` for the first, on the scratch copy for the last), followed
-by ``bench/char/losses.py`` of commit 70e20a3 on that run folder.
+by ``bench/char/losses.py`` of commit 70e20a3 on that run folder. The redrawn column is the same
+on the array of commit 59b88a4 with the fixed C_sh of commit 719ed16 (2.1 pF), extracted by signoff
+with its wire resistance from a scratch configuration like the one above.
 
 .. list-table:: Code 31, ss_hot, top bench with probes (mW)
    :header-rows: 1
@@ -796,47 +798,59 @@ by ``bench/char/losses.py`` of commit 70e20a3 on that run folder.
      - schematic array
      - extracted, capacitance only
      - extracted, with wire resistance
+     - redrawn, with wire resistance
    * - drain supply
      - 17.96
      - 16.11
      - 21.20
+     - 16.29
    * - load, all harmonics
      - 7.63
      - 6.95
      - 6.65
+     - 6.90
    * - load, fundamental
      - 6.89 (8.38 dBm)
      - 6.43 (8.08 dBm)
      - 5.84 (7.66 dBm)
+     - 6.39 (8.05 dBm)
    * - hv device
      - 7.37
      - 6.46
      - 9.00
+     - 6.51
    * - lv device
      - 1.66
      - 1.53
      - 1.87
+     - 1.54
    * - array, all ports
      - 0.85
      - 0.77
      - 3.13
+     - 0.93
    * - array, through PA_D
      - 0.39
      - 0.37
      - 2.72
+     - 0.49
    * - array, through RFOUT
      - 0.30
      - 0.24
      - 0.33
+     - 0.28
    * - array, bias and gate ports
      - 0.16
      - 0.16
      - 0.09
+     - 0.16
    * - drain cells and output cells (schematic only)
      - 0.55 and 0.30
      -
      -
+     -
    * - fixed C_sh
+     - 0.00
      - 0.00
      - 0.00
      - 0.00
@@ -844,10 +858,12 @@ by ``bench/char/losses.py`` of commit 70e20a3 on that run folder.
      - 0.70
      - 0.68
      - 0.68
+     - 0.68
    * - driver supply (not in drain power)
      - 4.61
      - 4.62
      - 4.61
+     - 4.62
 
 .. list-table:: Top bench at ss_hot, same runs
    :header-rows: 1
@@ -868,11 +884,17 @@ by ``bench/char/losses.py`` of commit 70e20a3 on that run folder.
      - 7.662 dBm
      - 27.54 %
      - 1.09 dB
+   * - redrawn, with wire resistance
+     - 8.052 dBm
+     - 39.20 %
+     - 7.06 dB
 
-With its wire resistance the array takes 2.7 mW through PA_D, seven times as much as on capacitance
-alone, and the switch loses 2.9 mW more, because the drain cells' shunt capacitance now has a Q near 1
+With its wire resistance the first drawing takes 2.7 mW through PA_D, seven times as much as on
+capacitance alone, and the switch loses 2.9 mW more, because the drain cells' shunt capacitance now has a Q near 1
 and the drain waveform moves away from the tuned one. Code 0 gives 6.58 dBm, so the code sets almost
-nothing. The arrayac bench on the same resistive extraction (scratch copy of
+nothing. The redrawn array takes 0.93 mW in all, 0.49 mW of it through PA_D, against 0.77 and
+0.37 mW on the first drawing's capacitance-only extraction, and the switch is back to 6.51 mW. The
+arrayac bench on the first drawing's resistive extraction (scratch copy of
 signoff/hulvar_array.toml, ``--samples 0``) shows the cause:
 
 .. list-table:: arrayac, drawing of commit 4669915, extracted
