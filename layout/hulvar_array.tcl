@@ -139,14 +139,6 @@ proc trunk {x y0 y1} {
     rect m3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
 }
 
-# stacked vias from m3 to m5 at (x, y)
-proc up_to_m5 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    cut via3 $x $y
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    cut via4 $x $y
-}
-
 # column of via1 squares on a contact stripe at x, centres from y0 up to y1
 proc stripe_vias {x y0 y1} {
     for {set y $y0} {$y <= $y1 + 0.001} {set y [expr {$y + 0.5}]} {
