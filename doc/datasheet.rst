@@ -73,14 +73,50 @@ Results
 -------
 
 The tables below are written by doc/results.py from the sign-off run that they name. Rows of
-signoff/hulvar.toml are simulated on the transistor netlists of every block with the extracted
-array, except the model rows (model fitted to those netlists), the logic rows (RTL in Icarus) and
-the flow rows (routed layout). The array's own configuration is on the extracted layout.
+signoff/hulvar.toml are simulated on the transistor netlists of every block with the array extracted
+on capacitance alone, except the model rows (model fitted to those netlists), the logic rows (RTL in
+Icarus) and the flow rows (routed layout). The array's own configuration is on the layout extracted
+with its wire resistance.
+
+With its wire resistance the array costs the top code some efficiency and the bottom code some
+range. The top bench on signoff's full resistive extraction of the array (``signoff sim`` of a
+scratch copy of signoff/hulvar.toml, drawing of commit 59b88a4, network of commit 719ed16) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pout_top
+     - eta_top
+     - range
+   * - tt
+     - 9.24 dBm
+     - 42.0 %
+     - 9.89 dB
+   * - ss_hot
+     - 8.05 dBm
+     - 39.2 %
+     - 7.06 dB
+   * - ss_hot_bcs
+     - 8.11 dBm
+     - 35.5 %
+     - 7.21 dB
+   * - ss_cold
+     - 8.57 dBm
+     - 43.3 %
+     - 7.73 dB
+   * - ff_cold
+     - 10.03 dBm
+     - 42.1 %
+     - 10.75 dB
+
+At ss_hot the capacitance-only array reads 0.64 points of efficiency and 0.10 dB of range above
+these figures.
 
 .. results begin
 
 
-Run: the CI run of commit e78473e (.ci/run in a fresh clone, 8 cores, 3458 s).
+Run: the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, 4014 s).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
@@ -100,52 +136,52 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - pout_top
      - at least 8
      - dBm
-     - 9.265
-     - 8.078
-     - 8.138
-     - 8.592
-     - 10.05
-     - transistors, extracted array
+     - 9.236
+     - 8.062
+     - 8.116
+     - 8.573
+     - 10.01
+     - transistors, array extracted on capacitance
      - met
    * - eta_top
      - at least 35
      - %
-     - 42.52
-     - 39.87
-     - 35.81
-     - 44
-     - 42.47
-     - transistors, extracted array
+     - 42.56
+     - 39.84
+     - 35.96
+     - 43.96
+     - 42.58
+     - transistors, array extracted on capacitance
      - met
    * - range
      - at least 7
      - dB
-     - 10.15
-     - 7.186
-     - 7.321
-     - 7.854
-     - 10.95
-     - transistors, extracted array
+     - 10.13
+     - 7.16
+     - 7.306
+     - 7.84
+     - 10.92
+     - transistors, array extracted on capacitance
      - met
    * - vpeak
      - at most 3.6
      - V
-     - 2.269
-     - 2.084
-     - 2.224
-     - 2.178
-     - 2.415
-     - transistors, extracted array
+     - 2.266
+     - 2.085
+     - 2.221
+     - 2.179
+     - 2.403
+     - transistors, array extracted on capacitance
      - met
    * - vpeak_wake
      - at most 3.6
      - V
      - 2.51
-     - 2.26
-     - 2.349
-     - 2.408
-     - 2.652
-     - transistors, extracted array
+     - 2.267
+     - 2.351
+     - 2.409
+     - 2.667
+     - transistors, array extracted on capacitance
      - met
    * - wake
      - at most 200
@@ -155,7 +191,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 3.333
      - 3.333
      - 2.222
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - detector
      - at least 31
@@ -165,27 +201,27 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 31
      - 31
      - 31
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - ptotal_top
      - at most 45
      - mW
-     - 26.25
+     - 26.1
      -  
      -  
      -  
      -  
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - evm
      - at most -16
      - dB
-     - -27.45
-     - -29.56
-     - -29.17
-     - -30.32
-     - -24.62
-     - model fitted to the transistors, extracted array
+     - -27.4
+     - -29.4
+     - -29.07
+     - -30.18
+     - -24.61
+     - model fitted to the transistors, array extracted on capacitance
      - stretch, met
    * - pd_current
      - at most 2
@@ -195,7 +231,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 0.1053
      - 0.1054
      - 5.343
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - stretch, missed
    * - function_full
      - at least 31
@@ -205,7 +241,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      -  
      -  
      -  
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - function
      - at least 4
@@ -215,7 +251,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 4
      - 4
      - 4
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - det_startup
      - at most 200
@@ -225,17 +261,17 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 13.29
      - 16.8
      - 11.04
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - model_agreement
      - at most 0.5
      - dB
-     - 0.4038
-     - 0.4495
-     - 0.248
-     - 0.4561
-     - 0.2128
-     - model fitted to the transistors, extracted array
+     - 0.4106
+     - 0.464
+     - 0.2429
+     - 0.4799
+     - 0.2163
+     - model fitted to the transistors, array extracted on capacitance
      - met
    * - logic_bench
      - at most 0
@@ -290,32 +326,32 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_fall_high
      - at least 1
      - mV
-     - 8.759
-     - 4.695
+     - 8.667
+     - 4.655
      -  
      -  
      -  
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - det_fall_low
      - at least 1
      - mV
-     - 2.007
-     - 3.922
+     - 1.992
+     - 3.908
      -  
      -  
      -  
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - det_hold
      - at most 0.3
      - mV
-     - 0.6618
-     - 0.7945
+     - 0.6635
+     - 0.7921
      -  
      -  
      -  
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - missed, pending
    * - pout_steps
      - at least 31
@@ -325,157 +361,157 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 31
      - 31
      - 31
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - plate_high
      - at most 3.3
      - V
-     - 2.684
-     - 2.489
-     - 2.569
-     - 2.565
-     - 2.857
-     - transistors, extracted array
+     - 2.676
+     - 2.486
+     - 2.561
+     - 2.561
+     - 2.841
+     - transistors, array extracted on capacitance
      - met
    * - plate_low
      - at least 0.2
      - V
-     - -0.622
-     - -0.5891
-     - -0.6151
-     - -0.6177
-     - -0.4682
-     - transistors, extracted array
+     - -0.6175
+     - -0.5841
+     - -0.6091
+     - -0.6119
+     - -0.4612
+     - transistors, array extracted on capacitance
      - missed, pending
    * - wake_plate_high
      - at most 3.3
      - V
-     - 2.912
-     - 2.642
-     - 2.679
-     - 2.767
-     - 3.082
-     - transistors, extracted array
+     - 2.905
+     - 2.64
+     - 2.675
+     - 2.763
+     - 3.085
+     - transistors, array extracted on capacitance
      - met
    * - wake_plate_low
      - at least 0.2
      - V
-     - 0.5057
-     - 0.5787
-     - 0.5986
-     - 0.5404
-     - 0.5138
-     - transistors, extracted array
+     - 0.5033
+     - 0.5733
+     - 0.5929
+     - 0.5386
+     - 0.5119
+     - transistors, array extracted on capacitance
      - met
    * - fall_plate_low
      - at least 0.2
      - V
-     - -0.515
-     - -0.339
-     - -0.3244
-     - -0.3683
-     - -0.567
-     - transistors, extracted array
+     - -0.5015
+     - -0.328
+     - -0.3127
+     - -0.3622
+     - -0.5482
+     - transistors, array extracted on capacitance
      - missed, pending
    * - fall_vpeak
      - at most 3.6
      - V
-     - 2.151
-     - 1.868
-     - 2.001
+     - 2.145
+     - 1.869
+     - 1.997
      - 1.949
-     - 2.402
-     - transistors, extracted array
+     - 2.391
+     - transistors, array extracted on capacitance
      - met
    * - zvs
      - at most 0.3
      - V
-     - 1.465
-     - 1.188
-     - 1.116
-     - 1.266
-     - 1.522
-     - transistors, extracted array
+     - 1.475
+     - 1.195
+     - 1.131
+     - 1.273
+     - 1.536
+     - transistors, array extracted on capacitance
      - missed, pending
    * - vcas_ripple
      - at most 50
      - mV
-     - 29.54
-     - 22.56
-     - 29.62
-     - 22.94
-     - 38.59
-     - transistors, extracted array
+     - 29.83
+     - 22.8
+     - 29.93
+     - 23.19
+     - 38.93
+     - transistors, array extracted on capacitance
      - met
    * - vdrv_ripple
      - at most 50
      - mV
-     - 23.07
-     - 16.07
-     - 20.02
-     - 16.3
-     - 32.26
-     - transistors, extracted array
+     - 23.25
+     - 16.24
+     - 20.22
+     - 16.48
+     - 32.46
+     - transistors, array extracted on capacitance
      - met
    * - lv_drain
      - at most 1.3
      - V
-     - 1.355
-     - 1.159
-     - 1.217
+     - 1.353
+     - 1.158
+     - 1.214
      - 1.182
-     - 1.564
-     - transistors, extracted array
+     - 1.558
+     - transistors, array extracted on capacitance
      - missed, pending
    * - gate_pd
      - at most 0.1
      - V
-     - 0.001466
-     - 0.001662
-     - 0.002069
-     - 0.001529
-     - 0.001502
-     - transistors, extracted array
+     - 0.001446
+     - 0.001645
+     - 0.002039
+     - 0.001512
+     - 0.001485
+     - transistors, array extracted on capacitance
      - met
    * - det_step_min
      - at least 1
      - mV
-     - 2.102
-     - 4.079
-     - 4.01
-     - 5.148
-     - 1.96
-     - transistors, extracted array
+     - 2.086
+     - 4.062
+     - 3.959
+     - 5.111
+     - 1.948
+     - transistors, array extracted on capacitance
      - met
    * - det_ripple
      - at most 0.3
      - mV
-     - 0.08284
-     - 0.07302
-     - 0.09571
-     - 0.09972
-     - 0.2066
-     - transistors, extracted array
+     - 0.08282
+     - 0.07265
+     - 0.09606
+     - 0.09959
+     - 0.2058
+     - transistors, array extracted on capacitance
      - met
    * - det_stress
      - at most 1.3
      - V
-     - 0.8933
+     - 0.8934
      - 0.8283
-     - 0.8397
-     - 0.864
-     - 0.9673
-     - transistors, extracted array
+     - 0.8398
+     - 0.8629
+     - 0.9675
+     - transistors, array extracted on capacitance
      - met
    * - model_steps
      - at least 0.05
      - dB
-     - 0.1987
-     - 0.1583
+     - 0.1989
+     - 0.1532
      - 0.1841
-     - 0.1738
-     - 0.1999
-     - model fitted to the transistors, extracted array
+     - 0.1698
+     - 0.1992
+     - model fitted to the transistors, array extracted on capacitance
      - met
    * - tm_det_steps
      - at least 31
@@ -485,7 +521,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      -  
      -  
      -  
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
    * - tm_last
      - at least 1
@@ -495,10 +531,10 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      -  
      -  
      -  
-     - transistors, extracted array
+     - transistors, array extracted on capacitance
      - met
 
-hulvar_array.toml: signoff 1.6c, verdict PASS.
+hulvar_array.toml: signoff 1.6c, verdict OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -514,11 +550,27 @@ hulvar_array.toml: signoff 1.6c, verdict PASS.
    * - cp_dnl
      - at least -0.5
      - LSB
-     - -0.01261 to -0.004036 (30 runs)
-     -  
-     -  
-     - extracted layout
+     - -0.03721 to -0.02629 (30 runs)
+     - -0.04357 to -0.02778 (30 runs)
+     - -0.02498 to -0.01913 (30 runs)
+     - layout extracted with wire resistance, reduced
      - met
+   * - q_drain
+     - at least 30
+     -  
+     - 120.9
+     - 24.47
+     - 134.6
+     - layout extracted with wire resistance, reduced
+     - missed, pending
+   * - q_output
+     - at least 1.2
+     -  
+     - 1.18
+     - 0.622
+     - 1.876
+     - layout extracted with wire resistance, reduced
+     - missed, pending
 
 .. results end
 
@@ -527,21 +579,22 @@ Model, EVM, test mode and flow
 
 model/hulvar_model.py solves the Class-E network per code with parameters that the model bench
 fits at each corner from runs of the switch, the driver and the array as wired in the core. The
-bench then runs the core on transistors at ten codes. In the CI run of commit e78473e (.ci/run in a fresh clone, 8 cores) the largest difference in
-output power was 0.40 dB at tt, 0.45 dB at ss_hot, 0.25 dB at ss_hot_bcs, 0.46 dB at ss_cold and
-0.21 dB at ff_cold, against 0.5 dB, and the smallest step of the fitted table was 0.16 dB.
+bench then runs the core on transistors at ten codes. In the CI run of commit 48169a3 (.ci/run in a
+fresh clone, 8 cores, array extracted on capacitance) the largest difference in output power was
+0.41 dB at tt, 0.46 dB at ss_hot, 0.24 dB at ss_hot_bcs, 0.48 dB at ss_cold and 0.22 dB at ff_cold,
+against 0.5 dB, and the smallest step of the fitted table was 0.15 dB.
 
 The EVM is taken from pi/4-DQPSK at 600 ksps with root-raised-cosine shaping (roll-off 0.35),
 500 symbols from a fixed seed. The envelope is sampled at 16 samples per symbol, so the code is
 updated at 9.6 MHz. Its peak is scaled onto the amplitude of the top code, and each sample takes
 the code whose fitted amplitude is nearest. The phase path is ideal apart from the fitted phase of
-the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -27.5,
--29.6, -29.2, -30.3 and -24.6 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
+the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -27.4,
+-29.4, -29.1, -30.2 and -24.6 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
 ACPR, taken as the power in the worse 800 kHz band next to the +-400 kHz main channel over the power
-in the main channel, was -25.7, -27.3, -27.1, -28.0 and -23.1 dB.
+in the main channel, was -25.6, -27.2, -27.0, -27.9 and -23.1 dB.
 
 The test-mode run at tt (system_full, logic at 80 MHz, same run) stepped through all 32 codes.
-Output power and DET rose at all 31 steps, with a smallest DET step of 2.07 mV, and LAST rose once,
+Output power and DET rose at all 31 steps, with a smallest DET step of 2.05 mV, and LAST rose once,
 on the edge that applied code 31. The stock OpenROAD flow closes hulvar_ctrl at 80 MHz with
 0.340 ns of slack at the slow corner and 0.111 ns at the fast corner (5 % derate) and no routing
 violation.
@@ -563,7 +616,10 @@ Limits of this revision
 -----------------------
 
 The rows still open are listed in signoff/pending with their best figures. Output power at the
-top code holds the 8 dBm floor at every corner with the extracted array, with 0.08 dB to spare at
-ss_hot (CI run of commit e78473e, transistors with the extracted array, as are the figures below). Zero-voltage switching does not hold at the low codes, and the lv switch's drain, the array
+top code holds the 8 dBm floor at every corner, with 0.06 dB to spare at ss_hot on the array
+extracted on capacitance (CI run of commit 48169a3, transistors, as are the figures below) and
+0.05 dB on its full resistive extraction (table in Results). The array's drain cells reach a Q of
+24.5 at ss_hot against the 30 of row q_drain, and its output cells 0.62 at ss_hot and 1.18 at tt
+against the 1.2 of row q_output (arrayac with wire resistance). Zero-voltage switching does not hold at the low codes, and the lv switch's drain, the array
 plates just after a code step and the detector's hold after a falling step miss their project rows.
 Power-down current is 5.3 uA at ff_cold and 85 C, over the 2 uA stretch goal.

@@ -290,9 +290,12 @@ the merged fingers alone and 55 s for the schematic array, and the merged finger
 same figures to five digits with the floating pieces dropped (runs in build/ of commit 536b571).
 
 Array mismatch at the slow and fast corners
-   signoff runs the 30 fixed-seed mismatch samples of cp_dnl at tt only, so ``make array-mismatch``
-   runs the same arrayac bench with 30 samples at ss_hot and at ff_cold (``signoff sim`` on two
-   cores, 25 minutes of CPU, commit 10a7e00, extracted array). It is not part of CI.
+   While the cp_dnl row named no corners, signoff ran its 30 fixed-seed mismatch samples at tt
+   only, and a make target ran them at ss_hot and ff_cold outside CI (``signoff sim`` on two cores,
+   25 minutes of CPU, commit 10a7e00, first drawing extracted on capacitance). The table keeps that
+   run. The row now names all three corners, and the CI run of commit 48169a3 gave -0.037 to
+   -0.026 LSB at tt, -0.044 to -0.028 LSB at ss_hot and -0.025 to -0.019 LSB at ff_cold over the
+   30 samples at each, on the redrawn array extracted with its wire resistance.
 
    .. list-table::
       :header-rows: 1

@@ -254,8 +254,9 @@ Figures come from the runs that each row names, with the array extracted with it
      - The array's configuration extracts with wire resistance, with rows q_drain and q_output on
        arrayac. The switch straps are plates with via columns, the ground is TopMetal1 and
        TopMetal2 over the switch band, PA_D is 28 um of TopMetal2, and PA_D, RFOUT and VSS are fed
-       at the middle of the row. With wire resistance arrayac gives cp_dnl -0.028 LSB and
-       drain-span Q 120 at tt (24.5 at ss_hot, pending), and the top bench at ss_hot on
+       at the middle of the row. With wire resistance arrayac gives cp_dnl -0.044 LSB at worst
+       over 90 mismatch samples at three corners (CI run of commit 48169a3) and drain-span Q 121
+       at tt (24.5 at ss_hot, pending), and the top bench at ss_hot on
        signoff's full resistive extraction 8.05 dBm, 39.2 % and 7.06 dB (commit 719ed16, fixed
        C_sh 2.1 pF).
      - arrayac at tt, ss_hot and ff_cold with wire resistance; top bench at every corner

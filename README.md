@@ -41,58 +41,60 @@ at ss_hot_bcs), so the binding figures on the resistive array are recorded apart
 the table below).
 
 <!-- results begin -->
-Run: the CI run of commit e78473e (.ci/run in a fresh clone, 8 cores, 3458 s).
+Run: the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, 4014 s).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_top | at least 8 | dBm | 9.265 | 8.078 | 8.138 | 8.592 | 10.05 | transistors, extracted array | met |
-| eta_top | at least 35 | % | 42.52 | 39.87 | 35.81 | 44 | 42.47 | transistors, extracted array | met |
-| range | at least 7 | dB | 10.15 | 7.186 | 7.321 | 7.854 | 10.95 | transistors, extracted array | met |
-| vpeak | at most 3.6 | V | 2.269 | 2.084 | 2.224 | 2.178 | 2.415 | transistors, extracted array | met |
-| vpeak_wake | at most 3.6 | V | 2.51 | 2.26 | 2.349 | 2.408 | 2.652 | transistors, extracted array | met |
-| wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, extracted array | met |
-| detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, extracted array | met |
-| ptotal_top | at most 45 | mW | 26.25 |  |  |  |  | transistors, extracted array | met |
-| evm | at most -16 | dB | -27.45 | -29.56 | -29.17 | -30.32 | -24.62 | model fitted to the transistors, extracted array | stretch, met |
-| pd_current | at most 2 | uA | 1.042 | 0.1054 | 0.1053 | 0.1054 | 5.343 | transistors, extracted array | stretch, missed |
-| function_full | at least 31 |  | 31 |  |  |  |  | transistors, extracted array | met |
-| function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, extracted array | met |
-| det_startup | at most 200 | ns | 12.89 | 15.27 | 13.29 | 16.8 | 11.04 | transistors, extracted array | met |
-| model_agreement | at most 0.5 | dB | 0.4038 | 0.4495 | 0.248 | 0.4561 | 0.2128 | model fitted to the transistors, extracted array | met |
+| pout_top | at least 8 | dBm | 9.236 | 8.062 | 8.116 | 8.573 | 10.01 | transistors, array extracted on capacitance | met |
+| eta_top | at least 35 | % | 42.56 | 39.84 | 35.96 | 43.96 | 42.58 | transistors, array extracted on capacitance | met |
+| range | at least 7 | dB | 10.13 | 7.16 | 7.306 | 7.84 | 10.92 | transistors, array extracted on capacitance | met |
+| vpeak | at most 3.6 | V | 2.266 | 2.085 | 2.221 | 2.179 | 2.403 | transistors, array extracted on capacitance | met |
+| vpeak_wake | at most 3.6 | V | 2.51 | 2.267 | 2.351 | 2.409 | 2.667 | transistors, array extracted on capacitance | met |
+| wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, array extracted on capacitance | met |
+| detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted on capacitance | met |
+| ptotal_top | at most 45 | mW | 26.1 |  |  |  |  | transistors, array extracted on capacitance | met |
+| evm | at most -16 | dB | -27.4 | -29.4 | -29.07 | -30.18 | -24.61 | model fitted to the transistors, array extracted on capacitance | stretch, met |
+| pd_current | at most 2 | uA | 1.042 | 0.1054 | 0.1053 | 0.1054 | 5.343 | transistors, array extracted on capacitance | stretch, missed |
+| function_full | at least 31 |  | 31 |  |  |  |  | transistors, array extracted on capacitance | met |
+| function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, array extracted on capacitance | met |
+| det_startup | at most 200 | ns | 12.89 | 15.27 | 13.29 | 16.8 | 11.04 | transistors, array extracted on capacitance | met |
+| model_agreement | at most 0.5 | dB | 0.4106 | 0.464 | 0.2429 | 0.4799 | 0.2163 | model fitted to the transistors, array extracted on capacitance | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | slack_slow | at least 0 | ns | 0.34 |  |  |  |  | routed layout | met |
 | slack_fast | at least 0 | ns | 0.1106 |  |  |  |  | routed layout | met |
 | route_violations | at most 0 |  | 0 |  |  |  |  | routed layout | met |
-| det_fall_high | at least 1 | mV | 8.759 | 4.695 |  |  |  | transistors, extracted array | met |
-| det_fall_low | at least 1 | mV | 2.007 | 3.922 |  |  |  | transistors, extracted array | met |
-| det_hold | at most 0.3 | mV | 0.6618 | 0.7945 |  |  |  | transistors, extracted array | missed, pending |
-| pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, extracted array | met |
-| plate_high | at most 3.3 | V | 2.684 | 2.489 | 2.569 | 2.565 | 2.857 | transistors, extracted array | met |
-| plate_low | at least 0.2 | V | -0.622 | -0.5891 | -0.6151 | -0.6177 | -0.4682 | transistors, extracted array | missed, pending |
-| wake_plate_high | at most 3.3 | V | 2.912 | 2.642 | 2.679 | 2.767 | 3.082 | transistors, extracted array | met |
-| wake_plate_low | at least 0.2 | V | 0.5057 | 0.5787 | 0.5986 | 0.5404 | 0.5138 | transistors, extracted array | met |
-| fall_plate_low | at least 0.2 | V | -0.515 | -0.339 | -0.3244 | -0.3683 | -0.567 | transistors, extracted array | missed, pending |
-| fall_vpeak | at most 3.6 | V | 2.151 | 1.868 | 2.001 | 1.949 | 2.402 | transistors, extracted array | met |
-| zvs | at most 0.3 | V | 1.465 | 1.188 | 1.116 | 1.266 | 1.522 | transistors, extracted array | missed, pending |
-| vcas_ripple | at most 50 | mV | 29.54 | 22.56 | 29.62 | 22.94 | 38.59 | transistors, extracted array | met |
-| vdrv_ripple | at most 50 | mV | 23.07 | 16.07 | 20.02 | 16.3 | 32.26 | transistors, extracted array | met |
-| lv_drain | at most 1.3 | V | 1.355 | 1.159 | 1.217 | 1.182 | 1.564 | transistors, extracted array | missed, pending |
-| gate_pd | at most 0.1 | V | 0.001466 | 0.001662 | 0.002069 | 0.001529 | 0.001502 | transistors, extracted array | met |
-| det_step_min | at least 1 | mV | 2.102 | 4.079 | 4.01 | 5.148 | 1.96 | transistors, extracted array | met |
-| det_ripple | at most 0.3 | mV | 0.08284 | 0.07302 | 0.09571 | 0.09972 | 0.2066 | transistors, extracted array | met |
-| det_stress | at most 1.3 | V | 0.8933 | 0.8283 | 0.8397 | 0.864 | 0.9673 | transistors, extracted array | met |
-| model_steps | at least 0.05 | dB | 0.1987 | 0.1583 | 0.1841 | 0.1738 | 0.1999 | model fitted to the transistors, extracted array | met |
-| tm_det_steps | at least 31 |  | 31 |  |  |  |  | transistors, extracted array | met |
-| tm_last | at least 1 |  | 1 |  |  |  |  | transistors, extracted array | met |
+| det_fall_high | at least 1 | mV | 8.667 | 4.655 |  |  |  | transistors, array extracted on capacitance | met |
+| det_fall_low | at least 1 | mV | 1.992 | 3.908 |  |  |  | transistors, array extracted on capacitance | met |
+| det_hold | at most 0.3 | mV | 0.6635 | 0.7921 |  |  |  | transistors, array extracted on capacitance | missed, pending |
+| pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted on capacitance | met |
+| plate_high | at most 3.3 | V | 2.676 | 2.486 | 2.561 | 2.561 | 2.841 | transistors, array extracted on capacitance | met |
+| plate_low | at least 0.2 | V | -0.6175 | -0.5841 | -0.6091 | -0.6119 | -0.4612 | transistors, array extracted on capacitance | missed, pending |
+| wake_plate_high | at most 3.3 | V | 2.905 | 2.64 | 2.675 | 2.763 | 3.085 | transistors, array extracted on capacitance | met |
+| wake_plate_low | at least 0.2 | V | 0.5033 | 0.5733 | 0.5929 | 0.5386 | 0.5119 | transistors, array extracted on capacitance | met |
+| fall_plate_low | at least 0.2 | V | -0.5015 | -0.328 | -0.3127 | -0.3622 | -0.5482 | transistors, array extracted on capacitance | missed, pending |
+| fall_vpeak | at most 3.6 | V | 2.145 | 1.869 | 1.997 | 1.949 | 2.391 | transistors, array extracted on capacitance | met |
+| zvs | at most 0.3 | V | 1.475 | 1.195 | 1.131 | 1.273 | 1.536 | transistors, array extracted on capacitance | missed, pending |
+| vcas_ripple | at most 50 | mV | 29.83 | 22.8 | 29.93 | 23.19 | 38.93 | transistors, array extracted on capacitance | met |
+| vdrv_ripple | at most 50 | mV | 23.25 | 16.24 | 20.22 | 16.48 | 32.46 | transistors, array extracted on capacitance | met |
+| lv_drain | at most 1.3 | V | 1.353 | 1.158 | 1.214 | 1.182 | 1.558 | transistors, array extracted on capacitance | missed, pending |
+| gate_pd | at most 0.1 | V | 0.001446 | 0.001645 | 0.002039 | 0.001512 | 0.001485 | transistors, array extracted on capacitance | met |
+| det_step_min | at least 1 | mV | 2.086 | 4.062 | 3.959 | 5.111 | 1.948 | transistors, array extracted on capacitance | met |
+| det_ripple | at most 0.3 | mV | 0.08282 | 0.07265 | 0.09606 | 0.09959 | 0.2058 | transistors, array extracted on capacitance | met |
+| det_stress | at most 1.3 | V | 0.8934 | 0.8283 | 0.8398 | 0.8629 | 0.9675 | transistors, array extracted on capacitance | met |
+| model_steps | at least 0.05 | dB | 0.1989 | 0.1532 | 0.1841 | 0.1698 | 0.1992 | model fitted to the transistors, array extracted on capacitance | met |
+| tm_det_steps | at least 31 |  | 31 |  |  |  |  | transistors, array extracted on capacitance | met |
+| tm_last | at least 1 |  | 1 |  |  |  |  | transistors, array extracted on capacitance | met |
 
-hulvar_array.toml: signoff 1.6c, verdict PASS.
+hulvar_array.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| cp_dnl | at least -0.5 | LSB | -0.01261 to -0.004036 (30 runs) |  |  | extracted layout | met |
+| cp_dnl | at least -0.5 | LSB | -0.03721 to -0.02629 (30 runs) | -0.04357 to -0.02778 (30 runs) | -0.02498 to -0.01913 (30 runs) | layout extracted with wire resistance, reduced | met |
+| q_drain | at least 30 |  | 120.9 | 24.47 | 134.6 | layout extracted with wire resistance, reduced | missed, pending |
+| q_output | at least 1.2 |  | 1.18 | 0.622 | 1.876 | layout extracted with wire resistance, reduced | missed, pending |
 <!-- results end -->
 
 The top bench on the array with its wire resistance, `signoff sim` of a scratch copy of
@@ -189,20 +191,23 @@ SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, a run ends SIG
 | `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
 
-The CI run of commit e78473e (fresh clone, 8 cores) took 3458 s, about
-58 minutes: 2621 s for the benches of signoff/hulvar.toml, 503 s for its four faults and
-190 s for the array's configuration, with the build and the tests before them. That is under the
-60 minutes allowed but not near the 30 minutes aimed at. The bench runs hold about 18,000 CPU seconds (from their files' times),
-most of them the 32-code sweep (ten runs, since vpeak repeats it at 0.84 V) and the wake-up deck.
-The model bench runs its ten core runs five at a time, which cut it from 285 s to 166 s at tt
-(`signoff sim` of the model bench before and after commit 3e2a9f2, extracted array, same figures).
+The CI run of commit 48169a3 (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores)
+took 4014 s, about 67 minutes, with 24,670 s (411 minutes) of user CPU time: 2490 s for the benches
+of signoff/hulvar.toml, 565 s for its four faults, 540 s for the array's 90 arrayac runs (30
+mismatch samples at each of three corners) and 82 s for its layout fault, with the build, the
+extractions and the tests before them. That is inside CI's two hours on 8 cores, but neither near
+the 30 minutes aimed at nor within the 12,000 s of user CPU time that a 2-core machine would need to
+finish in two hours. The sweep (ten runs, since vpeak repeats it at 0.84 V), the wake-up deck, the
+two down-sweeps and the test-mode run hold most of the core benches' time. The model bench runs its
+ten core runs five at a time, which cut it from 285 s to 166 s at tt (`signoff sim` of the model
+bench before and after commit 3e2a9f2, extracted array, same figures).
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. bench/post.py turns each run's traces into figures.
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
 The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
-drawn by doc/plots.py (which needs matplotlib, not installed by CI) from the CI run of commit e78473e (.ci/run in a fresh clone, 8 cores). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
+drawn by doc/plots.py (which needs matplotlib, not installed by CI) from the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, array extracted on capacitance). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
 
 ## Open items
 
