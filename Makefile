@@ -56,10 +56,8 @@ merged: extract
 	$(PYTHON) layout/merge.py build/extracted/hulvar_array.spice build/extracted/hulvar_array_merged.spice
 	$(PYTHON) layout/merge.py build/extracted/rc/hulvar_array.spice build/extracted/hulvar_array_rc.spice
 	$(PYTHON) layout/merge.py --repeat build/extracted/rc/hulvar_array.spice build/extracted/hulvar_array_fingers.spice
-	for netlist in $(REDUCED); do \
-		$(PYTHON) layout/merge_check.py build/extracted/rc/hulvar_array.spice $$netlist \
-			build/merge_check/$$(basename $$netlist .spice) || { rm -f $(REDUCED); exit 1; }; \
-	done
+	$(PYTHON) layout/merge_check.py build/extracted/rc/hulvar_array.spice $(REDUCED) build/merge_check \
+		|| (rm -f $(REDUCED); exit 1)
 
 # the top bench at every corner with the array's reduced resistive netlist, outside CI: the core
 # benches take about twice as long on it, which CI's time does not allow

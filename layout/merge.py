@@ -22,7 +22,6 @@ from pathlib import Path
 import numpy as np
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_lv_nmos", "sg13_lv_pmos"}
-SUMMED = ("w", "as", "ad", "ps", "pd")
 JUNCTIONS = ("as", "ad", "ps", "pd")
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 VALUE = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$")

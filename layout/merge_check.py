@@ -1,6 +1,7 @@
 """Compares the reduced array netlist with Magic's extraction at RFOUT and PA_D at 900 MHz.
 
-Both netlists run layout/merge_check.sp at tt with the kit's models, two ngspice runs side by side.
+The extraction and each reduced netlist run layout/merge_check.sp at tt with the kit's models, side by
+side, the extraction once for all of them.
 The check fails when the admittance at a port and code moves by more than ADMITTANCE of its
 magnitude, or its conductance, which sets the cells' Q, by more than CONDUCTANCE.
 """
@@ -92,34 +93,46 @@ def simulate(netlist, folder):
                             env={**os.environ, "PDK": "ihp-sg13g2"})
 
 
+def report(name, result):
+    """Prints one reduced netlist's errors; returns whether it holds the limits."""
+    for (code, port), point in result["points"].items():
+        print(f"{name}: code {code:2d} {port:5s}  admittance {100 * point['admittance']:.3f} %  "
+              f"conductance {100 * point['conductance']:+.3f} %")
+    admittance, (code, port) = result["admittance"]
+    print(f"{name}: worst admittance error {100 * admittance:.3f} % at code {code} {port} "
+          f"(limit {100 * ADMITTANCE:g} %)")
+    conductance, (code, port) = result["conductance"]
+    print(f"{name}: worst conductance error {100 * conductance:+.3f} % at code {code} {port} "
+          f"(limit {100 * CONDUCTANCE:g} %)")
+    if admittance > ADMITTANCE or abs(conductance) > CONDUCTANCE:
+        print(f"merge_check: {name} is off by more than the limits", file=sys.stderr)
+        return False
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("full", help="Magic's extraction with wire resistance")
-    parser.add_argument("reduced", help="what layout/merge.py wrote from it")
-    parser.add_argument("folder", help="folder for the two runs")
+    parser.add_argument("reduced", nargs="+", help="what layout/merge.py wrote from it")
+    parser.add_argument("folder", help="folder for the runs")
     args = parser.parse_args(argv)
+    names = [Path(netlist).stem for netlist in args.reduced]
     try:
+        if "full" in names or len(set(names)) != len(names):
+            raise CheckError(f"reduced netlists need distinct names other than full: {names}")
         folder = Path(args.folder)
-        runs = {name: simulate(netlist, folder / name) for name, netlist in (("full", args.full),
-                                                                              ("reduced", args.reduced))}
+        netlists = [("full", args.full), *zip(names, args.reduced)]
+        runs = {name: simulate(netlist, folder / name) for name, netlist in netlists}
         for name, run in runs.items():
             if run.wait() != 0:
                 raise CheckError(f"ngspice failed on the {name} netlist, see {folder / name / 'run.log'}")
-        result = figures(*(read_admittances(folder / name / "run.log") for name in runs))
+        full = read_admittances(folder / "full" / "run.log")
+        results = {name: figures(full, read_admittances(folder / name / "run.log")) for name in names}
     except (OSError, CheckError) as error:
         print(f"merge_check: {error}", file=sys.stderr)
         return 1
-    for (code, port), point in result["points"].items():
-        print(f"code {code:2d} {port:5s}  admittance {100 * point['admittance']:.3f} %  "
-              f"conductance {100 * point['conductance']:+.3f} %")
-    admittance, (code, port) = result["admittance"]
-    print(f"worst admittance error {100 * admittance:.3f} % at code {code} {port} (limit {100 * ADMITTANCE:g} %)")
-    conductance, (code, port) = result["conductance"]
-    print(f"worst conductance error {100 * conductance:+.3f} % at code {code} {port} (limit {100 * CONDUCTANCE:g} %)")
-    if admittance > ADMITTANCE or abs(conductance) > CONDUCTANCE:
-        print("merge_check: the reduced netlist is off by more than the limits", file=sys.stderr)
-        return 1
-    return 0
+    held = [report(name, result) for name, result in results.items()]
+    return 0 if all(held) else 1
 
 
 if __name__ == "__main__":

@@ -82,7 +82,7 @@ def array(path, capacitance):
 def test_tiny_array_in_ngspice(tmp_path, capsys):
     full = array(tmp_path / "full.spice", "1p")
     assert merge_check.main([str(full), str(array(tmp_path / "same.spice", "1p")), str(tmp_path / "same")]) == 0
-    assert "worst admittance error 0.000 %" in capsys.readouterr().out
+    assert "same: worst admittance error 0.000 %" in capsys.readouterr().out
     # twice the capacitance behind 20 ohm at RFOUT
     assert merge_check.main([str(full), str(array(tmp_path / "double.spice", "2p")), str(tmp_path / "double")]) == 1
 
@@ -90,3 +90,13 @@ def test_tiny_array_in_ngspice(tmp_path, capsys):
 def test_missing_netlist_fails(tmp_path):
     full = array(tmp_path / "full.spice", "1p")
     assert merge_check.main([str(full), str(tmp_path / "absent.spice"), str(tmp_path / "runs")]) == 1
+
+
+def test_every_reduced_netlist_is_judged_against_one_run_of_the_extraction(tmp_path, capsys):
+    full = array(tmp_path / "full.spice", "1p")
+    same, double = array(tmp_path / "same.spice", "1p"), array(tmp_path / "double.spice", "2p")
+    for order in ([same, double], [double, same]):
+        assert merge_check.main([str(full), *map(str, order), str(tmp_path / "both")]) == 1
+        out = capsys.readouterr().out
+        assert "same: worst admittance error 0.000 %" in out and "double: worst admittance error" in out
+    assert merge_check.main([str(full), str(same), str(same), str(tmp_path / "twice")]) == 1
