@@ -1598,6 +1598,13 @@ Ground pieces left unjoined
    signoff simulates kept the pieces apart, joined only through the substrate, and the drain
    cells' Q fell to 1.3. The ground is one piece with one port at the middle of the row.
 
+Broken drain switches at 20 um fingers
+   Drain switches 1.5 times wider in fingers of up to 20 um kept the row's length, but Magic's
+   generator drew two of the 31 devices (about 19.7 and 17.2 um per finger) with a second, smaller
+   device inside them, which failed DRC and LVS. Fingers of up to 15 um drew cleanly but made the row
+   11 % longer. The array keeps 10 um fingers at 300 um per 0.15 pF (see Current paths of the drawn
+   array).
+
 Operating points of the resistive array
    With wire resistance, the operating points of arrayac fell back to gmin stepping at most codes,
    and on one drawing gmin and source stepping both failed at code 0 ("singular matrix" on an

@@ -158,10 +158,11 @@ proc plate_stack {x0 y0 x1 y1 top} {
 
 # A multi-finger switch whose drain and source straps are m2 plates over the two halves of the
 # fingers, each stripe joined to its own plate by a column of vias, because the straps carry the
-# cell's RF current. The plates stand gap um off the centre line. The drain plate lies below the centre (side -1) or above it (side 1). With
-# inner set, the drains are the stripes between fingers and the sources take both outer stripes.
-# Thin leads still join the drain plate to the trunk at xd (none for an empty xd) and the source
-# plate and the guard ring to xs. Returns the drain and source plates as {x0 y0 x1 y1} and the gate's height.
+# cell's RF current. The plates stand gap um off the centre line, the drain plate below it (side
+# -1) or above it (side 1). With inner set, the drains are the stripes between fingers and the
+# sources take both outer stripes. Thin leads still join the drain plate to the trunk at xd (none
+# for an empty xd) and the source plate and the guard ring to xs. Returns the drain and source
+# plates as {x0 y0 x1 y1} and the gate's height.
 proc switch_plates {instance fingers xg xd xs {side -1} {inner 0} {gap 0.35}} {
     lassign [where $instance/D0 1] x0 ymid
     lassign [where $instance/S1 1] x1 -
@@ -322,8 +323,7 @@ for {set position 0} {$position < $cells} {incr position} {
     set plate_strap_y [snap [expr {($py0 + $py1) / 2.0}]]
     set stack [list [expr {$stack_x - $stack_half}] $py0 [expr {$stack_x + $stack_half}] $py1]
     rect m2 [lindex $plate_box 2] $py0 [lindex $stack 2] $py1
-    plate_stack {*}$stack m4
-    rect via4 [expr {[lindex $stack 0] + 0.1}] [expr {$py0 + 0.1}] [expr {[lindex $stack 2] - 0.1}] [expr {$py1 - 0.1}]
+    plate_stack {*}$stack m5
     rect m5 [lindex $stack 0] $py0 [lindex $stack 2] [expr {$mim_y + 1.0}]
     plate_stack {*}$source_plate m5
     lappend ground_plates $source_plate
