@@ -1600,7 +1600,7 @@ Ground pieces left unjoined
 
 Broken drain switches at 20 um fingers
    Drain switches 1.5 times wider in fingers of up to 20 um kept the row's length, but Magic's
-   generator drew two of the 31 devices (about 19.7 and 17.2 um per finger) with a second, smaller
+   generator drew two of the 31 devices with a second, smaller
    device inside them, which failed DRC and LVS. Fingers of up to 15 um drew cleanly but made the row
    11 % longer. The array keeps 10 um fingers at 300 um per 0.15 pF (see Current paths of the drawn
    array).
