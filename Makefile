@@ -1,9 +1,10 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+, := ,
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout extract merged top-rc layout-plot test logic flow signoff clean
+.PHONY: all rtl array layout extract merged top-rc layout-plot python test sim plots logic flow signoff clean
 
 all: rtl array
 
@@ -78,9 +79,36 @@ top-rc: rtl array merged
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/hulvar_array.gds doc/hulvar_array.png
 
+# PYTHON PACKAGES
+# each target installs what it imports, or stops with one line naming what is missing
+define need_python
+	@$(PYTHON) -c "import $(1)" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir $(2) \
+		>/dev/null 2>&1 || { echo "missing Python packages for $(PYTHON): $(2) (pip install failed)"; exit 1; }
+endef
+
+python:
+	$(call need_python,numpy,numpy)
+
 # TESTS
 test: rtl
+	$(call need_python,numpy$(,)pytest,numpy pytest)
 	$(PYTHON) -m pytest -q tests
+
+# ONE BENCH AT ONE CORNER
+BENCH ?= top
+CORNER ?= tt
+
+sim: python rtl array merged
+	$(SIGNOFF) sim signoff/hulvar.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+
+# DATASHEET CURVES
+# from the sign-off run in RUN, named by LABEL in the plots
+RUN ?= build/signoff/hulvar
+LABEL ?= sign-off run in $(RUN)
+
+plots:
+	$(call need_python,numpy$(,)matplotlib,numpy matplotlib)
+	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)"
 
 logic:
 	bash tests/logic/run_logic.sh build/logic
@@ -90,7 +118,7 @@ flow:
 	bash flow/run_flow.sh build/flow
 
 # SIGN-OFF
-signoff: rtl array merged
+signoff: python rtl array merged
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -2,7 +2,7 @@
 .include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
-.param trf=2n tfall=40n
+.param trf=2n tfall=30n
 .option method=gear reltol=1e-3
 
 * CARRIER
@@ -82,38 +82,50 @@ Xcore rfin en det_en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13
 
 .control
 set num_threads=1
-save v(pa_d) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_pd)
-alterparam tfall=40.00n
+save v(pa_d) v(xcore.xsw.mid) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_pd)
+alterparam tfall=30.00n
 reset
-tran 10p 100n 0 10p
-echo "fall_case 0 tfall_ns 40.00"
-meas tran fall_vpeak_0 max v(pa_d) from=40.00n to=100n
+tran 10p 70n 0 10p
+echo "fall_case 0 tfall_ns 30.00"
+meas tran fall_vpeak_0 max v(pa_d) from=30.00n to=70n
+meas tran lv_drain_max_0 max v(xcore.xsw.mid) from=12n to=70n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran pd_min_0_$cell min v(xcore.xarr.x{$cell}_pd) from=40.00n to=100n
+  meas tran pd_min_0_$cell min v(xcore.xarr.x{$cell}_pd) from=30.00n to=70n
+  meas tran pd_up_0_$cell when v(xcore.xarr.x{$cell}_pd)=0.2 cross=LAST
+  meas tran pd_floor_0_$cell min v(xcore.xarr.x{$cell}_pd) from=40.00n to=70n
 end
-alterparam tfall=40.28n
+alterparam tfall=30.28n
 reset
-tran 10p 100n 0 10p
-echo "fall_case 1 tfall_ns 40.28"
-meas tran fall_vpeak_1 max v(pa_d) from=40.28n to=100n
+tran 10p 70n 0 10p
+echo "fall_case 1 tfall_ns 30.28"
+meas tran fall_vpeak_1 max v(pa_d) from=30.28n to=70n
+meas tran lv_drain_max_1 max v(xcore.xsw.mid) from=12n to=70n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran pd_min_1_$cell min v(xcore.xarr.x{$cell}_pd) from=40.28n to=100n
+  meas tran pd_min_1_$cell min v(xcore.xarr.x{$cell}_pd) from=30.28n to=70n
+  meas tran pd_up_1_$cell when v(xcore.xarr.x{$cell}_pd)=0.2 cross=LAST
+  meas tran pd_floor_1_$cell min v(xcore.xarr.x{$cell}_pd) from=40.28n to=70n
 end
-alterparam tfall=40.56n
+alterparam tfall=30.56n
 reset
-tran 10p 100n 0 10p
-echo "fall_case 2 tfall_ns 40.56"
-meas tran fall_vpeak_2 max v(pa_d) from=40.56n to=100n
+tran 10p 70n 0 10p
+echo "fall_case 2 tfall_ns 30.56"
+meas tran fall_vpeak_2 max v(pa_d) from=30.56n to=70n
+meas tran lv_drain_max_2 max v(xcore.xsw.mid) from=12n to=70n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran pd_min_2_$cell min v(xcore.xarr.x{$cell}_pd) from=40.56n to=100n
+  meas tran pd_min_2_$cell min v(xcore.xarr.x{$cell}_pd) from=30.56n to=70n
+  meas tran pd_up_2_$cell when v(xcore.xarr.x{$cell}_pd)=0.2 cross=LAST
+  meas tran pd_floor_2_$cell min v(xcore.xarr.x{$cell}_pd) from=40.56n to=70n
 end
-alterparam tfall=40.83n
+alterparam tfall=30.83n
 reset
-tran 10p 100n 0 10p
-echo "fall_case 3 tfall_ns 40.83"
-meas tran fall_vpeak_3 max v(pa_d) from=40.83n to=100n
+tran 10p 70n 0 10p
+echo "fall_case 3 tfall_ns 30.83"
+meas tran fall_vpeak_3 max v(pa_d) from=30.83n to=70n
+meas tran lv_drain_max_3 max v(xcore.xsw.mid) from=12n to=70n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran pd_min_3_$cell min v(xcore.xarr.x{$cell}_pd) from=40.83n to=100n
+  meas tran pd_min_3_$cell min v(xcore.xarr.x{$cell}_pd) from=30.83n to=70n
+  meas tran pd_up_3_$cell when v(xcore.xarr.x{$cell}_pd)=0.2 cross=LAST
+  meas tran pd_floor_3_$cell min v(xcore.xarr.x{$cell}_pd) from=40.83n to=70n
 end
 .endc
 .end

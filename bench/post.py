@@ -30,7 +30,8 @@ SWEEPDOWN_HIGH = tuple((140e-9 + (31 - code) * 30e-9, code) for code in range(31
 SWEEPDOWN_LOW = tuple([(200e-9 + (16 - code) * 30e-9, code) for code in range(16, -1, -1)]
                       + [(830e-9, 0), (860e-9, 1)])
 WAKE_PEAK_SPAN = 20e-9
-WAKE_STOP = 70e-9
+WAKE_STOP = 40e-9
+FALL_STOP = 70e-9
 PD_RUN = (10e-9, 38e-9)  # EN high and the carrier running, ahead of EN falling at 40 ns
 PD_WINDOWS = ((1.4e-6, 1.5e-6), (1.95e-6, 2.05e-6))  # RFIN held high, then low, with EN low
 SYSTEM_POWER_CYCLES = 9
@@ -109,6 +110,31 @@ def plate_extremes(found, prefix="", cells=None):
             else:
                 result[(plate, kind)] = min(values) if kind == "min" else max(values)
     return result
+
+
+def required(found, name):
+    if name not in found:
+        raise WaveformError(f"measure missing: {name}")
+    return found[name]
+
+
+def plate_recovery(found, names, edges, stop):
+    """Longest time from a plate's edge to its last 0.2 V crossing, in ns, and the lowest settled point.
+
+    names gives each plate's crossing and settled-minimum measures. A plate whose last crossing comes
+    before its edge, or that never crosses, stays below 0.2 V to the end of the run, so it counts as
+    recovering at the stop.
+    """
+    recovery, settled = [], []
+    for (crossing, floor), edge in zip(names, edges):
+        if floor not in found:
+            raise WaveformError(f"settled plate measure missing: {floor}")
+        settled.append(found[floor])
+        last = found.get(crossing, -math.inf)
+        recovery.append((last if last >= edge else stop) - edge)
+    if not recovery:
+        raise WaveformError("no plate to judge")
+    return 1e9 * max(recovery), min(settled)
 
 
 def smallest_step(levels):
@@ -268,6 +294,12 @@ def sweep(folder):
     emit("plate_out_low_settled_v", min(found[name] for name in settled))
     emit("plate_low_v", min(plates[("po", "min")], plates[("pd", "min")]))
     emit("plate_high_v", max(plates[("po", "max")], plates[("pd", "max")]))
+    # line k rises at the start of code k + 1, where output plate k opens
+    recovery, settled = plate_recovery(found, [(f"po_up_{cell}", f"po_floor_{cell}") for cell in range(CELLS)],
+                                       ends[:CELLS], ends[-1])
+    emit("plate_recovery_ns", recovery)
+    emit("plate_low_settled_v", settled)
+    emit("lv_drain_max_v", required(found, "lv_drain_max"))
 
 
 def sweepdown(folder, name, windows, held):
@@ -306,8 +338,9 @@ def wake(folder):
         raise WaveformError(f"{log}: no wake case at code 31")
     found = measures(log)
 
-    wake_times, peaks, lows, highs = [], [], [], []
+    wake_times, peaks, lows, highs, middles = [], [], [], [], []
     for number, code, enable in cases:
+        middles.append(required(found, f"lv_drain_max_{number}"))
         trace = measure.read_wrdata(folder / f"wake{number}.dat", ["v(rfout)", "v(pa_d)"])
         time = trace["time"]
         peaks.append(measure.window_peak(time, trace["v(pa_d)"], enable, enable + WAKE_PEAK_SPAN))
@@ -324,6 +357,7 @@ def wake(folder):
     emit("vpeak_v", max(peaks))
     emit("wake_plate_low_v", min(lows))
     emit("wake_plate_high_v", max(highs))
+    emit("lv_drain_max_v", max(middles))
 
 
 FALL_CASE = re.compile(r"^\s*fall_case\s+(\d+)\s+tfall_ns\s+([-+0-9.eE]+)")
@@ -332,18 +366,26 @@ FALL_CASE = re.compile(r"^\s*fall_case\s+(\d+)\s+tfall_ns\s+([-+0-9.eE]+)")
 def fall(folder):
     """Drain plates and drain peak after the step from code 31 to code 0, worst over the step phases."""
     log = folder / "run.log"
-    cases = [int(m.group(1)) for m in log_cases(log, FALL_CASE, "fall")]
+    cases = [(int(m.group(1)), float(m.group(2)) * 1e-9) for m in log_cases(log, FALL_CASE, "fall")]
     found = measures(log)
-    lows, peaks = [], []
-    for number in cases:
+    lows, peaks, recoveries, settled, middles = [], [], [], [], []
+    for number, tfall in cases:
+        middles.append(required(found, f"lv_drain_max_{number}"))
         names = [f"pd_min_{number}_{cell}" for cell in range(CELLS)] + [f"fall_vpeak_{number}"]
         missing = [name for name in names if name not in found]
         if missing:
             raise WaveformError(f"fall measure missing: {missing[0]}")
         lows.append(min(found[name] for name in names[:-1]))
         peaks.append(found[names[-1]])
+        recovery, floor = plate_recovery(found, [(f"pd_up_{number}_{cell}", f"pd_floor_{number}_{cell}")
+                                                 for cell in range(CELLS)], [tfall] * CELLS, FALL_STOP)
+        recoveries.append(recovery)
+        settled.append(floor)
     emit("fall_plate_low_v", min(lows))
     emit("fall_vpeak_v", max(peaks))
+    emit("fall_plate_recovery_ns", max(recoveries))
+    emit("fall_plate_low_settled_v", min(settled))
+    emit("lv_drain_max_v", max(middles))
 
 
 def pd(folder):

@@ -89,7 +89,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b) vpa#branch v(vpa_b) v(xcore.xdet.ven) v(xcore.xdet.fd) v(xcore.xdet.gate) v(xcore.xdet.hold) v(xcore.xdet.nb) v(xcore.xdet.filt) v(xcore.xdet.pb) v(xcore.xarr.x0_po) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_po) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_po) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_po) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_po) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_po) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_po) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_po) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_po) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_po) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_po) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_po) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_po) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_po) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_po) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_po) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_po) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_po) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_po) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_po) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_po) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_po) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_po) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_po) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_po) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_po) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_po) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_po) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_po) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_po) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_po) v(xcore.xarr.x30_pd)
+save v(rfout) v(pa_d) v(xcore.xsw.mid) v(det) v(code) v(xcore.gate) v(vdrv_b) vpa#branch v(vpa_b) v(xcore.xdet.ven) v(xcore.xdet.fd) v(xcore.xdet.gate) v(xcore.xdet.hold) v(xcore.xdet.nb) v(xcore.xdet.filt) v(xcore.xdet.pb) v(xcore.xarr.x0_po) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_po) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_po) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_po) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_po) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_po) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_po) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_po) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_po) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_po) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_po) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_po) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_po) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_po) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_po) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_po) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_po) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_po) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_po) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_po) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_po) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_po) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_po) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_po) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_po) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_po) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_po) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_po) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_po) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_po) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_po) v(xcore.xarr.x30_pd)
 tran 10p 1070n 0 10p
 wrdata sweep.dat v(rfout) v(pa_d) v(det) v(code) v(xcore.gate) v(vdrv_b) vpa#branch v(vpa_b) v(xcore.xdet.ven) v(xcore.xdet.fd) v(xcore.xdet.gate) v(xcore.xdet.hold) v(xcore.xdet.nb) v(xcore.xdet.filt) v(xcore.xdet.pb)
 * each plate is judged while its switch is open: output plates after their line rises, drain plates before
@@ -248,5 +248,70 @@ meas tran po_max_30 max v(xcore.xarr.x30_po) from=1040n to=1070n
 meas tran po_settled_min_30 min v(xcore.xarr.x30_po) from=1060n to=1070n
 meas tran pd_min_30 min v(xcore.xarr.x30_pd) from=12n to=1040n
 meas tran pd_max_30 max v(xcore.xarr.x30_pd) from=12n to=1040n
+meas tran lv_drain_max max v(xcore.xsw.mid) from=12n to=1070n
+* each output plate's recovery after its line rises: the last 0.2 V crossing of the run, and its
+* lowest point from 10 ns after the edge
+meas tran po_up_0 when v(xcore.xarr.x0_po)=0.2 cross=LAST
+meas tran po_floor_0 min v(xcore.xarr.x0_po) from=150n to=1070n
+meas tran po_up_1 when v(xcore.xarr.x1_po)=0.2 cross=LAST
+meas tran po_floor_1 min v(xcore.xarr.x1_po) from=180n to=1070n
+meas tran po_up_2 when v(xcore.xarr.x2_po)=0.2 cross=LAST
+meas tran po_floor_2 min v(xcore.xarr.x2_po) from=210n to=1070n
+meas tran po_up_3 when v(xcore.xarr.x3_po)=0.2 cross=LAST
+meas tran po_floor_3 min v(xcore.xarr.x3_po) from=240n to=1070n
+meas tran po_up_4 when v(xcore.xarr.x4_po)=0.2 cross=LAST
+meas tran po_floor_4 min v(xcore.xarr.x4_po) from=270n to=1070n
+meas tran po_up_5 when v(xcore.xarr.x5_po)=0.2 cross=LAST
+meas tran po_floor_5 min v(xcore.xarr.x5_po) from=300n to=1070n
+meas tran po_up_6 when v(xcore.xarr.x6_po)=0.2 cross=LAST
+meas tran po_floor_6 min v(xcore.xarr.x6_po) from=330n to=1070n
+meas tran po_up_7 when v(xcore.xarr.x7_po)=0.2 cross=LAST
+meas tran po_floor_7 min v(xcore.xarr.x7_po) from=360n to=1070n
+meas tran po_up_8 when v(xcore.xarr.x8_po)=0.2 cross=LAST
+meas tran po_floor_8 min v(xcore.xarr.x8_po) from=390n to=1070n
+meas tran po_up_9 when v(xcore.xarr.x9_po)=0.2 cross=LAST
+meas tran po_floor_9 min v(xcore.xarr.x9_po) from=420n to=1070n
+meas tran po_up_10 when v(xcore.xarr.x10_po)=0.2 cross=LAST
+meas tran po_floor_10 min v(xcore.xarr.x10_po) from=450n to=1070n
+meas tran po_up_11 when v(xcore.xarr.x11_po)=0.2 cross=LAST
+meas tran po_floor_11 min v(xcore.xarr.x11_po) from=480n to=1070n
+meas tran po_up_12 when v(xcore.xarr.x12_po)=0.2 cross=LAST
+meas tran po_floor_12 min v(xcore.xarr.x12_po) from=510n to=1070n
+meas tran po_up_13 when v(xcore.xarr.x13_po)=0.2 cross=LAST
+meas tran po_floor_13 min v(xcore.xarr.x13_po) from=540n to=1070n
+meas tran po_up_14 when v(xcore.xarr.x14_po)=0.2 cross=LAST
+meas tran po_floor_14 min v(xcore.xarr.x14_po) from=570n to=1070n
+meas tran po_up_15 when v(xcore.xarr.x15_po)=0.2 cross=LAST
+meas tran po_floor_15 min v(xcore.xarr.x15_po) from=600n to=1070n
+meas tran po_up_16 when v(xcore.xarr.x16_po)=0.2 cross=LAST
+meas tran po_floor_16 min v(xcore.xarr.x16_po) from=630n to=1070n
+meas tran po_up_17 when v(xcore.xarr.x17_po)=0.2 cross=LAST
+meas tran po_floor_17 min v(xcore.xarr.x17_po) from=660n to=1070n
+meas tran po_up_18 when v(xcore.xarr.x18_po)=0.2 cross=LAST
+meas tran po_floor_18 min v(xcore.xarr.x18_po) from=690n to=1070n
+meas tran po_up_19 when v(xcore.xarr.x19_po)=0.2 cross=LAST
+meas tran po_floor_19 min v(xcore.xarr.x19_po) from=720n to=1070n
+meas tran po_up_20 when v(xcore.xarr.x20_po)=0.2 cross=LAST
+meas tran po_floor_20 min v(xcore.xarr.x20_po) from=750n to=1070n
+meas tran po_up_21 when v(xcore.xarr.x21_po)=0.2 cross=LAST
+meas tran po_floor_21 min v(xcore.xarr.x21_po) from=780n to=1070n
+meas tran po_up_22 when v(xcore.xarr.x22_po)=0.2 cross=LAST
+meas tran po_floor_22 min v(xcore.xarr.x22_po) from=810n to=1070n
+meas tran po_up_23 when v(xcore.xarr.x23_po)=0.2 cross=LAST
+meas tran po_floor_23 min v(xcore.xarr.x23_po) from=840n to=1070n
+meas tran po_up_24 when v(xcore.xarr.x24_po)=0.2 cross=LAST
+meas tran po_floor_24 min v(xcore.xarr.x24_po) from=870n to=1070n
+meas tran po_up_25 when v(xcore.xarr.x25_po)=0.2 cross=LAST
+meas tran po_floor_25 min v(xcore.xarr.x25_po) from=900n to=1070n
+meas tran po_up_26 when v(xcore.xarr.x26_po)=0.2 cross=LAST
+meas tran po_floor_26 min v(xcore.xarr.x26_po) from=930n to=1070n
+meas tran po_up_27 when v(xcore.xarr.x27_po)=0.2 cross=LAST
+meas tran po_floor_27 min v(xcore.xarr.x27_po) from=960n to=1070n
+meas tran po_up_28 when v(xcore.xarr.x28_po)=0.2 cross=LAST
+meas tran po_floor_28 min v(xcore.xarr.x28_po) from=990n to=1070n
+meas tran po_up_29 when v(xcore.xarr.x29_po)=0.2 cross=LAST
+meas tran po_floor_29 min v(xcore.xarr.x29_po) from=1020n to=1070n
+meas tran po_up_30 when v(xcore.xarr.x30_po)=0.2 cross=LAST
+meas tran po_floor_30 min v(xcore.xarr.x30_po) from=1050n to=1070n
 .endc
 .end

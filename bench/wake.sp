@@ -85,102 +85,110 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(rfout) v(pa_d) v(xcore.xarr.x0_po) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_po) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_po) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_po) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_po) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_po) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_po) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_po) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_po) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_po) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_po) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_po) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_po) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_po) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_po) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_po) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_po) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_po) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_po) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_po) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_po) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_po) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_po) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_po) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_po) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_po) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_po) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_po) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_po) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_po) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_po) v(xcore.xarr.x30_pd)
+save v(rfout) v(pa_d) v(xcore.xsw.mid) v(xcore.xarr.x0_po) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_po) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_po) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_po) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_po) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_po) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_po) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_po) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_po) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_po) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_po) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_po) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_po) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_po) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_po) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_po) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_po) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_po) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_po) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_po) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_po) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_po) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_po) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_po) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_po) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_po) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_po) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_po) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_po) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_po) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_po) v(xcore.xarr.x30_pd)
 alterparam code=31
 alterparam ten=10.00n
 reset
-tran 5p 70n 0 10p
+tran 5p 40n 0 10p
 wrdata wake0.dat v(rfout) v(pa_d)
 echo "wake_case 0 code 31 en_ns 10.00"
+meas tran lv_drain_max_0 max v(xcore.xsw.mid) from=0 to=40n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran po_min_0_$cell min v(xcore.xarr.x{$cell}_po) from=10.00n to=70n
-  meas tran po_max_0_$cell max v(xcore.xarr.x{$cell}_po) from=10.00n to=70n
-  meas tran pd_min_0_$cell min v(xcore.xarr.x{$cell}_pd) from=10.00n to=70n
-  meas tran pd_max_0_$cell max v(xcore.xarr.x{$cell}_pd) from=10.00n to=70n
+  meas tran po_min_0_$cell min v(xcore.xarr.x{$cell}_po) from=10.00n to=40n
+  meas tran po_max_0_$cell max v(xcore.xarr.x{$cell}_po) from=10.00n to=40n
+  meas tran pd_min_0_$cell min v(xcore.xarr.x{$cell}_pd) from=10.00n to=40n
+  meas tran pd_max_0_$cell max v(xcore.xarr.x{$cell}_pd) from=10.00n to=40n
 end
 alterparam code=31
 alterparam ten=10.28n
 reset
-tran 5p 70n 0 10p
+tran 5p 40n 0 10p
 wrdata wake1.dat v(rfout) v(pa_d)
 echo "wake_case 1 code 31 en_ns 10.28"
+meas tran lv_drain_max_1 max v(xcore.xsw.mid) from=0 to=40n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran po_min_1_$cell min v(xcore.xarr.x{$cell}_po) from=10.28n to=70n
-  meas tran po_max_1_$cell max v(xcore.xarr.x{$cell}_po) from=10.28n to=70n
-  meas tran pd_min_1_$cell min v(xcore.xarr.x{$cell}_pd) from=10.28n to=70n
-  meas tran pd_max_1_$cell max v(xcore.xarr.x{$cell}_pd) from=10.28n to=70n
+  meas tran po_min_1_$cell min v(xcore.xarr.x{$cell}_po) from=10.28n to=40n
+  meas tran po_max_1_$cell max v(xcore.xarr.x{$cell}_po) from=10.28n to=40n
+  meas tran pd_min_1_$cell min v(xcore.xarr.x{$cell}_pd) from=10.28n to=40n
+  meas tran pd_max_1_$cell max v(xcore.xarr.x{$cell}_pd) from=10.28n to=40n
 end
 alterparam code=31
 alterparam ten=10.56n
 reset
-tran 5p 70n 0 10p
+tran 5p 40n 0 10p
 wrdata wake2.dat v(rfout) v(pa_d)
 echo "wake_case 2 code 31 en_ns 10.56"
+meas tran lv_drain_max_2 max v(xcore.xsw.mid) from=0 to=40n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran po_min_2_$cell min v(xcore.xarr.x{$cell}_po) from=10.56n to=70n
-  meas tran po_max_2_$cell max v(xcore.xarr.x{$cell}_po) from=10.56n to=70n
-  meas tran pd_min_2_$cell min v(xcore.xarr.x{$cell}_pd) from=10.56n to=70n
-  meas tran pd_max_2_$cell max v(xcore.xarr.x{$cell}_pd) from=10.56n to=70n
+  meas tran po_min_2_$cell min v(xcore.xarr.x{$cell}_po) from=10.56n to=40n
+  meas tran po_max_2_$cell max v(xcore.xarr.x{$cell}_po) from=10.56n to=40n
+  meas tran pd_min_2_$cell min v(xcore.xarr.x{$cell}_pd) from=10.56n to=40n
+  meas tran pd_max_2_$cell max v(xcore.xarr.x{$cell}_pd) from=10.56n to=40n
 end
 alterparam code=31
 alterparam ten=10.83n
 reset
-tran 5p 70n 0 10p
+tran 5p 40n 0 10p
 wrdata wake3.dat v(rfout) v(pa_d)
 echo "wake_case 3 code 31 en_ns 10.83"
+meas tran lv_drain_max_3 max v(xcore.xsw.mid) from=0 to=40n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran po_min_3_$cell min v(xcore.xarr.x{$cell}_po) from=10.83n to=70n
-  meas tran po_max_3_$cell max v(xcore.xarr.x{$cell}_po) from=10.83n to=70n
-  meas tran pd_min_3_$cell min v(xcore.xarr.x{$cell}_pd) from=10.83n to=70n
-  meas tran pd_max_3_$cell max v(xcore.xarr.x{$cell}_pd) from=10.83n to=70n
+  meas tran po_min_3_$cell min v(xcore.xarr.x{$cell}_po) from=10.83n to=40n
+  meas tran po_max_3_$cell max v(xcore.xarr.x{$cell}_po) from=10.83n to=40n
+  meas tran pd_min_3_$cell min v(xcore.xarr.x{$cell}_pd) from=10.83n to=40n
+  meas tran pd_max_3_$cell max v(xcore.xarr.x{$cell}_pd) from=10.83n to=40n
 end
 alterparam code=0
 alterparam ten=10.00n
 reset
-tran 5p 70n 0 10p
+tran 5p 40n 0 10p
 wrdata wake4.dat v(rfout) v(pa_d)
 echo "wake_case 4 code 0 en_ns 10.00"
+meas tran lv_drain_max_4 max v(xcore.xsw.mid) from=0 to=40n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran po_min_4_$cell min v(xcore.xarr.x{$cell}_po) from=10.00n to=70n
-  meas tran po_max_4_$cell max v(xcore.xarr.x{$cell}_po) from=10.00n to=70n
-  meas tran pd_min_4_$cell min v(xcore.xarr.x{$cell}_pd) from=10.00n to=70n
-  meas tran pd_max_4_$cell max v(xcore.xarr.x{$cell}_pd) from=10.00n to=70n
+  meas tran po_min_4_$cell min v(xcore.xarr.x{$cell}_po) from=10.00n to=40n
+  meas tran po_max_4_$cell max v(xcore.xarr.x{$cell}_po) from=10.00n to=40n
+  meas tran pd_min_4_$cell min v(xcore.xarr.x{$cell}_pd) from=10.00n to=40n
+  meas tran pd_max_4_$cell max v(xcore.xarr.x{$cell}_pd) from=10.00n to=40n
 end
 alterparam code=0
 alterparam ten=10.56n
 reset
-tran 5p 70n 0 10p
+tran 5p 40n 0 10p
 wrdata wake5.dat v(rfout) v(pa_d)
 echo "wake_case 5 code 0 en_ns 10.56"
+meas tran lv_drain_max_5 max v(xcore.xsw.mid) from=0 to=40n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran po_min_5_$cell min v(xcore.xarr.x{$cell}_po) from=10.56n to=70n
-  meas tran po_max_5_$cell max v(xcore.xarr.x{$cell}_po) from=10.56n to=70n
-  meas tran pd_min_5_$cell min v(xcore.xarr.x{$cell}_pd) from=10.56n to=70n
-  meas tran pd_max_5_$cell max v(xcore.xarr.x{$cell}_pd) from=10.56n to=70n
+  meas tran po_min_5_$cell min v(xcore.xarr.x{$cell}_po) from=10.56n to=40n
+  meas tran po_max_5_$cell max v(xcore.xarr.x{$cell}_po) from=10.56n to=40n
+  meas tran pd_min_5_$cell min v(xcore.xarr.x{$cell}_pd) from=10.56n to=40n
+  meas tran pd_max_5_$cell max v(xcore.xarr.x{$cell}_pd) from=10.56n to=40n
 end
 alterparam code=16
 alterparam ten=10.00n
 reset
-tran 5p 70n 0 10p
+tran 5p 40n 0 10p
 wrdata wake6.dat v(rfout) v(pa_d)
 echo "wake_case 6 code 16 en_ns 10.00"
+meas tran lv_drain_max_6 max v(xcore.xsw.mid) from=0 to=40n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran po_min_6_$cell min v(xcore.xarr.x{$cell}_po) from=10.00n to=70n
-  meas tran po_max_6_$cell max v(xcore.xarr.x{$cell}_po) from=10.00n to=70n
-  meas tran pd_min_6_$cell min v(xcore.xarr.x{$cell}_pd) from=10.00n to=70n
-  meas tran pd_max_6_$cell max v(xcore.xarr.x{$cell}_pd) from=10.00n to=70n
+  meas tran po_min_6_$cell min v(xcore.xarr.x{$cell}_po) from=10.00n to=40n
+  meas tran po_max_6_$cell max v(xcore.xarr.x{$cell}_po) from=10.00n to=40n
+  meas tran pd_min_6_$cell min v(xcore.xarr.x{$cell}_pd) from=10.00n to=40n
+  meas tran pd_max_6_$cell max v(xcore.xarr.x{$cell}_pd) from=10.00n to=40n
 end
 alterparam code=16
 alterparam ten=10.56n
 reset
-tran 5p 70n 0 10p
+tran 5p 40n 0 10p
 wrdata wake7.dat v(rfout) v(pa_d)
 echo "wake_case 7 code 16 en_ns 10.56"
+meas tran lv_drain_max_7 max v(xcore.xsw.mid) from=0 to=40n
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  meas tran po_min_7_$cell min v(xcore.xarr.x{$cell}_po) from=10.56n to=70n
-  meas tran po_max_7_$cell max v(xcore.xarr.x{$cell}_po) from=10.56n to=70n
-  meas tran pd_min_7_$cell min v(xcore.xarr.x{$cell}_pd) from=10.56n to=70n
-  meas tran pd_max_7_$cell max v(xcore.xarr.x{$cell}_pd) from=10.56n to=70n
+  meas tran po_min_7_$cell min v(xcore.xarr.x{$cell}_po) from=10.56n to=40n
+  meas tran po_max_7_$cell max v(xcore.xarr.x{$cell}_po) from=10.56n to=40n
+  meas tran pd_min_7_$cell min v(xcore.xarr.x{$cell}_pd) from=10.56n to=40n
+  meas tran pd_max_7_$cell max v(xcore.xarr.x{$cell}_pd) from=10.56n to=40n
 end
 .endc
 .end

@@ -89,9 +89,17 @@ def test_top_short_run_fails(folder):
 
 # SWEEP
 
-def plate_log(low_cell, high_cell, missing=None, prefix=""):
-    lines = []
+def plate_log(low_cell, high_cell, missing=None, prefix="", recovery=None):
+    """recovery maps a cell to (ns from its edge to its last 0.2 V crossing, settled low); others
+    cross 2 ns after the edge and settle at 0.6 V."""
+    lines = [] if prefix else ["lv_drain_max        =  1.420000e+00 at=  5.0e-07"]
     for cell in range(post.CELLS):
+        if not prefix:
+            edge = post.SWEEP_FIRST + cell * post.SWEEP_DWELL
+            delay, floor = (recovery or {}).get(cell, (2.0, 0.6))
+            if delay is not None:
+                lines.append(f"po_up_{cell} = {edge + delay * 1e-9:.9e}")
+            lines.append(f"po_floor_{cell} = {floor:.6e} at= 1.0e-06")
         for plate in ("po", "pd"):
             low = 0.3 if cell != low_cell else 0.1
             high = 2.0 if cell != high_cell else 3.4
@@ -145,6 +153,7 @@ def test_sweep_known_answer(folder, capsys):
     # gate rises where sin crosses zero upwards, drain there is 0.55 + 0.02 code
     assert result["zvs_von_max_v"] == pytest.approx(0.55 + 0.62, abs=0.02)  # within one 10 ps sample
     assert result["zvs_von_worst_code"] == 31
+    assert result["lv_drain_max_v"] == pytest.approx(1.42)
 
 
 def test_sweep_stress_takes_the_worst_device(folder, capsys):
@@ -170,6 +179,46 @@ def test_sweep_plate_extremes_in_either_order(folder, capsys):
     post.sweep(folder)
     result = figures(capsys)
     assert (result["plate_low_v"], result["plate_high_v"]) == (pytest.approx(0.1), pytest.approx(3.4))
+
+
+def test_sweep_plate_recovery_takes_the_slowest_plate(folder, capsys):
+    write(folder / "sweep.dat", sweep_trace())
+    (folder / "run.log").write_text(plate_log(0, 30, recovery={3: (7.5, 0.35), 20: (4.0, 0.25)}))
+    post.sweep(folder)
+    result = figures(capsys)
+    assert result["plate_recovery_ns"] == pytest.approx(7.5, abs=1e-6)
+    assert result["plate_low_settled_v"] == pytest.approx(0.25)
+
+
+def test_sweep_plate_recovery_in_either_order(folder, capsys):
+    write(folder / "sweep.dat", sweep_trace())
+    (folder / "run.log").write_text(plate_log(0, 30, recovery={3: (4.0, 0.25), 20: (7.5, 0.35)}))
+    post.sweep(folder)
+    result = figures(capsys)
+    assert result["plate_recovery_ns"] == pytest.approx(7.5, abs=1e-6)
+    assert result["plate_low_settled_v"] == pytest.approx(0.25)
+
+
+def test_sweep_plate_that_never_recovers_counts_to_the_end(folder, capsys):
+    # a last crossing ahead of the edge, or none, leaves the plate below 0.2 V to the end of the run
+    end = post.SWEEP_FIRST + post.CELLS * post.SWEEP_DWELL
+    write(folder / "sweep.dat", sweep_trace())
+    (folder / "run.log").write_text(plate_log(0, 30, recovery={5: (-20.0, 0.1)}))
+    post.sweep(folder)
+    edge5 = post.SWEEP_FIRST + 5 * post.SWEEP_DWELL
+    assert figures(capsys)["plate_recovery_ns"] == pytest.approx(1e9 * (end - edge5), abs=1e-6)
+    (folder / "run.log").write_text(plate_log(0, 30, recovery={9: (None, 0.1)}))
+    post.sweep(folder)
+    edge9 = post.SWEEP_FIRST + 9 * post.SWEEP_DWELL
+    assert figures(capsys)["plate_recovery_ns"] == pytest.approx(1e9 * (end - edge9), abs=1e-6)
+
+
+def test_sweep_missing_settled_plate_measure_fails(folder):
+    write(folder / "sweep.dat", sweep_trace())
+    log = "\n".join(line for line in plate_log(0, 30).splitlines() if not line.startswith("po_floor_4 "))
+    (folder / "run.log").write_text(log + "\n")
+    with pytest.raises(WaveformError, match="po_floor_4"):
+        post.sweep(folder)
 
 
 def test_sweep_missing_plate_measure_fails(folder):
@@ -285,7 +334,7 @@ def test_sweepdown_missing_trace_fails(folder):
 # WAKE
 
 def test_wake_known_answer(folder, capsys):
-    time = grid(70e-9)
+    time = grid(post.WAKE_STOP)
     enables = [10e-9, 10.5e-9]
     codes = [31, 0]
     log = ""
@@ -295,28 +344,29 @@ def test_wake_known_answer(folder, capsys):
         drain = np.where((time > enable) & (time < enable + 3e-9), 3.0 + number * 0.2, 2.0)
         write(folder / f"wake{number}.dat", {"time": time, "v(rfout)": amplitude * np.cos(OMEGA * time),
                                              "v(pa_d)": drain})
-        log += f"wake_case {number} code {codes[number]} en_ns {enable * 1e9:.2f}\n" + plate_log(
-            5, 6, prefix=f"{number}_")
+        log += (f"wake_case {number} code {codes[number]} en_ns {enable * 1e9:.2f}\n"
+                f"lv_drain_max_{number} = {1.5 - 0.2 * number}\n" + plate_log(5, 6, prefix=f"{number}_"))
     (folder / "run.log").write_text(log)
     post.wake(folder)
     result = figures(capsys)
     # 1 dB in power is 0.891 of the last cycle's amplitude; a cycle is 1.1 ns
     tau = 20 / 2.3  # only the code 31 case counts
-    last = 1 - math.exp(-(70 - 10 - 0.6) / tau)
+    last = 1 - math.exp(-(1e9 * post.WAKE_STOP - 10 - 0.6) / tau)
     assert result["wake_ns"] == pytest.approx(-tau * math.log(1 - 10 ** (-1 / 20) * last), abs=1.2)
     assert result["vpeak_v"] == pytest.approx(3.2)
     assert result["wake_plate_low_v"] == pytest.approx(0.1)
+    assert result["lv_drain_max_v"] == pytest.approx(1.5)
 
 
 def test_wake_judges_open_switches_only(folder, capsys):
-    time = grid(70e-9)
+    time = grid(post.WAKE_STOP)
     write(folder / "wake0.dat", {"time": time, "v(rfout)": 0.8 * np.cos(OMEGA * time), "v(pa_d)": 2.0 + 0 * time})
     lines = []
     for cell in range(post.CELLS):
         # drain plates of a code 31 case are grounded by their closed switches and are not judged
         lines += [f"po_min_0_{cell} = 0.5", f"po_max_0_{cell} = 2.0", f"pd_min_0_{cell} = -0.1",
                   f"pd_max_0_{cell} = 0.1"]
-    (folder / "run.log").write_text("wake_case 0 code 31 en_ns 10.00\n" + "\n".join(lines) + "\n")
+    (folder / "run.log").write_text("wake_case 0 code 31 en_ns 10.00\nlv_drain_max_0 = 1.2\n" + "\n".join(lines) + "\n")
     post.wake(folder)
     result = figures(capsys)
     assert result["wake_plate_low_v"] == pytest.approx(0.5)
@@ -331,21 +381,63 @@ def test_wake_without_cases_fails(folder):
 
 # FALL
 
-def test_fall_takes_the_worst_phase(folder, capsys):
+def fall_log(lows, recoveries, floors, drop=None):
     lines = []
-    for number, low in enumerate((0.4, -0.3, 0.1)):
-        lines.append(f"fall_case {number} tfall_ns {40 + 0.28 * number:.2f}")
+    for number, (low, delay, floor) in enumerate(zip(lows, recoveries, floors)):
+        tfall = 30 + 0.28 * number
+        lines.append(f"fall_case {number} tfall_ns {tfall:.2f}")
         lines.append(f"fall_vpeak_{number} = {2.0 + 0.1 * number}")
-        lines += [f"pd_min_{number}_{cell} = {low if cell == 7 else 0.9}" for cell in range(post.CELLS)]
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+        if f"lv_drain_max_{number}" != drop:
+            lines.append(f"lv_drain_max_{number} = {1.35 + 0.05 * (number == 1)}")
+        for cell in range(post.CELLS):
+            lines.append(f"pd_min_{number}_{cell} = {low if cell == 7 else 0.9}")
+            if delay is not None and f"pd_up_{number}_{cell}" != drop:
+                crossing = (tfall + (delay if cell == 11 else 1.0)) * 1e-9
+                lines.append(f"pd_up_{number}_{cell} = {crossing:.9e}")
+            if f"pd_floor_{number}_{cell}" != drop:
+                lines.append(f"pd_floor_{number}_{cell} = {floor if cell == 11 else 0.8}")
+    return "\n".join(lines) + "\n"
+
+
+def test_fall_takes_the_worst_phase(folder, capsys):
+    (folder / "run.log").write_text(fall_log((0.4, -0.3, 0.1), (3.0, 8.5, 5.0), (0.5, 0.3, 0.45)))
     post.fall(folder)
     result = figures(capsys)
     assert result["fall_plate_low_v"] == pytest.approx(-0.3)
     assert result["fall_vpeak_v"] == pytest.approx(2.2)
+    assert result["fall_plate_recovery_ns"] == pytest.approx(8.5, abs=1e-6)
+    assert result["fall_plate_low_settled_v"] == pytest.approx(0.3)
+    assert result["lv_drain_max_v"] == pytest.approx(1.4)
+
+
+def test_fall_recovery_in_either_order(folder, capsys):
+    (folder / "run.log").write_text(fall_log((0.1, -0.3, 0.4), (8.5, 3.0, 5.0), (0.3, 0.5, 0.45)))
+    post.fall(folder)
+    result = figures(capsys)
+    assert result["fall_plate_recovery_ns"] == pytest.approx(8.5, abs=1e-6)
+    assert result["fall_plate_low_settled_v"] == pytest.approx(0.3)
+
+
+def test_fall_plate_that_never_crosses_counts_to_the_stop(folder, capsys):
+    (folder / "run.log").write_text(fall_log((0.1,), (None,), (0.1,)))
+    post.fall(folder)
+    assert figures(capsys)["fall_plate_recovery_ns"] == pytest.approx(1e9 * post.FALL_STOP - 30, abs=1e-6)
+
+
+def test_fall_missing_settled_measure_fails(folder):
+    (folder / "run.log").write_text(fall_log((0.1,), (2.0,), (0.5,), drop="pd_floor_0_3"))
+    with pytest.raises(WaveformError, match="pd_floor_0_3"):
+        post.fall(folder)
+
+
+def test_fall_missing_middle_node_measure_fails(folder):
+    (folder / "run.log").write_text(fall_log((0.1,), (2.0,), (0.5,), drop="lv_drain_max_0"))
+    with pytest.raises(WaveformError, match="lv_drain_max_0"):
+        post.fall(folder)
 
 
 def test_fall_missing_case_measure_fails(folder):
-    (folder / "run.log").write_text("fall_case 0 tfall_ns 40.00\nfall_vpeak_0 = 2.0\n")
+    (folder / "run.log").write_text("fall_case 0 tfall_ns 30.00\nfall_vpeak_0 = 2.0\nlv_drain_max_0 = 1.2\n")
     with pytest.raises(WaveformError, match="pd_min_0_0"):
         post.fall(folder)
 

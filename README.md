@@ -177,12 +177,24 @@ mode with TM held high enters test mode again after the synchronisers refill.
 
 The project needs ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Magic, netgen and
 KLayout (with its Python module under `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with numpy and pytest, and the sign-off command `signoff`, which the project does not contain. `signoff` is the project's sign-off: only a run whose last line is
+with pip, and the sign-off command `signoff`, which the project does not contain. `signoff` is the project's sign-off: only a run whose last line is
 SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, a run ends SIGNOFF OPEN.
+
+On a fresh machine two commands do all the set-up:
+
+    make sim      # the top bench at tt on the extracted array, through signoff sim
+    make test     # every test under tests/
+
+Each installs the Python packages that it imports (numpy, and pytest for `make test`) with pip, or
+stops with one line that names what is missing. The first `make sim` draws and extracts the array
+(about four minutes), then the top bench takes about 70 s of one core; `make sim BENCH=sweep
+CORNER=ss_hot` runs another bench or corner, with its runs in build/sim.
 
 | Command | What it does |
 |---|---|
+| `make sim` | one bench (BENCH, default top) at one corner (CORNER, default tt) through `signoff sim signoff/hulvar.toml`, after the build it needs |
 | `make test` | the test command: builds the RTL for co-simulation, then runs every test under tests/ |
+| `make plots` | redraws the datasheet's curves from a sign-off run (RUN, default build/signoff/hulvar; LABEL names it in the plots), installing matplotlib if it is missing |
 | `make array` | regenerates the array netlist and fails if the committed copy differs |
 | `make layout` | draws the array (build/layout/hulvar_array.gds) |
 | `make merged` | extracts the array on capacitance alone and with its wire resistance (`signoff extract`), writes the capacitance-only merge that the core benches simulate and the two reduced resistive netlists, and fails when a reduced netlist's admittance at 900 MHz moves by more than 1 % (conductance 2 %) |
@@ -207,7 +219,7 @@ BENCH --corner tt` runs one while designing. bench/post.py turns each run's trac
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
 The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
-drawn by doc/plots.py (which needs matplotlib, not installed by CI) from the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, array extracted on capacitance). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
+drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, array extracted on capacitance). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
 
 ## Open items
 
