@@ -224,6 +224,14 @@ def detector_levels(trace, ends):
     return levels, ripples
 
 
+def code_turn_on(trace, ends):
+    """Largest drain voltage magnitude at switch turn-on over the power window of each code."""
+    time = trace["time"]
+    threshold = 0.5 * measure.window_mean(time, trace["v(vdrv_b)"], SWEEP_START, ends[-1])
+    return [float(abs(turn_on_voltages(trace, end - EDGE_GUARD - SWEEP_POWER_CYCLES * PERIOD, end - EDGE_GUARD,
+                                       threshold)).max()) for end in ends]
+
+
 def sweep(folder):
     names = ["v(rfout)", "v(pa_d)", "v(det)", "v(code)", "v(xcore.gate)", "v(vdrv_b)", "vpa#branch", "v(vpa_b)"]
     names += sorted({node for _, *nodes in DETECTOR_DEVICES for node in nodes if node != "0"} - set(names))
@@ -235,9 +243,7 @@ def sweep(folder):
                            end - EDGE_GUARD) for end in ends]
     levels, ripples = detector_levels(trace, ends)
     stress = terminal_stress(trace, DETECTOR_DEVICES, SWEEP_START, ends[-1])
-    threshold = 0.5 * measure.window_mean(time, trace["v(vdrv_b)"], SWEEP_START, ends[-1])
-    turn_on = [abs(turn_on_voltages(trace, end - EDGE_GUARD - SWEEP_POWER_CYCLES * PERIOD, end - EDGE_GUARD,
-                                    threshold)).max() for end in ends]
+    turn_on = code_turn_on(trace, ends)
     found = measures(folder / "run.log")
     plates = plate_extremes(found)
     settled = [f"po_settled_min_{cell}" for cell in range(CELLS)]
@@ -259,6 +265,8 @@ def sweep(folder):
     emit("det_stress_v", stress)
     emit("pout_rising_steps", measure.rising_steps(dbm))
     emit("pout_step_min_db", smallest_step(dbm))
+    for code, value in enumerate(turn_on):
+        emit(f"zvs_von_code{code}_v", value)
     emit("zvs_von_max_v", max(turn_on))
     emit("zvs_von_worst_code", float(turn_on.index(max(turn_on))))
     emit("plate_out_low_v", plates[("po", "min")])

@@ -6,19 +6,18 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import measure  # noqa: E402
+import post  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_hot_bcs", "ss_cold", "ff_cold"]
 CODES = 32
 PERIOD = 1.0 / 900e6
 SWEEP_FIGURE = re.compile(r"^(pout|eta|det)_code(\d+)_(dbm|pct|v) = ([-+0-9.eE]+)$")
+TURN_ON_FIGURE = re.compile(r"^zvs_von_code(\d+)_v = ([-+0-9.eE]+)$")
+ZVS_LIMIT = 0.3
 
 
 # READING
@@ -35,6 +34,28 @@ def sweep_figures(run, corner):
         if None in values:
             raise ValueError(f"{path}: {name} is missing at code {values.index(None)}")
     return curves
+
+
+def turn_on_curve(run, corner):
+    """Drain voltage at switch turn-on per code from one sweep run's post.log.
+
+    A run whose post.log predates the per-code figures is read from its own traces instead, with
+    the same measure.
+    """
+    folder = Path(run) / "spec" / "sweep" / corner
+    values = [None] * CODES
+    for line in (folder / "post.log").read_text().splitlines():
+        match = TURN_ON_FIGURE.match(line.strip())
+        if match and int(match.group(1)) < CODES:
+            values[int(match.group(1))] = float(match.group(2))
+    if values.count(None) == CODES:
+        if not (folder / "sweep.dat").exists():
+            raise ValueError(f"{folder}: no turn-on figures in post.log and no sweep.dat to take them from")
+        trace = measure.read_wrdata(folder / "sweep.dat", ["v(pa_d)", "v(xcore.gate)", "v(vdrv_b)"])
+        return post.code_turn_on(trace, [post.SWEEP_FIRST + code * post.SWEEP_DWELL for code in range(CODES)])
+    if None in values:
+        raise ValueError(f"{folder / 'post.log'}: turn-on is missing at code {values.index(None)}")
+    return values
 
 
 def model_table(run, corner):
@@ -63,7 +84,16 @@ def read_csv(path, columns):
 
 # PLOTS
 
+def pyplot():
+    # matplotlib is imported only to draw, so the readers above run where it is not installed
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
 def finish(figure, path, title):
+    plt = pyplot()
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
@@ -71,6 +101,7 @@ def finish(figure, path, title):
 
 
 def power_curves(run, label, path):
+    plt = pyplot()
     figure, (power, efficiency) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
     for corner in CORNERS:
         curves = sweep_figures(run, corner)
@@ -87,6 +118,7 @@ def power_curves(run, label, path):
 
 
 def efficiency_and_detector(run, label, path):
+    plt = pyplot()
     figure, (efficiency, detector) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=90)
     for corner in CORNERS:
         curves = sweep_figures(run, corner)
@@ -102,6 +134,7 @@ def efficiency_and_detector(run, label, path):
 
 
 def drain_waveforms(run, label, path, corner="tt", periods=3):
+    plt = pyplot()
     figure, axes = plt.subplots(1, 1, figsize=(6, 3.4), dpi=90)
     for code, colour in ((31, "tab:blue"), (0, "tab:green")):
         trace = measure.read_wrdata(Path(run) / "spec" / "top" / corner / f"top{code}.dat",
@@ -119,7 +152,20 @@ def drain_waveforms(run, label, path, corner="tt", periods=3):
     finish(figure, path, f"top bench, extracted array, {label}")
 
 
+def turn_on_curves(run, label, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 1, figsize=(6, 3.4), dpi=90)
+    for corner in CORNERS:
+        axes.plot(range(CODES), turn_on_curve(run, corner), marker=".", label=corner)
+    axes.axhline(ZVS_LIMIT, color="grey", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="code", ylabel="drain at turn-on (V)", title="Drain voltage at switch turn-on", ylim=(0, None))
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    finish(figure, path, f"sweep bench, extracted array, {label}")
+
+
 def model_curves(run, label, path):
+    plt = pyplot()
     figure, (power, scatter) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90)
     for corner in CORNERS:
         model, transistors = model_table(run, corner)
@@ -149,6 +195,7 @@ def main(argv=None):
     power_curves(args.run, args.label, out / "curves_power.png")
     efficiency_and_detector(args.run, args.label, out / "curves_efficiency_detector.png")
     drain_waveforms(args.run, args.label, out / "curves_drain.png")
+    turn_on_curves(args.run, args.label, out / "curves_zvs.png")
     model_curves(args.run, args.label, out / "curves_model.png")
     return 0
 

@@ -147,6 +147,64 @@ def test_sweep_known_answer(folder, capsys):
     assert result["zvs_von_worst_code"] == 31
 
 
+def test_sweep_turn_on_per_code(folder, capsys):
+    write(folder / "sweep.dat", sweep_trace())
+    (folder / "run.log").write_text(plate_log(0, 30))
+    post.sweep(folder)
+    result = figures(capsys)
+    for code in range(post.CELLS + 1):
+        assert result[f"zvs_von_code{code}_v"] == pytest.approx(0.55 + 0.02 * code, abs=0.02)
+    assert result["zvs_von_max_v"] == max(result[f"zvs_von_code{code}_v"] for code in range(post.CELLS + 1))
+
+
+def test_sweep_turn_on_worst_code_falling(folder, capsys):
+    trace = sweep_trace()
+    trace["v(pa_d)"] = trace["v(pa_d)"] + 0.02 * (post.CELLS - 2 * trace["v(code)"])
+    write(folder / "sweep.dat", trace)
+    (folder / "run.log").write_text(plate_log(0, 30))
+    post.sweep(folder)
+    result = figures(capsys)
+    assert result["zvs_von_code0_v"] == pytest.approx(0.55 + 0.62, abs=0.02)
+    assert result["zvs_von_code31_v"] == pytest.approx(0.55, abs=0.02)
+    assert result["zvs_von_worst_code"] == 0
+
+
+def test_sweep_turn_on_below_ground_counts_by_magnitude(folder, capsys):
+    trace = sweep_trace()
+    trace["v(pa_d)"] = np.where(trace["v(code)"] == 5, trace["v(pa_d)"] - 1.5, trace["v(pa_d)"])
+    write(folder / "sweep.dat", trace)
+    (folder / "run.log").write_text(plate_log(0, 30))
+    post.sweep(folder)
+    result = figures(capsys)
+    assert result["zvs_von_code5_v"] == pytest.approx(1.5 - 0.55 - 0.1, abs=0.02)
+    assert result["zvs_von_code4_v"] == pytest.approx(0.55 + 0.08, abs=0.02)
+
+
+@pytest.mark.parametrize("cycle", [0, -1])
+def test_sweep_turn_on_takes_the_worst_cycle(folder, capsys, cycle):
+    trace = sweep_trace()
+    end = post.SWEEP_FIRST + 7 * post.SWEEP_DWELL - post.EDGE_GUARD
+    instants = np.arange(np.ceil((end - post.SWEEP_POWER_CYCLES * post.PERIOD) / post.PERIOD),
+                         np.floor(end / post.PERIOD) + 1) * post.PERIOD
+    bump = np.exp(-((trace["time"] - instants[cycle]) / 50e-12) ** 2)
+    trace["v(pa_d)"] = trace["v(pa_d)"] + 0.4 * bump
+    write(folder / "sweep.dat", trace)
+    (folder / "run.log").write_text(plate_log(0, 30))
+    post.sweep(folder)
+    result = figures(capsys)
+    assert result["zvs_von_code7_v"] == pytest.approx(0.55 + 0.14 + 0.4, abs=0.03)
+    assert result["zvs_von_code8_v"] == pytest.approx(0.55 + 0.16, abs=0.02)
+
+
+def test_sweep_code_without_turn_on_fails(folder):
+    trace = sweep_trace()
+    trace["v(xcore.gate)"] = np.where(trace["v(code)"] == 20, 0.0, trace["v(xcore.gate)"])
+    write(folder / "sweep.dat", trace)
+    (folder / "run.log").write_text(plate_log(0, 30))
+    with pytest.raises(WaveformError, match="no switch turn-on"):
+        post.sweep(folder)
+
+
 def test_sweep_stress_takes_the_worst_device(folder, capsys):
     # VEN at 1.45 V puts 1.25 V from source to drain on the output source, over the follower's 1.15 V
     write(folder / "sweep.dat", sweep_trace(ven=1.45))
