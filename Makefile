@@ -26,7 +26,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/hulvar_array.gds
 
-build/design/hulvar_array_sizes.tcl: design/array.py design/classe.py
+build/design/hulvar_array_sizes.tcl: design/array.py design/classe.py spice/hulvar_core.spice
 	$(MAKE) array
 
 # the folder is emptied first, because Magic would otherwise draw over the cells it saved last time
