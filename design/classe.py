@@ -454,6 +454,71 @@ def schedule(c_p_list, c_s, l_feed=2e-9, q_feed=60.0, freq=900e6, r_load=50.0, v
     return points
 
 
+def bottom_zvs_scan(c_s_values, c_p, **network):
+    """Highest ZVS C_sh of the network at one C_p for each C_s, nan where it has none."""
+    c_p = _positive("c_p", c_p)
+    found = []
+    for c_s in c_s_values:
+        roots = Network(c_s=_positive("c_s", c_s), **network).zvs_c_sh(c_p)
+        found.append((float(c_s), roots[0] if roots else math.nan))
+    return found
+
+
+TradePoint = namedtuple("TradePoint", "c_sh turn_on efficiency power_dbm peak")
+
+
+def _trade_point(network, c_sh, c_p):
+    figures = network.solve(c_sh, c_p)
+    return TradePoint(float(c_sh), figures["turn_on"] * network.vdd, figures["efficiency"],
+                      10.0 * math.log10(figures["power"] / 1e-3), figures["peak"] * network.vdd)
+
+
+def top_trade(network, c_p, turn_on_values, reach=3.0):
+    """Network figures at each drain voltage at turn-on (V) above the ZVS point, and the most efficient point.
+
+    Only the high-C_sh branch is searched, from its ZVS point up to reach times that C_sh.
+    """
+    c_p = _positive("c_p", c_p)
+    roots = network.zvs_c_sh(c_p)
+    if not roots:
+        raise ValueError(f"no ZVS C_sh in the network at C_p {c_p:.4g} F")
+    zvs = roots[0]
+    grid = np.linspace(zvs, reach * zvs, 241)
+    voltages = np.array([network.turn_on_voltage(c_sh, c_p) * network.vdd for c_sh in grid])
+
+    points = []
+    for target in turn_on_values:
+        target = _real("turn-on voltage", target)
+        if target == 0.0:
+            points.append(_trade_point(network, zvs, c_p))
+            continue
+        above = np.nonzero(voltages >= target)[0]
+        if target < 0.0 or not len(above):
+            raise ValueError(f"no point at {target:g} V on the branch above the ZVS C_sh of {zvs:.4g} F")
+        low, high = grid[above[0] - 1], grid[above[0]]
+        for _ in range(BISECTIONS):
+            middle = 0.5 * (low + high)
+            if network.turn_on_voltage(middle, c_p) * network.vdd < target:
+                low = middle
+            else:
+                high = middle
+        points.append(_trade_point(network, 0.5 * (low + high), c_p))
+
+    efficiency = [network.solve(c_sh, c_p)["efficiency"] for c_sh in grid]
+    index = int(np.argmax(efficiency))
+    if index == len(grid) - 1:
+        raise ValueError(f"efficiency still rises at {reach:g} times the ZVS C_sh")
+    low, high = grid[max(index - 1, 0)], grid[index + 1]
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(BISECTIONS):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if network.solve(first, c_p)["efficiency"] >= network.solve(second, c_p)["efficiency"]:
+            high = second
+        else:
+            low = first
+    return points, _trade_point(network, 0.5 * (low + high), c_p)
+
+
 def drain_mim_steps(c_sh_per_code):
     """Extra shunt capacitance of thermometer cell i, connected at codes above i."""
     if isinstance(c_sh_per_code, (str, bytes)):
@@ -486,9 +551,32 @@ def read_cp_file(path):
     return values
 
 
+TRADE_TURN_ON = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)  # V
+
+
+def _print_scan(values, shunts, scale, shunt_min):
+    print(f"# ZVS C_sh at code 0 against nominal C_s, MIM scale {scale:g} on C_s and C_p")
+    for c_s, c_sh in zip(values, shunts):
+        if math.isnan(c_sh):
+            print(f"C_s {c_s * 1e12:6.2f} pF  ZVS C_sh   none")
+            continue
+        margin = f"  margin {(c_sh - shunt_min) * 1e12:+.3f} pF" if shunt_min is not None else ""
+        print(f"C_s {c_s * 1e12:6.2f} pF  ZVS C_sh {c_sh * 1e12:6.3f} pF{margin}")
+    return 0
+
+
+def _print_trade(points, best, c_s):
+    print(f"# last code, C_s {c_s * 1e12:.3f} pF: C_sh above the ZVS point")
+    print(f"{'turn-on/V':>9} {'C_sh/pF':>8} {'eta/%':>6} {'P/dBm':>6} {'peak/V':>7}")
+    for point in points + [best]:
+        print(f"{round(point.turn_on, 3) + 0.0:9.3f} {point.c_sh * 1e12:8.3f} {100.0 * point.efficiency:6.1f} {point.power_dbm:6.2f} "
+              f"{point.peak:7.3f}{'  most efficient' if point is best else ''}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Class-E ZVS schedule of the hulvar output network.")
-    parser.add_argument("--cs", type=float, required=True, help="series C_s in F")
+    parser.add_argument("--cs", type=float, help="series C_s in F")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--cp", help="C_p per code in F, comma separated, code 0 first")
     source.add_argument("--cp-file", help="file with one C_p per line, code 0 first")
@@ -502,6 +590,10 @@ def main(argv=None):
                         help="factor on C_s and every C_p, for the MIM corners (0.9 and 1.1)")
     parser.add_argument("--shunt-min", type=float,
                         help="smallest C_sh in F that the switch, the open drain cells and their wiring present")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--scan-cs", help="C_s values in F, comma separated: the ZVS C_sh at code 0 for each")
+    mode.add_argument("--trade", action="store_true",
+                      help="drain voltage at turn-on against efficiency at the last code, over C_sh")
     arguments = parser.parse_args(argv)
 
     try:
@@ -512,6 +604,19 @@ def main(argv=None):
         scale = _positive("mim-scale", arguments.mim_scale)
         if arguments.shunt_min is not None:
             _positive("shunt-min", arguments.shunt_min)
+        network = dict(l_feed=arguments.l_feed, q_feed=arguments.q_feed, freq=arguments.freq, r_load=arguments.load,
+                       vdd=arguments.vdd, r_switch=arguments.r_switch)
+        if arguments.scan_cs:
+            values = [float(text) for text in arguments.scan_cs.split(",") if text.strip()]
+            if not values:
+                raise ValueError("--scan-cs needs at least one C_s")
+            found = bottom_zvs_scan([scale * value for value in values], scale * c_p_list[0], **network)
+            return _print_scan(values, [c_sh for _, c_sh in found], scale, arguments.shunt_min)
+        if arguments.cs is None:
+            raise ValueError("--cs is needed for the schedule and the trade")
+        if arguments.trade:
+            return _print_trade(*top_trade(Network(c_s=scale * arguments.cs, **network), scale * c_p_list[-1],
+                                           TRADE_TURN_ON), scale * arguments.cs)
         points = schedule([scale * c_p for c_p in c_p_list], scale * arguments.cs, arguments.l_feed,
                           arguments.q_feed, arguments.freq, arguments.load, arguments.vdd,
                           r_switch=arguments.r_switch)

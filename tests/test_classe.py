@@ -288,3 +288,87 @@ def test_command_line_shunt_margin(capsys):
 def test_command_line_bad_scale(extra, capsys):
     assert classe.main(["--cs", "7e-12", "--cp", "16e-12,1e-12"] + extra) == 1
     assert "classe:" in capsys.readouterr().err
+
+
+# C_S SCAN AND TOP-CODE TRADE
+
+def test_bottom_zvs_scan_follows_the_schedule_in_either_order():
+    expected = classe.schedule([16e-12, 1e-12], 7e-12)[0].network_c_sh
+    rising = classe.bottom_zvs_scan([7e-12, 9e-12], 16e-12)
+    falling = classe.bottom_zvs_scan([9e-12, 7e-12], 16e-12)
+    assert rising[0] == (7e-12, pytest.approx(expected, rel=1e-9))
+    assert rising[1][1] < rising[0][1] - 0.5e-12  # a larger C_s loads the drain more
+    assert falling == [rising[1], rising[0]]
+
+
+def test_bottom_zvs_scan_without_a_root_gives_nan():
+    (_, c_sh), = classe.bottom_zvs_scan([40e-12], 16e-12)
+    assert math.isnan(c_sh)
+    with pytest.raises(ValueError):
+        classe.bottom_zvs_scan([-7e-12], 16e-12)
+
+
+@pytest.fixture(scope="module")
+def trade():
+    # top code of the hulvar network at the slow corner's supply and switch
+    network = classe.Network(c_s=15.6e-12, r_switch=3.5, vdd=0.76)
+    return network, classe.top_trade(network, 0.993e-12, [0.0, 0.3, 0.6])
+
+
+def test_top_trade_points(trade):
+    network, (points, best) = trade
+    zvs, mid, high = points
+    assert zvs.c_sh == pytest.approx(network.zvs_c_sh(0.993e-12)[0])
+    assert zvs.c_sh == pytest.approx(7.30e-12, abs=0.05e-12)
+    assert zvs.efficiency == pytest.approx(0.466, abs=0.01)
+    assert mid.turn_on == pytest.approx(0.3, abs=1e-6) and high.turn_on == pytest.approx(0.6, abs=1e-6)
+    assert zvs.c_sh < mid.c_sh < high.c_sh
+    assert best.efficiency == pytest.approx(0.530, abs=0.01)
+    assert best.turn_on == pytest.approx(0.485, abs=0.03)
+    assert all(best.efficiency >= point.efficiency for point in points)
+
+
+def test_top_trade_by_time_stepping(trade):
+    _, (_, best) = trade
+    turn_on, power = _simulate_network(best.c_sh, 0.993e-12, c_s=15.6e-12, vdd=0.76, r_switch=3.5)
+    assert turn_on * 0.76 == pytest.approx(best.turn_on, abs=0.01)
+    assert 10.0 * math.log10(power / 1e-3) == pytest.approx(best.power_dbm, abs=0.02)
+
+
+@pytest.mark.parametrize("target", [-0.1, 5.0])
+def test_top_trade_out_of_range_raises(target):
+    with pytest.raises(ValueError):
+        classe.top_trade(classe.Network(c_s=15.6e-12, r_switch=3.5, vdd=0.76), 0.993e-12, [target])
+
+
+def test_top_trade_without_zvs_raises():
+    with pytest.raises(ValueError, match="no ZVS"):
+        classe.top_trade(classe.Network(c_s=7e-12, l_feed=20e-9), 1e-12, [0.0])
+
+
+def test_command_line_scan(capsys):
+    assert classe.main(["--scan-cs", "7e-12,40e-12", "--cp", "16e-12,1e-12", "--shunt-min", "4e-12"]) == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("C_s")]
+    expected = classe.schedule([16e-12, 1e-12], 7e-12)[0].network_c_sh
+    assert float(lines[0].split("ZVS C_sh")[1].split()[0]) == pytest.approx(expected * 1e12, abs=2e-3)
+    assert float(lines[0].split("margin ")[1].split()[0]) == pytest.approx(expected * 1e12 - 4.0, abs=2e-3)
+    assert lines[1].split() == ["C_s", "40.00", "pF", "ZVS", "C_sh", "none"]
+
+
+def test_command_line_trade(capsys):
+    assert classe.main(["--cs", "15.6e-12", "--cp", "27.7e-12,0.993e-12", "--vdd", "0.76", "--r-switch", "3.5",
+                        "--trade"]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines() if line and line[0] in " -0123456789"]
+    assert [float(row[0]) for row in rows[:-1]] == pytest.approx(list(classe.TRADE_TURN_ON), abs=1e-3)
+    assert rows[-1][-2:] == ["most", "efficient"]
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--scan-cs", "7e-12,seven", "--cp", "16e-12"],
+    ["--scan-cs", ",", "--cp", "16e-12"],
+    ["--trade", "--cp", "16e-12,1e-12"],
+    ["--cp", "16e-12,1e-12"],
+])
+def test_command_line_scan_and_trade_bad_input(arguments, capsys):
+    assert classe.main(arguments) == 1
+    assert "classe:" in capsys.readouterr().err
