@@ -10,13 +10,17 @@ Xdet RFOUT DET DET_ON VDRV VSS hulvar_detector
 * OUTPUT NETWORK
 * series C_s, 15.6 pF as two 72 um units, each under the kit's 5625 um2 and 8 pF. It sets the top
 * power: 13.55 pF left pout_top 0.1 dB short at ss_hot with the array as drawn, and 8 pF, which would
-* leave room for ZVS at code 0, gives 0.7 dB less
-Xcs1 PA_D RFOUT cap_cmim w=72.05u l=72.05u
-Xcs2 PA_D RFOUT cap_cmim w=72.05u l=72.05u
-* fixed part of C_sh, 2.1 pF: more C_sh lowers the switch's peak current and loss, at some cost in power;
+* leave room for ZVS at code 0, gives 0.7 dB less. The bottom plates (Metal5, the second pin) sit on
+* PA_D, where their capacitance to the substrate adds to C_sh instead of to C_p
+Xcs1 RFOUT PA_D cap_cmim w=72.05u l=72.05u
+Xcs2 RFOUT PA_D cap_cmim w=72.05u l=72.05u
+* C_s bottom plates to the substrate, 73.25 um of Metal5 each by the kit's Magic rules, until C_s is drawn
+Ccsb PA_D VSS 93f
+* fixed part of C_sh, 2.0 pF: more C_sh lowers the switch's peak current and loss, at some cost in power;
 * it sets the balance of pout_top at ss_hot against eta_top at ss_hot_bcs, where every MIM is 10% small.
-* It gave 0.3 pF to the drawn array, whose wide PA_D strap and ground add about that much at code 31
-Xcsh PA_D VSS cap_cmim w=37.4u l=37.4u
+* It gave 0.3 pF to the drawn array, whose wide PA_D strap and ground add about that much at code 31,
+* and 93 fF to the C_s bottom plates
+Xcsh PA_D VSS cap_cmim w=36.57u l=36.57u
 
 * DECOUPLING
 * 156 pF on each rail keeps the resonance with the 1 nH feed under 0.5 GHz; 72 um units stay under the
