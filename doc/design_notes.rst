@@ -1179,6 +1179,295 @@ keep the extracted 8.08 dBm and 35.8 %, but that holds only once the NOR is draw
 adds four hv devices per cell and drops one lv pull-down, so the cell's slice in layout/hulvar_array.tcl has to
 be redrawn for it.
 
+ZVS against the binding rows
+----------------------------
+
+Row zvs asks for the drain to be at most 0.3 V when the switch turns on, at every code. The sweep
+prints that voltage at each code (zvs_von_code0_v to zvs_von_code31_v), taken as the largest
+magnitude over the nine periods that it reads at the code, and the row takes the highest of them.
+The post.log of the CI run of commit 48169a3 predates the per-code figures, so doc/plots.py reads
+them from that run's own sweep traces with the same measure. The highest at each corner equals the
+run's zvs figure.
+
+.. list-table:: Drain voltage at switch turn-on (V), sweep, CI run of commit 48169a3, array extracted on capacitance
+   :header-rows: 1
+
+   * - Corner
+     - code 0
+     - code 16
+     - code 24
+     - code 30
+     - code 31
+   * - tt
+     - 1.475
+     - 1.228
+     - 0.893
+     - 0.533
+     - 0.476
+   * - ss_hot
+     - 1.195
+     - 0.865
+     - 0.674
+     - 0.605
+     - 0.605
+   * - ss_hot_bcs
+     - 1.131
+     - 0.766
+     - 0.525
+     - 0.378
+     - 0.361
+   * - ss_cold
+     - 1.273
+     - 0.916
+     - 0.704
+     - 0.632
+     - 0.635
+   * - ff_cold
+     - 1.536
+     - 1.313
+     - 0.993
+     - 0.425
+     - 0.291
+
+ZVS holds at code 31 at ff_cold and nowhere else. The turn-on voltage falls with the code at
+every corner, and at ss_hot and ss_cold it levels off at about 0.6 V over the top codes. The
+sweeps that vpeak repeats at 0.84 V give the same picture.
+
+At code 0 the 31 connected output units nearly ground RFOUT, so C_s loads the drain as shunt
+capacitance, and the network's ZVS shunt capacitance there falls as C_s grows. ZVS at code 0 needs
+that figure at or above what the switch, the open drain cells and the PA_D wiring present. We ran
+``design/classe.py --scan-cs 8e-12,...,16e-12 --cp-file cp.txt --vdd 0.76 --r-switch 3.5
+--mim-scale S``, with C_p per code from ``design/array.py --cp-out cp.txt``, the slow
+corner's drain supply and a 3.5 ohm switch. S scales C_s and every C_p (0.9 for cap bcs, 1.1 for
+cap wcs). The floor comes from ``bench/char/run.sh`` with bench/char/shunt.sp (switch off, every
+drain branch open, RFOUT held at AC ground, no fixed C_sh) on a scratch copy that includes the
+merged extraction in place of the schematic array and the core's 120 fF of PA_D wiring. On the
+schematic array with 100 fF the same deck gives 2.83, 3.00 and 2.83 pF at tt, ss_hot and
+ss_hot_bcs.
+
+.. list-table:: ZVS shunt capacitance at code 0 of the ideal network (pF), 0.76 V, 3.5 ohm switch
+   :header-rows: 1
+
+   * - C_s
+     - MIM scale 0.9 (ss_hot_bcs)
+     - MIM scale 1.0 (tt)
+     - MIM scale 1.1 (ss_hot, ss_cold)
+   * - 8 pF
+     - 4.25
+     - 3.63
+     - 3.01
+   * - 9 pF
+     - 3.71
+     - 3.04
+     - 2.36
+   * - 10 pF
+     - 3.20
+     - 2.47
+     - 1.74
+   * - 11 pF
+     - 2.72
+     - 1.93
+     - 1.15
+   * - 12 pF
+     - 2.26
+     - 1.42
+     - 0.59
+   * - 13 pF
+     - 1.82
+     - 0.94
+     - none
+   * - 14 pF
+     - 1.40
+     - 0.48
+     - none
+   * - 15.6 pF
+     - 0.77
+     - none
+     - none
+   * - 16 pF
+     - 0.62
+     - none
+     - none
+   * - floor, drawn array extracted on capacitance
+     - 3.70
+     - 3.72
+     - 3.93
+
+Against the drawn array's floor, ZVS at code 0 needs C_s of about 9 pF at ss_hot_bcs and less than
+8 pF at tt and ss_hot. Against the first cut's 2.4 pF (section Output network and ZVS at the bottom
+code) the bound was 8 to 8.5 pF. The floor is that of the array drawn for 15.6 pF. A smaller C_s
+needs larger drain steps (4.3 pF at 8 pF against 2.28 pF now), and their switches raise the floor.
+
+At the top code the ideal network trades turn-on voltage against efficiency along its high-C_sh
+branch (``design/classe.py --cs 15.6e-12 --cp-file cp.txt --vdd 0.76 --r-switch 3.5
+--trade``, C_p 0.99 pF at code 31):
+
+.. list-table:: Code 31 of the ideal network, C_s 15.6 pF, 0.76 V, 3.5 ohm switch
+   :header-rows: 1
+
+   * - Turn-on
+     - C_sh
+     - Efficiency
+     - Output power
+   * - 0 V (ZVS)
+     - 7.30 pF
+     - 46.6 %
+     - 9.21 dBm
+   * - 0.1 V
+     - 7.77 pF
+     - 48.8 %
+     - 9.13 dBm
+   * - 0.2 V
+     - 8.23 pF
+     - 50.6 %
+     - 9.07 dBm
+   * - 0.3 V
+     - 8.71 pF
+     - 51.9 %
+     - 9.01 dBm
+   * - 0.4 V
+     - 9.21 pF
+     - 52.8 %
+     - 8.95 dBm
+   * - 0.49 V (most efficient)
+     - 9.66 pF
+     - 53.0 %
+     - 8.91 dBm
+   * - 0.6 V
+     - 10.30 pF
+     - 52.5 %
+     - 8.84 dBm
+
+With the switch's loss the network is most efficient about 0.5 V off ZVS. Holding 0.3 V costs
+1.1 points against that optimum and ZVS costs 6.4 points, while eta_top at ss_hot_bcs has
+about 1 point of margin on transistors. The transistors follow the same trade (attempt 3 of the
+row).
+
+On transistors C_s was stepped in a scratch copy of the core, with the two units at 51.59, 57.68
+and 63.19 um, and the fixed C_sh (2.1 pF) and the drawn array kept. Each figure is ``signoff sim``
+of a scratch copy of signoff/hulvar.toml whose top bench includes that core (commit bd071f4, top
+bench, array extracted on capacitance). The 15.6 pF row is signoff/hulvar.toml itself at the same
+commit.
+
+.. list-table:: Top bench against C_s, commit bd071f4, array extracted on capacitance
+   :header-rows: 1
+
+   * - C_s
+     - pout_top ss_hot
+     - eta_top ss_hot
+     - range ss_hot
+     - pout_top ss_hot_bcs
+     - eta_top ss_hot_bcs
+     - range ss_hot_bcs
+   * - 8.0 pF
+     - 7.367 dBm
+     - 37.00 %
+     - 9.02 dB
+     - 7.272 dBm
+     - 32.22 %
+     - 9.33 dB
+   * - 10.0 pF
+     - 7.665 dBm
+     - 38.32 %
+     - 8.28 dB
+     - 7.636 dBm
+     - 33.93 %
+     - 8.57 dB
+   * - 12.0 pF
+     - 7.854 dBm
+     - 39.09 %
+     - 7.76 dB
+     - 7.867 dBm
+     - 34.95 %
+     - 8.01 dB
+   * - 15.6 pF
+     - 8.062 dBm
+     - 39.84 %
+     - 7.16 dB
+     - 8.116 dBm
+     - 35.96 %
+     - 7.31 dB
+
+pout_top at ss_hot has 0.06 dB over its floor at 15.6 pF and misses it by 0.15 dB already at
+12 pF, well before the ZVS point at code 0 reaches the floor. eta_top falls with C_s as well,
+because the fixed C_sh and the drain steps stay tuned for 15.6 pF, but the 8 pF design of section
+Output network and ZVS at the bottom code, retuned for it, also stopped at 7.44 dBm on the
+schematic. In this
+all-capacitive network on the 2 nH feed the zvs row therefore conflicts with pout_top at code 0 and
+with eta_top at code 31. The binding rows win. Row zvs carries out_of_reach with three attempts: C_s
+of 8 pF (section Open rows), the drain steps shaped by the network's ZVS schedule (section Design
+failures, Equal drain steps) and the fixed C_sh set for ZVS at code 31 (section Losses at the top
+code). It stays in signoff/pending with its best figure.
+
+design/array.py now reads C_s from the core's Xcs units (15.60 pF by the kit's area and perimeter
+terms). The network at 0.80 V with a 2 ohm switch, as the script solves it, loses its ZVS point at
+code 0 above about 13.7 pF, so the drain steps keep the shape of its schedule at 13.55 pF, on which
+the 2.28 pF span was set on the top bench and the array was drawn. A core whose C_s has a ZVS point
+at code 0 gets the shape of its own C_s, and ``make array`` then flags the committed netlist.
+
+C_s bottom plates on PA_D
+-------------------------
+
+The kit's cap_cmim model leaves both plates' parasitic capacitance to the extraction, and C_s is
+not drawn yet, so no run saw it. The bottom plate is the second pin. We checked it three ways: the
+kit's Magic extraction rules declare the device as ``device csubcircuit cap_cmim *mimcap m5``, with
+the MIM layer first and Metal5 second, the KLayout LVS deck connects the bottom plate (cmim_btm) to
+Metal5 and the top plate to the MIM via, and the ngspice model's comment puts the top plate on
+PLUS. Xcs1 and Xcs2 were written PA_D RFOUT, so both bottom plates sat on RFOUT, where their
+substrate capacitance adds to C_p at code 31. They are now written RFOUT PA_D.
+
+The estimate uses the nominal variant of the kit's Magic extraction rules, Metal5 over substrate at
+7.136 aF/um2 of area and 27.527 aF/um of perimeter. The kit's generator draws the bottom plate
+0.6 um beyond the MIM on every side, so each 72.05 um unit has a 73.25 um plate (5366 um2, 293 um
+of perimeter), 38.3 fF of area and 8.1 fF of fringe, 92.7 fF for the two. A 10 um Metal5 strap along
+the pair (147 um) adds 19.1 fF, which the 20 fF already held in Cwpa for the C_s straps covers. The
+core now carries the plates as Ccsb, 93 fF from PA_D to VSS, and the fixed C_sh shrinks from 37.4 to
+36.57 um (2.104 to 2.012 pF), so the shunt capacitance at PA_D stays as it was at typical MIMs.
+Ccsb is a fixed capacitor, so at the MIM corners it moves 9 fF against the MIM area that it replaces.
+It stands until C_s is drawn and extracted.
+
+.. list-table:: Top bench with C_s turned, array extracted on capacitance
+   :header-rows: 1
+
+   * - Run
+     - pout_top ss_hot
+     - eta_top ss_hot
+     - range ss_hot
+     - pout_top ss_hot_bcs
+     - eta_top ss_hot_bcs
+     - range ss_hot_bcs
+   * - before, commit bd071f4 (bottom plates not modelled)
+     - 8.062 dBm
+     - 39.84 %
+     - 7.160 dB
+     - 8.116 dBm
+     - 35.96 %
+     - 7.306 dB
+   * - commit bd071f4 with the 93 fF on RFOUT (scratch copy of the core)
+     - 8.024 dBm
+     - 39.91 %
+     - 7.136 dB
+     - 8.079 dBm
+     - 36.02 %
+     - 7.287 dB
+   * - after, commit dda7dec (bottom plates on PA_D)
+     - 8.064 dBm
+     - 39.82 %
+     - 7.159 dB
+     - 8.115 dBm
+     - 35.99 %
+     - 7.308 dB
+
+Each line is ``signoff sim signoff/hulvar.toml top --corner CORNER --out DIR``, the middle one on a
+scratch copy as above. After the turn the margins are 0.064 dB for pout_top at ss_hot (0.115 dB at
+ss_hot_bcs), 0.99 points for eta_top at ss_hot_bcs (4.82 points at ss_hot) and 0.159 dB for range
+at ss_hot (0.308 dB at ss_hot_bcs), against 0.062 dB, 0.96 points and 0.160 dB before. Left on
+RFOUT, the plates would have cost 0.04 dB and left pout_top 0.024 dB at ss_hot.
+
+The fault core_shunt_mim_on_rfout was regenerated for the new Xcsh line and still applies. On a
+scratch copy of the core patched with it, the top bench gives 29.99 % for eta_top at ss_hot_bcs,
+so the fault still fails the row, and 36.83 % at tt.
+
 Model
 -----
 
@@ -1484,12 +1773,11 @@ Open rows
 ---------
 
 zvs
-   The drain is at 1.43 V at turn-on at code 0 at tt and 1.21 V at ss_hot (sweep, ``signoff sim``,
-   commit 8edefb3; 1.36 and 1.12 V in the first cut), against 0.3 V. The wider drain switches add
-   0.6 pF at code 0, which moves it further. At code 31 it is 0.61 V at ss_hot and 0.35 V at
-   ss_hot_bcs (top bench with probes). At code 0 the 13.55 pF C_s loads the drain as shunt
-   capacitance, and the top code is tuned for efficiency, not for zero voltage. Attempts (top bench
-   with probes at ss_hot, schematic):
+   Out of reach. In the CI run of commit 48169a3 (sweep, array extracted on capacitance) the drain
+   turns on at 1.13 to 1.54 V at code 0 and at 0.29 to 0.64 V at code 31 over the five corners,
+   against 0.3 V, and ZVS holds at code 31 at ff_cold alone. Section ZVS against the binding rows
+   gives the analysis. The earlier attempts ran on the top bench with probes at ss_hot, on the
+   schematic, when C_s was 13.55 pF and the drain was at 1.43 V at code 0 at tt:
 
    #. C_s 9 pF, 24 um output units, 0.7 pF fixed C_sh, 240 um drain switches: 0.72 V at code 0, but
       7.84 dBm at code 31.
@@ -1498,7 +1786,7 @@ zvs
       and 0.33 V at code 31 with 3.5 pF, but 7.62 dBm and 30.2 % there.
 
    The best figure is 0.31 V (attempt 3, 0.01 V over), bought with 0.4 dB of output power under
-   the floor. The design keeps 1.43 V.
+   the floor.
 
 lv_drain
    MID reaches 1.57 V at ff_cold (top bench, ``signoff sim``, commit 8edefb3), 1.36 V at tt and

@@ -238,6 +238,26 @@ Figures come from the runs that each row names, with the array extracted with it
      - Status
      - Fix
      - Covered by
+   * - 22
+     - ZVS holds at no code at tt, ss_hot or ss_hot_bcs, the sweep printed only the worst turn-on
+       voltage, and design/array.py shaped the drain steps for a C_s of 13.55 pF while the core has
+       15.6 pF.
+     - out of reach, pending
+     - The sweep prints the drain voltage at turn-on at every code, and the datasheet draws it. From
+       the CI run of commit 48169a3 (array extracted on capacitance) it is 1.13 to 1.54 V at code 0
+       and holds 0.3 V only at code 31 at ff_cold (0.29 V). design/array.py reads C_s from the core
+       and keeps the 13.55 pF shape only because the network has no ZVS point at code 0 there.
+     - sweep (zvs_von_code figures, row zvs); make array
+   * - 23
+     - With a 3.5 ohm switch the ideal network is most efficient about 0.5 V off ZVS at the top
+       code, and ZVS at code 0 needs a C_s of at most about 8.5 pF, which costs pout_top at ss_hot.
+     - out of reach, pending
+     - The binding rows win. The design notes give the ideal scan of the ZVS shunt capacitance at code
+       0 against the drawn array's floor (3.70 to 3.93 pF), the ideal top-code trade (53.0 % at
+       0.49 V against 46.6 % at ZVS) and the top bench at 8, 10, 12 and 15.6 pF (7.37, 7.67, 7.85 and
+       8.06 dBm at ss_hot, array extracted on capacitance). Row zvs carries out_of_reach with three
+       attempts.
+     - design/classe.py --scan-cs and --trade; top bench at ss_hot and ss_hot_bcs
    * - 26
      - The cp_dnl row named no corners, so its 30 mismatch samples ran at tt alone, and the
        pending list blamed the tool for it.
@@ -245,6 +265,15 @@ Figures come from the runs that each row names, with the array extracted with it
      - The locked row names tt, ss_hot and ff_cold, so sign-off runs all 30 samples at each. The
        'tool:' row and its stand-in make target are gone.
      - cp_dnl in signoff/hulvar_array.toml
+   * - 27
+     - C_s put the bottom plates of its MIMs on RFOUT, where their parasitic capacitance, which the
+       kit's model leaves to extraction, adds to C_p at the top code.
+     - fixed until C_s is drawn
+     - The units are turned so that the Metal5 bottom plates sit on PA_D. Their 93 fF to the substrate,
+       estimated from the kit's Magic rules, is carried on PA_D and taken from the fixed C_sh. The top
+       bench moved by at most 0.002 dB and 0.03 points at ss_hot and ss_hot_bcs, and with the plates
+       on RFOUT it would have lost 0.04 dB (array extracted on capacitance).
+     - top bench at ss_hot and ss_hot_bcs; fault core_shunt_mim_on_rfout
    * - 29
      - The array's RF current paths are signal-width metal (a 0.3 um Metal3 trunk and a 1.2 um
        Metal4 ground bus along the 2.4 mm row, labelled once), which a capacitance-only extraction
