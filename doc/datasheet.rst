@@ -608,6 +608,8 @@ Curves
 
 .. image:: curves_drain.png
 
+.. image:: curves_zvs.png
+
 .. image:: curves_model.png
 
 .. image:: hulvar_array.png
@@ -620,6 +622,13 @@ top code holds the 8 dBm floor at every corner, with 0.06 dB to spare at ss_hot 
 extracted on capacitance (CI run of commit 48169a3, transistors, as are the figures below) and
 0.05 dB on its full resistive extraction (table in Results). The array's drain cells reach a Q of
 24.5 at ss_hot against the 30 of row q_drain, and its output cells 0.62 at ss_hot and 1.18 at tt
-against the 1.2 of row q_output (arrayac with wire resistance). Zero-voltage switching does not hold at the low codes, and the lv switch's drain, the array
+against the 1.2 of row q_output (arrayac with wire resistance). The lv switch's drain, the array
 plates just after a code step and the detector's hold after a falling step miss their project rows.
+
+Zero-voltage switching holds at code 31 at ff_cold alone, where the drain is at 0.29 V when the
+switch turns on. At every other corner and code the drain turns on above the 0.3 V of row zvs, at
+1.13 to 1.54 V at code 0 and at 0.36 V (ss_hot_bcs), 0.48 V (tt) and about 0.6 V (ss_hot, ss_cold)
+at the top codes (sweep, CI run of commit 48169a3, curve above). The row is out of reach in this
+network. The large C_s that the top power needs loads the drain at code 0 beyond what ZVS allows,
+and with the switch's loss the top code is most efficient about 0.5 V off ZVS.
 Power-down current is 5.3 uA at ff_cold and 85 C, over the 2 uA stretch goal.
