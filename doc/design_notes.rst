@@ -1235,15 +1235,15 @@ sweeps that vpeak repeats at 0.84 V give the same picture.
 
 At code 0 the 31 connected output units nearly ground RFOUT, so C_s loads the drain as shunt
 capacitance, and the network's ZVS shunt capacitance there falls as C_s grows. ZVS at code 0 needs
-that figure at or above what the switch, the open drain cells and the PA_D wiring present. We ran
-``design/classe.py --scan-cs 8e-12,...,16e-12 --cp-file cp.txt --vdd 0.76 --r-switch 3.5
---mim-scale S``, with C_p per code from ``design/array.py --cp-out cp.txt``, the slow
-corner's drain supply and a 3.5 ohm switch. S scales C_s and every C_p (0.9 for cap bcs, 1.1 for
-cap wcs). The floor comes from ``bench/char/run.sh`` with bench/char/shunt.sp (switch off, every
-drain branch open, RFOUT held at AC ground, no fixed C_sh) on a scratch copy that includes the
-merged extraction in place of the schematic array and the core's 120 fF of PA_D wiring. On the
-schematic array with 100 fF the same deck gives 2.83, 3.00 and 2.83 pF at tt, ss_hot and
-ss_hot_bcs.
+that figure at or above what the switch, the open drain cells and the PA_D wiring present. We ran,
+at commit 6c6af0f,
+``design/classe.py --scan-cs 8e-12,...,16e-12 --cp-file cp.txt --vdd 0.76 --r-switch 3.5 --mim-scale S``,
+with C_p per code from ``design/array.py --cp-out cp.txt``, the slow corner's drain supply and a 3.5
+ohm switch. S scales C_s and every C_p (0.9 for cap bcs, 1.1 for cap wcs). The floor comes from
+``bench/char/run.sh`` with bench/char/shunt.sp (switch off, every drain branch open, RFOUT held at
+AC ground, no fixed C_sh) on a scratch copy that includes the merged extraction of commit bd071f4 in
+place of the schematic array and the core's 120 fF of PA_D wiring. On the schematic array with 100
+fF the same deck gives 2.83, 3.00 and 2.83 pF at tt, ss_hot and ss_hot_bcs.
 
 .. list-table:: ZVS shunt capacitance at code 0 of the ideal network (pF), 0.76 V, 3.5 ohm switch
    :header-rows: 1
