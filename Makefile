@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout extract merged top-rc layout-plot test logic flow signoff clean
+.PHONY: all rtl array layout extract merged top-rc modulated layout-plot test logic flow signoff clean
 
 all: rtl array
 
@@ -73,6 +73,28 @@ top-rc: rtl array merged
 			> build/top_rc/$$corner.log 2>&1 & \
 	done; wait
 	grep -h '^top ' build/top_rc/*.log
+
+# the core under a code sequence that the EVM's own signal picks, against the model's table, outside
+# CI: each corner fits the table by the model bench's block runs, then simulates 1.8 us of the core
+# on one thread, about half an hour
+MODULATED_CORNERS := tt ss_hot
+MODULATED_INTERVALS := 17
+MODULATED_CELLS := "hulvar_enable", "hulvar_driver", "hulvar_switch", "hulvar_array", "hulvar_detector"
+
+modulated: array merged
+	mkdir -p build/modulated
+	cp signoff/hulvar.toml build/modulated/hulvar_modulated.toml
+	printf '%s\n' '' '[[bench]]' 'name = "modulated"' 'minutes = 90' \
+		'command = "python3 bench/modulated.py --intervals $(MODULATED_INTERVALS)"' \
+		'cell = [$(MODULATED_CELLS)]' >> build/modulated/hulvar_modulated.toml
+	status=0; pids=""; \
+	for corner in $(MODULATED_CORNERS); do \
+		$(SIGNOFF) sim build/modulated/hulvar_modulated.toml modulated --corner $$corner --out build/modulated/$$corner \
+			> build/modulated/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h '^modulated ' $(foreach corner,$(MODULATED_CORNERS),build/modulated/$(corner).log); \
+	exit $$status
 
 # doc/hulvar_array.png is committed; this redraws it
 layout-plot: layout
