@@ -76,7 +76,7 @@ top-rc: rtl array merged
 
 # the core under a code sequence that the EVM's own signal picks, against the model's table, outside
 # CI: each corner fits the table by the model bench's block runs, then simulates 1.8 us of the core
-# on one thread, about half an hour
+# on one thread, about 25 minutes
 MODULATED_CORNERS := tt ss_hot
 MODULATED_INTERVALS := 17
 MODULATED_CELLS := "hulvar_enable", "hulvar_driver", "hulvar_switch", "hulvar_array", "hulvar_detector"

@@ -1,5 +1,3 @@
-"""Modulated bench: the core on transistors under a code sequence from the EVM's own signal, against the model's table."""
-
 import argparse
 import csv
 import json

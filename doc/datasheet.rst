@@ -591,7 +591,10 @@ the code whose fitted amplitude is nearest. The phase path is ideal apart from t
 the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -27.4,
 -29.4, -29.1, -30.2 and -24.6 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
 ACPR, taken as the power in the worse 800 kHz band next to the +-400 kHz main channel over the power
-in the main channel, was -25.6, -27.2, -27.0, -27.9 and -23.1 dB.
+in the main channel, was -25.6, -27.2, -27.0, -27.9 and -23.1 dB. The core on transistors under 16
+code changes that this signal picks, each held for 104 ns (``make modulated``, commit 9ed0c1c, array
+extracted on capacitance, outside CI), differs from the fitted table by an EVM of -33.4 dB at tt and
+-36.7 dB at ss_hot after one common gain.
 
 The test-mode run at tt (system_full, logic at 80 MHz, same run) stepped through all 32 codes.
 Output power and DET rose at all 31 steps, with a smallest DET step of 2.05 mV, and LAST rose once,

@@ -1287,6 +1287,82 @@ the TH15 net in the core, so codes 16 and 17 leave the array alike. On a patched
 pout_error_db stays 0.34 dB, because the core on transistors carries the same slip (2.90 dBm at
 both codes). The unpatched run of commit 689a402 gives 0.20 dB there.
 
+Model under a code sequence
+---------------------------
+
+The model's EVM takes every code's output from the static table, so the table was checked once
+against the core on transistors running a code sequence at the model's own rate (``make
+modulated``, outside CI, commit 9ed0c1c, array extracted on capacitance). At each corner the run
+fits the table with the model bench's block runs and fit, leaving out its core runs, and then
+quantises the EVM's own pi/4-DQPSK envelope with the same code choice. Of the stretches of 17
+samples in which every sample changes the code, with steps in both directions and at least one
+step of a single code, it takes the one with the largest step, and the earliest of equal ones.
+
+The core is simulated as in the top bench, with the unmodulated 900 MHz carrier on RFIN and the TH
+lines driven as a thermometer with 0.1 ns edges. Each code is held for 104.2 ns, one sample at
+9.6 MHz. The first code is a lead-in from the operating point and is not judged, which leaves 16
+code changes. In every interval RFOUT's fundamental is taken relative to RFIN's over nine whole
+carrier periods (10 ns) that end 0.2 ns ahead of the next edge, and compared with the table at that
+code. One complex gain, fitted by least squares over the 16 intervals, is taken out first, because
+the EVM's receiver fits one as well. The EVM of the difference is the rms of the remaining complex
+error over the rms tabled output. The worst interval is the one with the largest complex error in
+volts, so the high codes weigh most, as in the EVM. The same gain is applied to nine earlier
+windows of nine periods in each interval, the first starting 4 ns after the edge.
+
+.. list-table:: Core under a code sequence against the model's table (``make modulated``, commit 9ed0c1c, transistors, array extracted on capacitance)
+   :header-rows: 1
+
+   * - Corner
+     - Codes, lead-in first
+     - EVM of the difference, end / 4 ns after the edge
+     - Common gain
+     - Worst interval (code, step): amplitude / phase
+     - Stretch EVM, table / run
+   * - tt
+     - 0 11 19 24 26 28 29 30 29 28 27 24 20 15 9 5 8
+     - -33.4 / -33.2 dB
+     - -0.11 dB, 5.8 deg
+     - 7 (30, +1): -0.06 dB / -1.65 deg
+     - -19.1 / -19.4 dB
+   * - ss_hot
+     - 0 3 8 13 18 22 24 26 27 26 25 24 20 16 10 3 0
+     - -36.7 / -35.5 dB
+     - -0.15 dB, 7.5 deg
+     - 16 (0, -3): -0.32 dB / -1.65 deg
+     - -25.2 / -25.1 dB
+
+The largest step is 11 codes at tt and 7 at ss_hot. Without the common gain the difference is
+-19.7 dB at tt and -17.6 dB at ss_hot. The two corners ran side by side on one thread each and took
+26 minutes of wall time at tt and 23 at ss_hot, of which the table's fit took 2. Other corners were
+not run.
+
+The stretch EVM judges the 16 samples one by one against the shaped envelope on the table's scale,
+each set with its own gain and without the receive filter, once with the tabled outputs and once
+with the run's. The two agree within 0.4 dB at tt and 0.1 dB at ss_hot, so the run and the model do
+not disagree by more than 2 dB. The stretch figures lie above the model's EVM (-27.4 dB at tt and
+-29.4 dB at ss_hot), because no receive filter averages the samples. Almost all of them comes from
+the table's phase against code, which moves by 26 degrees from code 0 to code 31 at tt and by 9
+degrees at ss_hot. The tabled amplitudes alone give -36.2 dB at tt and -35.1 dB at ss_hot. The EVM
+of the difference lies 6 to 7 dB under the model's EVM at both corners.
+
+The traces show where the difference comes from:
+
+* RFOUT settles within about ten carrier periods of each step. Taken over single periods, the rms
+  error against each tabled output falls from 12 % in the first period after the edge to its final
+  2.5 % by 9 ns at tt (8 % to 1.9 % at ss_hot). From 14 ns after the edge to the end of the
+  interval the EVM of the difference moves by about 0.1 dB, and the first window (4 to 14 ns) reads
+  0.2 dB worse than the end at tt and 1.1 dB worse at ss_hot. The slowest steps (24 to 20, 20 to 16
+  and 10 to 3 at ss_hot) are still about 0.06 dB off their final amplitude in the first window.
+* The plates of the cells that have just opened dip to -0.72 V (tt, step 24 to 26) and -0.54 V
+  (ss_hot, step 26 to 27), and are back at 0.25 to 0.78 V in the last 10 ns of the interval. Over
+  that recovery the output stays at its final value, so the plate's dip does not show in the RFOUT
+  fundamental at this rate.
+* A code reached from above and from below gives the same output within 0.001 dB and 0.03 degrees
+  (codes 24, 28 and 29 at tt, 3, 24 and 26 at ss_hot), while the error follows the code, from
+  -0.28 dB (tt, code 5) and -0.32 dB (ss_hot, code 0) at the low codes to +0.10 dB between codes 18
+  and 26. What remains is therefore the table's own static error against the core, of the kind
+  that the model bench's ten static codes show in output power, and not an effect of the sequence.
+
 Crossings
 ---------
 

@@ -187,6 +187,7 @@ SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, a run ends SIG
 | `make layout` | draws the array (build/layout/hulvar_array.gds) |
 | `make merged` | extracts the array on capacitance alone and with its wire resistance (`signoff extract`), writes the capacitance-only merge that the core benches simulate and the two reduced resistive netlists, and fails when a reduced netlist's admittance at 900 MHz moves by more than 1 % (conductance 2 %) |
 | `make top-rc` | runs the top bench at the five corners with the reduced resistive netlist of the array, outside CI (build/top_rc) |
+| `make modulated` | runs the core under a code sequence from the EVM's signal at tt and ss_hot and compares each code interval with the model's table, outside CI (build/modulated) |
 | `make layout-plot` | redraws doc/hulvar_array.png |
 | `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/ |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
