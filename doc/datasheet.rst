@@ -634,4 +634,19 @@ switch turns on. At every other corner and code the drain turns on above the 0.3
 at the top codes (sweep, CI run of commit 48169a3, curve above). The row is out of reach in this
 network. The large C_s that the top power needs loads the drain at code 0 beyond what ZVS allows,
 and with the switch's loss the top code is most efficient about 0.5 V off ZVS.
+The lv switch's drain (the node under the cascode) rises above the 1.3 V that the lv devices are
+held to at each turn-off at the top codes. In steady operation at code 31 it peaks at 1.35 V at tt,
+above 1.3 V for 50 ps of each 1.11 ns period, and at 1.56 V at ff_cold, above 1.3 V for 110 ps of
+each period (10 %). It stays below 1.3 V at the slow corners and at code 0 (top bench, CI run of
+commit 48169a3). A code step down from code 31 lifts it further for a few periods (1.65 V at
+ff_cold, fall bench, schematic array). The rows lv_drain, lv_drain_sweep, lv_drain_wake and
+lv_drain_fall stand unmet, because no fixed cascode bias from the macro's rails keeps both the
+slow corner's output power and the fast corner's stress.
+
+Each array plate has a precharge follower from VDRV. The drain plates recover above 0.2 V within
+10 ns of a code step down (fall bench at ff_cold, schematic array), and the output plates take up
+to 19 ns at tt after a step up (sweep, schematic array), so rows plate_recovery_ns and
+plate_low_settled stay open. The first dip below ground after each opening remains, and rows
+plate_low and fall_plate_low, whose windows open at the line's edge, are out of reach.
+
 Power-down current is 5.3 uA at ff_cold and 85 C, over the 2 uA stretch goal.

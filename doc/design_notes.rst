@@ -70,6 +70,62 @@ about 3.7 CPU seconds per simulated microsecond. In the CI run of commit c64c435
 took 478 to 613 s of wall time per corner, system_full (913 ns) 771 s, wake 297 s, fall 216 s and top
 46 s at tt, eight runs sharing eight cores.
 
+CI time
+-------
+
+A core transient costs 0.72 CPU seconds per simulated nanosecond at tt with the array extracted on
+capacitance (the top bench's 47 ns run at code 31, alone on the machine, ``rusage all``, commit
+bd071f4). Matrix loads take 89 % of it, and the load is the kit's PSP models: the core has about
+300 MOS instances, 248 of them in the array, where the cells' gate inverters and pull-downs (186)
+act only at code steps. Factoring takes 6 %. Measured on the same run:
+
+.. list-table:: CPU time of the top bench's code-31 run, tt
+   :header-rows: 1
+
+   * - Setting
+     - analysis time
+     - drain current
+   * - as in CI at commit bd071f4
+     - 33.8 s
+     - 23.188 mA
+   * - abstol=1e-10 vntol=1e-5 chgtol=1e-13
+     - 27.2 s
+     - 23.184 mA
+   * - 20 ps maximum step in place of 10 ps
+     - 30.8 s
+     - 23.083 mA
+   * - trapezoidal integration, with the tolerances above
+     - 30.7 s
+     - 23.237 mA
+   * - smooth carrier edges in place of the pulse source, with the tolerances above
+     - 34.6 s (loaded machine, 6 % fewer iterations)
+     - 23.186 mA
+
+Only the tolerances are kept. They sit far below what ``reltol=1e-3`` already allows on the nodes
+and currents that the figures read, and the top bench at tt moved by 0.001 dB of pout_top and
+0.003 points of eta_top with them (``signoff sim``, against the CI run of commit 48169a3).
+
+The benches were then shortened where a shorter run measures the same figure:
+
+* wake: 40 ns per case in place of 70 ns. Every plate and drain extreme comes within 5 ns of EN (run
+  logs of the CI run of commit 48169a3), and at ss_hot the shorter deck gives the same wake time,
+  plate extremes within 2 mV and the same drain peak within 1 mV, in 188 s against 355 s.
+* fall: the step at 30 ns in place of 40 ns and the run to 70 ns in place of 100 ns. The extremes come
+  within 3 ns of the step; at ff_cold a 55 ns run gave -0.5479 V and 2.391 V against -0.5482 V and
+  2.391 V. The 70 ns end leaves 40 ns after the step for the plate recovery rows.
+* arrayac: the reduction with each device's fingers as m copies (20 s per run at ss_hot under load)
+  in place of one instance per finger (48 s). The kit scales each instance's threshold and mobility
+  mismatch with its whole area, so the device's own mismatch is kept; the width and length draws are
+  shared by the fingers, which widens the spread. At ss_hot the 30 samples gave cp_dnl from -0.057 to
+  -0.034 LSB and q_drain and q_output as before to 0.01.
+
+The sweep keeps its 140 ns first window and its 30 ns dwell. A 60 ns first window and 25 ns dwell
+(835 ns in place of 1070 ns) gave det_ripple 0.34 mV at tt against 0.08 mV, because the detector's
+start-up and each step's settling are still moving during the 2 ns read span: at ss_cold code 0
+still ripples 0.27 mV at 120 ns, and at 27.5 ns into a code the high codes ripple 0.2 mV at tt. The
+sweep runs ten times (vpeak repeats it at 0.84 V, which signoff runs again at ff_cold even though
+ff_cold's own drain supply is 0.84 V) and takes about 7000 s of the CI's CPU time.
+
 Output network and ZVS at the bottom code
 -----------------------------------------
 
@@ -1468,6 +1524,56 @@ The fault core_shunt_mim_on_rfout was regenerated for the new Xcsh line and stil
 scratch copy of the core patched with it, the top bench gives 29.99 % for eta_top at ss_hot_bcs,
 so the fault still fails the row, and 36.83 % at tt.
 
+Plate precharge
+---------------
+
+A plate whose switch has just opened starts at 0 V, and the next low of the swing through its MIM
+takes it below ground, where the off switch conducts, until the plate bias lifts it with a time
+constant of about 68 ns. Each cell now has a follower from VDRV on each plate (Xqo on PO, gated by
+GD, and Xqd on PD, gated by GO), an hv NMOS of one 4 um finger at 0.45 um. Its gate is the other
+switch's gate, so it is off while its own switch is closed, and once the switch opens it conducts
+only while the plate sits below VDRV less its threshold. At a steady code it conducts only at the
+lows of a swing that would take the plate under that level, and the first dip after the edge still
+comes before it can act.
+
+The sizes came from the sweep at tt and the fall bench at ff_cold on the schematic array, through
+scratch copies of the decks with the schematic's node names (``signoff sim --schematic``, commit
+3a625f5 and the cell change), and the top bench at ss_hot on the same netlists:
+
+.. list-table:: Plate precharge sizes, schematic array
+   :header-rows: 1
+
+   * - Xqo, Xqd
+     - output plates (sweep, tt): recovery, settled low
+     - drain plates (fall, ff_cold): recovery, settled low
+     - pout_top, eta_top at ss_hot
+   * - none
+     - not recovered within the 30 ns dwell, -0.17 V at its end (CI run of commit 48169a3, extracted)
+     - 68 ns bias time constant, -0.55 V first dip
+     - 8.409 dBm, 37.33 %
+   * - 1 um, 1 um
+     - 38.0 ns, -0.18 V
+     - 11.7 ns, 0.12 V
+     - 8.403 dBm, 37.36 %
+   * - 4 um, 4 um
+     - 19.1 ns, 0.01 V
+     - 6.7 ns, 0.39 V
+     - 8.386 dBm, 37.41 %
+   * - 8 um, 4 um
+     - 13.6 ns, 0.10 V
+     - not run
+     - 8.360 dBm, 37.50 %
+
+The drain plates recover within 10 ns with 4 um followers, because a drain MIM is at most 0.29 pF.
+An output plate has a 1.35 pF MIM and follows an RFOUT swing of up to about 1.4 V at the high codes,
+so it must take about 1.4 pC, and the follower's level (VDRV less an hv threshold raised by body
+effect, about 0.22 V at tt) sits close to the 0.2 V that the row asks for even once it has settled.
+A wider follower recovers faster, but every fF that it adds to PO adds to C_p at the top code, and
+8 um cost 0.05 dB of pout_top at ss_hot, most of the margin there. We keep 4 um on both plates
+(0.023 dB at ss_hot). plate_recovery_ns and plate_low_settled stay pending with the three sizes
+above as their attempts; a level that holds the output plates above 0.2 V at every corner needs a
+gate drive above VDRV, which the cell does not have.
+
 Model
 -----
 
@@ -1876,8 +1982,21 @@ lv_drain
    #. hv device at 0.6 um length: 1.53 V, and 11.8 mW in the hv device.
    #. 0.6 pF more on MID: 1.53 V.
    #. lv device 2.6 mm: 1.55 V.
+   #. The hv gate on VDRV in place of VCAS, a lower cascode bias (top bench, ``signoff sim`` on a
+      scratch copy of the core, commit 3a625f5, array extracted on capacitance): 1.31 V at ff_cold,
+      but 9.81 dBm there and 2.73 dBm and 19.5 % at ss_hot, where VDRV is 1.08 V and the hv device
+      barely conducts.
 
-   The best figure is 1.49 V, 0.19 V over the limit.
+   The best figure is 1.49 V, 0.19 V over the limit, with the cascode on VCAS. The slow corner needs
+   the hv gate at least at VCAS for pout_top, and the fast corner would need it near 1.25 V for this
+   row, so no fixed cascode bias from the macro's rails meets both, and a clamp on MID would dump the
+   turn-off charge every period (estimated at 0.6 pC, about 0.7 mW at ff_cold; not simulated). The row is judged on every
+   bench that runs the carrier (lv_drain on top, lv_drain_sweep, lv_drain_wake and lv_drain_fall),
+   each with out_of_reach. In the steady state MID is above 1.3 V only at the top codes at tt and
+   ff_cold: at code 31 for 50 ps of each 1.11 ns period at tt (peak 1.35 V) and 110 ps (9.9 %) at
+   ff_cold (peak 1.56 V), and never at the slow corners (top bench traces of the CI run of commit
+   48169a3). The code steps of the fall bench lift it further for a few periods (1.65 V at ff_cold on
+   the schematic array, commit 3a625f5).
 
 plate_low
    An output plate sits at 0 V while its switch is closed. When the switch opens at a code step
