@@ -258,6 +258,37 @@ Figures come from the runs that each row names, with the array extracted with it
        8.06 dBm at ss_hot, array extracted on capacitance). Row zvs carries out_of_reach with three
        attempts.
      - design/classe.py --scan-cs and --trade; top bench at ss_hot and ss_hot_bcs
+   * - 24
+     - A plate whose switch has just opened swings to -0.62 V and is still below ground at the end of
+       the 30 ns dwell, so the off switch conducts on negative peaks, and plate_low and
+       fall_plate_low open their window while the closing switch still holds the plate at 0 V. The
+       model was compared only with static codes.
+     - drain plates fixed; output plates pending; plate_low and fall_plate_low out of reach
+     - Each plate has a 4 um precharge follower from VDRV, gated by the other switch's gate. New rows
+       plate_recovery_ns and plate_low_settled (sweep, output plates) and fall_plate_recovery_ns and
+       fall_plate_low_settled (fall, drain plates). On the schematic array the drain plates recover in
+       6.7 ns at ff_cold and the output plates in 19.1 ns at tt. The old rows carry out_of_reach with
+       four attempts. A transistor run of a code sequence from the EVM's signal at the model's 104 ns
+       interval agrees with the model's table to -33.4 dB (tt) and -36.7 dB (ss_hot) of EVM.
+     - sweep and fall at every corner; make modulated (design notes, Model under a code sequence)
+   * - 25
+     - lv_drain was taken from the top bench's steady window alone, and no other carrier bench probed
+       the middle node.
+     - judged on every carrier bench; out of reach
+     - Rows lv_drain (top), lv_drain_sweep, lv_drain_wake and lv_drain_fall read the middle node on
+       every bench that runs the carrier. One more attempt, the hv gate on VDRV, gave 1.31 V at
+       ff_cold and 2.73 dBm at ss_hot. The four rows carry out_of_reach, and the datasheet states the
+       stress and its duty.
+     - top, sweep, wake and fall at every corner
+   * - 28
+     - CI took 4066 s on 8 cores with 26,200 s of user CPU time, beyond what a 2-core machine
+       finishes in two hours.
+     - pending (ci_budget)
+     - Looser absolute tolerances (abstol, vntol and chgtol), which save a fifth of the Newton
+       work, shorter wake and fall decks that give the same figures, and arrayac on the m-copy
+       reduction. The sweep's 30 ns dwell and 140 ns first window stay, because the detector
+       rows need them. The README records the CI time and CPU time of the run that it names.
+     - CI time and CPU seconds in the README
    * - 26
      - The cp_dnl row named no corners, so its 30 mismatch samples ran at tt alone, and the
        pending list blamed the tool for it.
