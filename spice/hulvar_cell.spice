@@ -20,6 +20,13 @@ Xsd PD GD VSS VSS sg13_hv_nmos w={wd} l=0.45u ng={ngd} as={asd} ad={add} ps={psd
 * 200 kohm halves the bias current while the switch is on
 Xrd VDRV PD VSS rppd w=0.5u l={lrd} b={brd}
 
+* PLATE PRECHARGE
+* A follower from VDRV, gated by the other switch's gate, lifts a plate whose switch has just opened
+* to VDRV less a threshold within about a nanosecond, where the bias alone takes about 68 ns and the
+* swing meanwhile takes the plate below ground. It conducts only while the plate sits below that level
+Xqo VDRV GD PO VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xqd VDRV GO PD VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * GATE LOGIC
 * the inverters run from VGATE, which the enable gate pulls to 0 V in power-down, so both switches
 * open and the plate bias, which stays on VDRV, draws no current
