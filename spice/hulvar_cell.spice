@@ -21,9 +21,10 @@ Xsd PD GD VSS VSS sg13_hv_nmos w={wd} l=0.45u ng={ngd} as={asd} ad={add} ps={psd
 Xrd VDRV PD VSS rppd w=0.5u l={lrd} b={brd}
 
 * PLATE PRECHARGE
-* A follower from VDRV, gated by the other switch's gate, lifts a plate whose switch has just opened
-* to VDRV less a threshold within about a nanosecond, where the bias alone takes about 68 ns and the
-* swing meanwhile takes the plate below ground. It conducts only while the plate sits below that level
+* A follower from VDRV, gated by the other switch's gate, pulls up a plate whose switch has just
+* opened whenever the plate falls below VDRV less a threshold, so the plate recovers in a few carrier
+* periods where the bias alone takes about 68 ns. 4 um lets the largest drain cell recover within
+* 10 ns at ff_cold; 1 um took 11 ns there and 17 to 38 ns on the output plates at tt
 Xqo VDRV GD PO VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xqd VDRV GO PD VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
