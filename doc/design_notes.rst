@@ -267,6 +267,70 @@ identical, in one orientation, and reach RFOUT through equal via arrays. Line 0 
 the row and each later pair of lines straddles it, so a linear gradient cancels at every code. A
 dummy slice at each end and a row of dummy MIMs above, all on VSS, surround the output units.
 
+Every slice also contains the cell's two plate precharge followers (Xqo and Xqd, one-finger
+sg13_hv_nmos of 4 by 0.45 um), in the same place and orientation. Xqd is placed at the foot of the
+logic column, under the buses, where every trunk already reaches, so nothing else had to move.
+Xqo stands right of the output plate resistor. Its top gate contact sits on a Metal2 lead from the
+GD trunk that runs just above the output switch and below the output MIM, and its plate stripe
+joins the plate's via stack by a 9 um Metal3 run over the resistor legs. In the capacitance-only
+extraction each output plate node gains 1.8 fF of wiring (20.6 to 22.4 fF) and each drain plate
+node 6.2 fF (56.4 to 62.6 fF). The cell of commit fe6b2fb already has the followers and its
+drawing fails LVS, so the figures without them are from commit 3a625f5, which has the same
+drawing. Both columns are arrayac on the array extracted with its wire resistance, nominal run
+(``signoff sim signoff/hulvar_array.toml arrayac --corner CORNER --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3a625f5
+     - tt, 23b14d5
+     - ss_hot, 3a625f5
+     - ss_hot, 23b14d5
+   * - cp_code0_pf
+     - 25.600
+     - 25.587
+     - 13.844
+     - 13.878
+   * - cp_code31_pf
+     - 1.3761
+     - 1.4843
+     - 1.3815
+     - 1.4920
+   * - csh_code0_pf
+     - 2.5942
+     - 2.6514
+     - 2.7216
+     - 2.7840
+   * - csh_code31_pf
+     - 4.6295
+     - 4.6309
+     - 5.0264
+     - 5.0276
+   * - q_output_min
+     - 1.1799
+     - 1.1765
+     - 0.6222
+     - 0.6209
+   * - q_drain_span
+     - 120.9
+     - 95.2
+     - 24.48
+     - 22.99
+   * - cp_dnl_min_lsb
+     - -0.0283
+     - -0.0283
+     - -0.0256
+     - -0.0255
+
+C_p at code 31 grows by 108 fF at tt and 111 fF at ss_hot, which is 3.5 fF per open output
+branch, or about 3.7 fF on each plate node behind its 1.35 pF MIM. About half of that is the
+wiring above and the rest is the device itself. q_drain_span falls because the conductance at PA_D
+at code 0 falls by 6 % (0.391 to 0.369 mS at tt) while that at code 31 stays at 0.486 mS, so the
+step's conductance grows by about a quarter for nearly the same susceptance. Note that two builds
+of one drawing do not extract alike: a second build of each commit gave q_drain_span 120.3 and
+96.8 at tt (24.45 and 23.07 at ss_hot), and moved the other figures by at most 0.0005.
+
 In the first drawing the extraction added most of its capacitance on the output plates. Each
 plate node carried about 25 fF of wiring (18 fF of it to VSS from the MIM's bottom plate, its strap
 and the plate resistor), in series with its 1.35 pF MIM, so C_p at code 31 grew from 0.82 pF

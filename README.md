@@ -99,8 +99,8 @@ hulvar_array.toml: signoff 1.6c, verdict OPEN.
 
 The top bench on the array with its wire resistance, `signoff sim` of a scratch copy of
 signoff/hulvar.toml whose array cell sets `parasitics = "rc"` and no reduced netlist, so signoff
-simulates its own full resistive extraction (the drawing of commit 59b88a4 and the network of commit
-719ed16, both unchanged since):
+simulates its own full resistive extraction (the drawing of commit 59b88a4, before the plate
+precharge followers were drawn, and the network of commit 719ed16):
 
 | Corner | pout_top (dBm) | eta_top (%) | range (dB) |
 |---|---|---|---|
