@@ -20,6 +20,14 @@ Xsd PD GD VSS VSS sg13_hv_nmos w={wd} l=0.45u ng={ngd} as={asd} ad={add} ps={psd
 * 200 kohm halves the bias current while the switch is on
 Xrd VDRV PD VSS rppd w=0.5u l={lrd} b={brd}
 
+* PLATE PRECHARGE
+* A follower from VDRV, gated by the other switch's gate, pulls up a plate whose switch has just
+* opened whenever the plate falls below VDRV less a threshold, so the plate recovers in a few carrier
+* periods where the bias alone takes about 68 ns. 4 um lets the largest drain cell recover within
+* 10 ns at ff_cold; 1 um took 11 ns there and 17 to 38 ns on the output plates at tt
+Xqo VDRV GD PO VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xqd VDRV GO PD VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * GATE LOGIC
 * the inverters run from VGATE, which the enable gate pulls to 0 V in power-down, so both switches
 * open and the plate bias, which stays on VDRV, draws no current
