@@ -1628,15 +1628,24 @@ scratch copies of the decks with the schematic's node names (``signoff sim --sch
      - not run
      - 8.360 dBm, 37.50 %
 
-The drain plates recover within 10 ns with 4 um followers, because a drain MIM is at most 0.29 pF.
+With the followers drawn (fall bench at every corner, ``signoff sim`` at commit 6bef99a, array
+extracted on capacitance) the drain plates recover in 6.98 ns at ff_cold, 10.5 ns at tt and 19.8 to
+22.1 ns at the slow corners, and their settled low is 0.387 V at ff_cold, 0.173 V at tt and -0.013
+to -0.036 V at the slow corners. fall_plate_low rises from -0.55 V to -0.26 V at ff_cold and from
+-0.33 V to -0.21 V at ss_hot. At the slow corners VDRV is 1.08 V, so the follower's level sits near
+0 V, and there it only speeds up the bias.
+
+On the schematic the drain plates recover within 10 ns at ff_cold with 4 um followers, because a
+drain MIM is at most 0.29 pF.
 An output plate has a 1.35 pF MIM and follows an RFOUT swing of up to about 1.4 V at the high codes,
 so it must take about 1.4 pC, and the follower's level (VDRV less an hv threshold raised by body
 effect, about 0.22 V at tt) sits close to the 0.2 V that the row asks for even once it has settled.
 A wider follower recovers faster, but every fF that it adds to PO adds to C_p at the top code, and
 8 um cost 0.05 dB of pout_top at ss_hot, most of the margin there. We keep 4 um on both plates
 (0.023 dB at ss_hot). plate_recovery_ns and plate_low_settled stay pending with the three sizes
-above as their attempts; a level that holds the output plates above 0.2 V at every corner needs a
-gate drive above VDRV, which the cell does not have.
+above as their attempts, and fall_plate_recovery_ns and fall_plate_low_settled stay pending for the
+slow corners and tt. A level that holds the plates above 0.2 V at every corner needs a gate drive
+above VDRV, which the cell does not have.
 
 Model
 -----
