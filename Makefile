@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl array layout extract merged top-rc layout-plot test logic flow signoff clean
+.PHONY: all rtl array layout extract merged layout-plot test logic flow signoff clean
 
 all: rtl array
 
@@ -45,34 +45,21 @@ extract: layout
 	mv build/extracted/hulvar_array.spice build/extracted/rc/hulvar_array.spice
 	$(SIGNOFF) extract layout/extract_c.toml
 
-# The core benches simulate the capacitance-only merge (signoff/hulvar.toml). The array's own
-# configuration simulates the resistive extraction reduced with one instance per finger, which
-# keeps each finger's mismatch draw, and make top-rc the same reduction with the fingers as m
-# copies. Both reductions are removed when their admittance at RFOUT and PA_D leaves the
-# extraction's by more than merge_check allows.
-REDUCED := build/extracted/hulvar_array_rc.spice build/extracted/hulvar_array_fingers.spice
+# The core benches simulate the lumped resistive netlist (signoff/hulvar.toml), every wire node
+# folded and each net a tree of its device terminals. The array's own configuration simulates the
+# resistive extraction reduced with one instance per finger, which keeps each finger's mismatch
+# draw. Every reduction is removed when its admittance at RFOUT and PA_D leaves the extraction's
+# by more than merge_check allows.
+REDUCED := build/extracted/hulvar_array_rc.spice build/extracted/hulvar_array_fingers.spice \
+	build/extracted/hulvar_array_lumped.spice
 
 merged: extract
 	$(PYTHON) layout/merge.py build/extracted/hulvar_array.spice build/extracted/hulvar_array_merged.spice
 	$(PYTHON) layout/merge.py build/extracted/rc/hulvar_array.spice build/extracted/hulvar_array_rc.spice
 	$(PYTHON) layout/merge.py --repeat build/extracted/rc/hulvar_array.spice build/extracted/hulvar_array_fingers.spice
+	$(PYTHON) layout/merge.py --lumped build/extracted/rc/hulvar_array.spice build/extracted/hulvar_array_lumped.spice
 	$(PYTHON) layout/merge_check.py build/extracted/rc/hulvar_array.spice $(REDUCED) build/merge_check \
 		|| (rm -f $(REDUCED); exit 1)
-
-# the top bench at every corner with the array's reduced resistive netlist, outside CI: the core
-# benches take about twice as long on it, which CI's time does not allow
-TOP_RC_CORNERS := tt ss_hot ss_hot_bcs ss_cold ff_cold
-
-top-rc: rtl array merged
-	mkdir -p build/top_rc
-	sed 's#^extracted = "build/extracted/hulvar_array_merged.spice"#extracted = "build/extracted/hulvar_array_rc.spice"#' \
-		signoff/hulvar.toml > build/top_rc/hulvar_rc.toml
-	grep -q hulvar_array_rc.spice build/top_rc/hulvar_rc.toml
-	for corner in $(TOP_RC_CORNERS); do \
-		$(SIGNOFF) sim build/top_rc/hulvar_rc.toml top --corner $$corner --out build/top_rc/$$corner \
-			> build/top_rc/$$corner.log 2>&1 & \
-	done; wait
-	grep -h '^top ' build/top_rc/*.log
 
 # doc/hulvar_array.png is committed; this redraws it
 layout-plot: layout

@@ -11,6 +11,11 @@ becomes one node, and the terminals of each finger group become one node behind 
 keeps the group's mean spreading resistance. Couplings under SMALL go to VSS first, then each wire
 node between two wires folds into them, its capacitance split by conductance. The rppd legs stay
 apart.
+
+The lumped reduction (--lumped) is for the core benches. The heads and finger groups are joined as
+above, rppd legs are joined in graded groups (see chains), every wire node that is neither a port,
+a named node nor a device terminal folds, and each net's remaining mesh becomes a tree of its
+terminals (see forest). Couplings between two nets are then gathered onto few node pairs.
 """
 
 import argparse
@@ -41,6 +46,21 @@ ANCHOR = "\0"
 SHORT = 0.01
 TAU = 1e-12
 DEGREE = 2
+
+# LUMPED REDUCTION
+# Every wire node folds, so each net becomes a dense mesh between its terminals. A net of up to
+# CLIQUE nodes keeps that mesh, and a larger one becomes a tree (see tree), which adds no fill to
+# the factorisation. A branch hangs from a higher hub, and a tree edge is shorted, while no
+# terminal's resistance to the root or path shared with its neighbours moves by more than SHARE:
+# 5% takes 550 of 2900 nodes off the trees and keeps the conductance at PA_D within 2%.
+# An rppd chain of up to APART legs keeps them apart, because the conductance at RFOUT at code 31
+# is mostly the output plate resistors' own loss, and grouping their four legs as 1, 1 and 2
+# raised it by 2%. Longer chains join in groups that double away from the plate (1, 1, 2, 4): one
+# rppd puts half its body capacitance on the plate, 4.4 times the susceptance of the eight legs at
+# 900 MHz, and the four groups keep the 392 um drain plate resistor within 3% of them.
+CLIQUE = 4
+SHARE = 0.05
+APART = 4
 
 
 class NetlistError(ValueError):
@@ -189,7 +209,7 @@ def couple(coupled, first, second, value):
         neighbours[other] = neighbours.get(other, 0.0) + value
 
 
-def fold(graph, capacitors, protected):
+def fold(graph, capacitors, protected, degree_limit=DEGREE):
     """Star-mesh elimination of every wire node that is not protected, smallest degree first."""
     coupled = {}
     for (first, second), value in capacitors.items():
@@ -206,7 +226,7 @@ def fold(graph, capacitors, protected):
         if degree != len(neighbours):
             heapq.heappush(heap, (len(neighbours), node))
             continue
-        if degree > DEGREE:
+        if degree_limit is not None and degree > degree_limit:
             break
         total = sum(neighbours.values())
         couplings = coupled.pop(node, {})
@@ -244,12 +264,204 @@ def fold(graph, capacitors, protected):
                 capacitors[(first, second)] = value
 
 
+def tree(graph, members, root, prefix):
+    """A rooted tree through new hub nodes that stands in for one net's resistor mesh.
+
+    Returns each node's parent and the resistance to it. Every member keeps its resistance to the
+    root exactly, and two members meet at a hub whose resistance from the root is the mean shared
+    resistance of the two groups that meet there (average linkage on the resistance matrix with
+    the root grounded).
+    """
+    others = sorted(node for node in members if node != root)
+    index = {node: position for position, node in enumerate(others)}
+    laplacian = np.zeros((len(others), len(others)))
+    for node in others:
+        for neighbour, conductance in graph[node].items():
+            laplacian[index[node], index[node]] += conductance
+            if neighbour != root:
+                laplacian[index[node], index[neighbour]] -= conductance
+    shared = np.linalg.inv(laplacian)
+    depth = list(np.diag(shared))
+    names = list(others)
+    sizes = [1] * len(others)
+    linkage = shared.copy()
+    np.fill_diagonal(linkage, -np.inf)
+    active = list(range(len(others)))
+    parents = {}
+    while len(active) > 1:
+        block = linkage[np.ix_(active, active)]
+        row, column = np.unravel_index(np.argmax(block), block.shape)
+        first, second = active[row], active[column]
+        level = min(block[row, column], depth[first], depth[second])
+        hub = f"{prefix}__hub{len(parents) // 2}"
+        parents[names[first]] = (hub, depth[first] - level)
+        parents[names[second]] = (hub, depth[second] - level)
+        merged = (sizes[first] * linkage[first] + sizes[second] * linkage[second]) / (sizes[first] + sizes[second])
+        linkage[first] = merged
+        linkage[:, first] = merged
+        linkage[first, first] = -np.inf
+        linkage[second] = -np.inf
+        linkage[:, second] = -np.inf
+        names[first], depth[first], sizes[first] = hub, max(level, 0.0), sizes[first] + sizes[second]
+        active.remove(second)
+    parents[names[active[0]]] = (root, depth[active[0]])
+    return parents
+
+
+def descend(children, root):
+    """Nodes of a tree, each before its children."""
+    order, stack = [], [root]
+    while stack:
+        node = stack.pop()
+        order.append(node)
+        stack.extend(children.get(node, []))
+    return order
+
+
+def simplify(parents, members, root, share):
+    """Re-hangs and shorts the tree's branches within share (see SHARE); returns the edges left
+    and the members that were joined, as a mapping to the member that stands for them."""
+    children = {}
+    for child, (hub, _) in parents.items():
+        children.setdefault(hub, []).append(child)
+    depth = {root: 0.0}
+    for node in descend(children, root):
+        for child in children.get(node, []):
+            depth[child] = depth[node] + parents[child][1]
+
+    # branches that share little with their neighbours hang from a higher hub
+    lowest = {}
+    for node in reversed(descend(children, root)):
+        values = [lowest[child] for child in children.get(node, [])]
+        if node in members:
+            values.append(depth[node])
+        lowest[node] = min(values) if values else float("inf")
+    stack = list(children.get(root, []))
+    while stack:
+        node = stack.pop()
+        hub = parents[node][0]
+        target = hub
+        while target != root and depth[hub] - depth[parents[target][0]] <= share * lowest[node]:
+            target = parents[target][0]
+        if target != hub:
+            children[hub].remove(node)
+            parents[node] = (target, depth[node] - depth[target])
+            children[target].append(node)
+        stack.extend(children.get(node, []))
+
+    # hubs left with one branch join it in series
+    for hub in [node for node in depth if node not in members and node != root]:
+        branches = children.pop(hub, [])
+        if len(branches) > 1:
+            children[hub] = branches
+            continue
+        above, ohms = parents.pop(hub)
+        children[above].remove(hub)
+        for child in branches:
+            parents[child] = (above, ohms + parents[child][1])
+            children[above].append(child)
+        del depth[hub]
+
+    # short edges
+    floor = {node: (1.0 - share) * depth[node] for node in members}
+    held = {node: [node] if node in members else [] for node in depth}
+    for child, (hub, ohms) in sorted(parents.items(), key=lambda item: (item[1][1], item[0])):
+        if parents.get(child, (None,))[0] != hub:
+            continue
+        below = [member for node in descend(children, child) for member in held[node]]
+        if ohms >= SHORT and any(depth[member] - ohms < floor[member] for member in below):
+            continue
+        for member in below:
+            depth[member] -= ohms
+        del parents[child]
+        children[hub].remove(child)
+        for grandchild in children.pop(child, []):
+            parents[grandchild] = (hub, parents[grandchild][1])
+            children.setdefault(hub, []).append(grandchild)
+        held[hub].extend(held.pop(child))
+
+    name, joined = {}, {}
+    for node, inside in held.items():
+        head = root if node == root or not inside else min(inside, key=lambda member: ("__" in member, member))
+        name[node] = head if inside or node == root else node
+        for member in inside:
+            if member != head:
+                joined[member] = head
+    return [(name[hub], name[child], ohms) for child, (hub, ohms) in parents.items()], joined
+
+
+def forest(graph, ports):
+    """Replaces the resistor mesh of every net of more than CLIQUE nodes by its simplified tree.
+
+    Returns the terminals that were joined, as a mapping.
+    """
+    seen, joined = set(), {}
+    trees = 0
+    for start in sorted(graph):
+        if start in seen:
+            continue
+        members = component(graph, start)
+        seen |= members
+        if len(members) <= CLIQUE:
+            continue
+        root = min(members, key=lambda node: (node not in ports, "__" in node, node))
+        parents = tree(graph, members, root, f"{net(root)}__tree{trees}")
+        trees += 1
+        for node in members:
+            del graph[node]
+        edges, found = simplify(parents, members, root, SHARE)
+        joined.update(found)
+        for first, second, ohms in edges:
+            conductance = 1.0 / max(ohms, SHORT)
+            for one, other in ((first, second), (second, first)):
+                neighbours = graph.setdefault(one, {})
+                neighbours[other] = neighbours.get(other, 0.0) + conductance
+    return joined
+
+
+def gather(capacitors):
+    """Gathers the couplings between every two nets onto few node pairs.
+
+    Couplings to VSS itself stay where they are, because they add no fill. Of two coupled nets, the one with more coupled nodes is gathered first: each node of the other
+    keeps one coupling to it, on the node that took the largest share. Each node of the gathered
+    net then keeps one coupling back, on the node of the other net that took its largest share.
+    """
+    pairs = {}
+    for (first, second), value in capacitors.items():
+        nets = (net(first), net(second))
+        if nets[0] != nets[1] and GROUND not in (first, second):
+            pairs.setdefault(tuple(sorted(nets)), []).append((first, second, value))
+    for nets, items in pairs.items():
+        sides = {name: set() for name in nets}
+        for first, second, _ in items:
+            sides[net(first)].add(first)
+            sides[net(second)].add(second)
+        gathered = max(nets, key=lambda name: (len(sides[name]), name))
+        oriented = [((first, second) if net(first) == gathered else (second, first), value)
+                    for first, second, value in items]
+        best = {}
+        for (near, far), value in oriented:
+            del capacitors[tuple(sorted((near, far)))]
+            if far not in best or value > best[far][1]:
+                best[far] = (near, value)
+        totals = {}
+        for (near, far), value in oriented:
+            key = (best[far][0], far)
+            totals[key] = totals.get(key, 0.0) + value
+        partner = {}
+        for (near, far), value in totals.items():
+            if near not in partner or value > partner[near][1]:
+                partner[near] = (far, value)
+        for (near, far), value in totals.items():
+            add(capacitors, near, partner[near][0], value)
+
+
 def group_key(finger):
     drain, gate, source, bulk = finger["nodes"]
     return (finger["model"], net(gate), net(bulk), frozenset((net(drain), net(source))), finger["values"]["l"])
 
 
-def reduce_wires(wires, capacitors, fingers, legs, others, ports, floating):
+def reduce_wires(wires, capacitors, fingers, legs, others, ports, floating, lumped=False):
     """Joins rppd heads and finger terminals and folds wire nodes; returns the wires left."""
     joints = Joints(ports)
 
@@ -326,17 +538,61 @@ def reduce_wires(wires, capacitors, fingers, legs, others, ports, floating):
     graph = adjacency(wires)
 
     # fold
+    if lumped:
+        used = set(graph) | set(ports) | set(floating)
+        for device in fingers + others:
+            used.update(device["nodes"])
+        resistors = [[*leg["nodes"], leg["length"], leg["width"], leg["extra"]] for leg in legs]
+        legs[:] = [{"nodes": [first, second, bulk], "length": length, "width": width, "extra": extra}
+                   for first, second, bulk, length, width, extra in chains(resistors, capacitors, used, ports)]
     protected = set(ports) | set(floating) | {node for node in graph if "__" not in node}
     for device in fingers + legs + others:
         protected.update(device["nodes"])
     lump(capacitors)
-    fold(graph, capacitors, protected)
+    if lumped:
+        fold(graph, capacitors, protected, None)
+        joined = forest(graph, ports)
+        for device in fingers + legs + others:
+            device["nodes"] = [joined.get(node, node) for node in device["nodes"]]
+        renamed = rename_capacitors(capacitors, joined)
+        capacitors.clear()
+        capacitors.update(renamed)
+        gather(capacitors)
+        lump(capacitors)
+    else:
+        fold(graph, capacitors, protected)
     return sorted((first, second, 1.0 / conductance) for first, neighbours in graph.items()
                   for second, conductance in neighbours.items() if first < second)
 
 
-def chains(resistors, capacitors, used):
-    """Joins rppd legs in series through nodes that only two legs and capacitors touch."""
+def grading(count, graded):
+    """Leg counts of the groups of a chain, doubling away from each graded end (first, last).
+
+    A chain of up to APART legs keeps them apart.
+    """
+    if count <= APART:
+        return [1] * count
+    front, back = [], []
+    remaining = count
+    progress = True
+    while progress:
+        progress = False
+        for side, grade in ((front, graded[0]), (back, graded[1])):
+            size = max(1, sum(side))
+            if grade and size < remaining:
+                side.append(size)
+                remaining -= size
+                progress = True
+    return front + [remaining] + back[::-1]
+
+
+def chains(resistors, capacitors, used, ports=None):
+    """Joins rppd legs in series through nodes that only two legs and capacitors touch.
+
+    Without ports every chain becomes one resistor. With ports, a chain is joined in groups that
+    double in length away from each end off a port (see grading), and each group takes the bulk of
+    its middle leg.
+    """
     touches = {}
     for leg in resistors:
         for node in leg[:2]:
@@ -346,10 +602,10 @@ def chains(resistors, capacitors, used):
     result = []
     while remaining:
         first, second, bulk, length, width, extra = remaining.pop()
-        inner = []
+        nodes, lengths, bulks = [first, second], [length], [bulk]
         for side in (0, 1):
             while True:
-                end = first if side == 0 else second
+                end = nodes[0] if side == 0 else nodes[-1]
                 if end not in joints:
                     break
                 partner = next((leg for leg in remaining if end in leg[:2]), None)
@@ -359,20 +615,32 @@ def chains(resistors, capacitors, used):
                     raise NetlistError(f"rppd legs at {end} differ in bulk, width or parameters")
                 remaining.remove(partner)
                 far = partner[1] if partner[0] == end else partner[0]
-                inner.append(end)
-                length += partner[3]
                 if side == 0:
-                    first = far
+                    nodes.insert(0, far)
+                    lengths.insert(0, partner[3])
+                    bulks.insert(0, partner[2])
                 else:
-                    second = far
-        for node in inner:
-            for pair in [pair for pair in capacitors if node in pair]:
-                value = capacitors.pop(pair)
-                other = pair[0] if pair[1] == node else pair[1]
-                for end in (first, second):
-                    if end != other:
-                        add(capacitors, end, other, value / 2.0)
-        result.append((first, second, bulk, length, width, extra))
+                    nodes.append(far)
+                    lengths.append(partner[3])
+                    bulks.append(partner[2])
+        if ports is None:
+            sizes = [len(lengths)]
+        else:
+            sizes = grading(len(lengths), [net(node) not in ports for node in (nodes[0], nodes[-1])])
+        start = 0
+        for size in sizes:
+            stop = start + size
+            ends = (nodes[start], nodes[stop])
+            for node in nodes[start + 1:stop]:
+                for pair in [pair for pair in capacitors if node in pair]:
+                    value = capacitors.pop(pair)
+                    other = pair[0] if pair[1] == node else pair[1]
+                    for end in ends:
+                        if end != other:
+                            add(capacitors, end, other, value / 2.0)
+            middle = bulk if size == len(lengths) else bulks[start + size // 2]
+            result.append((*ends, middle, sum(lengths[start:stop]), width, extra))
+            start = stop
     return result
 
 
@@ -440,7 +708,7 @@ def copies(fingers):
     return devices
 
 
-def merge(text, repeat=False):
+def merge(text, repeat=False, lumped=False):
     """Returns the reduced netlist: merged fingers, joined resistor legs and the capacitance kept.
 
     With repeat, m copies are written as that many instances of one finger, so that each finger
@@ -513,7 +781,9 @@ def merge(text, repeat=False):
     if inside or not tail:
         raise NetlistError("no complete .subckt")
 
-    reduced = reduce_wires(wires, capacitors, fingers, legs, others, ports, floating) if wires else []
+    if lumped and not wires:
+        raise NetlistError("no wire resistors in the extraction")
+    reduced = reduce_wires(wires, capacitors, fingers, legs, others, ports, floating, lumped) if wires else []
     for device in others:
         positions = device_nodes(device["words"])
         if [device["words"][position] for position in positions] != device["nodes"]:
@@ -523,7 +793,13 @@ def merge(text, repeat=False):
             body[device["line"]] = " ".join(words)
 
     merged = []
-    if wires:
+    if lumped:
+        devices = copies(fingers)
+        for index, leg in enumerate(legs):
+            fields = "".join(f" {key}={value}" for key, value in leg["extra"])
+            first, second, bulk = leg["nodes"]
+            merged.append(f"XR{index} {first} {second} {bulk} rppd l={leg['length'] * 1e6:.6g}u w={leg['width']}{fields}")
+    elif wires:
         # The kit's rppd puts half of its body's capacitance at each end, so one joined body loads
         # its ends with every leg's share, which the legs' own resistance hides at 900 MHz; joined
         # legs moved the susceptance at RFOUT by 6% against the extraction, so they stay apart here.
@@ -563,9 +839,10 @@ def main(argv=None):
     parser.add_argument("source", help="netlist that signoff extract wrote")
     parser.add_argument("target")
     parser.add_argument("--repeat", action="store_true", help="one instance per finger in place of m copies")
+    parser.add_argument("--lumped", action="store_true", help="fold every wire node and keep each net as a tree")
     args = parser.parse_args(argv)
     try:
-        text = merge(Path(args.source).read_text(), repeat=args.repeat)
+        text = merge(Path(args.source).read_text(), repeat=args.repeat, lumped=args.lumped)
     except (OSError, NetlistError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 """Compares the reduced array netlist with Magic's extraction at RFOUT and PA_D at 900 MHz.
 
-The extraction and each reduced netlist run layout/merge_check.sp at tt with the kit's models, side by
-side, the extraction once for all of them.
+The extraction and each reduced netlist run layout/merge_check.sp at tt with the kit's models, at
+most JOBS at a time, the extraction once for all of them.
 The check fails when the admittance at a port and code moves by more than ADMITTANCE of its
 magnitude, or its conductance, which sets the cells' Q, by more than CONDUCTANCE.
 """
@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 DECK = Path(__file__).resolve().parent / "merge_check.sp"
@@ -20,6 +21,7 @@ CODES = (0, 16, 31)
 PORTS = ("rfout", "pa_d")
 ADMITTANCE = 0.01
 CONDUCTANCE = 0.02
+JOBS = 2  # the machine is shared, so no more ngspice runs than this at once
 
 LINE = re.compile(r"^\s*mergecheck code\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -93,6 +95,27 @@ def simulate(netlist, folder):
                             env={**os.environ, "PDK": "ihp-sg13g2"})
 
 
+def run_all(netlists, folder, start=None, jobs=JOBS):
+    """Simulates every (name, netlist) in its own folder, at most jobs at once; raises on a failure."""
+    start = start or simulate
+    waiting = list(netlists)
+    running = {}
+    failed = []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            name, netlist = waiting.pop(0)
+            running[name] = start(netlist, folder / name)
+        done = [name for name, run in running.items() if run.poll() is not None]
+        if not done:
+            time.sleep(0.2)
+        for name in done:
+            if running.pop(name).returncode != 0:
+                failed.append(name)
+    if failed:
+        raise CheckError(f"ngspice failed on the {', '.join(failed)} netlist, see "
+                         f"{', '.join(str(folder / name / 'run.log') for name in failed)}")
+
+
 def report(name, result):
     """Prints one reduced netlist's errors; returns whether it holds the limits."""
     for (code, port), point in result["points"].items():
@@ -121,11 +144,7 @@ def main(argv=None):
         if "full" in names or len(set(names)) != len(names):
             raise CheckError(f"reduced netlists need distinct names other than full: {names}")
         folder = Path(args.folder)
-        netlists = [("full", args.full), *zip(names, args.reduced)]
-        runs = {name: simulate(netlist, folder / name) for name, netlist in netlists}
-        for name, run in runs.items():
-            if run.wait() != 0:
-                raise CheckError(f"ngspice failed on the {name} netlist, see {folder / name / 'run.log'}")
+        run_all([("full", args.full), *zip(names, args.reduced)], folder)
         full = read_admittances(folder / "full" / "run.log")
         results = {name: figures(full, read_admittances(folder / name / "run.log")) for name in names}
     except (OSError, CheckError) as error:

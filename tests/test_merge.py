@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
@@ -233,3 +234,160 @@ def test_fingers_on_separate_pieces_fail():
             "Rw1 RFOUT RFOUT__x 10",
             "X0 PA_D__d1 g VSS VSS sg13_hv_nmos w=8u l=0.45u",
             "X1 PA_D__d2 g VSS VSS sg13_hv_nmos w=8u l=0.45u"))
+
+
+# LUMPED REDUCTION
+
+MIM_A = "X5 PA_D__a RFOUT cap_cmim l=10u w=10u"
+MIM_B = "X6 PA_D__b RFOUT cap_cmim l=10u w=10u"
+
+
+def test_star_node_becomes_delta_with_its_capacitance_split_by_conductance():
+    text = merge.merge(netlist("Rw0 PA_D PA_D__s 10", "Rw1 PA_D__s PA_D__a 20", "Rw2 PA_D__s PA_D__b 40",
+                               "C0 PA_D__s VSS 7e-15", MIM_A, MIM_B), lumped=True)
+    assert "PA_D__s" not in text
+    # 10, 20 and 40 ohm in star are 35, 70 and 140 ohm in delta
+    assert wires(text) == {("PA_D", "PA_D__a"): pytest.approx(35.0), ("PA_D", "PA_D__b"): pytest.approx(70.0),
+                           ("PA_D__a", "PA_D__b"): pytest.approx(140.0)}
+    caps = capacitors(text)
+    assert caps[("PA_D", "VSS")] == pytest.approx(4e-15)
+    assert caps[("PA_D__a", "VSS")] == pytest.approx(2e-15)
+    assert caps[("PA_D__b", "VSS")] == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("middle, device", [
+    ("PA_D__t", "X7 PA_D__t RFOUT cap_cmim l=10u w=10u"),
+    ("PA_D__t", "X7 RFOUT__x g PA_D__t VSS sg13_hv_nmos w=1u l=0.45u"),
+    ("PA_D", ""),
+])
+def test_port_and_device_terminal_are_never_eliminated(middle, device):
+    lines = [f"Rw0 PA_D__a {middle} 20", f"Rw1 {middle} PA_D__b 30", MIM_A, MIM_B]
+    if middle != "PA_D":
+        lines.append(f"Rw2 PA_D {middle} 5")
+    text = merge.merge(netlist(*lines, *([device] if device else [])), lumped=True)
+    found = wires(text)
+    assert found[tuple(sorted(("PA_D__a", middle)))] == pytest.approx(20.0)
+    assert found[tuple(sorted((middle, "PA_D__b")))] == pytest.approx(30.0)
+
+
+def test_lumped_fingers_become_one_group_behind_their_spreading():
+    text = merge.merge(netlist(
+        "Rw0 PA_D PA_D__d1 10",
+        "Rw1 PA_D PA_D__d2 30",
+        "X0 PA_D__d1 g VSS VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=8u l=0.45u pre_layout=0",
+        "X1 VSS g PA_D__d2 VSS sg13_hv_nmos ad=3p pd=10u as=5p ps=12u w=8u l=0.45u pre_layout=0"), lumped=True)
+    (line,) = devices(text, "sg13_hv_nmos")
+    assert value(line, "m") == "2"
+    assert wires(text) == {tuple(sorted(("PA_D", line.split()[1]))): pytest.approx(10.0)}
+
+
+def resistance(text, first, second):
+    """Resistance between two nodes of the netlist's wire resistors."""
+    found = wires(text)
+    nodes = sorted({node for pair in found for node in pair})
+    index = {node: position for position, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for (one, other), ohms in found.items():
+        for a, b in ((one, other), (other, one)):
+            laplacian[index[a], index[a]] += 1.0 / ohms
+            laplacian[index[a], index[b]] -= 1.0 / ohms
+    current = np.zeros(len(nodes))
+    current[index[first]] = 1.0
+    current[index[second]] = -1.0
+    keep = [position for position in range(len(nodes)) if position != index[second]]
+    voltage = np.linalg.solve(laplacian[np.ix_(keep, keep)], current[keep])
+    return voltage[keep.index(index[first])]
+
+
+def ladder():
+    """Two rails of five wire nodes, rungs between them, PA_D at one end and a MIM at each node."""
+    lines = ["Rw0 PA_D PA_D__a0 1", "Rw1 PA_D PA_D__b0 2"]
+    for position in range(5):
+        lines.append(f"Rw{10 + position} PA_D__a{position} PA_D__b{position} {3 + position}")
+        lines.append(f"X{10 + position} PA_D__a{position} RFOUT cap_cmim l=10u w=10u")
+        lines.append(f"X{20 + position} PA_D__b{position} RFOUT cap_cmim l=10u w=10u")
+        if position:
+            lines.append(f"Rw{20 + position} PA_D__a{position - 1} PA_D__a{position} 1.5")
+            lines.append(f"Rw{30 + position} PA_D__b{position - 1} PA_D__b{position} 2.5")
+    return netlist(*lines)
+
+
+def test_large_net_becomes_a_tree_that_keeps_each_terminal_resistance_to_the_port():
+    full = merge.merge(ladder())
+    text = merge.merge(ladder(), lumped=True)
+    found = wires(text)
+    nodes = {node for pair in found for node in pair}
+    assert len(found) == len(nodes) - 1
+    for side in "ab":
+        for position in range(5):
+            terminal = f"PA_D__{side}{position}"
+            ratio = resistance(text, terminal, "PA_D") / resistance(full, terminal, "PA_D")
+            assert 1.0 - merge.SHARE - 1e-5 <= ratio <= 1.0 + 1e-5
+
+
+@pytest.mark.parametrize("count, graded, sizes", [
+    (8, [True, False], [1, 1, 2, 4]),
+    (8, [False, True], [4, 2, 1, 1]),
+    (16, [True, False], [1, 1, 2, 4, 8]),
+    (10, [True, False], [1, 1, 2, 4, 2]),
+    (4, [True, False], [1, 1, 1, 1]),
+    (8, [False, False], [8]),
+])
+def test_grading(count, graded, sizes):
+    assert merge.grading(count, graded) == sizes
+
+
+def test_long_rppd_chain_joins_in_groups_doubling_away_from_the_plate():
+    lines = ["Rw0 VDRV VDRV__t 1", "X20 PA_D x1_pd cap_cmim l=10u w=10u"]
+    nodes = ["x1_pd"] + [f"net_{position}" for position in range(1, 8)] + ["VDRV__t"]
+    for position in range(8):
+        lines.append(f"X{position} {nodes[position]} {nodes[position + 1]} VSS rppd l=10u w=0.5u postsim=1")
+    lines.append("C0 net_1 VSS 4e-15")
+    text = merge.merge(netlist(*lines).replace("RFOUT PA_D VSS", "RFOUT PA_D VDRV VSS"), lumped=True)
+    legs = {(line.split()[1], line.split()[2]): value(line, "l") for line in devices(text, "rppd")}
+    assert legs == {("x1_pd", "net_1"): "10u", ("net_1", "net_2"): "10u", ("net_2", "net_4"): "20u",
+                    ("net_4", "VDRV__t"): "40u"}
+    assert all(value(line, "postsim") == "1" for line in devices(text, "rppd"))
+    assert capacitors(text)[("VSS", "net_1")] == pytest.approx(4e-15)
+
+
+def test_short_rppd_chain_keeps_its_legs_apart():
+    lines = ["Rw0 VCAS VCAS__t 1", "X20 RFOUT x1_po cap_cmim l=10u w=10u",
+             "X0 x1_po net_1 VSS rppd l=20u w=0.5u", "X1 net_1 net_2 VSS rppd l=20u w=0.5u",
+             "X2 net_2 VCAS__t VSS rppd l=20u w=0.5u"]
+    text = merge.merge(netlist(*lines).replace("RFOUT PA_D VSS", "RFOUT PA_D VCAS VSS"), lumped=True)
+    assert sorted(value(line, "l") for line in devices(text, "rppd")) == ["20u", "20u", "20u"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_couplings_between_two_nets_are_gathered(order):
+    items = [(("OFF__a", "PA_D__a"), 1e-15), (("OFF__a", "PA_D__b"), 2e-15), (("OFF__a", "PA_D__c"), 3e-15),
+             (("OFF__b", "PA_D__a"), 4e-15), (("OFF__b", "PA_D__c"), 0.5e-15), (("OFF__a", "VSS"), 7e-15),
+             (("PA_D__b", "VSS"), 8e-15)]
+    caps = dict(items[::order])
+    merge.gather(caps)
+    # PA_D has more coupled nodes, so each OFF node goes onto its largest PA_D share first (OFF__a
+    # onto PA_D__c, OFF__b onto PA_D__a), then each PA_D node back onto its largest OFF share
+    assert caps == {("OFF__a", "PA_D__c"): pytest.approx(6e-15), ("OFF__b", "PA_D__a"): pytest.approx(4.5e-15),
+                    ("OFF__a", "VSS"): 7e-15, ("PA_D__b", "VSS"): 8e-15}
+
+
+@pytest.mark.parametrize("lines", [
+    ["X0 PA_D__a RFOUT cap_cmim l=10u w=10u", "C0 PA_D__a VSS 1e-15"],
+    ["Rw0 PA_D PA_D__a ten", MIM_A],
+    ["Rw0 PA_D PA_D__a -5", MIM_A],
+    ["Rw0 PA_D PA_D__a 5", "Rw1 RFOUT RFOUT__x 5", MIM_A, "X2 PA_D__z g VSS VSS sg13_hv_nmos w=1u l=0.45u",
+     "X3 PA_D__y g VSS VSS sg13_hv_nmos w=1u l=0.45u"],
+])
+def test_garbled_resistive_netlist_fails_the_lumped_reduction(lines):
+    with pytest.raises(merge.NetlistError):
+        merge.merge(netlist(*lines), lumped=True)
+
+
+def test_lumped_option_writes_the_netlist(tmp_path):
+    source = tmp_path / "rc.spice"
+    source.write_text(netlist("Rw0 PA_D PA_D__s 10", "Rw1 PA_D__s PA_D__a 20", "Rw2 PA_D__s PA_D__b 40",
+                              MIM_A, MIM_B))
+    assert merge.main(["--lumped", str(source), str(tmp_path / "lumped.spice")]) == 0
+    assert "PA_D__s" not in (tmp_path / "lumped.spice").read_text()
+    assert merge.main(["--lumped", str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1

@@ -100,3 +100,39 @@ def test_every_reduced_netlist_is_judged_against_one_run_of_the_extraction(tmp_p
         out = capsys.readouterr().out
         assert "same: worst admittance error 0.000 %" in out and "double: worst admittance error" in out
     assert merge_check.main([str(full), str(same), str(same), str(tmp_path / "twice")]) == 1
+
+
+class Run:
+    def __init__(self, log, name, code):
+        self.log, self.name, self.code, self.polls = log, name, code, 0
+        self.returncode = None
+
+    def poll(self):
+        self.polls += 1
+        if self.polls > 2:
+            self.returncode = self.code
+            self.log.append(("end", self.name))
+        return self.returncode
+
+
+def test_runs_never_exceed_the_job_limit(tmp_path):
+    log = []
+
+    def start(netlist, folder):
+        log.append(("start", folder.name))
+        return Run(log, folder.name, 0)
+
+    merge_check.run_all([(name, name) for name in ("full", "a", "b", "c", "d")], tmp_path, start, jobs=2)
+    running, most = 0, 0
+    for event, _ in log:
+        running += 1 if event == "start" else -1
+        most = max(most, running)
+    assert most == 2 and sum(event == "start" for event, _ in log) == 5
+
+
+def test_failed_run_fails_the_check(tmp_path):
+    def start(netlist, folder):
+        return Run([], folder.name, 1 if folder.name == "b" else 0)
+
+    with pytest.raises(merge_check.CheckError, match="b netlist"):
+        merge_check.run_all([("full", "full"), ("a", "a"), ("b", "b")], tmp_path, start)
