@@ -15,7 +15,7 @@ apart.
 The lumped reduction (--lumped) is for the core benches. The heads and finger groups are joined as
 above, rppd legs are joined in graded groups (see chains), every wire node that is neither a port,
 a named node nor a device terminal folds, and each net's remaining mesh becomes a tree of its
-terminals (see forest). Couplings between two nets are then gathered onto few node pairs.
+terminals (see forest). The couplings between every two nets then join into one (see gather).
 """
 
 import argparse
@@ -50,9 +50,11 @@ DEGREE = 2
 # LUMPED REDUCTION
 # Every wire node folds, so each net becomes a dense mesh between its terminals. A net of up to
 # CLIQUE nodes keeps that mesh, and a larger one becomes a tree (see tree), which adds no fill to
-# the factorisation. A branch hangs from a higher hub, and a tree edge is shorted, while no
-# terminal's resistance to the root or path shared with its neighbours moves by more than SHARE:
-# 5% takes 550 of 2900 nodes off the trees and keeps the conductance at PA_D within 2%.
+# the factorisation. A tree edge is shorted while no terminal's resistance to the root moves by
+# more than SHARE, and a branch hangs from a higher hub while its path shared with its neighbours
+# moves by no more than SHARE of its own resistance to the root, or BIAS on a net that reaches no
+# MIM and no hv switch (CARRIERS): such a net carries bias and gate drive alone. At 5% and 20% the
+# conductance at PA_D stays within 1% of the extraction, and BIAS at 20% on VSS as well moved it by 3.7%.
 # An rppd chain of up to APART legs keeps them apart, because the conductance at RFOUT at code 31
 # is mostly the output plate resistors' own loss, and grouping their four legs as 1, 1 and 2
 # raised it by 2%. Longer chains join in groups that double away from the plate (1, 1, 2, 4): one
@@ -60,6 +62,8 @@ DEGREE = 2
 # 900 MHz, and the four groups keep the 392 um drain plate resistor within 3% of them.
 CLIQUE = 4
 SHARE = 0.05
+BIAS = 0.2
+CARRIERS = {"cap_cmim", "sg13_hv_nmos"}
 APART = 4
 
 
@@ -318,9 +322,10 @@ def descend(children, root):
     return order
 
 
-def simplify(parents, members, root, share):
-    """Re-hangs and shorts the tree's branches within share (see SHARE); returns the edges left
-    and the members that were joined, as a mapping to the member that stands for them."""
+def simplify(parents, members, root, share, hang):
+    """Re-hangs the tree's branches within hang and shorts its edges within share (see SHARE);
+    returns the edges left and the members that were joined, as a mapping to the member that
+    stands for them."""
     children = {}
     for child, (hub, _) in parents.items():
         children.setdefault(hub, []).append(child)
@@ -341,7 +346,7 @@ def simplify(parents, members, root, share):
         node = stack.pop()
         hub = parents[node][0]
         target = hub
-        while target != root and depth[hub] - depth[parents[target][0]] <= share * lowest[node]:
+        while target != root and depth[hub] - depth[parents[target][0]] <= hang * lowest[node]:
             target = parents[target][0]
         if target != hub:
             children[hub].remove(node)
@@ -390,8 +395,9 @@ def simplify(parents, members, root, share):
     return [(name[hub], name[child], ohms) for child, (hub, ohms) in parents.items()], joined
 
 
-def forest(graph, ports):
-    """Replaces the resistor mesh of every net of more than CLIQUE nodes by its simplified tree.
+def forest(graph, ports, carriers):
+    """Replaces the resistor mesh of every net of more than CLIQUE nodes by its simplified tree,
+    re-hung within SHARE on the nets in carriers and within BIAS elsewhere.
 
     Returns the terminals that were joined, as a mapping.
     """
@@ -409,7 +415,7 @@ def forest(graph, ports):
         trees += 1
         for node in members:
             del graph[node]
-        edges, found = simplify(parents, members, root, SHARE)
+        edges, found = simplify(parents, members, root, SHARE, SHARE if net(root) in carriers else BIAS)
         joined.update(found)
         for first, second, ohms in edges:
             conductance = 1.0 / max(ohms, SHORT)
@@ -420,40 +426,23 @@ def forest(graph, ports):
 
 
 def gather(capacitors):
-    """Gathers the couplings between every two nets onto few node pairs.
-
-    Couplings to VSS itself stay where they are, because they add no fill. Of two coupled nets, the one with more coupled nodes is gathered first: each node of the other
-    keeps one coupling to it, on the node that took the largest share. Each node of the gathered
-    net then keeps one coupling back, on the node of the other net that took its largest share.
-    """
+    """Joins the couplings between every two nets into one, between the node of each net that
+    takes the largest share. Couplings to VSS itself stay where they are, as they add no fill."""
     pairs = {}
     for (first, second), value in capacitors.items():
         nets = (net(first), net(second))
         if nets[0] != nets[1] and GROUND not in (first, second):
             pairs.setdefault(tuple(sorted(nets)), []).append((first, second, value))
-    for nets, items in pairs.items():
-        sides = {name: set() for name in nets}
-        for first, second, _ in items:
-            sides[net(first)].add(first)
-            sides[net(second)].add(second)
-        gathered = max(nets, key=lambda name: (len(sides[name]), name))
-        oriented = [((first, second) if net(first) == gathered else (second, first), value)
-                    for first, second, value in items]
-        best = {}
-        for (near, far), value in oriented:
-            del capacitors[tuple(sorted((near, far)))]
-            if far not in best or value > best[far][1]:
-                best[far] = (near, value)
-        totals = {}
-        for (near, far), value in oriented:
-            key = (best[far][0], far)
-            totals[key] = totals.get(key, 0.0) + value
-        partner = {}
-        for (near, far), value in totals.items():
-            if near not in partner or value > partner[near][1]:
-                partner[near] = (far, value)
-        for (near, far), value in totals.items():
-            add(capacitors, near, partner[near][0], value)
+    for items in pairs.values():
+        shares = {}
+        for first, second, value in items:
+            del capacitors[(first, second)]
+            for node in (first, second):
+                shares[node] = shares.get(node, 0.0) + value
+        first, second = items[0][:2]
+        ends = [max((node for node in shares if net(node) == net(end)), key=lambda node: (shares[node], node))
+                for end in (first, second)]
+        add(capacitors, *ends, sum(value for _, _, value in items))
 
 
 def group_key(finger):
@@ -551,7 +540,9 @@ def reduce_wires(wires, capacitors, fingers, legs, others, ports, floating, lump
     lump(capacitors)
     if lumped:
         fold(graph, capacitors, protected, None)
-        joined = forest(graph, ports)
+        carriers = {net(node) for device in fingers if device["model"] in CARRIERS for node in device["nodes"]}
+        carriers.update(net(node) for device in others if set(device["words"]) & CARRIERS for node in device["nodes"])
+        joined = forest(graph, ports, carriers)
         for device in fingers + legs + others:
             device["nodes"] = [joined.get(node, node) for node in device["nodes"]]
         renamed = rename_capacitors(capacitors, joined)

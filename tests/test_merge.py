@@ -360,16 +360,34 @@ def test_short_rppd_chain_keeps_its_legs_apart():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_couplings_between_two_nets_are_gathered(order):
+def test_couplings_between_two_nets_join_into_one(order):
     items = [(("OFF__a", "PA_D__a"), 1e-15), (("OFF__a", "PA_D__b"), 2e-15), (("OFF__a", "PA_D__c"), 3e-15),
              (("OFF__b", "PA_D__a"), 4e-15), (("OFF__b", "PA_D__c"), 0.5e-15), (("OFF__a", "VSS"), 7e-15),
-             (("PA_D__b", "VSS"), 8e-15)]
+             (("PA_D__b", "VSS"), 8e-15), (("PA_D__a", "PA_D__c"), 9e-15)]
     caps = dict(items[::order])
     merge.gather(caps)
-    # PA_D has more coupled nodes, so each OFF node goes onto its largest PA_D share first (OFF__a
-    # onto PA_D__c, OFF__b onto PA_D__a), then each PA_D node back onto its largest OFF share
-    assert caps == {("OFF__a", "PA_D__c"): pytest.approx(6e-15), ("OFF__b", "PA_D__a"): pytest.approx(4.5e-15),
-                    ("OFF__a", "VSS"): 7e-15, ("PA_D__b", "VSS"): 8e-15}
+    # OFF__a takes 6 fF of the 10.5 fF, PA_D__a 5 fF; couplings to VSS and within PA_D stay
+    assert caps == {("OFF__a", "PA_D__a"): pytest.approx(10.5e-15), ("OFF__a", "VSS"): 7e-15,
+                    ("PA_D__b", "VSS"): 8e-15, ("PA_D__a", "PA_D__c"): 9e-15}
+
+
+def shared_path(device):
+    """Two terminals behind 10 ohm each on a 2 ohm path from VDRV shared with three more."""
+    lines = ["Rw0 VDRV VDRV__hub 2"]
+    for position in range(5):
+        lines.append(f"Rw{1 + position} VDRV__hub VDRV__t{position} 10")
+        lines.append(device.format(node=f"VDRV__t{position}", index=position))
+    return netlist(*lines).replace("RFOUT PA_D VSS", "RFOUT PA_D VDRV VSS")
+
+
+def test_bias_net_hangs_its_branches_higher_than_a_carrier_net():
+    # 2 ohm of 12 is under BIAS and over SHARE
+    bias = merge.merge(shared_path("X{index} {node} g{index} VSS VSS sg13_lv_pmos w=1u l=0.13u"), lumped=True)
+    carrier = merge.merge(shared_path("X{index} {node} RFOUT cap_cmim l=10u w=10u"), lumped=True)
+    for text in (bias, carrier):
+        assert resistance(text, "VDRV__t0", "VDRV") == pytest.approx(12.0, rel=1e-5)
+    assert resistance(bias, "VDRV__t0", "VDRV__t1") == pytest.approx(24.0, rel=1e-5)
+    assert resistance(carrier, "VDRV__t0", "VDRV__t1") == pytest.approx(20.0, rel=1e-5)
 
 
 @pytest.mark.parametrize("lines", [
