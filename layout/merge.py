@@ -51,10 +51,11 @@ DEGREE = 2
 # Every wire node folds, so each net becomes a dense mesh between its terminals. A net of up to
 # CLIQUE nodes keeps that mesh, and a larger one becomes a tree (see tree), which adds no fill to
 # the factorisation. A tree edge is shorted while no terminal's resistance to the root moves by
-# more than SHARE, and a branch hangs from a higher hub while its path shared with its neighbours
-# moves by no more than SHARE of its own resistance to the root, or BIAS on a net that reaches no
-# MIM and no hv switch (CARRIERS): such a net carries bias and gate drive alone. At 5% and 20% the
-# conductance at PA_D stays within 1% of the extraction, and BIAS at 20% on VSS as well moved it by 3.7%.
+# more than SHARE, and a branch hangs from a higher hub while that moves the path it shares with
+# its neighbours by no more than SHARE of its resistance to the root, or BIAS on a net that reaches
+# no MIM and no hv switch (CARRIERS), which carries bias and gate drive alone. At 5% and 20% the
+# conductance at PA_D stays within 1.1% of the extraction. BIAS on VSS as well, or SHARE at 10%,
+# moved it by 3.7%.
 # An rppd chain of up to APART legs keeps them apart, because the conductance at RFOUT at code 31
 # is mostly the output plate resistors' own loss, and grouping their four legs as 1, 1 and 2
 # raised it by 2%. Longer chains join in groups that double away from the plate (1, 1, 2, 4): one
@@ -300,7 +301,8 @@ def tree(graph, members, root, prefix):
         hub = f"{prefix}__hub{len(parents) // 2}"
         parents[names[first]] = (hub, depth[first] - level)
         parents[names[second]] = (hub, depth[second] - level)
-        merged = (sizes[first] * linkage[first] + sizes[second] * linkage[second]) / (sizes[first] + sizes[second])
+        weight = sizes[first] + sizes[second]
+        merged = (sizes[first] * linkage[first] + sizes[second] * linkage[second]) / weight
         linkage[first] = merged
         linkage[:, first] = merged
         linkage[first, first] = -np.inf
@@ -387,8 +389,13 @@ def simplify(parents, members, root, share, hang):
 
     name, joined = {}, {}
     for node, inside in held.items():
-        head = root if node == root or not inside else min(inside, key=lambda member: ("__" in member, member))
-        name[node] = head if inside or node == root else node
+        if node == root:
+            head = root
+        elif inside:
+            head = min(inside, key=lambda member: ("__" in member, member))
+        else:
+            head = node
+        name[node] = head
         for member in inside:
             if member != head:
                 joined[member] = head
@@ -532,16 +539,19 @@ def reduce_wires(wires, capacitors, fingers, legs, others, ports, floating, lump
         for device in fingers + others:
             used.update(device["nodes"])
         resistors = [[*leg["nodes"], leg["length"], leg["width"], leg["extra"]] for leg in legs]
+        joined = chains(resistors, capacitors, used, ports)
         legs[:] = [{"nodes": [first, second, bulk], "length": length, "width": width, "extra": extra}
-                   for first, second, bulk, length, width, extra in chains(resistors, capacitors, used, ports)]
+                   for first, second, bulk, length, width, extra in joined]
     protected = set(ports) | set(floating) | {node for node in graph if "__" not in node}
     for device in fingers + legs + others:
         protected.update(device["nodes"])
     lump(capacitors)
     if lumped:
-        fold(graph, capacitors, protected, None)
-        carriers = {net(node) for device in fingers if device["model"] in CARRIERS for node in device["nodes"]}
-        carriers.update(net(node) for device in others if set(device["words"]) & CARRIERS for node in device["nodes"])
+        fold(graph, capacitors, protected, degree_limit=None)
+        carriers = {net(node) for device in fingers if device["model"] in CARRIERS
+                    for node in device["nodes"]}
+        carriers.update(net(node) for device in others if set(device["words"]) & CARRIERS
+                        for node in device["nodes"])
         joined = forest(graph, ports, carriers)
         for device in fingers + legs + others:
             device["nodes"] = [joined.get(node, node) for node in device["nodes"]]
