@@ -322,14 +322,14 @@ Reduced resistive netlist
 -------------------------
 
 ``make merged`` extracts the array with its wire resistance (layout/extract.toml) and reduces that
-extraction twice: with each finger group as m copies of one finger (build/extracted/hulvar_array_rc.spice)
-and with one instance per finger (build/extracted/hulvar_array_fingers.spice, ``--repeat``), which
-keeps each finger's mismatch draw. signoff/hulvar_array.toml signs off on the second, whose arrayac
-run at tt takes 34 s against 114 s on the full extraction, with the same figures to four digits.
-The full extraction ran the top bench at tt in 706 s against 125 s for the first reduction and 74 s
-for the capacitance-only merge. Because the reduction takes the core benches about twice as long,
-which CI's time does not allow, signoff/hulvar.toml still simulates the capacitance-only merge, and
-``make top-rc`` records the top bench on the reduction. layout/merge.py works on the netlist's
+extraction with each finger group as m copies of one finger (build/extracted/hulvar_array_rc.spice),
+with one instance per finger (build/extracted/hulvar_array_fingers.spice, ``--repeat``), which
+keeps each finger's mismatch draw, and lumped for the core benches (below).
+signoff/hulvar_array.toml signs off on the second, whose arrayac run at tt takes 34 s against 114 s
+on the full extraction, with the same figures to four digits. The full extraction ran the top bench
+at tt in 706 s against 125 s for the first reduction and 74 s for the capacitance-only merge.
+Because the first reduction takes the core benches about twice as long, which CI's time does not
+allow, signoff/hulvar.toml does not simulate it. layout/merge.py works on the netlist's
 structure alone (Magic's NET__piece names, device terminals and ports), in this order:
 
 * the contact head between two rppd legs becomes one node, and wires under 0.01 ohm are joints;
@@ -457,6 +457,170 @@ efficiency and 8 dB of range, mostly in VSS: the switches' sources sit 15 to 536
 admittance at RFOUT at code 0 grows about four times. signoff accepts the reduced netlist with the
 array's default ``parasitics = "c"`` in signoff/hulvar.toml (netgen: circuits match uniquely), and
 ``parasitics = "rc"`` there gives the same figures 8 s later, so it is not set.
+
+The reduction above leaves some 3000 nodes of resistor mesh, and their factorisation makes the top
+bench's transient 3.6 times as long as on the capacitance-only merge (last table of this section),
+so we reduce the extraction a third time for the core benches (``--lumped``, build/extracted/hulvar_array_lumped.spice). The
+heads and finger groups are joined as above. Every wire node that is neither a port, a named node
+nor a device terminal then folds, whatever its number of wires, and each net is left as a dense
+mesh between its terminals. A net of more than four nodes becomes a tree through new hub nodes, in
+which every terminal keeps its resistance to the port (or to the net's named node) and two groups
+of terminals meet at the mean resistance that they share. A branch then hangs from a higher hub, and a tree edge is shorted, while
+no terminal's path moves by more than 5 % (20 % for the shared paths of the nets that reach no MIM
+and no hv switch, which carry bias and gate drive alone). The couplings between two nets join into
+one capacitor, and the couplings to VSS stay in place.
+
+A plate resistor cannot be one rppd at 900 MHz. The kit's model puts half of the body capacitance
+at each end, and positive R and C added at the plate can only add susceptance. The eight legs of a
+drain plate resistor joined into one show 4.4 times the susceptance of the legs at the plate and
+0.28 times their conductance (ngspice, far end grounded, res_typ at 27 C). Joined as 1, 1, 2 and 4
+legs from the plate they stay within 3 % of the legs at res_typ, res_wcs and res_bcs, at 27 and
+85 C. The loss of the output plate resistors is most of the conductance at RFOUT at code 31, and
+grouping their four legs as 1, 1 and 2 raised it by 2 %, so those legs stay apart.
+
+.. list-table:: Netlist sizes (``make merged``, one extraction of the present drawing)
+   :header-rows: 1
+
+   * - Netlist
+     - Nodes
+     - rppd
+     - R
+     - C
+   * - Magic, with wire resistance
+     - 7106
+     - 372
+     - 26205
+     - 14252
+   * - Reduced
+     - 3110
+     - 372
+     - 7651
+     - 2680
+   * - Lumped
+     - 2290
+     - 248
+     - 2035
+     - 1517
+   * - Capacitance-only merge
+     - 162
+     - 62
+     - 0
+     - 894
+
+Every netlist but Magic's holds the 248 MOS as m copies, and all hold the 97 MIM.
+
+.. list-table:: Lumped against full extraction at 900 MHz (``make merged``, tt)
+   :header-rows: 1
+
+   * - Code
+     - Port
+     - Admittance error
+     - Conductance error
+   * - 0
+     - RFOUT
+     - 0.457 %
+     - -0.233 %
+   * - 0
+     - PA_D
+     - 0.035 %
+     - +0.103 %
+   * - 16
+     - RFOUT
+     - 0.257 %
+     - -0.178 %
+   * - 16
+     - PA_D
+     - 0.027 %
+     - -1.038 %
+   * - 31
+     - RFOUT
+     - 0.130 %
+     - +0.447 %
+   * - 31
+     - PA_D
+     - 0.017 %
+     - -0.881 %
+
+The top bench (``signoff sim`` of a scratch copy of signoff/hulvar.toml whose array cell names the
+netlist, schematic blocks with the extracted array, one extraction for both netlists) gives:
+
+.. list-table:: Top bench on the full and the lumped resistive netlist
+   :header-rows: 1
+
+   * - Corner
+     - Array netlist
+     - pout_top_dbm
+     - eta_top_pct
+     - range_db
+     - ngspice run
+   * - ss_hot
+     - Full resistive extraction
+     - 8.0513
+     - 39.191
+     - 7.0667
+     - 743 s
+   * - ss_hot
+     - Lumped
+     - 8.0531
+     - 39.243
+     - 7.0656
+     - 79 s
+   * - ss_hot_bcs
+     - Full resistive extraction
+     - 8.1086
+     - 35.500
+     - 7.2267
+     - 710 s
+   * - ss_hot_bcs
+     - Lumped
+     - 8.1099
+     - 35.537
+     - 7.2238
+     - 83 s
+
+The lumped netlist reads 0.002 dB of pout_top, 0.05 points of eta_top and 0.003 dB of range from
+the full extraction at ss_hot (0.001 dB, 0.04 points and 0.003 dB at ss_hot_bcs). The two runs of
+each corner ran side by side on the shared machine. netgen matches the lumped netlist with the
+array's default ``parasitics = "c"``.
+
+.. list-table:: The top bench's 47 ns transient at code 31 at tt (one thread, ``rusage all``, each lumped or reduced run side by side with a capacitance-only run)
+   :header-rows: 1
+
+   * - Array netlist
+     - Analysis
+     - Matrix load
+     - Matrix factor
+     - Equations
+   * - Capacitance-only merge
+     - 27.8 s
+     - 24.3 s
+     - 1.6 s
+     - 1903
+   * - Lumped
+     - 40.3 s
+     - 27.7 s
+     - 8.2 s
+     - 4961
+   * - Capacitance-only merge
+     - 26.9 s
+     - 23.6 s
+     - 1.6 s
+     - 1903
+   * - Reduced
+     - 96.7 s
+     - 46.8 s
+     - 40.3 s
+     - 6401
+
+The lumped netlist takes 1.45 times as long as the capacitance-only merge (1.47 in a second pair
+of runs), against 3.6 times for the reduced one, and not the 1.2 times aimed at. The 186 further
+rppd, five equations each, give about half of the added load time (124 more rppd in the
+capacitance-only merge added 4.6 % to its load), and the factorisation gives most of the rest: the
+resistive rails (VSS, RFOUT, PA_D and the bias lines) cross every slice, so each slice's devices and
+couplings join a few hubs of every rail. Hanging the shared paths of VSS within 20 % as well took a
+third off the factorisation's operation count (estimated from the matrix pattern) but moved the
+conductance at PA_D by 3.7 %, and joining the legs of a drain plate resistor as 1, 2 and 5 moved it
+to +2.1 %.
 
 Output power with the extracted array
 -------------------------------------
