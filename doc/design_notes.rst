@@ -460,8 +460,9 @@ array's default ``parasitics = "c"`` in signoff/hulvar.toml (netgen: circuits ma
 
 The reduction above leaves some 3000 nodes of resistor mesh, and their factorisation makes the top
 bench's transient 3.6 times as long as on the capacitance-only merge (last table of this section),
-so we reduce the extraction a third time for the core benches (``--lumped``, build/extracted/hulvar_array_lumped.spice). The
-heads and finger groups are joined as above. Every wire node that is neither a port, a named node
+so we reduce the extraction a third time for the core benches (``--lumped``,
+build/extracted/hulvar_array_lumped.spice), which signoff/hulvar.toml simulates. The heads and
+finger groups are joined as above. Every wire node that is neither a port, a named node
 nor a device terminal then folds, whatever its number of wires, and each net is left as a dense
 mesh between its terminals. A net of more than four nodes becomes a tree through new hub nodes, in
 which every terminal keeps its resistance to the port (or to the net's named node) and two groups

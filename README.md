@@ -28,17 +28,20 @@ MIM and opens one drain MIM, so output power falls while the shunt capacitance a
 ## Results
 
 The tables are written by `doc/results.py` from the reports of the sign-off run that they name. In
-signoff/hulvar.toml the enable gate, driver, switch and detector are schematics (transistor netlists
-with junction areas and estimated wire loads) and the array is the extracted layout on capacitance
-alone, so the From column, which is signoff's own marking, reads schematic there. In
-signoff/hulvar_array.toml every figure is from the array extracted with its wire resistance.
+that run signoff/hulvar.toml simulated the enable gate, driver, switch and detector as schematics
+(transistor netlists with junction areas and estimated wire loads) and the array as its extracted
+layout on capacitance alone, so the From column, which is signoff's own marking, reads schematic
+there. In signoff/hulvar_array.toml every figure is from the array extracted with its wire
+resistance.
 
-The core benches do not see the array's wire resistance in CI. Its reduced resistive netlist gives
-the top bench's figures within 0.005 dB of the full resistive extraction, but takes the core benches
-about twice as long, more than CI's two hours allow. The capacitance-only merge reads 0.64 points of
-eta_top and 0.10 dB of range above the full resistive extraction at ss_hot (0.45 points and 0.09 dB
-at ss_hot_bcs), so the binding figures on the resistive array are recorded apart (`make top-rc`,
-the table below).
+Since that run the core benches simulate the array with its wire resistance, as the lumped netlist
+that `make merged` writes (layout/merge.py --lumped). On the top bench at ss_hot and ss_hot_bcs it
+agrees with the full resistive extraction within 0.002 dB of pout_top, 0.05 points of eta_top and
+0.003 dB of range, and its code-31 transient takes 1.45 times as long as on the capacitance-only
+merge (Design notes, Reduced resistive netlist). The capacitance-only merge read 0.64
+points of eta_top and 0.10 dB of range above the resistive array at ss_hot (0.45 points and 0.09 dB
+at ss_hot_bcs), so the tables below read that much high on those rows until the next CI run, and
+the table after them gives the top bench on the full resistive extraction.
 
 <!-- results begin -->
 Run: the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, 4014 s).
