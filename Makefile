@@ -48,16 +48,14 @@ extract: layout
 
 # The core benches simulate the lumped resistive netlist (signoff/hulvar.toml), every wire node
 # folded and each net a tree of its device terminals. The array's own configuration simulates the
-# resistive extraction reduced with one instance per finger, which keeps each finger's mismatch
-# draw. Every reduction is removed when its admittance at RFOUT and PA_D leaves the extraction's
-# by more than merge_check allows.
-REDUCED := build/extracted/hulvar_array_rc.spice build/extracted/hulvar_array_fingers.spice \
-	build/extracted/hulvar_array_lumped.spice
+# resistive extraction reduced with each device's fingers as m copies. The capacitance-only merge
+# is kept for the comparisons in the design notes. Every reduction is removed when its admittance
+# at RFOUT and PA_D leaves the extraction's by more than merge_check allows.
+REDUCED := build/extracted/hulvar_array_rc.spice build/extracted/hulvar_array_lumped.spice
 
 merged: extract
 	$(PYTHON) layout/merge.py build/extracted/hulvar_array.spice build/extracted/hulvar_array_merged.spice
 	$(PYTHON) layout/merge.py build/extracted/rc/hulvar_array.spice build/extracted/hulvar_array_rc.spice
-	$(PYTHON) layout/merge.py --repeat build/extracted/rc/hulvar_array.spice build/extracted/hulvar_array_fingers.spice
 	$(PYTHON) layout/merge.py --lumped build/extracted/rc/hulvar_array.spice build/extracted/hulvar_array_lumped.spice
 	$(PYTHON) layout/merge_check.py build/extracted/rc/hulvar_array.spice $(REDUCED) build/merge_check \
 		|| (rm -f $(REDUCED); exit 1)
