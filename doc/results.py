@@ -11,8 +11,8 @@ BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 RST_BEGIN, RST_END = ".. results begin", ".. results end"
 NETLISTS = {"schematic": "schematic", "extracted": "extracted", "layout": "layout extracted with wire resistance, reduced", "configured": "command bench"}
 # signoff marks a run "schematic" when any listed cell is; in hulvar.toml only the array is drawn
-SCHEMATIC_WITH_ARRAY = "transistors, array extracted on capacitance"
-COMMAND_SOURCES = {"model": "model fitted to the transistors, array extracted on capacitance", "logic": "RTL in Icarus",
+SCHEMATIC_WITH_ARRAY = "transistors, array extracted with wire resistance, lumped"
+COMMAND_SOURCES = {"model": "model fitted to the transistors, array extracted with wire resistance, lumped", "logic": "RTL in Icarus",
                    "flow": "routed layout"}
 
 

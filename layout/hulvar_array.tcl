@@ -327,8 +327,8 @@ for {set position 0} {$position < $cells} {incr position} {
     # Its source plate rises to the VSS band on TopMetal1 and its drain plate to the drain MIM's
     # bottom plate, both through via areas, because the drain cells carry PA_D's RF current.
     set instance sd_$tag
-    device sg13_hv_nmos $instance $x $switch_y \
-        w [expr {$drain_width / $drain_fingers}] l 0.45 nf $drain_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    lassign [device sg13_hv_nmos $instance $x $switch_y \
+        w [expr {$drain_width / $drain_fingers}] l 0.45 nf $drain_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - - switch_top
     lassign [switch_plates $instance $drain_fingers $left(GD) $right(PD) $right(VSS)] drain_box source_plate
     set drain_strap_y [snap [expr {([lindex $drain_box 1] + [lindex $drain_box 3]) / 2.0}]]
     plate_stack {*}$drain_box m4
@@ -341,7 +341,7 @@ for {set position 0} {$position < $cells} {incr position} {
     # narrow, because every fF on the plate node adds to C_p at the top code.
     set instance so_$tag
     lassign [device sg13_hv_nmos $instance [expr {$ox + $output_x}] $output_y \
-                 w $output_finger l 0.45 nf $output_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - output_right output_top
+                 w $output_finger l 0.45 nf $output_fingers guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0] - - output_right
     set stack_x [snap [expr {$output_right - 0.4}]]
     lassign [switch_plates $instance $output_fingers $left(GO) "" $right(VSS) 1 1 $output_gap] plate_box source_plate output_gate_y
     lassign $plate_box - py0 - py1
@@ -362,24 +362,6 @@ for {set position 0} {$position < $cells} {incr position} {
     rect m2 [expr {$stack_x - 0.15}] [expr {$plate_strap_y - 0.15}] [expr {$xa + 0.15}] [expr {$plate_strap_y + 0.15}]
     lassign [lindex $ends 1] xb yb
     head_lead $xb $yb $right(VCAS)
-
-    # output plate precharge, right of the plate resistor
-    # Raised until its top gate contact meets the GD lead above the output switch. A single finger
-    # is symmetric, so the stripe nearer the stack takes the plate, over the resistor legs on Metal3.
-    set instance qo_$tag
-    device sg13_hv_nmos $instance [expr {$ox + $output_plate_x + [lindex $output_plate 1] * $plate_pitch + 1.0}] $output_y \
-        w 4 l 0.45 nf 1 guard 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0
-    set gd_y [snap [expr {$output_top + 0.3}]]
-    lassign [where $instance/G] - ygate
-    select cell $instance
-    move n [snap [expr {$gd_y - $ygate}]]um
-    select clear
-    lassign [follower $instance $right(VSS)] xplate xsupply ymid xgate ygate
-    set po_y [snap [expr {$py1 - 0.6}]]
-    lead $xplate $po_y $xplate 0.5
-    rect m3 $stack_x [expr {$po_y - 0.15}] [expr {$xplate + 0.15}] [expr {$po_y + 0.15}]
-    lead $xsupply [expr {$po_y + 1.0}] $right(VDRV)
-    lead $xgate $ygate $left(GD)
 
     # drain plate resistor
     set first [plate rd_$tag [expr {$ox + $plate_x}] $plate_y {*}$drain_plate $plate_width]
@@ -420,7 +402,7 @@ for {set position 0} {$position < $cells} {incr position} {
     # trunks
     trunk $left(OFF) 0.5 [expr {$switch_y + 24.0}]
     trunk $left(GO) 0.5 [expr {$output_gate_y + 0.25}]
-    trunk $left(GD) 0.5 [expr {$gd_y + 0.25}]
+    trunk $left(GD) 0.5 $switch_top
     trunk $left(TH) 0.0 [expr {$switch_y - 2.0}]
     foreach net {VSS VGATE VDRV VCAS} {trunk $right($net) 0.5 [expr {$output_y + 12.0}]}
     trunk $right(PD) [expr {$pd_y - 0.25}] [expr {$drain_strap_y + 0.25}]

@@ -21,11 +21,11 @@ Xsd PD GD VSS VSS sg13_hv_nmos w={wd} l=0.45u ng={ngd} as={asd} ad={add} ps={psd
 Xrd VDRV PD VSS rppd w=0.5u l={lrd} b={brd}
 
 * PLATE PRECHARGE
-* A follower from VDRV, gated by the other switch's gate, pulls up a plate whose switch has just
-* opened whenever the plate falls below VDRV less a threshold, so the plate recovers in a few carrier
-* periods where the bias alone takes about 68 ns. 4 um lets the largest drain cell recover within
-* 10 ns at ff_cold; 1 um took 11 ns there and 17 to 38 ns on the output plates at tt
-Xqo VDRV GD PO VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* A follower from VDRV, gated by GO, pulls up a drain plate whose switch has just opened whenever the
+* plate falls below VDRV less a threshold, so it recovers in a few carrier periods where the bias
+* alone takes about 68 ns. 4 um lets the largest drain cell recover within 10 ns at ff_cold, where
+* 1 um took 11 ns. The output plates have none: a follower there adds its capacitance to all 31 open
+* branches at the top code, and 4 um cost 0.04 dB of pout_top at ss_hot on the drawn array
 Xqd VDRV GO PD VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * GATE LOGIC

@@ -46,8 +46,8 @@ def test_judged_rows_follow_the_report():
 # SOURCES
 
 def test_model_rows_are_marked_as_the_model():
-    assert results.source(runs(-27.4), EVM, True) == "model fitted to the transistors, array extracted on capacitance"
-    assert results.source(runs(8.1), FLOOR, True) == "transistors, array extracted on capacitance"
+    assert results.source(runs(-27.4), EVM, True) == "model fitted to the transistors, array extracted with wire resistance, lumped"
+    assert results.source(runs(8.1), FLOOR, True) == "transistors, array extracted with wire resistance, lumped"
     assert results.source(runs(8.1), FLOOR, False) == "schematic"
 
 
