@@ -323,17 +323,17 @@ identical, in one orientation, and reach RFOUT through equal via arrays. Line 0 
 the row and each later pair of lines straddles it, so a linear gradient cancels at every code. A
 dummy slice at each end and a row of dummy MIMs above, all on VSS, surround the output units.
 
-Every slice also contains the cell's two plate precharge followers (Xqo and Xqd, one-finger
-sg13_hv_nmos of 4 by 0.45 um), in the same place and orientation. Xqd is placed at the foot of the
-logic column, under the buses, where every trunk already reaches, so nothing else had to move.
-Xqo stands right of the output plate resistor. Its top gate contact sits on a Metal2 lead from the
-GD trunk that runs just above the output switch and below the output MIM, and its plate stripe
-joins the plate's via stack by a 9 um Metal3 run over the resistor legs. In the capacitance-only
-extraction each output plate node gains 1.8 fF of wiring (20.6 to 22.4 fF) and each drain plate
-node 6.2 fF (56.4 to 62.6 fF). The cell of commit fe6b2fb already has the followers and its
-drawing fails LVS, so the figures without them are from commit 3a625f5, which has the same
-drawing. Both columns are arrayac on the array extracted with its wire resistance, nominal run
-(``signoff sim signoff/hulvar_array.toml arrayac --corner CORNER --samples 0``):
+Every slice also contains the cell's drain plate precharge follower (Xqd, a one-finger
+sg13_hv_nmos of 4 by 0.45 um), in the same place and orientation. It is placed at the foot of the
+logic column, under the buses, where every trunk already reaches, so nothing else had to move, and
+its two stripes lead right from opposite halves, so the leads never cross. An output plate follower
+(Xqo) was drawn too, right of the output plate resistor with its plate stripe on the via stack by a
+9 um Metal3 run, and taken out again (section Plate precharge): it added 3.7 fF to each output plate
+node, 1.8 fF of it wiring (capacitance-only extraction, 20.6 to 22.4 fF), and 108 fF to C_p at
+code 31. The Xqd wiring adds 6.2 fF to each drain plate node (56.4 to 62.6 fF). Each column is
+arrayac on the array extracted with its wire resistance, nominal run (``signoff sim
+signoff/hulvar_array.toml arrayac --corner CORNER --samples 0``); commit 3a625f5 has the same
+drawing with neither follower, 23b14d5 both and 4959409 Xqd alone:
 
 .. list-table::
    :header-rows: 1
@@ -341,50 +341,66 @@ drawing. Both columns are arrayac on the array extracted with its wire resistanc
    * - Figure
      - tt, 3a625f5
      - tt, 23b14d5
+     - tt, 4959409
      - ss_hot, 3a625f5
      - ss_hot, 23b14d5
+     - ss_hot, 4959409
    * - cp_code0_pf
      - 25.600
      - 25.587
+     - 25.596
      - 13.844
      - 13.878
+     - 13.839
    * - cp_code31_pf
      - 1.3761
      - 1.4843
+     - 1.3757
      - 1.3815
      - 1.4920
+     - 1.3814
    * - csh_code0_pf
      - 2.5942
      - 2.6514
+     - 2.6495
      - 2.7216
      - 2.7840
+     - 2.7817
    * - csh_code31_pf
      - 4.6295
      - 4.6309
+     - 4.6309
      - 5.0264
+     - 5.0276
      - 5.0276
    * - q_output_min
      - 1.1799
      - 1.1765
+     - 1.1794
      - 0.6222
      - 0.6209
+     - 0.6220
    * - q_drain_span
      - 120.9
      - 95.2
+     - 107.1
      - 24.48
      - 22.99
+     - 23.56
    * - cp_dnl_min_lsb
      - -0.0283
      - -0.0283
+     - -0.0282
      - -0.0256
      - -0.0255
+     - -0.0257
 
-C_p at code 31 grows by 108 fF at tt and 111 fF at ss_hot, which is 3.5 fF per open output
-branch, or about 3.7 fF on each plate node behind its 1.35 pF MIM. About half of that is the
-wiring above and the rest is the device itself. q_drain_span falls because the conductance at PA_D
-at code 0 falls by 6 % (0.391 to 0.369 mS at tt) while that at code 31 stays at 0.486 mS, so the
-step's conductance grows by about a quarter for nearly the same susceptance. Note that two builds
-of one drawing do not extract alike: a second build of each commit gave q_drain_span 120.3 and
+With both followers C_p at code 31 grew by 108 fF at tt and 111 fF at ss_hot, 3.5 fF per open
+output branch, and with Xqd alone it is back within 0.5 fF of the drawing without followers.
+q_drain_span falls with Xqd because its drain-plate wiring and junction add conductance at PA_D at
+code 0 (0.391 to 0.369 mS at tt with both followers) while that at code 31 stays at 0.486 mS, so
+the step's conductance grows for nearly the same susceptance. Note that two builds of one drawing
+do not extract alike: a second build of commits 3a625f5 and 23b14d5 gave q_drain_span 120.3 and
 96.8 at tt (24.45 and 23.07 at ss_hot), and moved the other figures by at most 0.0005.
 
 In the first drawing the extraction added most of its capacitance on the output plates. Each
@@ -1758,9 +1774,10 @@ Plate precharge
 
 A plate whose switch has just opened starts at 0 V, and the next low of the swing through its MIM
 takes it below ground, where the off switch conducts, until the plate bias lifts it with a time
-constant of about 68 ns. Each cell now has a follower from VDRV on each plate (Xqo on PO, gated by
-GD, and Xqd on PD, gated by GO), an hv NMOS of one 4 um finger at 0.45 um. Its gate is the other
-switch's gate, so it is off while its own switch is closed, and once the switch opens it conducts
+constant of about 68 ns. Each cell now has a follower from VDRV on its drain plate (Xqd on PD,
+gated by GO), an hv NMOS of one 4 um finger at 0.45 um. A second one on the output plate (Xqo on PO,
+gated by GD) was tried and taken out, as below. The follower's gate is the other switch's gate, so
+it is off while its own switch is closed, and once the switch opens it conducts
 only while the plate sits below VDRV less its threshold. At a steady code it conducts only at the
 lows of a swing that would take the plate under that level, and the first dip after the edge still
 comes before it can act.
@@ -1806,8 +1823,12 @@ An output plate has a 1.35 pF MIM and follows an RFOUT swing of up to about 1.4 
 so it must take about 1.4 pC, and the follower's level (VDRV less an hv threshold raised by body
 effect, about 0.22 V at tt) sits close to the 0.2 V that the row asks for even once it has settled.
 A wider follower recovers faster, but every fF that it adds to PO adds to C_p at the top code, and
-8 um cost 0.05 dB of pout_top at ss_hot, most of the margin there. We keep 4 um on both plates
-(0.023 dB at ss_hot). plate_recovery_ns and plate_low_settled stay pending with the three sizes
+8 um cost 0.05 dB of pout_top at ss_hot on the schematic. Drawn, the 4 um output follower cost more
+than on the schematic: with both followers the top bench on the lumped resistive array gave 8.007
+dBm at ss_hot, 0.007 dB over the floor, and with Xqd alone 8.051 dBm (``signoff sim`` at commits
+2a28ca4 with the cell of 6bef99a, and 4959409). The output plates' recovery does not show at RFOUT
+at the model's code rate (section Model under a code sequence), so Xqo was taken out and only the
+drain follower stays. plate_recovery_ns and plate_low_settled stay pending with the three sizes
 above as their attempts, and fall_plate_recovery_ns and fall_plate_low_settled stay pending for the
 slow corners and tt. A level that holds the plates above 0.2 V at every corner needs a gate drive
 above VDRV, which the cell does not have.
