@@ -643,12 +643,13 @@ ff_cold, fall bench, schematic array). The rows lv_drain, lv_drain_sweep, lv_dra
 lv_drain_fall stand unmet, because no fixed cascode bias from the macro's rails keeps both the
 slow corner's output power and the fast corner's stress.
 
-Each array plate has a precharge follower from VDRV. After a step down from code 31 the drain
-plates stay above 0.2 V from 7.0 ns on at ff_cold and 10.5 ns at tt, but at the slow corners, where
-VDRV is 1.08 V, they take about 20 ns and still touch -0.04 V (fall bench, array drawn and extracted
-on capacitance). The output plates take up to 19 ns at tt after a step up (sweep, schematic array).
-Rows plate_recovery_ns, plate_low_settled, fall_plate_recovery_ns and fall_plate_low_settled stay
-open. The first dip below ground after each opening remains, and rows plate_low and
-fall_plate_low, whose windows open at the line's edge, are out of reach.
+Each drain plate of the array has a precharge follower from VDRV. After a step down from code 31
+the drain plates stay above 0.2 V from 7.0 ns on at ff_cold and 10.5 ns at tt, but at the slow
+corners, where VDRV is 1.08 V, they take about 20 ns and still touch -0.04 V (fall bench, array
+drawn and extracted on capacitance). The output plates have no follower, because one cost 0.044 dB
+of pout_top at ss_hot, and they recover on their 50 kohm bias. Rows plate_recovery_ns,
+plate_low_settled, fall_plate_recovery_ns and fall_plate_low_settled stay open. The first dip below
+ground after each opening remains, and rows plate_low and fall_plate_low, whose windows open at the
+line's edge, are out of reach.
 
 Power-down current is 5.3 uA at ff_cold and 85 C, over the 2 uA stretch goal.
