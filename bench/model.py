@@ -28,6 +28,10 @@ CODES = CELLS + 1
 BOND_WIRE = 2e-9  # bench/lib/fixture.inc
 BOND_WIRE_Q = 60.0
 
+# ARRAY RUN
+HARMONICS = 3  # the array's admittance is taken at the carrier and its next two harmonics
+BRANCH_TIMES = np.logspace(-13.0, -9.0, 801)  # s, time constants tried for a port's series branch
+
 # SWITCH RUN
 DRAIN_SWEEP = (-0.6, 1.4, 0.05)  # V, DC sweep of PA_D at each gate level
 GATE_LEVELS = 13  # from 0 to VDRV
@@ -353,24 +357,28 @@ def array_deck(settings):
         for line in range(CELLS):
             if code == 0 or line == code - 1:
                 lines.append(f"alter vth{line} dc = {vdd if code > line else 0}")
-        lines += ["ac lin 1 900meg 900meg",
-                  "let gp = real(-i(vp))", "let bp = imag(-i(vp))",
-                  "let go = real(-i(vo))", "let bo = imag(-i(vo))",
-                  f"echo \"modelac shunt {code} $&gp $&bp $&go $&bo\""]
+        lines.append(f"ac lin {HARMONICS} {CARRIER:.6g} {HARMONICS * CARRIER:.6g}")
+        for index in range(HARMONICS):
+            lines += [f"let gp = real(-i(vp)[{index}])", f"let bp = imag(-i(vp)[{index}])",
+                      f"let go = real(-i(vo)[{index}])", f"let bo = imag(-i(vo)[{index}])",
+                      f"echo \"modelac shunt {code} {index + 1} $&gp $&bp $&go $&bo\""]
     lines += ["alter vp acmag = 0",
               "ac lin 1 900meg 900meg",
               "let gs = real(i(vp))", "let bs = imag(i(vp))",
-              f"echo \"modelac series {CODES - 1} $&gs $&bs 0 0\"",
+              f"echo \"modelac series {CODES - 1} 1 $&gs $&bs 0 0\"",
               ".endc",
               ".end", ""]
     return "\n".join(lines)
 
 
-AC_LINE = re.compile(r"^modelac (shunt|series) (\d+) (\S+) (\S+) (\S+) (\S+)\s*$")
+AC_LINE = re.compile(r"^modelac (shunt|series) (\d+) (\d+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 
 def array_admittances(lines):
-    """Shunt admittance at PA_D and RFOUT per code, and that of C_s, from the deck's echo lines."""
+    """Shunt admittance at PA_D and RFOUT per code and harmonic, and that of C_s, from the deck's echo lines.
+
+    Each code's entry is a list of (PA_D, RFOUT) admittances, carrier first.
+    """
     shunt, series = {}, None
     for line in lines:
         if not line.startswith("modelac"):
@@ -379,22 +387,26 @@ def array_admittances(lines):
         if not match:
             raise BenchError(f"array: garbled line {line.strip()!r}")
         try:
-            values = [float(match.group(index)) for index in range(3, 7)]
+            values = [float(match.group(index)) for index in range(4, 8)]
         except ValueError:
             raise BenchError(f"array: not a number in {line.strip()!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise BenchError(f"array: non-finite admittance in {line.strip()!r}")
+        harmonic = int(match.group(3))
+        if not 1 <= harmonic <= HARMONICS:
+            raise BenchError(f"array: harmonic {harmonic} out of range in {line.strip()!r}")
         if match.group(1) == "series":
             series = complex(values[0], values[1])
         else:
-            code = int(match.group(2))
-            if code in shunt or code >= CODES:
-                raise BenchError(f"array: code {code} printed twice or out of range")
-            shunt[code] = (complex(values[0], values[1]), complex(values[2], values[3]))
-    missing = [code for code in range(CODES) if code not in shunt]
+            key = (int(match.group(2)), harmonic)
+            if key in shunt or key[0] >= CODES:
+                raise BenchError(f"array: code {key[0]} harmonic {harmonic} printed twice or out of range")
+            shunt[key] = (complex(values[0], values[1]), complex(values[2], values[3]))
+    missing = sorted({code for code in range(CODES) for harmonic in range(1, HARMONICS + 1)
+                      if (code, harmonic) not in shunt})
     if missing or series is None:
         raise BenchError(f"array: no admittance at codes {missing}" if missing else "array: no C_s admittance")
-    return [shunt[code] for code in range(CODES)], series
+    return [[shunt[code, harmonic] for harmonic in range(1, HARMONICS + 1)] for code in range(CODES)], series
 
 
 # RFOUT SWING IN THE CORE
@@ -475,17 +487,55 @@ def swing_admittances(folder, series):
 
 # FIT
 
+def port_fit(conductances, carrier):
+    """A port as parallel G and C with a series R and C branch beside it.
+
+    conductances: the port's conductance at the carrier and each harmonic after it (an AC run);
+    carrier: its admittance at the carrier, which the fitted port matches exactly. The branch
+    (capacitance C_b behind resistance tau / C_b) adds C_b w^2 tau / (1 + w^2 tau^2) of conductance,
+    so it carries the rise of the loss from the carrier to the harmonics. For each time constant
+    tried, C_b is the least-squares fit of that rise, held so that neither the parallel G nor the
+    parallel C goes negative; the time constant with the smallest residual is kept.
+    """
+    omega = 2.0 * math.pi * CARRIER
+    if len(conductances) < 2:
+        raise BenchError("a port fit needs the carrier and at least one harmonic")
+    rise = np.array(conductances[1:]) - conductances[0]
+    frequencies = omega * np.arange(2, len(conductances) + 1)
+    total_g, total_c = carrier.real, carrier.imag / omega
+    best = None
+    for tau in BRANCH_TIMES:
+        at_carrier = omega ** 2 * tau / (1.0 + (omega * tau) ** 2)
+        shape = frequencies ** 2 * tau / (1.0 + (frequencies * tau) ** 2) - at_carrier
+        branch = max(0.0, float(shape @ rise / (shape @ shape)))
+        branch = min(branch, max(0.0, total_g / at_carrier), max(0.0, total_c * (1.0 + (omega * tau) ** 2)))
+        residual = float(((rise - branch * shape) ** 2).sum())
+        if best is None or residual < best[0]:
+            best = (residual, tau, branch)
+    _, tau, branch = best
+    if branch == 0.0:
+        return {"capacitance": total_c, "conductance": total_g, "branch_capacitance": 0.0, "branch_resistance": 0.0}
+    # a branch held at a bound leaves a rounding residue of either sign, so that is taken as 0
+    return {"capacitance": max(0.0, total_c - branch / (1.0 + (omega * tau) ** 2)),
+            "conductance": max(0.0, total_g - branch * omega ** 2 * tau / (1.0 + (omega * tau) ** 2)),
+            "branch_capacitance": branch,
+            "branch_resistance": tau / branch}
+
+
 def fit(settings, switch, gate, shunt, series, output=None):
     """Parameter file from the block runs; output, when given, replaces the AC run's RFOUT admittances."""
     omega = 2.0 * math.pi * CARRIER
     vpa = settings["SIGNOFF_VPA"]
     switch_at_supply = float(np.interp(vpa, switch["capacitance_voltage"], switch["capacitance"]))
     codes = []
-    for code, (drain, small_signal) in enumerate(shunt):
-        at_output = small_signal if output is None else output[code]
-        # the switch's own capacitance at PA_D comes from its table, so it is taken out here
-        entry = {"drain": {"capacitance": drain.imag / omega - switch_at_supply, "conductance": drain.real},
-                 "output": {"capacitance": at_output.imag / omega, "conductance": at_output.real}}
+    for code, harmonics in enumerate(shunt):
+        drain = [pair[0] for pair in harmonics]
+        small_signal = [pair[1] for pair in harmonics]
+        at_output = small_signal[0] if output is None else output[code]
+        # the switch's own capacitance at PA_D comes from its table, so it is taken out here; the
+        # harmonics give only the rise of each port's loss with frequency
+        entry = {"drain": port_fit([value.real for value in drain], drain[0] - 1j * omega * switch_at_supply),
+                 "output": port_fit([value.real for value in small_signal], at_output)}
         for side, port in entry.items():
             for key, value in port.items():
                 if value < 0.0:

@@ -2,10 +2,12 @@
 
 The network is the one on the chip: the bond wire (L with its series loss) from the drain
 supply to PA_D, the shunt capacitance at PA_D with its loss, C_s from PA_D to RFOUT, the
-output-side capacitance C_p with its loss at RFOUT, and the load. Each lossy capacitance is the
-parallel G and C that an AC run gives at the carrier. The switch at PA_D is a
-current table i(v_drain, v_gate) from a DC run of the switch, in parallel with its drain
-capacitance against voltage. Its current follows the driver's trapezoid through a first-order
+output-side capacitance C_p with its loss at RFOUT, and the load. Each lossy capacitance is a
+parallel G and C, with a series R and C branch beside it, so that its loss grows with frequency
+as the array's does from the carrier to its third harmonic (the wires and closed switches in
+series with the cells' capacitors). These conductances are losses at RF and carry no DC. The
+switch at PA_D is a current table i(v_drain, v_gate) from a DC run of the switch, in parallel
+with its drain capacitance against voltage. Its current follows the driver's trapezoid through a first-order
 lag, a long one on the rising edge and a short one on the falling edge.
 
 The period is cut into equal segments. In each one the switch is frozen at the conductance
@@ -119,6 +121,8 @@ class Gate:
 class Port:
     capacitance: float  # F to VSS, the switch's own excluded at PA_D
     conductance: float  # S to VSS
+    branch_capacitance: float  # F, in series with branch_resistance to VSS; 0 for no branch
+    branch_resistance: float  # ohm
 
 
 @dataclass
@@ -144,7 +148,7 @@ class Parameters:
 
 def _port(where, table):
     return Port(*(_number(f"{where}.{key}", _field(table, key, where), minimum=0.0)
-                  for key in ("capacitance", "conductance")))
+                  for key in ("capacitance", "conductance", "branch_capacitance", "branch_resistance")))
 
 
 def parse_parameters(data):
@@ -199,6 +203,10 @@ def parse_parameters(data):
         Switch(drain_voltage, gate_voltage, current, capacitance_voltage, capacitance, *lags),
         gate,
         codes)
+    for index, code in enumerate(codes):
+        for side, port in (("drain", code.drain), ("output", code.output)):
+            if port.branch_capacitance > 0.0 and port.branch_resistance <= 0.0:
+                raise ParameterError(f"codes[{index}].{side}: a series branch needs a resistance above 0")
     if parameters.series_inductance > 0.0 and min(code.output.capacitance for code in codes) <= 0.0:
         raise ParameterError("a series inductance needs output capacitance at every code")
     return parameters
@@ -258,8 +266,9 @@ def switch_drive(parameters, phase, points=GATE_POINTS, periods=LAG_PERIODS):
 
 # NETWORK
 #
-# States: node voltages (PA_D, RFOUT, and the joint between the series inductance and C_s
-# when there is one), inductor currents (bond wire, series), the integral of the bond wire
+# States: node voltages (PA_D, RFOUT, the joint between the series inductance and C_s when
+# there is one, and the inner node of each port's series branch), inductor currents (bond wire,
+# series), the integral of the bond wire
 # current over wt, and a constant 1.
 
 class Network:
@@ -271,6 +280,12 @@ class Network:
         # PA_D and RFOUT, and the joint under a series inductance
         self.joint = 2 if parameters.series_inductance > 0.0 else None
         self.nodes = 2 if self.joint is None else 3
+        # each port's series branch has an inner node
+        self.branches = []
+        for node, port in ((0, self.code.drain), (1, self.code.output)):
+            if port.branch_capacitance > 0.0:
+                self.branches.append((node, self.nodes, port))
+                self.nodes += 1
         self.inductors = 2 if self.joint is not None else 1
         self.feed = self.nodes
         self.charge = self.nodes + self.inductors
@@ -293,6 +308,9 @@ class Network:
         for node, port in ((drain, self.code.drain), (output, self.code.output)):
             between(capacitance, node, None, port.capacitance)
             between(conductance, node, None, port.conductance)
+        for node, inner, port in self.branches:
+            between(capacitance, inner, None, port.branch_capacitance)
+            between(conductance, node, inner, 1.0 / port.branch_resistance)
         between(capacitance, drain, None, switch_capacitance)
         between(conductance, drain, None, switch_conductance)
         between(conductance, output, None, 1.0 / p.load_resistance)
@@ -306,9 +324,18 @@ class Network:
         if self.joint is not None:
             inductors.append((drain, self.joint, p.series_inductance, 0.0))
 
+        # The port and C_s conductances stand for losses at RF, so they carry no current at the
+        # nodes' DC levels (PA_D and the joint at the supply, RFOUT at 0 V): each is fed from a
+        # source at its node's DC level
+        dc_current = np.zeros(self.nodes)
+        dc_current[drain] += self.code.drain.conductance * p.supply
+        dc_current[plate] += p.series_conductance * p.supply
+        dc_current[output] -= p.series_conductance * p.supply
+
         matrix = np.zeros((self.size, self.size))
         inverse = np.linalg.inv(capacitance) / self.omega
         matrix[:self.nodes, :self.nodes] = -inverse @ conductance
+        matrix[:self.nodes, self.one] = inverse @ dc_current
         for index, (start, end, inductance, resistance) in enumerate(inductors):
             column = self.nodes + index
             incidence = np.zeros(self.nodes)

@@ -28,8 +28,9 @@ def design_set_network(q, k=0.0, on_resistance=1e-3, quality=200.0):
     design = classe.design_set(q, k)
     series_inductance = quality * LOAD / OMEGA
     series_capacitance = 1.0 / (OMEGA * (OMEGA * series_inductance - design.k_x * LOAD))
-    code = {"drain": {"capacitance": design.k_c / (OMEGA * LOAD), "conductance": 0.0},
-            "output": {"capacitance": 1e-16, "conductance": 0.0}}
+    code = {"drain": {"capacitance": design.k_c / (OMEGA * LOAD), "conductance": 0.0,
+                      "branch_capacitance": 0.0, "branch_resistance": 0.0},
+            "output": {"capacitance": 1e-16, "conductance": 0.0, "branch_capacitance": 0.0, "branch_resistance": 0.0}}
     data = {"frequency": FREQ, "supply": VDD,
             "feed_inductance": design.k_l * LOAD / OMEGA, "feed_quality": 1e9,
             "load_resistance": LOAD,
@@ -68,6 +69,55 @@ def test_later_gate_delays_the_output():
     assert shift == pytest.approx(-0.3, abs=1e-3)
 
 
+# PORT LOSSES
+
+def test_port_conductance_draws_no_dc():
+    # with the switch open the network carries no RF, so a port conductance must take nothing
+    _, data = design_set_network(1.3)
+    data["switch"]["current"] = [[0.0, 0.0], [0.0, 0.0]]
+    data["codes"] = [{"drain": dict(data["codes"][0]["drain"], conductance=1e-3),
+                      "output": data["codes"][0]["output"]}] * hulvar_model.CODES
+    data["series_conductance"] = 1e-3
+    operation = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    assert abs(operation.supply_power) < 1e-9
+    assert operation.power < 1e-12
+
+
+def test_port_conductance_takes_power_at_rf():
+    _, data = design_set_network(1.3)
+    lossless = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    data["codes"] = [{"drain": dict(data["codes"][0]["drain"], conductance=2e-3),
+                      "output": data["codes"][0]["output"]}] * hulvar_model.CODES
+    lossy = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    assert lossy.power < lossless.power
+    assert lossy.efficiency < lossless.efficiency - 0.02
+
+
+def test_branch_with_a_tiny_resistance_is_a_capacitance():
+    _, data = design_set_network(1.3)
+    drain = data["codes"][0]["drain"]
+    split = dict(drain, capacitance=0.6 * drain["capacitance"], branch_capacitance=0.4 * drain["capacitance"],
+                 branch_resistance=1e-6)
+    whole = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    data["codes"] = [{"drain": split, "output": data["codes"][0]["output"]}] * hulvar_model.CODES
+    branched = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    assert branched.power == pytest.approx(whole.power, rel=1e-4)
+    assert branched.phase == pytest.approx(whole.phase, abs=1e-4)
+
+
+def test_branch_loss_grows_with_its_resistance():
+    # a branch with a resistance of 1/(w C_b) loses more than one with a tenth of it
+    _, data = design_set_network(1.3)
+    drain = data["codes"][0]["drain"]
+    powers = []
+    for resistance in (0.1, 1.0):
+        branch = dict(drain, capacitance=0.6 * drain["capacitance"], branch_capacitance=0.4 * drain["capacitance"],
+                      branch_resistance=resistance / (OMEGA * 0.4 * drain["capacitance"]))
+        data["codes"] = [{"drain": branch, "output": data["codes"][0]["output"]}] * hulvar_model.CODES
+        powers.append(hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0).efficiency)
+    assert powers[1] < powers[0] - 0.02
+
+
 # FITTED SWITCH
 
 def test_double_on_resistance_lowers_power():
@@ -78,7 +128,11 @@ def test_double_on_resistance_lowers_power():
         nominal = hulvar_model.solve_code(hulvar_model.parse_parameters(data), code)
         lowered = hulvar_model.solve_code(hulvar_model.parse_parameters(weaker), code)
         assert 10.0 * math.log10(nominal.power / lowered.power) > 0.3
-        assert lowered.efficiency < nominal.efficiency
+    # near its design point (code 31) a weaker switch also loses efficiency; at code 0, far from
+    # it, the weaker switch draws less supply current as well and the efficiency may move either way
+    nominal = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 31)
+    lowered = hulvar_model.solve_code(hulvar_model.parse_parameters(weaker), 31)
+    assert lowered.efficiency < nominal.efficiency - 0.02
 
 
 def test_table_of_the_fitted_set():
@@ -153,6 +207,8 @@ def test_bad_file_fails(name, message):
 @pytest.mark.parametrize("change", [
     lambda data: data["codes"].pop(),
     lambda data: data["codes"][5]["drain"].update(capacitance=-1e-12),
+    lambda data: data["codes"][5]["drain"].pop("branch_resistance"),
+    lambda data: data["codes"][5]["output"].update(branch_capacitance=1e-12, branch_resistance=0.0),
     lambda data: data["gate"].update(duty=1.0),
     lambda data: data["switch"].update(turn_on_lag=True),
     lambda data: data.update(supply=float("nan")),

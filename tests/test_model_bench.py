@@ -104,26 +104,86 @@ def test_gate_timing_missing_trace_fails(tmp_path):
 # ARRAY
 
 def test_array_admittances():
-    lines = [f"modelac shunt {code} {0.001 * code} {0.03 + 0.001 * code} {0.1 - 0.001 * code} 0.15"
-             for code in range(32)] + ["modelac series 31 0.0002 0.0766 0 0", "other text"]
+    lines = [f"modelac shunt {code} {harmonic} {0.001 * code * harmonic} {0.03 + 0.001 * code} "
+             f"{0.1 - 0.001 * code} {0.15 * harmonic}"
+             for code in range(32) for harmonic in (1, 2, 3)]
+    lines += ["modelac series 31 1 0.0002 0.0766 0 0", "other text"]
     shunt, series = bench.array_admittances(lines)
-    assert shunt[5][0] == pytest.approx(complex(0.005, 0.035))
-    assert shunt[5][1] == pytest.approx(complex(0.095, 0.15))
-    assert shunt[31][0] == pytest.approx(complex(0.031, 0.061))
+    assert len(shunt[5]) == 3
+    assert shunt[5][0][0] == pytest.approx(complex(0.005, 0.035))
+    assert shunt[5][0][1] == pytest.approx(complex(0.095, 0.15))
+    assert shunt[5][2][0] == pytest.approx(complex(0.015, 0.035))
+    assert shunt[5][1][1] == pytest.approx(complex(0.095, 0.30))
+    assert shunt[31][0][0] == pytest.approx(complex(0.031, 0.061))
     assert series == complex(0.0002, 0.0766)
 
 
+def _all_lines(skip=None):
+    return [f"modelac shunt {code} {harmonic} 1 2 3 4" for code in range(32) for harmonic in (1, 2, 3)
+            if (code, harmonic) != skip]
+
+
 @pytest.mark.parametrize("lines, message", [
-    (["modelac shunt 0 1 2 3"], "garbled"),
-    (["modelac shunt 0 1 2 x 4"], "not a number"),
-    (["modelac shunt 0 1 2 nan 4"], "non-finite"),
-    (["modelac shunt 0 1 2 3 4", "modelac shunt 0 1 2 3 4"], "twice"),
-    (["modelac shunt 0 1 2 3 4", "modelac series 31 1 2 0 0"], "no admittance at codes"),
-    ([f"modelac shunt {code} 1 2 3 4" for code in range(32)], "no C_s"),
+    (["modelac shunt 0 1 2 3 4"], "garbled"),
+    (["modelac shunt 0 1 1 2 x 4"], "not a number"),
+    (["modelac shunt 0 1 1 2 nan 4"], "non-finite"),
+    (["modelac shunt 0 4 1 2 3 4"], "harmonic 4 out of range"),
+    (["modelac shunt 0 1 1 2 3 4", "modelac shunt 0 1 1 2 3 4"], "twice"),
+    (_all_lines(skip=(7, 2)) + ["modelac series 31 1 1 2 0 0"], r"no admittance at codes \[7\]"),
+    (_all_lines(), "no C_s"),
 ])
 def test_array_admittances_bad_input_fails(lines, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.array_admittances(lines)
+
+
+def _port_admittance(omega, conductance, capacitance, branch, resistance):
+    return conductance + 1j * omega * capacitance + 1j * omega * branch / (1.0 + 1j * omega * resistance * branch)
+
+
+def test_port_fit_finds_a_known_branch():
+    omega = 2.0 * math.pi * bench.CARRIER
+    tau = bench.BRANCH_TIMES[400]
+    known = {"conductance": 2e-4, "capacitance": 5e-12, "branch": 2e-12}
+    resistance = tau / known["branch"]
+    admittances = [_port_admittance(k * omega, known["conductance"], known["capacitance"], known["branch"], resistance)
+                   for k in (1, 2, 3)]
+    port = bench.port_fit([value.real for value in admittances], admittances[0])
+    assert port["branch_capacitance"] == pytest.approx(known["branch"], rel=1e-3)
+    assert port["branch_resistance"] == pytest.approx(resistance, rel=1e-3)
+    assert port["conductance"] == pytest.approx(known["conductance"], rel=1e-2)
+    assert port["capacitance"] == pytest.approx(known["capacitance"], rel=1e-3)
+
+
+def test_port_fit_matches_the_carrier_it_is_given():
+    omega = 2.0 * math.pi * bench.CARRIER
+    carrier = complex(3e-3, omega * 8e-12)
+    port = bench.port_fit([2e-3, 5e-3, 9e-3], carrier)
+    fitted = _port_admittance(omega, port["conductance"], port["capacitance"], port["branch_capacitance"],
+                              port["branch_resistance"])
+    assert fitted == pytest.approx(carrier, rel=1e-9)
+    assert port["conductance"] >= 0.0 and port["capacitance"] >= 0.0
+
+
+@pytest.mark.parametrize("conductances", [[1e-4, 5e-3, 1e-2], [1e-3, 1e-2, 2e-1]])
+def test_port_fit_held_at_its_bounds_stays_positive(conductances):
+    omega = 2.0 * math.pi * bench.CARRIER
+    port = bench.port_fit(conductances, complex(conductances[0], omega * 5e-12))
+    assert port["conductance"] >= 0.0 and port["capacitance"] >= 0.0
+    assert port["branch_capacitance"] > 0.0
+
+
+@pytest.mark.parametrize("conductances", [[2e-3, 2e-3, 2e-3], [2e-3, 1e-3, 0.5e-3]])
+def test_port_fit_without_a_rise_has_no_branch(conductances):
+    omega = 2.0 * math.pi * bench.CARRIER
+    port = bench.port_fit(conductances, complex(2e-3, omega * 5e-12))
+    assert port == {"capacitance": pytest.approx(5e-12), "conductance": 2e-3,
+                    "branch_capacitance": 0.0, "branch_resistance": 0.0}
+
+
+def test_port_fit_needs_a_harmonic():
+    with pytest.raises(bench.BenchError, match="harmonic"):
+        bench.port_fit([1e-3], complex(1e-3, 1e-2))
 
 
 # CORE
