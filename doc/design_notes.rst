@@ -1928,7 +1928,8 @@ The first fit missed by far more, and each fix came from a block run:
   point. At code 18 the swung C_p is 5.3 pF against 7.6 pF in the AC run, and the small-signal fit
   left the model 1.09 dB low there. The swing run brought ss_hot to 0.41 dB.
 * The output loss as a series R and C instead of the parallel G and C moved code 0 by 0.002 dB at
-  tt, so the parallel form is kept.
+  tt, so the parallel form was kept then. Each port now has both, fitted to the carrier and its
+  harmonics (see Model against the lumped array).
 * A fast ramp of PA_D just after turn-off shows the middle node following PA_D up to 1.16 V
   (4.5 pF up to 1.2 V, against 0.75 V in the AC run). Taking that capacitance together with the
   fitted lags put every code 0.24 to 0.83 dB low at tt, so the AC value stays.
@@ -2016,6 +2017,88 @@ The traces show where the difference comes from:
   -0.28 dB (tt, code 5) and -0.32 dB (ss_hot, code 0) at the low codes to +0.10 dB between codes 18
   and 26. What remains is therefore the table's own static error against the core, of the kind
   that the model bench's ten static codes show in output power, and not an effect of the sequence.
+
+Model against the lumped array
+------------------------------
+
+With the lumped resistive array in the core benches the model bench misses model_agreement at the
+slow corners. At ss_cold the largest error, always at code 0, was 0.480 dB in the CI run of commit
+48169a3 (array extracted on capacitance, C_s bottom plate on RFOUT), 0.513 dB with the present
+network on the capacitance-only merge, and 0.581 dB on the lumped resistive array (``signoff
+sim`` of commit 25a57ce with the 1 Tohm node shunt added; the capacitance-only figure is from the
+same run, and the same run without the shunt, on the capacitance-only merge and with the branch
+below, gave 0.518 dB, so the shunt does not move it). The
+turned C_s, the drain plate follower and the retuned fixed C_sh took about 0.03 dB of the margin
+and the wires' resistance another 0.06 dB.
+
+.. list-table:: Model minus transistors in output power (``signoff sim`` of the model bench, commit 66da0ea, lumped resistive array)
+   :header-rows: 1
+
+   * - Corner
+     - code 0
+     - 4
+     - 9
+     - 13
+     - 18
+     - 22
+     - 27
+     - 30
+     - 31
+   * - ss_hot
+     - +0.52
+     - +0.37
+     - +0.23
+     - +0.09
+     - -0.01
+     - -0.01
+     - +0.16
+     - +0.27
+     - +0.23
+   * - ss_cold
+     - +0.57
+     - +0.39
+     - +0.23
+     - +0.09
+     - +0.01
+     - +0.03
+     - +0.25
+     - +0.40
+     - +0.36
+
+The core runs of that ss_cold bench were repeated with PA_D and the switch gate saved (scratch
+copies of its decks, same parameters). The ratio of the RFOUT fundamental to the PA_D fundamental
+agrees at the ends (0.453 model against 0.467 transistors at code 0, 0.900 against 0.901 at code
+31) and reads 3 to 5 % low in the model at codes 9 and 18 (0.563 against 0.590, 0.700 against
+0.721). The PA_D fundamental itself is high in the model at every code: 0.825 against 0.749 V at
+code 0, 0.831 against 0.772 V at code 9, 0.854 against 0.828 V at code 18 and 0.982 against 0.941 V
+at code 31, while the transistors draw 0.6 to 1.9 mW more from the drain supply. So the model lacks
+a loss at the drain, and at the middle codes an output-side error of the other sign hides it.
+
+A further scratch deck held the carrier stopped and drove PA_D of the whole core with the model's
+own drain waveform at a code (256 points a period, twelve periods, the last four averaged). The
+power taken at PA_D was 2.56, 3.02 and 3.96 mW at codes 0, 18 and 31, where the model's fitted PA_D
+port loses 0.62, 0.74 and 1.33 mW on the same waveform. With the switch taken out of the core the
+deck took 0.30 mW at code 0 and 0.83 mW at code 31, so the array under its real swing loses less
+than its AC fit, and the difference sits in the switch. With its gate held low (17 mV peak) the
+switch took 3.13 mW at its drain at code 31, its gate and VCAS pins exchanged 13 and 7 uW, and
+its middle node peaked at 1.23 V: the middle node's charge goes in and out through the cascode
+device's channel near its threshold every period. The model's switch has a lossless drain
+capacitance against voltage, so this loss is not in it.
+
+Attempts, each with the model bench at ss_cold:
+
+1. The array's loss rises from the carrier to its harmonics (at code 31 its PA_D conductance is
+   2.98 times larger at 1.8 GHz and 5.8 times at 2.7 GHz). Each port of the model now has a series
+   R and C branch beside its parallel G and C, fitted to the AC run at the carrier and its next two
+   harmonics and exact at the carrier. This is kept: it moved the middle codes by 0.13 to 0.17 dB
+   and code 0 by 0.008 dB, to 0.573 dB.
+2. A frequency-flat extra conductance at PA_D (a what-if on the fitted parameters, no bench change):
+   1 mS gives 0.53 dB at code 0 and 2 mS 0.48 dB, but codes 18 and 22 then read 0.04 and 0.10 dB
+   low, so the missing loss is not a flat conductance.
+
+The next step is a switch model with its middle node: the cascode and the lower device as two
+tables with the middle node's capacitance between them, so that the off-state loss comes from the
+switch's own devices. The row stands in signoff/pending until then.
 
 Crossings
 ---------
@@ -2346,6 +2429,30 @@ Broken drain switches at 20 um fingers
    device inside them, which failed DRC and LVS. Fingers of up to 15 um drew cleanly but made the row
    11 % longer. The array keeps 10 um fingers at 300 um per 0.15 pF (see Current paths of the drawn
    array).
+
+The model's port losses carried DC
+   Each lossy capacitance of the model was a parallel G to ground, so the PA_D port and C_s also
+   drew G times the drain supply squared from it: 1.3 mW of the 15.8 mW supply at code 31 and
+   ss_cold, which no part of the chip dissipates, and which made the model's efficiency read 4.6
+   points low (50.0 against 54.6 % at code 31 on the parameters fitted at ss_cold by the run of
+   commit 25a57ce). The output power was not touched. The conductances now hang from their nodes' DC
+   levels, and a test holds that an open switch draws no supply power through them.
+
+Stopped-carrier runs of the lumped array
+   With the lumped resistive array in the core, the model bench's swing run (carrier stopped, RFOUT
+   driven) took 27 Newton iterations a time step and 754 s for 20 ns, against 10.8 s on the
+   capacitance-only merge: the gates and plates of the cells, whose drive sits still, float on
+   picoamperes. A 1 Tohm shunt on every node in the core's configuration brings it back to about
+   three iterations a step (a 2 ns test deck in 1.7 s). It takes seconds to move a 1 pF node, so
+   no power-down or leakage figure leans on it (pd_current at ff_cold and 85 C read 5.345 uA with
+   it, as before).
+
+Attempt records written into the configuration
+   The rows given out_of_reach listed their attempts as sentences in signoff/hulvar.toml, and
+   ``signoff validate`` passed, but signoff takes each entry as the path of a record file, so the
+   CI run of commit 85e1aad stopped judging the spec with "File name too long" after every bench
+   had run (SIGNOFF FAIL, faults not run). Each attempt is now a file under doc/attempts/, named by
+   its row.
 
 Operating points of the resistive array
    With wire resistance, the operating points of arrayac fell back to gmin stepping at most codes,
