@@ -2098,7 +2098,10 @@ Attempts, each with the model bench at ss_cold:
 
 The next step is a switch model with its middle node: the cascode and the lower device as two
 tables with the middle node's capacitance between them, so that the off-state loss comes from the
-switch's own devices. The row stands in signoff/pending until then.
+switch's own devices. The row stands in signoff/pending until then. The CI run of commit 85e1aad
+(lumped resistive array, branch kept) gave 0.442, 0.547, 0.219, 0.603 and 0.217 dB at tt, ss_hot,
+ss_hot_bcs, ss_cold and ff_cold; its ss_cold figure lies 0.03 dB above the ``signoff sim`` run
+above, whose array was extracted in a separate build.
 
 Crossings
 ---------
@@ -2452,7 +2455,7 @@ Attempt records written into the configuration
    ``signoff validate`` passed, but signoff takes each entry as the path of a record file, so the
    CI run of commit 85e1aad stopped judging the spec with "File name too long" after every bench
    had run (SIGNOFF FAIL, faults not run). Each attempt is now a file under doc/attempts/, named by
-   its row.
+   its row; the four lv_drain rows share one set, since their attempts are the same.
 
 Operating points of the resistive array
    With wire resistance, the operating points of arrayac fell back to gmin stepping at most codes,
