@@ -43,6 +43,17 @@ points of eta_top and 0.10 dB of range above the resistive array at ss_hot (0.45
 at ss_hot_bcs), so the tables below read that much high on those rows until the next CI run, and
 the table after them gives the top bench on the full resistive extraction.
 
+The later CI run of commit 85e1aad (.ci/run in a fresh clone, empty HOME, 8 cores, 6978 s wall
+and 45,206 s user CPU, core benches on the lumped resistive array) ran every bench of
+signoff/hulvar.toml but ended SIGNOFF FAIL: signoff read the out_of_reach attempt sentences as file
+paths and stopped judging, so its faults and signoff/hulvar_array.toml did not run (mended since by
+record files under doc/attempts/, not rerun). Its transistor figures, array extracted with wire
+resistance: pout_top 9.239 / 8.051 / 8.105 / 8.572 / 10.019 dBm, eta_top 41.99 / 39.22 / 35.58 /
+43.27 / 42.10 %, range 9.907 / 7.058 / 7.221 / 7.729 / 10.764 dB (tt, ss_hot, ss_hot_bcs, ss_cold,
+ff_cold), all met; model_agreement (model fitted to those transistors) 0.442 / 0.547 / 0.219 /
+0.603 / 0.217 dB, missed at ss_hot and ss_cold and now in signoff/pending. The table below is
+still that of the CI run of commit 48169a3.
+
 <!-- results begin -->
 Run: the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, 4014 s).
 
