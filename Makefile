@@ -125,11 +125,24 @@ flow:
 	bash flow/run_flow.sh build/flow
 
 # SIGN-OFF
+# The configurations run side by side, because the array's serial checks (DRC, LVS, extraction)
+# would otherwise leave cores idle; each one's output is printed whole once both have ended, and
+# the target fails if either fails. A fault's copy of the project leaves out other runs' folders.
 signoff: python rtl array merged
+	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/signoff/$$name.out 2>&1; echo $$? > build/signoff/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		cat build/signoff/$$name.out; \
+		[ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

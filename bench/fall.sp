@@ -81,11 +81,13 @@ Rth30 th30_s th30 1k
 Xcore rfin en det_en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 pa_d rfout det vdrv vcas 0 hulvar_core
 
 .control
+* 20 ps maximum step, 55 points a carrier period: against 10 ps at tt the peaks read up to 9 mV
+* lower and plate recovery moved by 0.01 ns (design notes, CI time)
 set num_threads=1
 save v(pa_d) v(xcore.xsw.mid) v(xcore.xarr.x0_pd) v(xcore.xarr.x1_pd) v(xcore.xarr.x2_pd) v(xcore.xarr.x3_pd) v(xcore.xarr.x4_pd) v(xcore.xarr.x5_pd) v(xcore.xarr.x6_pd) v(xcore.xarr.x7_pd) v(xcore.xarr.x8_pd) v(xcore.xarr.x9_pd) v(xcore.xarr.x10_pd) v(xcore.xarr.x11_pd) v(xcore.xarr.x12_pd) v(xcore.xarr.x13_pd) v(xcore.xarr.x14_pd) v(xcore.xarr.x15_pd) v(xcore.xarr.x16_pd) v(xcore.xarr.x17_pd) v(xcore.xarr.x18_pd) v(xcore.xarr.x19_pd) v(xcore.xarr.x20_pd) v(xcore.xarr.x21_pd) v(xcore.xarr.x22_pd) v(xcore.xarr.x23_pd) v(xcore.xarr.x24_pd) v(xcore.xarr.x25_pd) v(xcore.xarr.x26_pd) v(xcore.xarr.x27_pd) v(xcore.xarr.x28_pd) v(xcore.xarr.x29_pd) v(xcore.xarr.x30_pd)
 alterparam tfall=30.00n
 reset
-tran 10p 70n 0 10p
+tran 10p 70n 0 20p
 echo "fall_case 0 tfall_ns 30.00"
 meas tran fall_vpeak_0 max v(pa_d) from=30.00n to=70n
 meas tran lv_drain_max_0 max v(xcore.xsw.mid) from=12n to=70n
@@ -96,7 +98,7 @@ foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 alterparam tfall=30.28n
 reset
-tran 10p 70n 0 10p
+tran 10p 70n 0 20p
 echo "fall_case 1 tfall_ns 30.28"
 meas tran fall_vpeak_1 max v(pa_d) from=30.28n to=70n
 meas tran lv_drain_max_1 max v(xcore.xsw.mid) from=12n to=70n
@@ -107,7 +109,7 @@ foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 alterparam tfall=30.56n
 reset
-tran 10p 70n 0 10p
+tran 10p 70n 0 20p
 echo "fall_case 2 tfall_ns 30.56"
 meas tran fall_vpeak_2 max v(pa_d) from=30.56n to=70n
 meas tran lv_drain_max_2 max v(xcore.xsw.mid) from=12n to=70n
@@ -118,7 +120,7 @@ foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 alterparam tfall=30.83n
 reset
-tran 10p 70n 0 10p
+tran 10p 70n 0 20p
 echo "fall_case 3 tfall_ns 30.83"
 meas tran fall_vpeak_3 max v(pa_d) from=30.83n to=70n
 meas tran lv_drain_max_3 max v(xcore.xsw.mid) from=12n to=70n

@@ -1,5 +1,6 @@
 """Model bench: block runs at the corner, the fitted model per code, and its check against the core."""
 
+import argparse
 import csv
 import json
 import math
@@ -629,6 +630,13 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def fitted_figures(table, worst):
+    """The fitted table's smallest step between adjacent codes, where it lies, and its range."""
+    emit("model_step_min_db", float(np.min(np.diff(table["pout_dbm"]))))
+    emit("model_step_min_code", worst)
+    emit("model_range_db", table["pout_dbm"][-1] - table["pout_dbm"][0])
+
+
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -636,7 +644,12 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fits the model from block runs and compares it with the core.",
+                                     allow_abbrev=False)
+    parser.add_argument("--fit-only", action="store_true",
+                        help="stop after the fit and print the fitted table's figures, with no core runs")
+    arguments = parser.parse_args(argv)
     settings = environment()
     folder = Path(settings["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
@@ -660,6 +673,9 @@ def main():
     table = hulvar_model.code_table(hulvar_model.load_parameters(path))
     model_dbm = dict(enumerate(table["pout_dbm"]))
     codes, worst = compared_codes(table)
+    if arguments.fit_only:
+        fitted_figures(table, worst)
+        return 0
 
     # TRANSISTORS
     # the compared codes are independent runs, so a few go side by side to shorten the bench
@@ -669,12 +685,10 @@ def main():
 
     # FIGURES
     emit("pout_error_db", largest_error(model_dbm, {code: figures["pout_dbm"] for code, figures in transistor.items()}))
-    emit("model_step_min_db", float(np.min(np.diff(table["pout_dbm"]))))
+    fitted_figures(table, worst)
     modulation = evm.evm_figures(table["amplitude"], table["phase"])
     emit("evm_db", modulation["evm_db"])
     emit("acpr_db", modulation["acpr_db"])
-    emit("model_step_min_code", worst)
-    emit("model_range_db", table["pout_dbm"][-1] - table["pout_dbm"][0])
     emit("switch_ron_ohm", 1.0 / hulvar_model.parse_parameters(data).switch.conductance(
         np.array([0.05]), np.array([settings["SIGNOFF_VDD"]]))[0])
     emit("gate_duty_pct", 100.0 * gate["duty"])

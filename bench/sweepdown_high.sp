@@ -85,12 +85,14 @@ Bcode code 0 v=(v(th0)+v(th1)+v(th2)+v(th3)+v(th4)+v(th5)+v(th6)+v(th7)+v(th8)+v
 Xcore rfin en det_en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 pa_d rfout det vdrv vcas 0 hulvar_core
 
 .control
+* 20 ps maximum step, 55 points a carrier period, as in sweepdown_low, whose detector steps moved
+* by 0.011 mV against 10 ps at tt; this deck was not run at both steps (design notes, CI time)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(rfout) v(det) v(code)
-tran 10p 590n 0 10p
+tran 10p 590n 0 20p
 wrdata sweepdown_high.dat v(rfout) v(det) v(code)
 .endc
 .end

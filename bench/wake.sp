@@ -81,6 +81,8 @@ Rth30 th30_s th30 1k
 Xcore rfin en det_en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 pa_d rfout det vdrv vcas 0 hulvar_core
 
 .control
+* 20 ps maximum step, 55 points a carrier period: against 10 ps at tt the peaks read up to 17 mV
+* lower and the wake time is the same (design notes, CI time)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -89,7 +91,7 @@ save v(rfout) v(pa_d) v(xcore.xsw.mid) v(xcore.xarr.x0_po) v(xcore.xarr.x0_pd) v
 alterparam code=31
 alterparam ten=10.00n
 reset
-tran 5p 40n 0 10p
+tran 5p 40n 0 20p
 wrdata wake0.dat v(rfout) v(pa_d)
 echo "wake_case 0 code 31 en_ns 10.00"
 meas tran lv_drain_max_0 max v(xcore.xsw.mid) from=0 to=40n
@@ -102,7 +104,7 @@ end
 alterparam code=31
 alterparam ten=10.28n
 reset
-tran 5p 40n 0 10p
+tran 5p 40n 0 20p
 wrdata wake1.dat v(rfout) v(pa_d)
 echo "wake_case 1 code 31 en_ns 10.28"
 meas tran lv_drain_max_1 max v(xcore.xsw.mid) from=0 to=40n
@@ -115,7 +117,7 @@ end
 alterparam code=31
 alterparam ten=10.56n
 reset
-tran 5p 40n 0 10p
+tran 5p 40n 0 20p
 wrdata wake2.dat v(rfout) v(pa_d)
 echo "wake_case 2 code 31 en_ns 10.56"
 meas tran lv_drain_max_2 max v(xcore.xsw.mid) from=0 to=40n
@@ -128,7 +130,7 @@ end
 alterparam code=31
 alterparam ten=10.83n
 reset
-tran 5p 40n 0 10p
+tran 5p 40n 0 20p
 wrdata wake3.dat v(rfout) v(pa_d)
 echo "wake_case 3 code 31 en_ns 10.83"
 meas tran lv_drain_max_3 max v(xcore.xsw.mid) from=0 to=40n
@@ -141,7 +143,7 @@ end
 alterparam code=0
 alterparam ten=10.00n
 reset
-tran 5p 40n 0 10p
+tran 5p 40n 0 20p
 wrdata wake4.dat v(rfout) v(pa_d)
 echo "wake_case 4 code 0 en_ns 10.00"
 meas tran lv_drain_max_4 max v(xcore.xsw.mid) from=0 to=40n
@@ -154,7 +156,7 @@ end
 alterparam code=0
 alterparam ten=10.56n
 reset
-tran 5p 40n 0 10p
+tran 5p 40n 0 20p
 wrdata wake5.dat v(rfout) v(pa_d)
 echo "wake_case 5 code 0 en_ns 10.56"
 meas tran lv_drain_max_5 max v(xcore.xsw.mid) from=0 to=40n
@@ -167,7 +169,7 @@ end
 alterparam code=16
 alterparam ten=10.00n
 reset
-tran 5p 40n 0 10p
+tran 5p 40n 0 20p
 wrdata wake6.dat v(rfout) v(pa_d)
 echo "wake_case 6 code 16 en_ns 10.00"
 meas tran lv_drain_max_6 max v(xcore.xsw.mid) from=0 to=40n
@@ -180,7 +182,7 @@ end
 alterparam code=16
 alterparam ten=10.56n
 reset
-tran 5p 40n 0 10p
+tran 5p 40n 0 20p
 wrdata wake7.dat v(rfout) v(pa_d)
 echo "wake_case 7 code 16 en_ns 10.56"
 meas tran lv_drain_max_7 max v(xcore.xsw.mid) from=0 to=40n

@@ -274,3 +274,40 @@ def test_swing_admittances(tmp_path):
 def test_swing_admittances_missing_trace_fails(tmp_path):
     with pytest.raises(bench.WaveformError):
         bench.swing_admittances(tmp_path, 0j)
+
+
+# FIT-ONLY FIGURES
+
+def fitted(capsys, pout):
+    table = {"pout_dbm": np.array(pout)}
+    steps = np.diff(table["pout_dbm"])
+    bench.fitted_figures(table, int(np.argmin(steps)))
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_fitted_figures_give_the_smallest_step_and_its_code(capsys):
+    figures = fitted(capsys, [0.0, 0.3, 0.4, 0.9])
+    assert float(figures["model_step_min_db"]) == pytest.approx(0.1)
+    assert int(figures["model_step_min_code"]) == 1
+    assert float(figures["model_range_db"]) == pytest.approx(0.9)
+    # the same steps in the other order
+    figures = fitted(capsys, [0.0, 0.5, 0.6, 0.9])
+    assert float(figures["model_step_min_db"]) == pytest.approx(0.1)
+    assert int(figures["model_step_min_code"]) == 1
+
+
+def test_fitted_figures_keep_the_sign_of_a_falling_step(capsys):
+    figures = fitted(capsys, [0.0, 0.3, 0.1, 0.9])
+    assert float(figures["model_step_min_db"]) == pytest.approx(-0.2)
+    assert int(figures["model_step_min_code"]) == 1
+
+
+def test_fitted_figures_refuse_a_table_that_is_not_finite(capsys):
+    with pytest.raises(bench.BenchError):
+        fitted(capsys, [0.0, float("nan"), 0.4])
+
+
+def test_an_unknown_option_fails():
+    with pytest.raises(SystemExit) as stop:
+        bench.main(["--fit"])
+    assert stop.value.code != 0
