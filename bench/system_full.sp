@@ -42,14 +42,14 @@ Bcode code 0 v=(v(th0)+v(th1)+v(th2)+v(th3)+v(th4)+v(th5)+v(th6)+v(th7)+v(th8)+v
 Xcore rfin en det_en th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15 th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 pa_d rfout det vdrv vcas 0 hulvar_core
 
 .control
-* 20 ps maximum step, 55 points a carrier period, as in system; this deck was not run at both
-* steps (design notes, CI time)
+* 10 ps maximum step: at 20 ps ngspice stopped at 87 ns with a time step too small at an output
+* bridge of the logic (CI run of commit bbec2b3, design notes, CI time)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(rfout) v(code) v(det) v(last) v(vdrv_b)
-tran 10p 1070n 0 20p
+tran 10p 1070n 0 10p
 wrdata system.dat v(rfout) v(code) v(det) v(last) v(vdrv_b)
 echo "system_codes = 32"
 echo "system_code_0 = 0"

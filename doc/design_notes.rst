@@ -126,6 +126,157 @@ still ripples 0.27 mV at 120 ns, and at 27.5 ns into a code the high codes rippl
 sweep runs ten times (vpeak repeats it at 0.84 V, which signoff runs again at ff_cold even though
 ff_cold's own drain supply is 0.84 V) and takes about 7000 s of the CI's CPU time.
 
+On the lumped resistive array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the core benches on the lumped resistive array the CI run of commit 85e1aad took 6978 s of
+wall time and 45,206 s of user CPU time, and stopped before the faults were judged and before the
+array's configuration, which together would have taken it to about 126 minutes. Its run folders
+give each bench's process time under the 8-way load (from each run's command file to its log):
+sweep 19,800 s in ten runs, wake 5500 s, the two down-sweeps 4100 s, system 2300 s, fall 2200 s,
+model 2600 s of wall time with five core runs at a time inside it, system_full 2000 s, top 860 s
+and pd 680 s. The scheduler kept eight runs going until the last ten minutes of the benches. The
+faults took 1147 s, set by the model bench at five corners two at a time.
+
+A core transient now costs about 2.9 ms per Newton iteration at tt on a lightly loaded machine (the
+top bench's code-31 run alone with ``rusage all``: 49.7 s for 17,399 iterations, matrix loads 68 %,
+factorisation 21 %), and the same run took 1.8 times as long with six other runs beside it. At a 10 ps
+maximum step the maximum sets the step: 3.7 iterations a step and 385 iterations a nanosecond, in
+the sweep as in the system deck, where XSPICE lowers trtol to 1 (a run of the system deck with
+``set xtrtol=7`` gave the same rate, so that setting was not kept). The kit's 248 rppd bias
+resistors of the array, OSDI devices, take about 15 % (42.5 s with them replaced by linear resistors,
+a timing run only, not a netlist that any bench uses).
+
+.. list-table:: Top bench at tt, code 31 and code 0 runs (copies of the decks of the CI run of commit 85e1aad, six other runs on the machine)
+   :header-rows: 1
+
+   * - Setting
+     - iterations, code 31 run
+     - pout_top
+     - eta_top
+   * - as in CI, 10 ps maximum step
+     - 17,399
+     - 9.2388 dBm
+     - 41.991 %
+   * - trtol=14
+     - 16,663
+     - 9.2373 dBm
+     - 41.973 %
+   * - reltol=2e-3
+     - 16,438
+     - 9.2371 dBm
+     - 41.969 %
+   * - trapezoidal integration
+     - 16,506
+     - 9.2476 dBm
+     - 41.986 %
+   * - 15 ps maximum step
+     - 14,623
+     - 9.2238 dBm
+     - 41.980 %
+   * - 20 ps, trtol=14
+     - 11,838
+     - 9.1956 dBm
+     - 41.831 %
+   * - 20 ps, trtol=30
+     - 10,297
+     - 9.1899 dBm
+     - 41.798 %
+
+pout_top has 0.05 dB over its floor at ss_hot, so the top bench and the model bench's core runs keep
+the 10 ps step. The benches whose rows read steps, peaks, plate levels and times moved to 20 ps, 55
+points a carrier period: sweep, wake, sweepdown_high, sweepdown_low, fall and system. system_full
+went back to 10 ps: at 20 ps its run at tt stopped at 87 ns with a time step too small at an output
+bridge of the logic (CI run of commit bbec2b3), which the five runs of the system deck at 20 ps did
+not meet.
+Each was compared with 10 ps at tt where it was run at both (copies of the CI run's decks of commit
+85e1aad with only the step changed, ngspice by hand; system by ``signoff sim`` at commit bbec2b3):
+
+.. list-table:: 10 ps against 20 ps maximum step at tt
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - 10 ps
+     - 20 ps
+   * - sweep
+     - analysis time (iterations)
+     - 1501 s (412,223)
+     - 1178 s (310,622)
+   * - sweep
+     - vpeak_max_v, lv_drain_max_v
+     - 2.1470 V, 1.3600 V
+     - 2.1368 V, 1.3494 V
+   * - sweep
+     - plate_low_v, plate_high_v, plate_low_settled_v
+     - -0.6205, 2.6794, -0.3019 V
+     - -0.6206, 2.6718, -0.3035 V
+   * - sweep
+     - plate_recovery_ns, zvs_von_max_v
+     - 59.14 ns, 1.4532 V
+     - 59.14 ns, 1.4533 V
+   * - sweep
+     - det_step_min_mv, det_ripple_mv, det_stress_v
+     - 2.196, 0.1245 mV, 0.8939 V
+     - 2.186, 0.1265 mV, 0.8939 V
+   * - sweep
+     - output power per code; pout and det rising steps
+     - reference; 31 and 31
+     - 0.02 to 0.04 dB lower; 31 and 31
+   * - wake
+     - wake_ns, vpeak_v
+     - 2.22 ns, 2.4068 V
+     - 2.22 ns, 2.3897 V
+   * - wake
+     - wake_plate_low_v, wake_plate_high_v, lv_drain_max_v
+     - 0.5557, 2.9187, 1.4805 V
+     - 0.5578, 2.9055, 1.4697 V
+   * - fall
+     - fall_vpeak_v, fall_plate_low_v, lv_drain_max_v
+     - 2.1427, -0.2571, 1.3561 V
+     - 2.1341, -0.2569, 1.3507 V
+   * - fall
+     - fall_plate_recovery_ns, fall_plate_low_settled_v
+     - 11.87 ns, 0.1404 V
+     - 11.88 ns, 0.1407 V
+   * - sweepdown_low
+     - det_fall_step_min_mv, det_hold_drift_mv
+     - 2.113, 0.6428 mV
+     - 2.102, 0.6424 mV
+   * - system
+     - rising_steps, step_min_db, first and last code
+     - 4, 1.766 dB, -0.667 and 9.224 dBm
+     - 4, 1.776 dB, -0.678 and 9.219 dBm
+
+The peaks read up to 17 mV low at 20 ps, against 1.2 V of margin on vpeak and 0.4 V on
+plate_high; the rows that an offset of that size could decide (the lv_drain rows and the plate rows)
+are unmet at every step size. The system row at 20 ps is from the deck with its earlier code
+schedule (below), so its figures differ by that as well. sweepdown_high was not run at both
+steps. A 15 ps step in the sweep took 1290 s (348,189 iterations) with offsets about half
+those at 20 ps; runs at 25 and 30 ps were stopped at about 330 ns, when they had gone as far as each
+other, so a larger step buys little.
+
+Three further changes take no accuracy:
+
+* The model bench's fit is also a bench of its own, modelfit (``bench/model.py --fit-only``: the
+  same block runs, swing run and fit, and no core runs), and row model_steps reads it, so that the
+  planted fault on that row runs the fit alone at each corner in place of the whole model bench.
+  Both benches run at every corner in the sign-off itself. At tt modelfit gave model_step_min_db
+  0.19825 dB and a 9.6586 dB range (``signoff sim`` at commit bbec2b3) against 0.198295 dB and
+  9.65945 dB from the model bench in the CI run of commit 85e1aad. A swing run at 20 ps moved
+  pout_error_db at tt from 0.442 to 0.422 dB, toward the row, so the swing run keeps 10 ps.
+* The system deck applies its first code at the clock edge at 87.5 ns, the first that the code
+  register takes after the reset synchroniser, and ends at 213 ns in place of 238 ns. A schedule 25
+  ns earlier still lost code 8 to the synchroniser (``signoff sim`` at tt: code 0 up to 112.6 ns,
+  then 16), which the post script caught.
+* .ci/run builds the merged netlists beside the tests, and ``make signoff`` runs the two
+  configurations side by side and prints each one's output once both end. A fault's copy of the
+  project was seen to leave out the contents of another run's folder (a probe file in
+  build/signoff/hulvar was not in the copy that the array's layout fault made).
+
+The sweep still takes about a third of the CPU time: its ten runs at 1070 ns each cannot be shorter
+without a shorter dwell or first window, which the detector's settling rules out (above).
+
 Output network and ZVS at the bottom code
 -----------------------------------------
 

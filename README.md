@@ -226,7 +226,7 @@ CORNER=ss_hot` runs another bench or corner, with its runs in build/sim.
 | `make merged` | extracts the array on capacitance alone and with its wire resistance (`signoff extract`), writes the capacitance-only merge and the three reduced resistive netlists, and fails when a reduced netlist's admittance at 900 MHz moves by more than 1 % (conductance 2 %) |
 | `make modulated` | runs the core under a code sequence from the EVM's signal at tt and ss_hot and compares each code interval with the model's table, outside CI (build/modulated) |
 | `make layout-plot` | redraws doc/hulvar_array.png |
-| `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/ |
+| `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/, side by side, and prints each one's output once all have ended |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
 
 The CI run of commit 48169a3 (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores)
