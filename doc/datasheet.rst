@@ -74,13 +74,17 @@ Results
 
 The tables below are written by doc/results.py from the sign-off run that they name. Rows of
 signoff/hulvar.toml are simulated on the transistor netlists of every block with the array extracted
-on capacitance alone, except the model rows (model fitted to those netlists), the logic rows (RTL in
-Icarus) and the flow rows (routed layout). The array's own configuration is on the layout extracted
-with its wire resistance.
+with its wire resistance, as the lumped netlist that layout/merge.py reduces from the extraction,
+except the model rows (model fitted to those netlists), the logic rows (RTL in Icarus) and the flow
+rows (routed layout). The array's own configuration is on the full extraction with its wire
+resistance.
 
 With its wire resistance the array costs the top code some efficiency and the bottom code some
-range. The top bench on signoff's full resistive extraction of the array (``signoff sim`` of a
-scratch copy of signoff/hulvar.toml, drawing of commit 59b88a4, network of commit 719ed16) gives:
+range. The top bench on signoff's full resistive extraction of the array, with no reduction
+(``signoff sim`` of a scratch copy of signoff/hulvar.toml, drawing of commit 59b88a4, network of
+commit 719ed16), gives the figures below, within 0.002 dB of pout_top, 0.05 points of eta_top and
+0.003 dB of range of the lumped netlist at ss_hot and ss_hot_bcs (design notes, Reduced resistive
+netlist):
 
 .. list-table::
    :header-rows: 1
@@ -110,13 +114,13 @@ scratch copy of signoff/hulvar.toml, drawing of commit 59b88a4, network of commi
      - 42.1 %
      - 10.75 dB
 
-At ss_hot the capacitance-only array reads 0.64 points of efficiency and 0.10 dB of range above
-these figures.
+At ss_hot an extraction on capacitance alone read 0.64 points of efficiency and 0.10 dB of range
+above these figures.
 
 .. results begin
 
 
-Run: the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, 4014 s).
+Run: the CI run of commit 171a398 (.ci/run in a fresh clone, empty HOME, 8 cores, 4736 s wall, 29,259 s user CPU).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
@@ -136,52 +140,52 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - pout_top
      - at least 8
      - dBm
-     - 9.236
-     - 8.062
-     - 8.116
-     - 8.573
-     - 10.01
-     - transistors, array extracted on capacitance
+     - 9.239
+     - 8.051
+     - 8.106
+     - 8.572
+     - 10.02
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - eta_top
      - at least 35
      - %
-     - 42.56
-     - 39.84
-     - 35.96
-     - 43.96
-     - 42.58
-     - transistors, array extracted on capacitance
+     - 41.99
+     - 39.22
+     - 35.58
+     - 43.27
+     - 42.1
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - range
      - at least 7
      - dB
-     - 10.13
-     - 7.16
-     - 7.306
-     - 7.84
-     - 10.92
-     - transistors, array extracted on capacitance
+     - 9.906
+     - 7.056
+     - 7.219
+     - 7.726
+     - 10.76
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - vpeak
      - at most 3.6
      - V
-     - 2.266
-     - 2.085
-     - 2.221
-     - 2.179
-     - 2.403
-     - transistors, array extracted on capacitance
+     - 2.253
+     - 2.072
+     - 2.204
+     - 2.168
+     - 2.385
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - vpeak_wake
      - at most 3.6
      - V
-     - 2.51
-     - 2.267
-     - 2.351
-     - 2.409
-     - 2.667
-     - transistors, array extracted on capacitance
+     - 2.5
+     - 2.265
+     - 2.349
+     - 2.416
+     - 2.68
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - wake
      - at most 200
@@ -191,7 +195,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 3.333
      - 3.333
      - 2.222
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - detector
      - at least 31
@@ -201,37 +205,37 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 31
      - 31
      - 31
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - ptotal_top
      - at most 45
      - mW
-     - 26.1
+     - 26.38
      -  
      -  
      -  
      -  
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - evm
      - at most -16
      - dB
-     - -27.4
-     - -29.4
-     - -29.07
-     - -30.18
-     - -24.61
-     - model fitted to the transistors, array extracted on capacitance
+     - -28.73
+     - -29.35
+     - -29.63
+     - -30.35
+     - -25.9
+     - model fitted to the transistors, array extracted with wire resistance, lumped
      - stretch, met
    * - pd_current
      - at most 2
      - uA
-     - 1.042
-     - 0.1054
-     - 0.1053
-     - 0.1054
-     - 5.343
-     - transistors, array extracted on capacitance
+     - 1.044
+     - 0.1071
+     - 0.1071
+     - 0.1071
+     - 5.345
+     - transistors, array extracted with wire resistance, lumped
      - stretch, missed
    * - function_full
      - at least 31
@@ -241,7 +245,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      -  
      -  
      -  
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - function
      - at least 4
@@ -251,28 +255,28 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 4
      - 4
      - 4
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - det_startup
      - at most 200
      - ns
-     - 12.89
-     - 15.27
-     - 13.29
-     - 16.8
-     - 11.04
-     - transistors, array extracted on capacitance
+     - 12.91
+     - 15.28
+     - 13.3
+     - 16.81
+     - 11.1
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - model_agreement
      - at most 0.5
      - dB
-     - 0.4106
-     - 0.464
-     - 0.2429
-     - 0.4799
-     - 0.2163
-     - model fitted to the transistors, array extracted on capacitance
-     - met
+     - 0.4419
+     - 0.5453
+     - 0.2179
+     - 0.6009
+     - 0.2168
+     - model fitted to the transistors, array extracted with wire resistance, lumped
+     - missed, pending
    * - logic_bench
      - at most 0
      -  
@@ -326,32 +330,32 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_fall_high
      - at least 1
      - mV
-     - 8.667
-     - 4.655
+     - 8.621
+     - 4.892
      -  
      -  
      -  
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - det_fall_low
      - at least 1
      - mV
-     - 1.992
-     - 3.908
+     - 2.102
+     - 3.787
      -  
      -  
      -  
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - det_hold
      - at most 0.3
      - mV
-     - 0.6635
-     - 0.7921
+     - 0.6423
+     - 0.7831
      -  
      -  
      -  
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - pout_steps
      - at least 31
@@ -361,157 +365,227 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 31
      - 31
      - 31
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - plate_high
      - at most 3.3
      - V
-     - 2.676
-     - 2.486
-     - 2.561
-     - 2.561
-     - 2.841
-     - transistors, array extracted on capacitance
+     - 2.672
+     - 2.477
+     - 2.551
+     - 2.554
+     - 2.832
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - plate_low
      - at least 0.2
      - V
-     - -0.6175
-     - -0.5841
-     - -0.6091
-     - -0.6119
-     - -0.4612
-     - transistors, array extracted on capacitance
+     - -0.6205
+     - -0.5791
+     - -0.6
+     - -0.6047
+     - -0.4916
+     - transistors, array extracted with wire resistance, lumped
+     - missed, pending
+   * - plate_recovery_ns
+     - at most 10
+     - ns
+     - 59.14
+     - 68.25
+     - 45.98
+     - 71.57
+     - 46.78
+     - transistors, array extracted with wire resistance, lumped
+     - missed, pending
+   * - plate_low_settled
+     - at least 0.2
+     - V
+     - -0.3035
+     - -0.3793
+     - -0.3145
+     - -0.4056
+     - -0.1648
+     - transistors, array extracted with wire resistance, lumped
+     - missed, pending
+   * - fall_plate_recovery_ns
+     - at most 10
+     - ns
+     - 11.88
+     - 23.73
+     - 21.19
+     - 23.73
+     - 7.595
+     - transistors, array extracted with wire resistance, lumped
+     - missed, pending
+   * - fall_plate_low_settled
+     - at least 0.2
+     - V
+     - 0.1408
+     - -0.07012
+     - -0.05745
+     - -0.04001
+     - 0.3437
+     - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - wake_plate_high
      - at most 3.3
      - V
-     - 2.905
-     - 2.64
-     - 2.675
-     - 2.763
-     - 3.085
-     - transistors, array extracted on capacitance
+     - 2.906
+     - 2.647
+     - 2.681
+     - 2.762
+     - 3.103
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - wake_plate_low
      - at least 0.2
      - V
-     - 0.5033
-     - 0.5733
-     - 0.5929
-     - 0.5386
-     - 0.5119
-     - transistors, array extracted on capacitance
+     - 0.5577
+     - 0.6179
+     - 0.6367
+     - 0.5858
+     - 0.5327
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - fall_plate_low
      - at least 0.2
      - V
-     - -0.5015
-     - -0.328
-     - -0.3127
-     - -0.3622
-     - -0.5482
-     - transistors, array extracted on capacitance
+     - -0.257
+     - -0.2137
+     - -0.2015
+     - -0.2314
+     - -0.2659
+     - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - fall_vpeak
      - at most 3.6
      - V
-     - 2.145
-     - 1.869
-     - 1.997
-     - 1.949
-     - 2.391
-     - transistors, array extracted on capacitance
+     - 2.134
+     - 1.859
+     - 1.983
+     - 1.94
+     - 2.378
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - zvs
      - at most 0.3
      - V
-     - 1.475
-     - 1.195
-     - 1.131
-     - 1.273
-     - 1.536
-     - transistors, array extracted on capacitance
+     - 1.453
+     - 1.185
+     - 1.125
+     - 1.263
+     - 1.511
+     - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - vcas_ripple
      - at most 50
      - mV
-     - 29.83
-     - 22.8
-     - 29.93
-     - 23.19
-     - 38.93
-     - transistors, array extracted on capacitance
+     - 29.07
+     - 22.19
+     - 29.1
+     - 22.56
+     - 37.95
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - vdrv_ripple
      - at most 50
      - mV
-     - 23.25
-     - 16.24
-     - 20.22
-     - 16.48
-     - 32.46
-     - transistors, array extracted on capacitance
+     - 23.4
+     - 16.34
+     - 20.42
+     - 16.57
+     - 32.78
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - lv_drain
      - at most 1.3
      - V
      - 1.353
-     - 1.158
-     - 1.214
+     - 1.16
+     - 1.213
      - 1.182
-     - 1.558
-     - transistors, array extracted on capacitance
+     - 1.555
+     - transistors, array extracted with wire resistance, lumped
+     - missed, pending
+   * - lv_drain_sweep
+     - at most 1.3
+     - V
+     - 1.349
+     - 1.162
+     - 1.213
+     - 1.186
+     - 1.554
+     - transistors, array extracted with wire resistance, lumped
+     - missed, pending
+   * - lv_drain_wake
+     - at most 1.3
+     - V
+     - 1.47
+     - 1.255
+     - 1.289
+     - 1.299
+     - 1.712
+     - transistors, array extracted with wire resistance, lumped
+     - missed, pending
+   * - lv_drain_fall
+     - at most 1.3
+     - V
+     - 1.351
+     - 1.16
+     - 1.21
+     - 1.186
+     - 1.551
+     - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - gate_pd
      - at most 0.1
      - V
-     - 0.001446
-     - 0.001645
-     - 0.002039
-     - 0.001512
-     - 0.001485
-     - transistors, array extracted on capacitance
+     - 0.00156
+     - 0.001758
+     - 0.002156
+     - 0.001626
+     - 0.001613
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - det_step_min
      - at least 1
      - mV
-     - 2.086
-     - 4.062
-     - 3.959
-     - 5.111
-     - 1.948
-     - transistors, array extracted on capacitance
+     - 2.186
+     - 3.967
+     - 3.93
+     - 5.114
+     - 2.009
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - det_ripple
      - at most 0.3
      - mV
-     - 0.08282
-     - 0.07265
-     - 0.09606
-     - 0.09959
-     - 0.2058
-     - transistors, array extracted on capacitance
+     - 0.1251
+     - 0.05922
+     - 0.1118
+     - 0.07638
+     - 0.2462
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - det_stress
      - at most 1.3
      - V
-     - 0.8934
-     - 0.8283
-     - 0.8398
-     - 0.8629
-     - 0.9675
-     - transistors, array extracted on capacitance
+     - 0.8939
+     - 0.8285
+     - 0.84
+     - 0.8611
+     - 0.9688
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - model_steps
      - at least 0.05
      - dB
-     - 0.1989
-     - 0.1532
-     - 0.1841
-     - 0.1698
-     - 0.1992
-     - model fitted to the transistors, array extracted on capacitance
+     - 0.1983
+     - 0.149
+     - 0.1783
+     - 0.1646
+     - 0.1996
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - tm_det_steps
      - at least 31
@@ -521,7 +595,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      -  
      -  
      -  
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
    * - tm_last
      - at least 1
@@ -531,7 +605,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      -  
      -  
      -  
-     - transistors, array extracted on capacitance
+     - transistors, array extracted with wire resistance, lumped
      - met
 
 hulvar_array.toml: signoff 1.6c, verdict OPEN.
@@ -550,23 +624,23 @@ hulvar_array.toml: signoff 1.6c, verdict OPEN.
    * - cp_dnl
      - at least -0.5
      - LSB
-     - -0.03721 to -0.02629 (30 runs)
-     - -0.04357 to -0.02778 (30 runs)
-     - -0.02498 to -0.01913 (30 runs)
+     - -0.04552 to -0.02886 (30 runs)
+     - -0.06084 to -0.03396 (30 runs)
+     - -0.02841 to -0.01917 (30 runs)
      - layout extracted with wire resistance, reduced
      - met
    * - q_drain
      - at least 30
      -  
-     - 120.9
-     - 24.47
-     - 134.6
+     - 108.6
+     - 23.63
+     - 150.4
      - layout extracted with wire resistance, reduced
      - missed, pending
    * - q_output
      - at least 1.2
      -  
-     - 1.18
+     - 1.179
      - 0.622
      - 1.876
      - layout extracted with wire resistance, reduced
@@ -579,25 +653,26 @@ Model, EVM, test mode and flow
 
 model/hulvar_model.py solves the Class-E network per code with parameters that the model bench
 fits at each corner from runs of the switch, the driver and the array as wired in the core. The
-bench then runs the core on transistors at ten codes. In the CI run of commit 48169a3 (.ci/run in a
-fresh clone, 8 cores, array extracted on capacitance) the largest difference in output power was
-0.41 dB at tt, 0.46 dB at ss_hot, 0.24 dB at ss_hot_bcs, 0.48 dB at ss_cold and 0.22 dB at ff_cold,
-against 0.5 dB, and the smallest step of the fitted table was 0.15 dB.
+bench then runs the core on transistors at ten codes. In the CI run of commit 171a398 (.ci/run in a fresh clone, 8
+cores, array extracted with its wire resistance, lumped) the largest difference in output power was
+0.44 dB at tt, 0.55 dB at ss_hot, 0.22 dB at ss_hot_bcs, 0.60 dB at ss_cold and 0.22 dB at ff_cold,
+against 0.5 dB, so row model_agreement is missed at ss_hot and ss_cold (signoff/pending; the model's
+switch has no loss while its gate is low), and the smallest step of the fitted table was 0.15 dB.
 
 The EVM is taken from pi/4-DQPSK at 600 ksps with root-raised-cosine shaping (roll-off 0.35),
 500 symbols from a fixed seed. The envelope is sampled at 16 samples per symbol, so the code is
 updated at 9.6 MHz. Its peak is scaled onto the amplitude of the top code, and each sample takes
 the code whose fitted amplitude is nearest. The phase path is ideal apart from the fitted phase of
-the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -27.4,
--29.4, -29.1, -30.2 and -24.6 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
+the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -28.7,
+-29.3, -29.6, -30.3 and -25.9 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
 ACPR, taken as the power in the worse 800 kHz band next to the +-400 kHz main channel over the power
-in the main channel, was -25.6, -27.2, -27.0, -27.9 and -23.1 dB. The core on transistors under 16
+in the main channel, was -26.8, -27.1, -27.4, -28.0 and -24.3 dB. The core on transistors under 16
 code changes that this signal picks, each held for 104 ns (``make modulated``, commit 9ed0c1c, array
 extracted on capacitance, outside CI), differs from the fitted table by an EVM of -33.4 dB at tt and
 -36.7 dB at ss_hot after one common gain.
 
 The test-mode run at tt (system_full, logic at 80 MHz, same run) stepped through all 32 codes.
-Output power and DET rose at all 31 steps, with a smallest DET step of 2.05 mV, and LAST rose once,
+Output power and DET rose at all 31 steps, with a smallest DET step of 2.18 mV, and LAST rose once,
 on the edge that applied code 31. The stock OpenROAD flow closes hulvar_ctrl at 80 MHz with
 0.340 ns of slack at the slow corner and 0.111 ns at the fast corner (5 % derate) and no routing
 violation.
@@ -621,32 +696,32 @@ Limits of this revision
 -----------------------
 
 The rows still open are listed in signoff/pending with their best figures. Output power at the
-top code holds the 8 dBm floor at every corner, with 0.06 dB to spare at ss_hot on the array
-extracted on capacitance (CI run of commit 48169a3, transistors, as are the figures below) and
-0.05 dB on its full resistive extraction (table in Results). The array's drain cells reach a Q of
-24.5 at ss_hot against the 30 of row q_drain, and its output cells 0.62 at ss_hot and 1.18 at tt
+top code holds the 8 dBm floor at every corner, with 0.05 dB to spare at ss_hot on the array
+extracted with its wire resistance (the CI run of commit 171a398, transistors, as are the figures below unless
+named otherwise) and on its full resistive extraction (table in Results). The array's drain cells
+reach a Q of 23.6 at ss_hot against the 30 of row q_drain, and its output cells 0.62 at ss_hot
 against the 1.2 of row q_output (arrayac with wire resistance). The lv switch's drain, the array
 plates just after a code step and the detector's hold after a falling step miss their project rows.
 
-Zero-voltage switching holds at code 31 at ff_cold alone, where the drain is at 0.29 V when the
-switch turns on. At every other corner and code the drain turns on above the 0.3 V of row zvs, at
-1.13 to 1.54 V at code 0 and at 0.36 V (ss_hot_bcs), 0.48 V (tt) and about 0.6 V (ss_hot, ss_cold)
-at the top codes (sweep, CI run of commit 48169a3, curve above). The row is out of reach in this
+Zero-voltage switching holds at no corner and code. The drain turns on above the 0.3 V of row
+zvs everywhere: at 1.12 to 1.51 V at code 0, and at the top code at 0.30 V (ff_cold, 0.302 V),
+0.36 V (ss_hot_bcs), 0.48 V (tt) and 0.60 to 0.63 V (ss_hot, ss_cold) (sweep, same run, curve
+above). The row is out of reach in this
 network. The large C_s that the top power needs loads the drain at code 0 beyond what ZVS allows,
 and with the switch's loss the top code is most efficient about 0.5 V off ZVS.
 The lv switch's drain (the node under the cascode) rises above the 1.3 V that the lv devices are
-held to at each turn-off at the top codes. In steady operation at code 31 it peaks at 1.35 V at tt,
-above 1.3 V for 50 ps of each 1.11 ns period, and at 1.56 V at ff_cold, above 1.3 V for 110 ps of
-each period (10 %). It stays below 1.3 V at the slow corners and at code 0 (top bench, CI run of
-commit 48169a3). A code step down from code 31 lifts it further for a few periods (1.65 V at
+held to at each turn-off at the top codes. In steady operation at code 31 it peaks at 1.35 V at tt
+and at 1.56 V at ff_cold (top bench, same run); in the CI run of commit 48169a3, at the same peaks,
+it stood above 1.3 V for 50 ps of each 1.11 ns period at tt and for 110 ps (10 %) at ff_cold. It
+stays below 1.3 V at the slow corners and at code 0. A code step down from code 31 lifts it further for a few periods (1.65 V at
 ff_cold, fall bench, schematic array). The rows lv_drain, lv_drain_sweep, lv_drain_wake and
 lv_drain_fall stand unmet, because no fixed cascode bias from the macro's rails keeps both the
 slow corner's output power and the fast corner's stress.
 
 Each drain plate of the array has a precharge follower from VDRV. After a step down from code 31
-the drain plates stay above 0.2 V from 7.0 ns on at ff_cold and 10.5 ns at tt, but at the slow
-corners, where VDRV is 1.08 V, they take about 20 ns and still touch -0.04 V (fall bench, array
-drawn and extracted on capacitance). The output plates have no follower, because one cost 0.044 dB
+the drain plates stay above 0.2 V from 7.6 ns on at ff_cold and 11.9 ns at tt, but at the slow
+corners, where VDRV is 1.08 V, they take 21 to 24 ns and still touch -0.04 to -0.07 V (fall bench,
+same run). An output plate that has just opened stays below 0.2 V for 46 to 72 ns (sweep). The output plates have no follower, because one cost 0.044 dB
 of pout_top at ss_hot, and they recover on their 50 kohm bias. Rows plate_recovery_ns,
 plate_low_settled, fall_plate_recovery_ns and fall_plate_low_settled stay open. The first dip below
 ground after each opening remains, and rows plate_low and fall_plate_low, whose windows open at the

@@ -274,8 +274,16 @@ Three further changes take no accuracy:
   project was seen to leave out the contents of another run's folder (a probe file in
   build/signoff/hulvar was not in the copy that the array's layout fault made).
 
-The sweep still takes about a third of the CPU time: its ten runs at 1070 ns each cannot be shorter
+The sweep still takes about two fifths of the CPU time (12,236 s of process time in the CI run of
+commit 171a398): its ten runs at 1070 ns each cannot be shorter
 without a shorter dwell or first window, which the detector's settling rules out (above).
+
+With these the CI run of commit 171a398 (fresh clone, empty HOME, 8 cores) took 4736 s of wall time
+and 29,259 s of user CPU time: signoff/hulvar.toml 3731 s for its benches and 540 s for its faults,
+signoff/hulvar_array.toml 606 s for its arrayac runs beside them. The sweep runs took 1250 to 1530 s
+each under the load (the CI run of commit bbec2b3, whose sweep was the same). That is inside CI's two
+hours but still about 2.4 times the 12,000 s that a 2-core machine allows, so ci_budget stays in
+signoff/pending.
 
 Output network and ZVS at the bottom code
 -----------------------------------------

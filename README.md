@@ -29,86 +29,79 @@ MIM and opens one drain MIM, so output power falls while the shunt capacitance a
 
 The tables are written by `doc/results.py` from the reports of the sign-off run that they name. In
 that run signoff/hulvar.toml simulated the enable gate, driver, switch and detector as schematics
-(transistor netlists with junction areas and estimated wire loads) and the array as its extracted
-layout on capacitance alone, so the From column, which is signoff's own marking, reads schematic
-there. In signoff/hulvar_array.toml every figure is from the array extracted with its wire
-resistance.
+(transistor netlists with junction areas and estimated wire loads) and the array as its extraction
+with wire resistance, reduced to the lumped netlist that `make merged` writes (layout/merge.py
+--lumped), so the From column, which is signoff's own marking, reads schematic there. In
+signoff/hulvar_array.toml every figure is from the array's full extraction with its wire resistance.
 
-Since that run the core benches simulate the array with its wire resistance, as the lumped netlist
-that `make merged` writes (layout/merge.py --lumped). On the top bench at ss_hot and ss_hot_bcs it
-agrees with the full resistive extraction within 0.002 dB of pout_top, 0.05 points of eta_top and
-0.003 dB of range, and its code-31 transient takes 1.45 times as long as on the capacitance-only
-merge (Design notes, Reduced resistive netlist). The capacitance-only merge read 0.64
-points of eta_top and 0.10 dB of range above the resistive array at ss_hot (0.45 points and 0.09 dB
-at ss_hot_bcs), so the tables below read that much high on those rows until the next CI run, and
-the table after them gives the top bench on the full resistive extraction.
-
-The later CI run of commit 85e1aad (.ci/run in a fresh clone, empty HOME, 8 cores, 6978 s wall
-and 45,206 s user CPU, core benches on the lumped resistive array) ran every bench of
-signoff/hulvar.toml but ended SIGNOFF FAIL: signoff read the out_of_reach attempt sentences as file
-paths and stopped judging, so its faults and signoff/hulvar_array.toml did not run (mended since by
-record files under doc/attempts/, not rerun). Its transistor figures, array extracted with wire
-resistance: pout_top 9.239 / 8.051 / 8.105 / 8.572 / 10.019 dBm, eta_top 41.99 / 39.22 / 35.58 /
-43.27 / 42.10 %, range 9.907 / 7.058 / 7.221 / 7.729 / 10.764 dB (tt, ss_hot, ss_hot_bcs, ss_cold,
-ff_cold), all met; model_agreement (model fitted to those transistors) 0.442 / 0.547 / 0.219 /
-0.603 / 0.217 dB, missed at ss_hot and ss_cold and now in signoff/pending. The table below is
-still that of the CI run of commit 48169a3.
+The lumped netlist agrees with the full resistive extraction on the top bench at ss_hot and
+ss_hot_bcs within 0.002 dB of pout_top, 0.05 points of eta_top and 0.003 dB of range (design notes,
+Reduced resistive netlist); the table after the results gives the top bench on the full extraction.
+The sweep, wake, down-sweep, fall and system benches run at a 20 ps maximum step, the top, model and
+test-mode benches at 10 ps (design notes, CI time).
 
 <!-- results begin -->
-Run: the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, 4014 s).
+Run: the CI run of commit 171a398 (.ci/run in a fresh clone, empty HOME, 8 cores, 4736 s wall, 29,259 s user CPU).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_top | at least 8 | dBm | 9.236 | 8.062 | 8.116 | 8.573 | 10.01 | transistors, array extracted on capacitance | met |
-| eta_top | at least 35 | % | 42.56 | 39.84 | 35.96 | 43.96 | 42.58 | transistors, array extracted on capacitance | met |
-| range | at least 7 | dB | 10.13 | 7.16 | 7.306 | 7.84 | 10.92 | transistors, array extracted on capacitance | met |
-| vpeak | at most 3.6 | V | 2.266 | 2.085 | 2.221 | 2.179 | 2.403 | transistors, array extracted on capacitance | met |
-| vpeak_wake | at most 3.6 | V | 2.51 | 2.267 | 2.351 | 2.409 | 2.667 | transistors, array extracted on capacitance | met |
-| wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, array extracted on capacitance | met |
-| detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted on capacitance | met |
-| ptotal_top | at most 45 | mW | 26.1 |  |  |  |  | transistors, array extracted on capacitance | met |
-| evm | at most -16 | dB | -27.4 | -29.4 | -29.07 | -30.18 | -24.61 | model fitted to the transistors, array extracted on capacitance | stretch, met |
-| pd_current | at most 2 | uA | 1.042 | 0.1054 | 0.1053 | 0.1054 | 5.343 | transistors, array extracted on capacitance | stretch, missed |
-| function_full | at least 31 |  | 31 |  |  |  |  | transistors, array extracted on capacitance | met |
-| function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, array extracted on capacitance | met |
-| det_startup | at most 200 | ns | 12.89 | 15.27 | 13.29 | 16.8 | 11.04 | transistors, array extracted on capacitance | met |
-| model_agreement | at most 0.5 | dB | 0.4106 | 0.464 | 0.2429 | 0.4799 | 0.2163 | model fitted to the transistors, array extracted on capacitance | met |
+| pout_top | at least 8 | dBm | 9.239 | 8.051 | 8.106 | 8.572 | 10.02 | transistors, array extracted with wire resistance, lumped | met |
+| eta_top | at least 35 | % | 41.99 | 39.22 | 35.58 | 43.27 | 42.1 | transistors, array extracted with wire resistance, lumped | met |
+| range | at least 7 | dB | 9.906 | 7.056 | 7.219 | 7.726 | 10.76 | transistors, array extracted with wire resistance, lumped | met |
+| vpeak | at most 3.6 | V | 2.253 | 2.072 | 2.204 | 2.168 | 2.385 | transistors, array extracted with wire resistance, lumped | met |
+| vpeak_wake | at most 3.6 | V | 2.5 | 2.265 | 2.349 | 2.416 | 2.68 | transistors, array extracted with wire resistance, lumped | met |
+| wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, array extracted with wire resistance, lumped | met |
+| detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted with wire resistance, lumped | met |
+| ptotal_top | at most 45 | mW | 26.38 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| evm | at most -16 | dB | -28.73 | -29.35 | -29.63 | -30.35 | -25.9 | model fitted to the transistors, array extracted with wire resistance, lumped | stretch, met |
+| pd_current | at most 2 | uA | 1.044 | 0.1071 | 0.1071 | 0.1071 | 5.345 | transistors, array extracted with wire resistance, lumped | stretch, missed |
+| function_full | at least 31 |  | 31 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, array extracted with wire resistance, lumped | met |
+| det_startup | at most 200 | ns | 12.91 | 15.28 | 13.3 | 16.81 | 11.1 | transistors, array extracted with wire resistance, lumped | met |
+| model_agreement | at most 0.5 | dB | 0.4419 | 0.5453 | 0.2179 | 0.6009 | 0.2168 | model fitted to the transistors, array extracted with wire resistance, lumped | missed, pending |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | slack_slow | at least 0 | ns | 0.34 |  |  |  |  | routed layout | met |
 | slack_fast | at least 0 | ns | 0.1106 |  |  |  |  | routed layout | met |
 | route_violations | at most 0 |  | 0 |  |  |  |  | routed layout | met |
-| det_fall_high | at least 1 | mV | 8.667 | 4.655 |  |  |  | transistors, array extracted on capacitance | met |
-| det_fall_low | at least 1 | mV | 1.992 | 3.908 |  |  |  | transistors, array extracted on capacitance | met |
-| det_hold | at most 0.3 | mV | 0.6635 | 0.7921 |  |  |  | transistors, array extracted on capacitance | missed, pending |
-| pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted on capacitance | met |
-| plate_high | at most 3.3 | V | 2.676 | 2.486 | 2.561 | 2.561 | 2.841 | transistors, array extracted on capacitance | met |
-| plate_low | at least 0.2 | V | -0.6175 | -0.5841 | -0.6091 | -0.6119 | -0.4612 | transistors, array extracted on capacitance | missed, pending |
-| wake_plate_high | at most 3.3 | V | 2.905 | 2.64 | 2.675 | 2.763 | 3.085 | transistors, array extracted on capacitance | met |
-| wake_plate_low | at least 0.2 | V | 0.5033 | 0.5733 | 0.5929 | 0.5386 | 0.5119 | transistors, array extracted on capacitance | met |
-| fall_plate_low | at least 0.2 | V | -0.5015 | -0.328 | -0.3127 | -0.3622 | -0.5482 | transistors, array extracted on capacitance | missed, pending |
-| fall_vpeak | at most 3.6 | V | 2.145 | 1.869 | 1.997 | 1.949 | 2.391 | transistors, array extracted on capacitance | met |
-| zvs | at most 0.3 | V | 1.475 | 1.195 | 1.131 | 1.273 | 1.536 | transistors, array extracted on capacitance | missed, pending |
-| vcas_ripple | at most 50 | mV | 29.83 | 22.8 | 29.93 | 23.19 | 38.93 | transistors, array extracted on capacitance | met |
-| vdrv_ripple | at most 50 | mV | 23.25 | 16.24 | 20.22 | 16.48 | 32.46 | transistors, array extracted on capacitance | met |
-| lv_drain | at most 1.3 | V | 1.353 | 1.158 | 1.214 | 1.182 | 1.558 | transistors, array extracted on capacitance | missed, pending |
-| gate_pd | at most 0.1 | V | 0.001446 | 0.001645 | 0.002039 | 0.001512 | 0.001485 | transistors, array extracted on capacitance | met |
-| det_step_min | at least 1 | mV | 2.086 | 4.062 | 3.959 | 5.111 | 1.948 | transistors, array extracted on capacitance | met |
-| det_ripple | at most 0.3 | mV | 0.08282 | 0.07265 | 0.09606 | 0.09959 | 0.2058 | transistors, array extracted on capacitance | met |
-| det_stress | at most 1.3 | V | 0.8934 | 0.8283 | 0.8398 | 0.8629 | 0.9675 | transistors, array extracted on capacitance | met |
-| model_steps | at least 0.05 | dB | 0.1989 | 0.1532 | 0.1841 | 0.1698 | 0.1992 | model fitted to the transistors, array extracted on capacitance | met |
-| tm_det_steps | at least 31 |  | 31 |  |  |  |  | transistors, array extracted on capacitance | met |
-| tm_last | at least 1 |  | 1 |  |  |  |  | transistors, array extracted on capacitance | met |
+| det_fall_high | at least 1 | mV | 8.621 | 4.892 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_fall_low | at least 1 | mV | 2.102 | 3.787 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_hold | at most 0.3 | mV | 0.6423 | 0.7831 |  |  |  | transistors, array extracted with wire resistance, lumped | missed, pending |
+| pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted with wire resistance, lumped | met |
+| plate_high | at most 3.3 | V | 2.672 | 2.477 | 2.551 | 2.554 | 2.832 | transistors, array extracted with wire resistance, lumped | met |
+| plate_low | at least 0.2 | V | -0.6205 | -0.5791 | -0.6 | -0.6047 | -0.4916 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| plate_recovery_ns | at most 10 | ns | 59.14 | 68.25 | 45.98 | 71.57 | 46.78 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| plate_low_settled | at least 0.2 | V | -0.3035 | -0.3793 | -0.3145 | -0.4056 | -0.1648 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_plate_recovery_ns | at most 10 | ns | 11.88 | 23.73 | 21.19 | 23.73 | 7.595 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_plate_low_settled | at least 0.2 | V | 0.1408 | -0.07012 | -0.05745 | -0.04001 | 0.3437 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| wake_plate_high | at most 3.3 | V | 2.906 | 2.647 | 2.681 | 2.762 | 3.103 | transistors, array extracted with wire resistance, lumped | met |
+| wake_plate_low | at least 0.2 | V | 0.5577 | 0.6179 | 0.6367 | 0.5858 | 0.5327 | transistors, array extracted with wire resistance, lumped | met |
+| fall_plate_low | at least 0.2 | V | -0.257 | -0.2137 | -0.2015 | -0.2314 | -0.2659 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_vpeak | at most 3.6 | V | 2.134 | 1.859 | 1.983 | 1.94 | 2.378 | transistors, array extracted with wire resistance, lumped | met |
+| zvs | at most 0.3 | V | 1.453 | 1.185 | 1.125 | 1.263 | 1.511 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| vcas_ripple | at most 50 | mV | 29.07 | 22.19 | 29.1 | 22.56 | 37.95 | transistors, array extracted with wire resistance, lumped | met |
+| vdrv_ripple | at most 50 | mV | 23.4 | 16.34 | 20.42 | 16.57 | 32.78 | transistors, array extracted with wire resistance, lumped | met |
+| lv_drain | at most 1.3 | V | 1.353 | 1.16 | 1.213 | 1.182 | 1.555 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_sweep | at most 1.3 | V | 1.349 | 1.162 | 1.213 | 1.186 | 1.554 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_wake | at most 1.3 | V | 1.47 | 1.255 | 1.289 | 1.299 | 1.712 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_fall | at most 1.3 | V | 1.351 | 1.16 | 1.21 | 1.186 | 1.551 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| gate_pd | at most 0.1 | V | 0.00156 | 0.001758 | 0.002156 | 0.001626 | 0.001613 | transistors, array extracted with wire resistance, lumped | met |
+| det_step_min | at least 1 | mV | 2.186 | 3.967 | 3.93 | 5.114 | 2.009 | transistors, array extracted with wire resistance, lumped | met |
+| det_ripple | at most 0.3 | mV | 0.1251 | 0.05922 | 0.1118 | 0.07638 | 0.2462 | transistors, array extracted with wire resistance, lumped | met |
+| det_stress | at most 1.3 | V | 0.8939 | 0.8285 | 0.84 | 0.8611 | 0.9688 | transistors, array extracted with wire resistance, lumped | met |
+| model_steps | at least 0.05 | dB | 0.1983 | 0.149 | 0.1783 | 0.1646 | 0.1996 | transistors, array extracted with wire resistance, lumped | met |
+| tm_det_steps | at least 31 |  | 31 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| tm_last | at least 1 |  | 1 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 
 hulvar_array.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| cp_dnl | at least -0.5 | LSB | -0.03721 to -0.02629 (30 runs) | -0.04357 to -0.02778 (30 runs) | -0.02498 to -0.01913 (30 runs) | layout extracted with wire resistance, reduced | met |
-| q_drain | at least 30 |  | 120.9 | 24.47 | 134.6 | layout extracted with wire resistance, reduced | missed, pending |
-| q_output | at least 1.2 |  | 1.18 | 0.622 | 1.876 | layout extracted with wire resistance, reduced | missed, pending |
+| cp_dnl | at least -0.5 | LSB | -0.04552 to -0.02886 (30 runs) | -0.06084 to -0.03396 (30 runs) | -0.02841 to -0.01917 (30 runs) | layout extracted with wire resistance, reduced | met |
+| q_drain | at least 30 |  | 108.6 | 23.63 | 150.4 | layout extracted with wire resistance, reduced | missed, pending |
+| q_output | at least 1.2 |  | 1.179 | 0.622 | 1.876 | layout extracted with wire resistance, reduced | missed, pending |
 <!-- results end -->
 
 The top bench on the array with its wire resistance, `signoff sim` of a scratch copy of
@@ -127,13 +120,13 @@ precharge followers were drawn, and the network of commit 719ed16):
 Every binding row of the top bench holds at every corner on the resistive array, with 0.05 dB of
 pout_top at ss_hot, 0.51 points of eta_top at ss_hot_bcs and 0.06 dB of range at ss_hot to spare.
 
-Zero-voltage switching (row zvs, drain at most 0.3 V at switch turn-on) holds at code 31 at
-ff_cold alone, at 0.29 V, in the sweep of the CI run of commit 48169a3. Everywhere else the drain
-turns on higher. At code 0 it is 1.13 V (ss_hot_bcs) to 1.54 V (ff_cold), and it falls with the
-code to 0.36 V (ss_hot_bcs), 0.48 V (tt) and about 0.6 V (ss_hot and ss_cold) at the top codes.
-The row stands out of reach with three recorded attempts. ZVS at code 0 needs C_s under about 8 to
-9 pF, which costs pout_top at ss_hot far more than its 0.06 dB margin, and the ideal network's top
-code is most efficient about 0.5 V off ZVS (design notes, section ZVS against the binding rows).
+Zero-voltage switching (row zvs, drain at most 0.3 V at switch turn-on) holds at no code and no
+corner in the sweep of the CI run of commit 171a398. The drain turns on at 1.12 V (ss_hot_bcs) to
+1.51 V (ff_cold) at code 0, and the turn-on voltage falls with the code to 0.30 V (ff_cold, 0.302 V),
+0.36 V (ss_hot_bcs), 0.48 V (tt) and 0.60 to 0.63 V (ss_hot, ss_cold) at the top codes. The row
+stands out of reach with three recorded attempts. ZVS at code 0 needs C_s under about 8 to 9 pF,
+which costs pout_top at ss_hot far more than its 0.05 dB margin, and the ideal network's top code is
+most efficient about 0.5 V off ZVS (design notes, section ZVS against the binding rows).
 
 C_s has its bottom plates on PA_D, and their estimated 93 fF to the substrate is taken from the
 fixed C_sh until C_s is drawn. The top bench at ss_hot and ss_hot_bcs moved by at most 0.03 points
@@ -229,23 +222,27 @@ CORNER=ss_hot` runs another bench or corner, with its runs in build/sim.
 | `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/, side by side, and prints each one's output once all have ended |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
 
-The CI run of commit 48169a3 (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores)
-took 4014 s, about 67 minutes, with 24,670 s (411 minutes) of user CPU time: 2490 s for the benches
-of signoff/hulvar.toml, 565 s for its four faults, 540 s for the array's 90 arrayac runs (30
-mismatch samples at each of three corners) and 82 s for its layout fault, with the build, the
-extractions and the tests before them. That is inside CI's two hours on 8 cores, but neither near
-the 30 minutes aimed at nor within the 12,000 s of user CPU time that a 2-core machine would need to
-finish in two hours. The sweep (ten runs, since vpeak repeats it at 0.84 V), the wake-up deck, the
-two down-sweeps and the test-mode run hold most of the core benches' time. The model bench runs its
-ten core runs five at a time, which cut it from 285 s to 166 s at tt (`signoff sim` of the model
-bench before and after commit 3e2a9f2, extracted array, same figures).
+The CI run of commit 171a398 (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores)
+took 4736 s, about 79 minutes, with 29,259 s of user CPU time. The two configurations ran side by
+side: signoff/hulvar.toml took 3731 s for its benches and 540 s for its four faults, and
+signoff/hulvar_array.toml 606 s for its 93 arrayac runs (30 mismatch samples and the nominal run
+at each of three corners) beside DRC, LVS, extraction and its layout fault, with the build, the
+extractions and the tests before them. That is inside CI's two hours on 8 cores, but neither near the
+30 minutes aimed at nor within the 12,000 s of user CPU time that a 2-core machine would need to
+finish in two hours (ci_budget in signoff/pending). The sweep (ten runs of 1070 ns, since vpeak
+repeats it at 0.84 V) holds about two fifths of the CPU time (12,236 s of process time), the model
+bench (ten core runs and a swing run at each corner) and modelfit (the fit again) about a fifth. The CI run of commit
+85e1aad, the first on the lumped resistive array, took 6978 s and 45,206 s and stopped before its
+faults; a 20 ps maximum step in the benches that read steps, peaks and plate levels, the fit alone
+as bench modelfit for the model_steps fault, a shorter system deck, and the tests and both
+configurations side by side brought it to the figures above (design notes, CI time).
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. bench/post.py turns each run's traces into figures.
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
 The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
-drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit 48169a3 (.ci/run in a fresh clone, 8 cores, array extracted on capacitance). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
+drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit 171a398 (.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
 
 ## Open items
 
