@@ -558,9 +558,15 @@ def fit(settings, switch, gate, shunt, series, output=None):
             "codes": codes}
 
 
-def compared_codes(table):
+def smallest_step(table):
+    """The fitted table's smallest step between adjacent codes, and the lower code of that step."""
     steps = np.diff(table["pout_dbm"])
     worst = int(np.argmin(steps))
+    return float(steps[worst]), worst
+
+
+def compared_codes(table):
+    _, worst = smallest_step(table)
     return sorted(set(SPREAD) | {worst, worst + 1}), worst
 
 
@@ -630,9 +636,10 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def fitted_figures(table, worst):
+def fitted_figures(table):
     """The fitted table's smallest step between adjacent codes, where it lies, and its range."""
-    emit("model_step_min_db", float(np.min(np.diff(table["pout_dbm"]))))
+    step, worst = smallest_step(table)
+    emit("model_step_min_db", step)
     emit("model_step_min_code", worst)
     emit("model_range_db", table["pout_dbm"][-1] - table["pout_dbm"][0])
 
@@ -672,10 +679,10 @@ def main(argv=None):
     path.write_text(json.dumps(data, indent=1) + "\n")
     table = hulvar_model.code_table(hulvar_model.load_parameters(path))
     model_dbm = dict(enumerate(table["pout_dbm"]))
-    codes, worst = compared_codes(table)
     if arguments.fit_only:
-        fitted_figures(table, worst)
+        fitted_figures(table)
         return 0
+    codes, _ = compared_codes(table)
 
     # TRANSISTORS
     # the compared codes are independent runs, so a few go side by side to shorten the bench
@@ -685,7 +692,7 @@ def main(argv=None):
 
     # FIGURES
     emit("pout_error_db", largest_error(model_dbm, {code: figures["pout_dbm"] for code, figures in transistor.items()}))
-    fitted_figures(table, worst)
+    fitted_figures(table)
     modulation = evm.evm_figures(table["amplitude"], table["phase"])
     emit("evm_db", modulation["evm_db"])
     emit("acpr_db", modulation["acpr_db"])

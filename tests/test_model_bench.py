@@ -279,9 +279,7 @@ def test_swing_admittances_missing_trace_fails(tmp_path):
 # FIT-ONLY FIGURES
 
 def fitted(capsys, pout):
-    table = {"pout_dbm": np.array(pout)}
-    steps = np.diff(table["pout_dbm"])
-    bench.fitted_figures(table, int(np.argmin(steps)))
+    bench.fitted_figures({"pout_dbm": np.array(pout)})
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
@@ -290,10 +288,13 @@ def test_fitted_figures_give_the_smallest_step_and_its_code(capsys):
     assert float(figures["model_step_min_db"]) == pytest.approx(0.1)
     assert int(figures["model_step_min_code"]) == 1
     assert float(figures["model_range_db"]) == pytest.approx(0.9)
-    # the same steps in the other order
-    figures = fitted(capsys, [0.0, 0.5, 0.6, 0.9])
+    # unequal steps, the smallest first and then last
+    figures = fitted(capsys, [0.0, 0.1, 0.5, 0.9])
     assert float(figures["model_step_min_db"]) == pytest.approx(0.1)
-    assert int(figures["model_step_min_code"]) == 1
+    assert int(figures["model_step_min_code"]) == 0
+    figures = fitted(capsys, [0.0, 0.4, 0.8, 0.9])
+    assert float(figures["model_step_min_db"]) == pytest.approx(0.1)
+    assert int(figures["model_step_min_code"]) == 2
 
 
 def test_fitted_figures_keep_the_sign_of_a_falling_step(capsys):
