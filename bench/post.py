@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import steps  # noqa: E402
 from measure import WaveformError  # noqa: E402
 
 CARRIER = 900e6
@@ -18,17 +19,16 @@ LOAD = 50.0
 CELLS = 31
 
 # BENCH TIMING
-# These follow the sources in the decks; change both together.
+# These follow the sources in the decks; change both together. The code-stepping decks are written
+# by bench/steps.py from its own timing.
 TOP_WINDOW = (24 * PERIOD, 18)  # start after EN at 2 ns, cycles
-SWEEP_FIRST, SWEEP_DWELL = 140e-9, 30e-9  # first TH edge and dwell per code
-SWEEP_START = 12e-9  # plate and peak figures start once the carrier has run 10 ns
+SWEEP_FIRST, SWEEP_DWELL = steps.FIRST, steps.DWELL  # first TH edge and dwell per code
+SWEEP_START = steps.START  # plate and peak figures start once the carrier has run 10 ns
 SWEEP_POWER_CYCLES = 9
 SWEEP_DET_SPAN = 2e-9
-# end of each read window and its code: down from code 31 to 16, and from 16 to 0, held, then code 1;
-# the low run reads code 16 at 200 ns, 60 ns after its step down from code 31
-SWEEPDOWN_HIGH = tuple((140e-9 + (31 - code) * 30e-9, code) for code in range(31, 15, -1))
-SWEEPDOWN_LOW = tuple([(200e-9 + (16 - code) * 30e-9, code) for code in range(16, -1, -1)]
-                      + [(830e-9, 0), (860e-9, 1)])
+# end of each read window and its code: down from code 31 to 16, and from 16 to 0, held, then code 1
+SWEEPDOWN_HIGH = steps.high_ends()
+SWEEPDOWN_LOW = steps.low_ends()
 WAKE_PEAK_SPAN = 20e-9
 WAKE_STOP = 40e-9
 FALL_STOP = 70e-9
