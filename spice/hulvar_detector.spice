@@ -22,7 +22,7 @@ Xbiasoff N1 GD VSS rppd w=0.5u l=4u b=0 ; 2.2 kohm lifts the gate by about 7 mV 
 Xgd GD GD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u ; replica diode, 2 um at the chain current
 Xn1c N1 VSS cap_cmim w=6u l=6u ; 54 fF shunts the RF that reaches N1 through Xbias
-Xbias N1 GATE VSS rppd w=0.5u l=50u b=1 ; 52 kohm, over 30 times the gate node's reactance at 900 MHz
+Xbias N1 GATE VSS rppd w=0.5u l=18u b=1 ; 19 kohm, ten times the gate node's reactance at 900 MHz, so GATE settles well inside the enable time
 
 * REFERENCE
 * Weak-inversion beta multiplier. Its current is proportional to temperature, which holds the
@@ -57,19 +57,22 @@ Xfol FD GATE HOLD VSS sg13_lv_nmos w=12u l=0.13u ng=4
 * The gate swings below ground at the top code, so the drain sits a bleed current times Xfd
 * under VEN to keep the gate-to-drain voltage within the lv rating at ff_cold.
 Xfd VEN FD VSS rppd w=0.5u l=30u b=0 ; 15.6 kohm, about 0.3 V at the bleed current
-Xfdc FD VSS cap_cmim w=26u l=26u ; 1 pF supplies the follower's current pulses
+Xfdc FD VSS cap_cmim w=18u l=18u ; 0.5 pF supplies the follower's current pulses, larger delays enable through Xfd
 Xhold HOLD VSS cap_cmim w=14u l=14u ; 0.29 pF, larger slows the detector more than it lowers ripple
-Xsink HOLD NB VSS VSS sg13_lv_nmos w=40u l=0.3u ng=5
-+ as=8.8p ad=8.8p ps=50.2u pd=50.2u ; five Xbn1 units, a 15 to 22 uA bleed at 27 C, weak inversion for a low saturation voltage
-Xfilt HOLD FILT VSS rppd w=0.5u l=40u b=0 ; 21 kohm, a first pole well below 900 MHz with Xfc and Xbuf
+Xsink HOLD NB VSS VSS sg13_lv_nmos w=32u l=0.3u ng=4
++ as=8.48p ad=6.08p ps=50.12u pd=33.52u ; four Xbn1 units, fewer slow HOLD after a falling step more than they cut ripple
+* Two short RC sections filter the ripple as well as one long one, and settle faster.
+Xfilt1 HOLD MID VSS rppd w=0.5u l=9.5u b=0 ; 5 kohm
+Xmc MID VSS cap_cmim w=12.5u l=12.5u ; 234 fF keeps the ff_cold ripple under 0.1 mV
+Xfilt MID FILT VSS rppd w=0.5u l=15.2u b=0 ; 8 kohm into Xfc and the gate of Xbuf
 Xfc FILT VSS cap_cmim w=6u l=6u ; 54 fF, damps the output follower's peaking at ff_cold
 
 * OUTPUT FOLLOWER
 * Xbuf sits in its own n-well tied to DET, so it has no body effect and a gain close to one.
 * It drives the 5 pF tester load in class A, with more transconductance per current than the
 * peak detector could give.
-Xbsrc DET PB VEN VEN sg13_lv_pmos w=10u l=0.5u ng=10
-+ as=2.2p ad=1.9p ps=16.4u pd=13.8u ; ten Xbp1 units, about 37 uA, sized for 100 uA in all at ff and 85 C
+Xbsrc DET PB VEN VEN sg13_lv_pmos w=26u l=0.5u ng=26
++ as=5.24p ad=4.94p ps=38.48u pd=35.88u ; 26 Xbp1 units, about 95 uA, for the transconductance that sets the DET pole
 Xbuf VSS FILT DET DET sg13_lv_pmos w=240u l=0.13u ng=12
 + as=51.6p ad=45.6p ps=285.2u pd=244.6u ; weak inversion, a wider device adds Cgs and rings
 

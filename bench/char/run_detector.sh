@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Usage: bench/char/run_detector.sh RUN_FOLDER [tt|ss_hot|ss_cold|ff_cold]
+# Usage: bench/char/run_detector.sh RUN_FOLDER [tt|ss_hot|ss_cold|ss_hot_bcs|ff_cold]
 set -euo pipefail
 
 folder=${1:?usage: run_detector.sh RUN_FOLDER [CORNER]}
@@ -10,6 +10,7 @@ case $corner in
     tt)      mos=mos_tt res=res_typ cap=cap_typ vdd=1.2  temp=27 ;;
     ss_hot)  mos=mos_ss res=res_wcs cap=cap_wcs vdd=1.08 temp=85 ;;
     ss_cold) mos=mos_ss res=res_wcs cap=cap_wcs vdd=1.08 temp=0 ;;
+    ss_hot_bcs) mos=mos_ss res=res_bcs cap=cap_bcs vdd=1.08 temp=85 ;;
     ff_cold) mos=mos_ff res=res_bcs cap=cap_bcs vdd=1.32 temp=0 ;;
     *) echo "unknown corner: $corner" >&2; exit 2 ;;
 esac
