@@ -10,15 +10,16 @@ PLATES = 0.2  # plate level that an open output plate must stay above
 # TIMING
 # Code 0 (or code 31 going down) covers the carrier's and the detector's start-up up to FIRST, and
 # every later code is held for DWELL. bench/post.py reads its windows from these.
-FIRST = 140e-9
-DWELL = 30e-9
+FIRST = 110e-9
+DWELL = 25e-9
 START = 12e-9  # plate and peak measures start once the carrier has run 10 ns
 SETTLED = 20e-9  # an output plate's settled minimum starts this long after its line rises
 FLOOR = 10e-9  # and its floor for the recovery rows this long after
 LOW_ENTRY = 60e-9  # code 16, stepped to from code 31, is held this long before its first read
 HOLD = 150e-9  # code 0 is held this long after its first read
 
-HEAD = """.include spice/hulvar_array.spice
+HEAD = """* Written by bench/steps.py; change the generator, not this deck.
+.include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
 .param trf=2n

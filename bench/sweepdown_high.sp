@@ -1,4 +1,5 @@
 * hulvar sweepdown_high: detector level stepping down from code 31 to code 16
+* Written by bench/steps.py; change the generator, not this deck.
 .include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
@@ -11,7 +12,7 @@ VRF rfin_s 0 pulse(0 {vdd} {trf} 50p 50p 0.50556n 1.11111n)
 Rrf rfin_s rfin 50
 
 * ENABLE, TEST MODE AND CODE
-* code 31 covers the detector's start-up to 140n, then code k is held from 140n + (30-k)*30n
+* code 31 covers the detector's start-up to 110n, then code k is held from 110n + (30-k)*25n
 VEN en_s 0 pwl(0 0 2n 0 2.1n {vdd})
 Ren en_s en 1k
 VDE de_s 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -48,35 +49,35 @@ Vth14 th14_s 0 {vdd}
 Rth14 th14_s th14 1k
 Vth15 th15_s 0 {vdd}
 Rth15 th15_s th15 1k
-Vth16 th16_s 0 pwl(0 {vdd} 560n {vdd} 560.1n 0)
+Vth16 th16_s 0 pwl(0 {vdd} 460n {vdd} 460.1n 0)
 Rth16 th16_s th16 1k
-Vth17 th17_s 0 pwl(0 {vdd} 530n {vdd} 530.1n 0)
+Vth17 th17_s 0 pwl(0 {vdd} 435n {vdd} 435.1n 0)
 Rth17 th17_s th17 1k
-Vth18 th18_s 0 pwl(0 {vdd} 500n {vdd} 500.1n 0)
+Vth18 th18_s 0 pwl(0 {vdd} 410n {vdd} 410.1n 0)
 Rth18 th18_s th18 1k
-Vth19 th19_s 0 pwl(0 {vdd} 470n {vdd} 470.1n 0)
+Vth19 th19_s 0 pwl(0 {vdd} 385n {vdd} 385.1n 0)
 Rth19 th19_s th19 1k
-Vth20 th20_s 0 pwl(0 {vdd} 440n {vdd} 440.1n 0)
+Vth20 th20_s 0 pwl(0 {vdd} 360n {vdd} 360.1n 0)
 Rth20 th20_s th20 1k
-Vth21 th21_s 0 pwl(0 {vdd} 410n {vdd} 410.1n 0)
+Vth21 th21_s 0 pwl(0 {vdd} 335n {vdd} 335.1n 0)
 Rth21 th21_s th21 1k
-Vth22 th22_s 0 pwl(0 {vdd} 380n {vdd} 380.1n 0)
+Vth22 th22_s 0 pwl(0 {vdd} 310n {vdd} 310.1n 0)
 Rth22 th22_s th22 1k
-Vth23 th23_s 0 pwl(0 {vdd} 350n {vdd} 350.1n 0)
+Vth23 th23_s 0 pwl(0 {vdd} 285n {vdd} 285.1n 0)
 Rth23 th23_s th23 1k
-Vth24 th24_s 0 pwl(0 {vdd} 320n {vdd} 320.1n 0)
+Vth24 th24_s 0 pwl(0 {vdd} 260n {vdd} 260.1n 0)
 Rth24 th24_s th24 1k
-Vth25 th25_s 0 pwl(0 {vdd} 290n {vdd} 290.1n 0)
+Vth25 th25_s 0 pwl(0 {vdd} 235n {vdd} 235.1n 0)
 Rth25 th25_s th25 1k
-Vth26 th26_s 0 pwl(0 {vdd} 260n {vdd} 260.1n 0)
+Vth26 th26_s 0 pwl(0 {vdd} 210n {vdd} 210.1n 0)
 Rth26 th26_s th26 1k
-Vth27 th27_s 0 pwl(0 {vdd} 230n {vdd} 230.1n 0)
+Vth27 th27_s 0 pwl(0 {vdd} 185n {vdd} 185.1n 0)
 Rth27 th27_s th27 1k
-Vth28 th28_s 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
+Vth28 th28_s 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
 Rth28 th28_s th28 1k
-Vth29 th29_s 0 pwl(0 {vdd} 170n {vdd} 170.1n 0)
+Vth29 th29_s 0 pwl(0 {vdd} 135n {vdd} 135.1n 0)
 Rth29 th29_s th29 1k
-Vth30 th30_s 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
+Vth30 th30_s 0 pwl(0 {vdd} 110n {vdd} 110.1n 0)
 Rth30 th30_s th30 1k
 
 * CODE OBSERVER
@@ -92,7 +93,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(rfout) v(det) v(code)
-tran 10p 590n 0 20p
+tran 10p 485n 0 20p
 wrdata sweepdown_high.dat v(rfout) v(det) v(code)
 .endc
 .end

@@ -274,9 +274,10 @@ Three further changes take no accuracy:
   project was seen to leave out the contents of another run's folder (a probe file in
   build/signoff/hulvar was not in the copy that the array's layout fault made).
 
-The sweep still takes about two fifths of the CPU time (12,236 s of process time in the CI run of
-commit 171a398): its ten runs at 1070 ns each cannot be shorter
-without a shorter dwell or first window, which the detector's settling rules out (above).
+The sweep took about two fifths of the CPU time (12,236 s of process time in the CI run of
+commit 171a398): its ten runs at 1070 ns each could not be shorter without a shorter dwell or
+first window, which the detector's settling ruled out (above). The faster detector (section Detector
+settling) lets the sweep run 885 ns and the down-sweeps 485 and 745 ns.
 
 With these the CI run of commit 171a398 (fresh clone, empty HOME, 8 cores) took 4736 s of wall time
 and 29,259 s of user CPU time: signoff/hulvar.toml 3731 s for its benches and 540 s for its faults,
@@ -284,6 +285,65 @@ signoff/hulvar_array.toml 606 s for its arrayac runs beside them. The sweep runs
 each under the load (the CI run of commit bbec2b3, whose sweep was the same). That is inside CI's two
 hours but still about 2.4 times the 12,000 s that a 2-core machine allows, so ci_budget stays in
 signoff/pending.
+
+Where a Newton iteration goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We timed copies of the top bench's deck from the CI run of commit 171a398 (code 31, tt, 10 ns
+of the carrier, ``rusage all``, one run at a time unless named). The machine is shared, so the same
+run took 9.8 to 14.6 s over three repeats; the iteration counts and the factorisation times repeat.
+
+.. list-table:: One 10 ns core transient at tt, code 31
+   :header-rows: 1
+
+   * - Netlist (timing runs only, except the first)
+     - iterations
+     - analysis time
+     - factor time
+   * - as in CI (lumped resistive array)
+     - 3472
+     - 11.5 s
+     - 2.2 s
+   * - the array's 186 gate-logic devices replaced by resistors in their code-31 state
+     - 3464
+     - 6.1 s
+     - 1.5 s
+   * - every VSS node of the array joined into one
+     - 3476
+     - 12.3 s
+     - 1.2 s
+   * - the rppd bias legs as 1 ohm linear resistors
+     - 3446
+     - 10.3 s
+     - 1.8 s
+   * - at 20 ps: as in CI / the capacitance-only merge
+     - 2637 / 2653
+     - 9.1 / 5.0 s
+     - 1.7 / 0.3 s
+
+So half of each iteration is the PSP evaluation of the cells' gate inverters and pull-downs, which
+only act at code steps, and the rest is the switches, the rppd legs and the factorisation of the
+lumped nets. Eight copies side by side took 15.8 s of CPU each against 14.2 s alone, so the CI's
+CPU time is work and not contention. In the sweep the time step, not the 20 ps maximum, sets the
+rate: its first 200 ns alone took 221 s, 16,339 time points (82 a nanosecond, 2135 rejected) at
+3.5 iterations each.
+
+Leaner reductions of the array were tried against make merged's check (admittance within 1 % and
+conductance within 2 % of the full extraction at RFOUT and PA_D, codes 0, 16 and 31):
+
+* VGATE, OFF, VCAS and the TH lines each joined into one node, and every VSS leaf that reaches only
+  a gate-logic device or an rppd body joined to its hub: 1765 nodes against 2485, conductance at PA_D
+  -2.18 % at code 0 and +1.51 % at RFOUT at code 31, so it fails. With VDRV joined as well, -4.44 %:
+  the drain plate followers carry RF into VDRV at the low codes.
+* VGATE, OFF and the TH lines alone: 2241 nodes, conductance -1.72 % at PA_D at code 16 and
+  admittance 0.40 % at RFOUT at code 0. It passes, but with about a tenth fewer nodes and one
+  factorisation in five to gain it was not kept.
+* one rppd per plate resistor: admittance 4.3 % at RFOUT at code 31 and conductance -29 % at PA_D
+  at code 0; looser trees (SHARE 0.2, BIAS 0.5): 1.65 % and -5.8 %. Both fail.
+
+The swing run of the model at 20 ps raised the output conductance that the fit takes at every code
+by 5 to 13 % and its capacitance by 30 to 50 fF at tt (``signoff sim`` of modelfit): gear's damping
+at 0.11 rad a step is a loss of its own at the carrier, so the swing run keeps 10 ps.
 
 Output network and ZVS at the bottom code
 -----------------------------------------
@@ -2454,6 +2514,115 @@ the edge that applied code 31.
 The shorter carrier saved no analysis time in that pair of runs, which shared the machine with other
 work, and it cut the settling at code 0, so the deck keeps 250 ns. That leaves DET 112 ns to settle
 at code 0.
+
+Detector settling
+-----------------
+
+DET used to take about 20 ns at tt and 26 ns at ss_cold to come within 0.5 mV of its level after a
+code step, so the tester's 25 ns read came before the level had settled and the sweeps had to hold
+each code for 30 ns and code 0 for 140 ns. In the core at tt the hold node settled within 3 ns of a
+step, and the two poles after it set the tail: HOLD through the 21 kohm filter resistor into the
+output follower's gate (about 4.5 ns) and the follower into the 5 pF tester load at 37 uA (about
+4 ns). Both poles also filter HOLD's sawtooth, which the bleed cuts into it between carrier peaks.
+
+We changed four things:
+
+* the filter is two RC sections (5 kohm, 234 fF, then 8 kohm into the old 54 fF), which filter the
+  carrier as well as the single long one and settle sooner;
+* the output source has 26 units in place of 10, about 95 uA, for the follower's transconductance;
+* the hold sink has four units in place of five, which lowers the sawtooth;
+* the gate bias resistor is 19 kohm in place of 52 kohm and the follower's drain MIM 0.5 pF in place
+  of 1 pF, which shortens the gate-bias tail and the enable time.
+
+.. list-table:: Detector alone, ``bench/char/run_detector.sh`` (before, after)
+   :header-rows: 1
+
+   * - Corner
+     - settle up / down, ns
+     - ripple, mV
+     - smallest step, mV
+     - enable, ns
+     - supply, uA
+   * - tt
+     - 20.4 / 19.9, 16.7 / 17.0
+     - 0.068, 0.053
+     - 2.12, 2.18
+     - 63.4, 57.2
+     - 70, 124
+   * - ss_hot
+     - 24.2 / 23.5, 20.6 / 20.5
+     - 0.079, 0.032
+     - 2.12, 2.19
+     - 72.4, 71.4
+     - 62, 110
+   * - ss_hot_bcs
+     - 19.6 / 19.0, 15.3 / 15.6
+     - 0.078, 0.070
+     - 1.96, 2.02
+     - 75.8, 55.3
+     - 74, 131
+   * - ss_cold
+     - 26.1 / 25.0, 21.9 / 22.3
+     - 0.081, 0.030
+     - 2.38, 2.38
+     - 118, 73.2
+     - 46, 81
+   * - ff_cold
+     - 17.3 / 16.8, 14.0 / 13.8
+     - 0.102, 0.096
+     - 2.06, 2.11
+     - 45.6, 47.4
+     - 83, 148
+
+At ff and 85 C the detector settles in 13.5 ns with 0.118 mV of ripple and draws 190 uA, in test
+mode only. The follower now sees the largest terminal voltage, 1.10 V at ff_cold on the bench.
+Trials that missed, at tt: two sink units with the old hold MIM (13.7 ns, but 0.17 mV of ripple);
+five units with a 7.8 kohm filter (10.5 ns, 0.30 mV); a wider follower (its Cgs fed the carrier
+into HOLD, 64 mV of sawtooth and a 1.8 mV step); filter capacitors to DET in place of VSS (20 to
+22 ns, the bootstrap slowed the tail). With one peak per period the bleed that sets the sawtooth
+also sets how fast HOLD follows a falling step, and the follower charges HOLD in strong inversion at
+its peaks with about 2 ns of time constant, so about 11 ns is the best that this structure gives.
+
+The sweeps now hold code 0 for 110 ns and every later code for 25 ns, the step time of the test
+mode (bench/steps.py). Every detector row holds on the core at all its corners (``signoff sim`` of
+sweep, sweepdown_high, sweepdown_low and detstart, this revision):
+
+.. list-table:: Detector rows in the core, 30 ns dwell and old detector (CI run of commit 171a398) against 25 ns and new detector
+   :header-rows: 1
+
+   * - Row
+     - before
+     - after
+   * - det_step_min, worst
+     - 2.01 mV (ff_cold)
+     - 2.06 mV (ff_cold)
+   * - det_ripple, worst
+     - 0.246 mV (ff_cold)
+     - 0.140 mV (ff_cold)
+   * - det_stress, worst
+     - 0.969 V (ff_cold)
+     - 1.043 V (ff_cold)
+   * - det_fall_high, tt and ss_hot
+     - 8.62, 4.89 mV
+     - 9.03, 4.79 mV
+   * - det_fall_low, tt and ss_hot
+     - 2.10, 3.79 mV
+     - 2.21, 4.11 mV
+   * - det_hold, tt and ss_hot
+     - 0.642, 0.783 mV
+     - 0.563, 0.979 mV
+   * - det_startup, worst
+     - 16.8 ns (ss_cold)
+     - 23.0 ns (ss_cold)
+
+det_hold reads the level 25 ns after the last falling step in place of 30 ns, so at ss_hot more of
+the tail is left, and it stays open. The start-up row is slower because the larger output source
+loads the reference, and it keeps most of its 200 ns limit.
+
+The sweep's edges now fall at two carrier phases, because 25 ns is 22.5 periods, where 30 ns was
+27. The odd lines open at the phase that takes an output plate lowest at its edge: plate_low at
+ff_cold is -0.98 V (line 29, 0.7 ns after its edge) against -0.49 V at the one phase of the old
+sweep, and plate_low_settled at tt -0.45 V against -0.30 V. Both rows were already open.
 
 Open rows
 ---------

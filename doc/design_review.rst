@@ -286,12 +286,15 @@ Figures come from the runs that each row names, with the array extracted with it
      - pending (ci_budget)
      - Looser absolute tolerances (abstol, vntol and chgtol), which save a fifth of the Newton
        work, shorter wake and fall decks that give the same figures, and arrayac on the m-copy
-       reduction. The sweep's 30 ns dwell and 140 ns first window stay, because the detector
-       rows need them. The README records the CI time and CPU time of the run that it names.
+       reduction. The README records the CI time and CPU time of the run that it names.
        With the core benches on the lumped resistive array CI rose to 45,206 s (commit 85e1aad);
        a 20 ps maximum step in the benches that read steps, peaks and plate levels, the fit as a
        bench of its own for the model_steps fault, and the two configurations side by side took it
-       back down (design notes, CI time), still above 12,000 s.
+       back down (design notes, CI time), still above 12,000 s. A detector that settles in about
+       17 ns at tt lets the sweeps hold each code for 25 ns and code 0 for 110 ns (design notes,
+       Detector settling). Half of each Newton iteration is the cells' gate logic, and no leaner
+       reduction of the array passes make merged's check (design notes, Where a Newton iteration
+       goes), so the budget is out of reach with the array as drawn.
      - CI time and CPU seconds in the README
    * - 26
      - The cp_dnl row named no corners, so its 30 mismatch samples ran at tt alone, and the

@@ -56,7 +56,7 @@ Xfol FD GATE HOLD VSS sg13_lv_nmos w=12u l=0.13u ng=4
 + as=3.18p ad=2.28p ps=20.12u pd=13.52u ; small Cgs keeps the RFOUT load low, peaks near 10 uA/um
 * The gate swings below ground at the top code, so the drain sits a bleed current times Xfd
 * under VEN to keep the gate-to-drain voltage within the lv rating at ff_cold.
-Xfd VEN FD VSS rppd w=0.5u l=30u b=0 ; 15.6 kohm, about 0.3 V at the bleed current
+Xfd VEN FD VSS rppd w=0.5u l=30u b=0 ; 15.6 kohm, about 0.24 V at the bleed current
 Xfdc FD VSS cap_cmim w=18u l=18u ; 0.5 pF supplies the follower's current pulses, larger delays enable through Xfd
 Xhold HOLD VSS cap_cmim w=14u l=14u ; 0.29 pF, larger slows the detector more than it lowers ripple
 Xsink HOLD NB VSS VSS sg13_lv_nmos w=32u l=0.3u ng=4

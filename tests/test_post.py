@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import post  # noqa: E402
+import steps  # noqa: E402
 from measure import WaveformError  # noqa: E402
 
 OMEGA = 2 * math.pi * post.CARRIER
@@ -298,26 +299,29 @@ def test_sweep_wrong_code_fails(folder):
 # SWEEPDOWN
 
 def sweepdown_trace(top, bottom, held=False, hold_drift=0.0, return_step=0.005, small_fall=None):
-    """Code top from `first`, then down one code per 30 ns to bottom; held for 150 ns more, then code bottom + 1.
+    """Code top from `first`, then down one code per dwell to bottom; held for the hold time more, then code
+    bottom + 1, on the decks' own timing.
 
-    The low run starts at code 31 and steps to code 16 at 140 ns, 60 ns ahead of its first fall.
+    The low run starts at code 31 and steps to code 16 at the first step, LOW_ENTRY ahead of its first fall.
     """
-    first = 140e-9 if top == 31 else 200e-9
-    low_start = first + (top - 1 - bottom) * 30e-9
-    stop = low_start + 30e-9 + (180e-9 if held else 0.0)
+    dwell = steps.DWELL
+    first = steps.FIRST if top == 31 else steps.FIRST + steps.LOW_ENTRY
+    low_start = first + (top - 1 - bottom) * dwell
+    back = low_start + dwell + steps.HOLD
+    stop = back + dwell if held else low_start + dwell
     time = grid(stop + 1e-9, 10e-12)
-    code = np.clip(top - np.floor((time - first) / 30e-9) - 1, bottom, top)
+    code = np.clip(top - np.floor((time - first) / dwell) - 1, bottom, top)
     code[time < first] = top
-    code[time < 140e-9] = 31
+    code[time < steps.FIRST] = 31
     det = 0.2 + 0.005 * code + 0.1e-3 * np.sin(2 * math.pi * 1e9 * time)
     if small_fall is not None:
         det = np.where(code == small_fall, det + 0.004, det)  # that code falls by only 1 mV from the one above
     if held:
-        code[time >= low_start + 180e-9] = bottom + 1
-        first_read = low_start + 30e-9
-        inside = (time >= first_read) & (time < low_start + 180e-9)
-        det = np.where(inside, det + hold_drift * (time - first_read) / 150e-9, det)
-        det = np.where(time >= low_start + 180e-9, 0.2 + 0.005 * bottom + hold_drift + return_step, det)
+        code[time >= back] = bottom + 1
+        first_read = low_start + dwell
+        inside = (time >= first_read) & (time < back)
+        det = np.where(inside, det + hold_drift * (time - first_read) / steps.HOLD, det)
+        det = np.where(time >= back, 0.2 + 0.005 * bottom + hold_drift + return_step, det)
     amplitude = 0.3 + 0.02 * code
     return {"time": time, "v(rfout)": amplitude * np.cos(OMEGA * time), "v(det)": det, "v(code)": code}
 
@@ -370,7 +374,7 @@ def test_sweepdown_rising_step_counts_against(folder, capsys):
 
 def test_sweepdown_short_run_fails(folder):
     trace = sweepdown_trace(16, 0, held=True)
-    keep = trace["time"] < 820e-9
+    keep = trace["time"] < post.SWEEPDOWN_LOW[-1][0] - 40e-9
     write(folder / "sweepdown_low.dat", {name: values[keep] for name, values in trace.items()})
     with pytest.raises(WaveformError, match="outside the data"):
         run_low(folder)
