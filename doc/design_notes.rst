@@ -2615,6 +2615,11 @@ sweep, sweepdown_high, sweepdown_low and detstart, this revision):
      - 16.8 ns (ss_cold)
      - 23.0 ns (ss_cold)
 
+In the test-mode run at tt (``signoff sim`` of system_full), where the tester reads DET at the end
+of each 25 ns step, DET's peak-to-peak over the read span fell from 0.311 mV (CI run of commit
+171a398) to 0.129 mV, and its smallest step rose from 2.18 to 2.21 mV. function_full, tm_det_steps
+and tm_last hold.
+
 det_hold reads the level 25 ns after the last falling step in place of 30 ns, so at ss_hot more of
 the tail is left, and it stays open. The start-up row is slower because the larger output source
 loads the reference, and it keeps most of its 200 ns limit.
