@@ -34,14 +34,28 @@ HARMONICS = 3  # the array's admittance is taken at the carrier and its next two
 BRANCH_TIMES = np.logspace(-13.0, -9.0, 801)  # s, time constants tried for a port's series branch
 
 # SWITCH RUN
-DRAIN_SWEEP = (-0.6, 1.4, 0.05)  # V, DC sweep of PA_D at each gate level
+DRAIN_SWEEP = (-0.6, 3.4, 0.05)  # V, DC sweep of PA_D in the cascode table
+MIDDLE_SWEEP = (-0.6, 1.8, 0.05)  # V, MID levels of the cascode table and DC sweep of the lower device
 GATE_LEVELS = 13  # from 0 to VDRV
-CAPACITANCE_SWEEP = (0.0, 3.2, 0.05)  # V, DC levels of PA_D for the AC run with the gate low
+CAPACITANCE_SWEEP = (0.0, 3.2, 0.05)  # V, DC level of PA_D and MID together for the AC runs with the gate low
 STEP_START = 0.2e-9  # gate steps of the lag run, PA_D held at VPA
 STEP_HOLD = 2e-9
 STEP_TAIL = 1e-9  # the lag is fitted over this long after each edge
 STEP_MARGIN = 0.1e-9
 LAGS = np.arange(0.0, 600e-12, 1e-12)  # s, time constants tried
+MIDDLE_STEP = 0.25e-12  # s, longest step of MID in the lag fit
+SWITCH_KEYS = {
+    "drain_voltage": "V, PA_D levels of each cascode_current row",
+    "middle_voltage": "V, MID levels: one cascode_current row each, and the levels of each lower_current row",
+    "cascode_current": "A from PA_D to MID through the cascode, gate on VCAS, one row per middle_voltage",
+    "gate_voltage": "V at the switch gate, one lower_current row each",
+    "lower_current": "A from MID to VSS through the lower device, one row per gate_voltage",
+    "capacitance_voltage": "V, PA_D and MID together, of both capacitance lists",
+    "drain_capacitance": "F at PA_D with MID held, gate low, 900 MHz",
+    "middle_capacitance": "F at MID with PA_D held, gate low, 900 MHz",
+    "turn_on_lag": "s, time constant of the cascode's conductance behind its table while it rises",
+    "turn_off_lag": "s, the same while it falls",
+}
 
 # DRIVER RUN
 DRIVER_LOAD = 10.0  # ohm from VPA to PA_D, so the switch carries about its working current
@@ -126,22 +140,57 @@ def head(title, settings, core=False):
 
 # SWITCH
 
+def middle_subcircuit(netlist):
+    """hulvar_switch from the netlist text, copied as hulvar_switch_mid with MID as a fifth pin."""
+    match = re.search(r"^\.subckt\s+hulvar_switch\s+(.*?)$(.*?)^\.ends\b", netlist,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError("netlist has no hulvar_switch subcircuit")
+    pins = match.group(1).split()
+    if [pin.upper() for pin in pins] != ["PA_D", "GATE", "VCAS", "VSS"]:
+        raise BenchError(f"hulvar_switch pins are {pins}, expected PA_D GATE VCAS VSS")
+    body = [line for line in match.group(2).splitlines() if line.strip()]
+    nodes = {token.upper() for line in body if not line.lstrip().startswith("*") for token in line.split()[1:3]}
+    if "MID" not in nodes:
+        raise BenchError("hulvar_switch has no MID node")
+    return "\n".join([".subckt hulvar_switch_mid PA_D GATE VCAS VSS MID"] + body + [".ends hulvar_switch_mid"])
+
+
 def switch_deck(settings, gate):
     vdd = settings["SIGNOFF_VDD"]
     rise, fall = gate["rise"] / 0.8, gate["fall"] / 0.8
     gate_step = vdd / (GATE_LEVELS - 1)
-    low, high, step = DRAIN_SWEEP
-    lines = head("switch current against drain and gate, and drain capacitance against voltage", settings)
+    drain_low, drain_high, drain_step = DRAIN_SWEEP
+    middle_low, middle_high, middle_step = MIDDLE_SWEEP
+    try:
+        netlist = Path(settings["SIGNOFF_NETLIST"]).read_text()
+    except OSError as error:
+        raise BenchError(f"{settings['SIGNOFF_NETLIST']}: cannot read ({error.strerror})") from None
+    lines = head("switch devices' currents against MID, and capacitances at PA_D and MID", settings)
     lines += ["",
-              "* DC TABLE",
+              "* the switch again, with its middle node brought out",
+              middle_subcircuit(netlist),
+              "",
+              "* CASCODE",
               "Vd pa_d 0 0",
-              "Vg gate 0 0",
+              "Vm mid 0 0",
               "Vcas vcas 0 {vcas}",
-              "Xdc pa_d gate vcas 0 hulvar_switch",
+              "Xcascode pa_d 0 vcas 0 mid hulvar_switch_mid",
+              "",
+              "* LOWER DEVICE",
+              "* PA_D follows MID, so the cascode carries no current and its drain junction is not counted",
+              "Vl mid_l 0 0",
+              "El pa_l 0 mid_l 0 1",
+              "Vg gate 0 0",
+              "Xlower pa_l gate vcas 0 mid_l hulvar_switch_mid",
               "",
               "* CAPACITANCE",
-              "Vc pa_c 0 dc 0 ac 1",
-              "Xac pa_c 0 vcas 0 hulvar_switch",
+              "Vcd pa_c 0 dc 0 ac 1",
+              "Vcm mid_c 0 dc 0 ac 0",
+              "Xdrain pa_c 0 vcas 0 mid_c hulvar_switch_mid",
+              "Vmd pa_m 0 dc 0 ac 0",
+              "Vmm mid_m 0 dc 0 ac 1",
+              "Xmiddle pa_m 0 vcas 0 mid_m hulvar_switch_mid",
               "",
               "* LAG",
               "* gate steps with the driver's edges, so the current's build-up after each edge can be timed",
@@ -154,15 +203,20 @@ def switch_deck(settings, gate):
               "set wr_singlescale",
               "set wr_vecnames",
               "set numdgt=12"]
+    for index, level in enumerate(middle_levels()):
+        lines += [f"alter vm dc = {level:.6g}",
+                  f"dc vd {drain_low} {drain_high} {drain_step}",
+                  f"wrdata switch_cascode{index}.dat i(vd)"]
     for level in range(GATE_LEVELS):
         lines += [f"alter vg dc = {level * gate_step:.6g}",
-                  f"dc vd {low} {high} {step}",
-                  f"wrdata switch_dc{level}.dat i(vd)"]
+                  f"dc vl {middle_low} {middle_high} {middle_step}",
+                  f"wrdata switch_lower{level}.dat i(vl)"]
     for level in capacitance_levels():
-        lines += [f"alter vc dc = {level:.6g}",
-                  "ac lin 1 900meg 900meg",
-                  "let b = imag(-i(vc))",
-                  f"echo \"modelsw {level:.6g} $&b\""]
+        lines += [f"alter {source} dc = {level:.6g}" for source in ("vcd", "vcm", "vmd", "vmm")]
+        lines += ["ac lin 1 900meg 900meg",
+                  "let bd = imag(-i(vcd))",
+                  "let bm = imag(-i(vmm))",
+                  f"echo \"modelsw {level:.6g} $&bd $&bm\""]
     lines += [f"tran 1p {STEP_START + rise + fall + STEP_HOLD + STEP_TAIL + STEP_MARGIN:.6g} 0 2p",
               "wrdata switch_step.dat i(vs) v(gate_s)",
               ".endc",
@@ -170,27 +224,26 @@ def switch_deck(settings, gate):
     return "\n".join(lines)
 
 
+def sweep_levels(sweep):
+    low, high, step = sweep
+    return np.round(np.arange(low, high + 0.5 * step, step), 9)
+
+
+def middle_levels():
+    return sweep_levels(MIDDLE_SWEEP)
+
+
 def capacitance_levels():
-    low, high, step = CAPACITANCE_SWEEP
-    return np.arange(low, high + 0.5 * step, step)
+    return sweep_levels(CAPACITANCE_SWEEP)
 
 
-SWITCH_LINE = re.compile(r"^modelsw (\S+) (\S+)\s*$")
+SWITCH_LINE = re.compile(r"^modelsw (\S+) (\S+) (\S+)\s*$")
 
 
-def switch_tables(folder, settings, gate, lines):
-    vdd = settings["SIGNOFF_VDD"]
-    gates = [level * vdd / (GATE_LEVELS - 1) for level in range(GATE_LEVELS)]
-    rows, drain = [], None
-    for level in range(GATE_LEVELS):
-        trace = measure.read_wrdata(folder / f"switch_dc{level}.dat", ["v-sweep", "i(vd)"])
-        if drain is None:
-            drain = trace["v-sweep"]
-        elif len(trace["v-sweep"]) != len(drain) or np.abs(trace["v-sweep"] - drain).max() > 1e-9:
-            raise BenchError(f"switch_dc{level}.dat: drain sweep differs from the first gate level")
-        rows.append(-trace["i(vd)"])  # current into PA_D
-
-    voltage, capacitance = [], []
+def switch_capacitances(lines):
+    """Capacitance at PA_D and at MID against their common DC level, from the deck's echo lines."""
+    omega = 2.0 * math.pi * CARRIER
+    rows = []
     for line in lines:
         if not line.startswith("modelsw"):
             continue
@@ -198,39 +251,132 @@ def switch_tables(folder, settings, gate, lines):
         if not match:
             raise BenchError(f"switch: garbled line {line.strip()!r}")
         try:
-            level, susceptance = float(match.group(1)), float(match.group(2))
+            values = [float(group) for group in match.groups()]
         except ValueError:
             raise BenchError(f"switch: not a number in {line.strip()!r}") from None
-        voltage.append(level)
-        capacitance.append(susceptance / (2.0 * math.pi * CARRIER))
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"switch: not finite in {line.strip()!r}")
+        rows.append(values)
     expected = capacitance_levels()
-    if len(voltage) != len(expected) or np.abs(np.array(voltage) - expected).max() > 1e-6:
-        raise BenchError(f"switch: {len(voltage)} capacitance levels, expected {len(expected)}")
-    if not all(math.isfinite(value) and value > 0.0 for value in capacitance):
-        raise BenchError("switch: drain capacitance not positive")
-    table = {"drain_voltage": [float(value) for value in drain],
-             "gate_voltage": gates,
-             "current": [[float(value) for value in row] for row in rows],
-             "capacitance_voltage": voltage,
-             "capacitance": capacitance}
+    if len(rows) != len(expected) or np.abs(np.array([row[0] for row in rows]) - expected).max() > 1e-6:
+        raise BenchError(f"switch: {len(rows)} capacitance levels, expected {len(expected)}")
+    drain = [row[1] / omega for row in rows]
+    middle = [row[2] / omega for row in rows]
+    if min(drain) < 0.0 or min(middle) <= 0.0:
+        raise BenchError("switch: capacitance at PA_D or MID not positive")
+    return {"capacitance_voltage": [float(value) for value in expected],
+            "drain_capacitance": drain,
+            "middle_capacitance": middle}
+
+
+def sweep_rows(folder, prefix, count, vector, sweep):
+    """The swept levels, and the current into the switch at each for every file of a set of DC sweeps."""
+    expected = sweep_levels(sweep)
+    rows = []
+    for index in range(count):
+        trace = measure.read_wrdata(folder / f"{prefix}{index}.dat", ["v-sweep", vector])
+        if len(trace["v-sweep"]) != len(expected) or np.abs(trace["v-sweep"] - expected).max() > 1e-6:
+            raise BenchError(f"{prefix}{index}.dat: sweep differs from {sweep}")
+        rows.append([float(-value) for value in trace[vector]])
+    return [float(value) for value in expected], rows
+
+
+def switch_tables(folder, settings, gate, lines):
+    """The switch's parameters from the switch run."""
+    vdd = settings["SIGNOFF_VDD"]
+    drain, cascode = sweep_rows(folder, "switch_cascode", len(middle_levels()), "i(vd)", DRAIN_SWEEP)
+    middle, lower = sweep_rows(folder, "switch_lower", GATE_LEVELS, "i(vl)", MIDDLE_SWEEP)
+    table = {"about": SWITCH_KEYS,
+             "drain_voltage": drain,
+             "middle_voltage": middle,
+             "cascode_current": cascode,
+             "gate_voltage": [level * vdd / (GATE_LEVELS - 1) for level in range(GATE_LEVELS)],
+             "lower_current": lower}
+    table.update(switch_capacitances(lines))
 
     # LAGS
+    model = hulvar_model.parse_switch(dict(table, turn_on_lag=0.0, turn_off_lag=0.0))
     step = measure.read_wrdata(folder / "switch_step.dat", ["i(vs)", "v(gate_s)"])
     rise, fall = gate["rise"] / 0.8, gate["fall"] / 0.8
-    vpa = settings["SIGNOFF_VPA"]
-    at_supply = [float(np.interp(vpa, drain, row)) for row in rows]
-
-    def current_of_gate(level):
-        return np.interp(level, gates, at_supply)
-
+    response = held_drain_response(model, settings["SIGNOFF_VPA"], step["time"], step["v(gate_s)"])
     current = -step["i(vs)"]
     on_end = STEP_START + rise
     off_end = on_end + STEP_HOLD + fall
-    table["turn_on_lag"] = lag_constant(step["time"], current, step["v(gate_s)"], current_of_gate,
-                                        on_end, on_end + STEP_TAIL)
-    table["turn_off_lag"] = lag_constant(step["time"], current, step["v(gate_s)"], current_of_gate,
-                                         off_end, off_end + STEP_TAIL)
+    table["turn_on_lag"] = lag_constant(step["time"], current, response, on_end, on_end + STEP_TAIL)
+    table["turn_off_lag"] = lag_constant(step["time"], current, response, off_end, off_end + STEP_TAIL)
     return table
+
+
+def held_drain_response(switch, drain, time, gate):
+    """response(constants): PA_D current of the switch model against time with PA_D held and the gate
+    trace applied, one row for each time constant of the cascode's lag.
+
+    MID is carried on its own capacitance between the two devices in steps no longer than
+    MIDDLE_STEP, from the level at which both carry the same current.
+    """
+    time, gate = measure._trace(time, gate)
+
+    def response(constants):
+        constants = np.asarray(constants, dtype=float)
+        drains = np.full(len(constants), float(drain))
+        middle = np.full(len(constants), balanced_middle(switch, drain, gate[0]))
+        conductance = switch.cascode_conductance(drains, middle)
+        currents = np.empty((len(constants), len(time)))
+        currents[:, 0] = conductance * (drains - middle)
+        for index in range(1, len(time)):
+            span = time[index] - time[index - 1]
+            substeps = max(1, int(math.ceil(span / MIDDLE_STEP)))
+            length = span / substeps
+            keep = np.where(constants > 0.0, np.exp(-length / np.where(constants > 0.0, constants, 1.0)), 0.0)
+            for substep in range(substeps):
+                share = (substep + 0.5) / substeps
+                level = (1.0 - share) * gate[index - 1] + share * gate[index]
+                conductance = keep * conductance + (1.0 - keep) * switch.cascode_conductance(drains, middle)
+                inflow = conductance * (drains - middle) - switch.lower(middle, level)
+                _, capacitance = switch.capacitances(middle, middle)
+                middle = middle + length * inflow / capacitance
+            currents[:, index] = conductance * (drains - middle)
+        return currents
+    return response
+
+
+def balanced_middle(switch, drain, gate):
+    """MID at which the cascode and the lower device carry the same current, by bisection."""
+    low, high = float(switch.middle_voltage[0]), min(float(drain), float(switch.middle_voltage[-1]))
+
+    def excess(middle):
+        return float(switch.cascode(drain, middle)[0] - switch.lower(middle, gate)[0])
+
+    if excess(high) > 0.0:
+        return high
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0.0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def held_admittance(switch, drain, frequencies):
+    """The switch model's small-signal admittance at PA_D, held at drain with the gate low, per frequency.
+
+    The cascode's secant conductance is its slope here, because MID sits within a few mV of PA_D.
+    """
+    middle = balanced_middle(switch, drain, 0.0)
+    cascode = float(switch.cascode_conductance(drain, middle)[0])
+    lower = float(switch.lower_conductance(middle, 0.0)[0])
+    drain_capacitance, middle_capacitance = (float(value) for value in switch.capacitances(drain, middle))
+    admittances = []
+    for frequency in frequencies:
+        to_ground = lower + 2j * math.pi * frequency * middle_capacitance
+        admittances.append(2j * math.pi * frequency * drain_capacitance + cascode * to_ground / (cascode + to_ground))
+    return admittances
+
+
+def on_resistance(switch, drain, gate):
+    """PA_D over the switch's current with PA_D held at drain and the gate at gate."""
+    return drain / float(switch.lower(balanced_middle(switch, drain, gate), gate)[0])
 
 
 def first_order_lag(time, values, constants):
@@ -248,15 +394,19 @@ def first_order_lag(time, values, constants):
     return output
 
 
-def lag_constant(time, current, gate, current_of_gate, start, stop, constants=LAGS):
-    """Time constant by which the current follows its DC value at the lagged gate, best over [start, stop]."""
+
+def lag_constant(time, current, response, start, stop, constants=LAGS):
+    """Time constant with which response(constants), one row against time per constant, best matches
+    the current over [start, stop]."""
     time, current = measure._trace(time, current)
     measure._inside(time, start, stop)
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 10:
         raise BenchError(f"lag: fewer than ten samples between {start:g} and {stop:g}")
-    drives = first_order_lag(time, gate, constants)
-    error = [np.sqrt(np.mean((current_of_gate(drive[window]) - current[window]) ** 2)) for drive in drives]
+    modelled = np.asarray(response(constants))
+    if modelled.shape != (len(constants), len(time)):
+        raise BenchError(f"lag: response has shape {modelled.shape}, expected {(len(constants), len(time))}")
+    error = np.sqrt(np.mean((modelled[:, window] - current[window]) ** 2, axis=1))
     best = int(np.argmin(error))
     if best == len(constants) - 1:
         raise BenchError(f"lag: best fit at the longest time constant tried ({constants[-1]:g} s)")
@@ -527,15 +677,20 @@ def fit(settings, switch, gate, shunt, series, output=None):
     """Parameter file from the block runs; output, when given, replaces the AC run's RFOUT admittances."""
     omega = 2.0 * math.pi * CARRIER
     vpa = settings["SIGNOFF_VPA"]
-    switch_at_supply = float(np.interp(vpa, switch["capacitance_voltage"], switch["capacitance"]))
+    # The switch model's own admittance at VPA is taken off the array run's PA_D port, and what
+    # the run's switch loses beyond it stays in the port.
+    switch_admittance = held_admittance(hulvar_model.parse_switch(switch), vpa,
+                                        CARRIER * np.arange(1, HARMONICS + 1))
     codes = []
     for code, harmonics in enumerate(shunt):
-        drain = [pair[0] for pair in harmonics]
+        # At ff_cold the switch model loses a little more at VPA than the run's switch does, which
+        # would leave a negative conductance at the codes whose array loses least, so it is held at 0
+        drain = [complex(max(0.0, (pair[0] - admittance).real), (pair[0] - admittance).imag)
+                 for pair, admittance in zip(harmonics, switch_admittance)]
         small_signal = [pair[1] for pair in harmonics]
         at_output = small_signal[0] if output is None else output[code]
-        # the switch's own capacitance at PA_D comes from its table, so it is taken out here; the
-        # harmonics give only the rise of each port's loss with frequency
-        entry = {"drain": port_fit([value.real for value in drain], drain[0] - 1j * omega * switch_at_supply),
+        # the harmonics give only the rise of each port's loss with frequency
+        entry = {"drain": port_fit([value.real for value in drain], drain[0]),
                  "output": port_fit([value.real for value in small_signal], at_output)}
         for side, port in entry.items():
             for key, value in port.items():
@@ -696,8 +851,7 @@ def main(argv=None):
     modulation = evm.evm_figures(table["amplitude"], table["phase"])
     emit("evm_db", modulation["evm_db"])
     emit("acpr_db", modulation["acpr_db"])
-    emit("switch_ron_ohm", 1.0 / hulvar_model.parse_parameters(data).switch.conductance(
-        np.array([0.05]), np.array([settings["SIGNOFF_VDD"]]))[0])
+    emit("switch_ron_ohm", on_resistance(hulvar_model.parse_switch(switch), 0.05, settings["SIGNOFF_VDD"]))
     emit("gate_duty_pct", 100.0 * gate["duty"])
     emit("gate_rise_ps", 1e12 * gate["rise"])
     emit("gate_fall_ps", 1e12 * gate["fall"])

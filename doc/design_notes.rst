@@ -1998,10 +1998,12 @@ Model
 model/hulvar_model.py gives the amplitude and phase of the RFOUT fundamental, relative to RFIN's,
 the output power and the drain efficiency at every code. It solves the periodic steady state of
 the output network (bond wire with its loss, shunt capacitance at PA_D, C_s, C_p at RFOUT, 50 ohm)
-with the switch at PA_D. The period is cut into 256 segments, each one linear with the switch
-frozen at the conductance and capacitance of the last pass, and carried across by one matrix
-exponential as in design/classe.py. The passes repeat until the drain waveform moves by less than
-1 uV. With a near-ideal switch in the design set's own network (a series resonator of loaded Q 200
+with the switch at PA_D. The switch is its two devices with the middle node MID between them: the
+cascode as a conductance from PA_D to MID, the lower device as one from MID to ground, and the
+switch's own capacitance at PA_D and at MID. The period is cut into 256 segments, each one linear
+with both devices frozen at the conductance and capacitance of the last pass, and carried across
+by one matrix exponential as in design/classe.py. The passes repeat until neither the PA_D nor the
+MID waveform moves by more than 0.1 mV. With a near-ideal switch in the design set's own network (a series resonator of loaded Q 200
 keeps the load current sinusoidal) it gives K_P within 0.15 % at q of 1.0 and 1.5.
 
 The model bench (``bench/model.py``, bench ``model`` in signoff/hulvar.toml) fits the parameter
@@ -2009,9 +2011,12 @@ file at each corner from block runs through the kit's models and the extracted a
 
 * the driver, from RFIN through the enable gate, into the switch with PA_D fed from VPA through
   10 ohm: duty, edges and delay at the switch gate;
-* the switch: a DC table of its current against drain (-0.6 to 1.4 V) and gate voltage, its drain
-  capacitance from an AC run at 900 MHz with the gate low (0 to 3.2 V), and two lags of its
-  current behind gate steps with the driver's edges, PA_D held at VPA;
+* the switch, in a copy of hulvar_switch that the bench writes with MID as a fifth pin: the
+  cascode's DC current against PA_D (-0.6 to 3.4 V) and MID (-0.6 to 1.8 V) with the lower device
+  off, the lower device's current against MID and gate voltage with PA_D following MID, the
+  capacitance at PA_D and at MID from an AC run at 900 MHz with the gate low and both nodes at one
+  level (0 to 3.2 V), and two lags of the cascode's conductance, fitted to the switch's current
+  after gate steps with the driver's edges, PA_D held at VPA;
 * the array as the core wires it, with the carrier stopped: the shunt admittance at PA_D and RFOUT
   at 900 MHz at every code, with both ports driven alike, and C_s with RFOUT driven alone;
 * RFOUT again, in one transient that steps the code down from 31 to 0, driven at each code's own
@@ -2255,12 +2260,127 @@ Attempts, each with the model bench at ss_cold:
    1 mS gives 0.53 dB at code 0 and 2 mS 0.48 dB, but codes 18 and 22 then read 0.04 and 0.10 dB
    low, so the missing loss is not a flat conductance.
 
-The next step is a switch model with its middle node: the cascode and the lower device as two
-tables with the middle node's capacitance between them, so that the off-state loss comes from the
-switch's own devices. The row stands in signoff/pending until then. The CI run of commit 85e1aad
-(lumped resistive array, branch kept) gave 0.442, 0.547, 0.219, 0.603 and 0.217 dB at tt, ss_hot,
-ss_hot_bcs, ss_cold and ff_cold; its ss_cold figure lies 0.03 dB above the ``signoff sim`` run
-above, whose array was extracted in a separate build.
+Before the switch model below, the CI run of commit 85e1aad (lumped resistive array, branch kept)
+gave 0.442, 0.547, 0.219, 0.603 and 0.217 dB at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. Its
+ss_cold figure lies 0.03 dB above the ``signoff sim`` run above, whose array was extracted in a
+separate build.
+
+Switch with its middle node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's switch is now the cascode and the lower device as two current tables, with MID as a
+node of the period solve. The bench writes a copy of hulvar_switch with MID as a fifth pin and
+drives the two devices of that copy on their own:
+
+.. list-table:: Switch parameters from the switch run
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+   * - cascode current from PA_D to MID
+     - DC, PA_D -0.6 to 3.4 V at each MID level from -0.6 to 1.8 V (50 mV steps), gate low
+   * - lower device current from MID to VSS
+     - DC, MID -0.6 to 1.8 V at 13 gate levels, PA_D driven equal to MID so that the cascode
+       carries nothing
+   * - capacitance at PA_D and at MID
+     - AC at 900 MHz, gate low, PA_D and MID at one DC level from 0 to 3.2 V, each node driven with
+       the other held
+   * - turn-on and turn-off lags of the cascode's conductance
+     - gate steps with the driver's edges, PA_D held at VPA, fitted with MID carried on its own
+       capacitance
+
+The lags moved from the switch gate to the cascode. After a gate step the transistors' MID falls
+to 25 mV within 0.2 ns, while the current keeps rising from 51 mA to 139 mA over the next 0.6 ns
+(ss_cold). The lower device follows its table at once, so the slow part is the cascode, and its
+current rises as one exponential of 150 to 190 ps. With the lag on the gate, the lower device
+holds MID up instead, and the fitted current starts late and then rises too fast. The fitted
+turn-on lag of the cascode's conductance is 184 to 191 ps at the five corners, and the turn-off
+lag is 0.
+
+The array run sees the switch at PA_D with the gate low and PA_D at VPA. The switch model's own
+small-signal admittance there (MID's capacitance behind the cascode's conductance, beside the
+capacitance at PA_D) is now taken off the PA_D port at the carrier and both harmonics, and
+whatever the transistors' switch loses beyond it stays in the port. At ss_cold the switch model
+holds 0.29 mS of the 1.24 mS that the transistors' switch shows at the carrier, at ss_hot 1.96 of
+3.78 mS. At ff_cold it holds 3.6 mS against 3.2 mS, and the port's conductance is held at 0 where
+the subtraction would leave it negative. The off-state loss of the switch model stays well under
+that of the transistors. Driven with the model's own drain waveform at ss_cold and its gate
+held low, the transistors' switch takes 1.93 mW at code 0 and 3.15 mW at code 31, while the
+switch model takes 0.48 and 0.75 mW. MID peaks at 0.98 and 1.23 V in the transistors, but only at
+0.71 V in the model, where the cascode's DC current has fallen to 1 uA at 0.83 V. The
+transistors' MID overshoots and then settles while PA_D is held. After a ramp of PA_D from 0 to
+1.5 V in 0.4 ns, MID reaches 0.98 V and falls back to 0.78 V within 0.2 ns, while about 0.5 mA
+flows in at VCAS and out at the cascode's bulk and decays over a nanosecond. At 0.16 to 18.6 GHz
+the switch's admittance in the off state (PA_D 1.5 V, MID 1 V) shows the same: the capacitance at
+PA_D falls from 0.81 to 0.43 pF and the one at MID from 1.83 to 1.41 pF, while the conductance at
+each rises to 8 to 9 mS, and the two nodes couple through 0.4 pF at the top of that range. This
+looks like charge that moves behind a resistance inside the cascode's device model, which neither
+a DC table nor a capacitance against voltage holds.
+
+.. list-table:: Model minus transistors in output power, largest over the compared codes (``modelfit`` at each corner against the transistor runs of the CI model bench)
+   :header-rows: 1
+
+   * - Corner
+     - before
+     - middle-node switch
+     - smallest fitted step (codes)
+     - EVM / ACPR (model)
+   * - tt
+     - 0.442 dB (0)
+     - 0.300 dB (31)
+     - 0.204 dB (0 to 1)
+     - -28.5 / -26.4 dB
+   * - ss_hot
+     - 0.545 dB (0)
+     - 0.349 dB (30)
+     - 0.156 dB (30 to 31)
+     - -29.2 / -26.9 dB
+   * - ss_hot_bcs
+     - 0.218 dB (0)
+     - 0.262 dB (13)
+     - 0.184 dB (0 to 1)
+     - -29.2 / -26.9 dB
+   * - ss_cold
+     - 0.601 dB (0)
+     - 0.401 dB (30)
+     - 0.175 dB (30 to 31)
+     - -29.7 / -27.3 dB
+   * - ff_cold
+     - 0.217 dB (0)
+     - 0.494 dB (31)
+     - 0.204 dB (0 to 1)
+     - -26.2 / -24.5 dB
+
+The transistor figures are those of the CI model bench of commit 171a398, and the model's are
+from ``signoff sim`` of the bench ``modelfit`` in this worktree, whose array was extracted in a
+separate build. The model now reads low in the middle and high at the top at the slow corners
+(ss_cold: -0.08 dB at code 0, -0.36 dB at code 13 and +0.40 dB at code 30), where it read high at
+every code before. At ff_cold it reads 0.41 to 0.49 dB high at every code, so that corner now keeps
+the least margin. Other forms were tried at ss_cold, with the array and swing runs of the CI model
+bench unless stated:
+
+* The two tables with the lag on the lower device's gate and the whole switch's admittance at VPA
+  taken off the port: 0.575 dB at code 0. With the switch model's own small-signal admittance at
+  VPA taken off instead, 0.532 dB.
+* With the lag on the cascode but only the switch's capacitance at VPA taken off the port, as
+  before (``modelfit`` runs at all corners), the largest errors were 0.229, 0.490, 0.464, 0.380
+  and 0.228 dB at tt, ss_hot, ss_hot_bcs, ss_cold and ff_cold. The middle codes then read 0.46 to
+  0.49 dB low at ss_hot and ss_hot_bcs.
+* The turn-on lag on the gate at 60 and 200 ps instead of the fitted 123 ps moved code 0 from
+  +0.53 to -0.15 and +0.98 dB, so the model is far more sensitive to the switch's turn-on than to
+  its off-state loss.
+* The capacitances at PA_D and MID as a full matrix against both voltages, with the
+  transcapacitances of the AC run, gave a negative capacitance at MID where the cascode conducts
+  (-19 pF at PA_D 0.4 V, MID 0 V) and MID rising on the falling edge of PA_D, so it was dropped.
+* The off-state admittance as a resistance behind either a bulk or a gate node shared by PA_D
+  and MID (0.78 and 0.82 pF behind 29 ohm) raised the switch model's loss with the gate low from
+  0.38 to 0.85 mW at code 0, against 2.27 mW in the transistors on the same drain waveform, and
+  MID still stopped at 0.69 to 0.79 V.
+
+The passes of the period solve now stop at 0.1 mV, and their share of each new waveform shrinks
+after a pass that moved more than the last one. With the cascode's lag switching between its two
+constants the passes settle within 10 to 50 uV and no closer, and the bench took 27 to 34 passes
+per code.
 
 Crossings
 ---------

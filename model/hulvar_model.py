@@ -5,16 +5,22 @@ supply to PA_D, the shunt capacitance at PA_D with its loss, C_s from PA_D to RF
 output-side capacitance C_p with its loss at RFOUT, and the load. Each lossy capacitance is a
 parallel G and C, with a series R and C branch beside it, so that its loss grows with frequency
 as the array's does from the carrier to its third harmonic (the wires and closed switches in
-series with the cells' capacitors). These conductances are losses at RF and carry no DC. The
-switch at PA_D is a current table i(v_drain, v_gate) from a DC run of the switch, in parallel
-with its drain capacitance against voltage. Its current follows the driver's trapezoid through a first-order
-lag, a long one on the rising edge and a short one on the falling edge.
+series with the cells' capacitors). These conductances are losses at RF and carry no DC.
 
-The period is cut into equal segments. In each one the switch is frozen at the conductance
-i(v)/v and the capacitance that the last pass found at the segment's middle, so the network
-is linear there and one matrix exponential carries the state across it (design/classe.py).
-The periodic state is solved exactly for the frozen network, and the passes repeat until the
-drain waveform stops moving.
+The switch at PA_D is its two devices with their middle node (MID) between them. The cascode is
+a current table i(v_drain, v_middle) from PA_D to MID with its gate on VCAS, and the lower
+device a current table i(v_middle, v_gate) from MID to ground. PA_D and MID each carry the
+switch's own capacitance against voltage. With the gate low, MID's charge goes in and out
+through the cascode near its threshold every period, and that is the switch's loss in the off
+state. The lower device follows the driver's trapezoid at once. The cascode's current builds up
+well after MID has fallen, so its conductance follows its table through a first-order lag, a
+long one while it rises and a short one while it falls.
+
+The period is cut into equal segments. In each one the two devices are frozen at their secant
+conductances (current over the voltage across the device) and the capacitances that the last
+pass found at the segment's middle, so the network is linear there and one matrix exponential
+carries the state across it (design/classe.py). The periodic state is solved exactly for the
+frozen network, and the passes repeat until the PA_D and MID waveforms stop moving.
 
 Time runs as phase wt, with RFIN's fundamental proportional to cos(wt), so every phasor is
 relative to RFIN.
@@ -35,10 +41,10 @@ import classe  # noqa: E402
 CODES = 32
 SEGMENTS = 256
 PASSES = 80
-RELAXATION = 0.5  # share of each pass's new drain waveform that is taken
-TOLERANCE = 1e-5  # V of drain waveform change between passes; the period solve rounds to a few uV
-SMALL_DRAIN = 1e-3  # V, below which the switch takes its slope at the origin
-GATE_POINTS = 2048  # per period, for the switch's lags
+RELAXATION = 0.5  # share of each pass's new PA_D and MID waveforms that is taken, at first
+SLOWER = 0.7  # the share shrinks by this at each pass that moves the waveforms more than the last
+TOLERANCE = 1e-4  # V of PA_D or MID waveform change between passes; the period solve rounds to some 10 uV
+SMALL_VOLTAGE = 1e-3  # V across a device, below which it takes its slope at zero
 LAG_PERIODS = 8
 
 
@@ -78,34 +84,54 @@ def _vector(where, value, rising=False, minimum=None):
     return values
 
 
+def _table(x_grid, y_grid, rows, x, y):
+    """Bilinear lookup in a table with one row over x_grid per y_grid value, held at its edges."""
+    x = np.clip(np.atleast_1d(np.asarray(x, dtype=float)), x_grid[0], x_grid[-1])
+    y = np.clip(np.atleast_1d(np.asarray(y, dtype=float)), y_grid[0], y_grid[-1])
+    x, y = np.broadcast_arrays(x, y)
+    position = np.interp(y, y_grid, np.arange(len(y_grid)))
+    lower = np.minimum(np.floor(position).astype(int), len(y_grid) - 2)
+    fraction = position - lower
+    values = np.array([np.interp(x, x_grid, row) for row in rows])
+    columns = np.arange(len(x))
+    return (1.0 - fraction) * values[lower, columns] + fraction * values[lower + 1, columns]
+
+
 @dataclass
 class Switch:
-    drain_voltage: np.ndarray  # V, rising
+    drain_voltage: np.ndarray  # V, rising, PA_D levels of the cascode table
+    middle_voltage: np.ndarray  # V, rising, MID levels of both tables
+    cascode_current: np.ndarray  # A from PA_D to MID, one row over drain_voltage per middle voltage
     gate_voltage: np.ndarray  # V, rising
-    current: np.ndarray  # A, one row per gate voltage
+    lower_current: np.ndarray  # A from MID to ground, one row over middle_voltage per gate voltage
     capacitance_voltage: np.ndarray  # V, rising
-    capacitance: np.ndarray  # F
-    turn_on_lag: float  # s, time constant of the current behind a rising gate
-    turn_off_lag: float  # s, the same for a falling gate
+    drain_capacitance: np.ndarray  # F at PA_D, MID held
+    middle_capacitance: np.ndarray  # F at MID, PA_D held
+    turn_on_lag: float  # s, time constant of the cascode's conductance behind its table while it rises
+    turn_off_lag: float  # s, the same while it falls
 
-    def current_at(self, drain, gate):
-        drain = np.clip(drain, self.drain_voltage[0], self.drain_voltage[-1])
-        gate = np.clip(gate, self.gate_voltage[0], self.gate_voltage[-1])
-        rows = np.array([np.interp(drain, self.drain_voltage, row) for row in self.current])
-        position = np.interp(gate, self.gate_voltage, np.arange(len(self.gate_voltage)))
-        lower = np.minimum(np.floor(position).astype(int), len(self.gate_voltage) - 2)
-        fraction = position - lower
-        columns = np.arange(len(drain))
-        return (1.0 - fraction) * rows[lower, columns] + fraction * rows[lower + 1, columns]
+    def cascode(self, drain, middle):
+        return _table(self.drain_voltage, self.middle_voltage, self.cascode_current, drain, middle)
 
-    def conductance(self, drain, gate):
-        """Secant conductance i(v)/v from the table, and its slope at the origin near zero."""
-        drain = np.asarray(drain, dtype=float)
-        probe = np.where(np.abs(drain) < SMALL_DRAIN, SMALL_DRAIN, drain)
-        return self.current_at(probe, gate) / probe
+    def lower(self, middle, gate):
+        return _table(self.middle_voltage, self.gate_voltage, self.lower_current, middle, gate)
 
-    def drain_capacitance(self, drain):
-        return np.interp(drain, self.capacitance_voltage, self.capacitance)
+    def cascode_conductance(self, drain, middle):
+        """Secant conductance i / (v_drain - v_middle), and the slope at zero near it."""
+        drain, middle = np.broadcast_arrays(np.asarray(drain, dtype=float), np.asarray(middle, dtype=float))
+        across = drain - middle
+        across = np.where(np.abs(across) < SMALL_VOLTAGE, SMALL_VOLTAGE, across)
+        return self.cascode(middle + across, middle) / across
+
+    def lower_conductance(self, middle, gate):
+        """Secant conductance i / v_middle, and the slope at zero near it."""
+        middle = np.asarray(middle, dtype=float)
+        probe = np.where(np.abs(middle) < SMALL_VOLTAGE, SMALL_VOLTAGE, middle)
+        return self.lower(probe, gate) / probe
+
+    def capacitances(self, drain, middle):
+        return (np.interp(drain, self.capacitance_voltage, self.drain_capacitance),
+                np.interp(middle, self.capacitance_voltage, self.middle_capacitance))
 
 
 @dataclass
@@ -151,30 +177,45 @@ def _port(where, table):
                   for key in ("capacitance", "conductance", "branch_capacitance", "branch_resistance")))
 
 
+def _rows(where, value, count, length):
+    if not isinstance(value, list) or len(value) != count:
+        raise ParameterError(f"{where} must hold {count} rows")
+    rows = [_vector(f"{where}[{index}]", row) for index, row in enumerate(value)]
+    if any(len(row) != length for row in rows):
+        raise ParameterError(f"{where} rows must hold {length} values each")
+    return np.array(rows)
+
+
+def parse_switch(table):
+    def vector(key, **options):
+        return _vector(f"switch.{key}", _field(table, key, "switch"), **options)
+
+    drain_voltage = vector("drain_voltage", rising=True)
+    middle_voltage = vector("middle_voltage", rising=True)
+    gate_voltage = vector("gate_voltage", rising=True)
+    cascode = _rows("switch.cascode_current (one per middle voltage, over drain_voltage)",
+                    _field(table, "cascode_current", "switch"), len(middle_voltage), len(drain_voltage))
+    lower = _rows("switch.lower_current (one per gate voltage, over middle_voltage)",
+                  _field(table, "lower_current", "switch"), len(gate_voltage), len(middle_voltage))
+    capacitance_voltage = vector("capacitance_voltage", rising=True)
+    capacitances = [vector(key, minimum=0.0) for key in ("drain_capacitance", "middle_capacitance")]
+    for key, values in zip(("drain_capacitance", "middle_capacitance"), capacitances):
+        if len(values) != len(capacitance_voltage):
+            raise ParameterError(f"switch.{key} must hold one value per capacitance_voltage")
+    if capacitances[1].min() <= 0.0:
+        raise ParameterError("switch.middle_capacitance must be above 0 at every voltage")
+    lags = [_number(f"switch.{key}", _field(table, key, "switch"), minimum=0.0)
+            for key in ("turn_on_lag", "turn_off_lag")]
+    return Switch(drain_voltage, middle_voltage, cascode, gate_voltage, lower, capacitance_voltage,
+                  *capacitances, *lags)
+
+
 def parse_parameters(data):
     """Parameters from the decoded JSON; a missing key or a bad value raises ParameterError."""
     where = "parameters"
-    switch_table = _field(data, "switch", where)
+    switch = parse_switch(_field(data, "switch", where))
     gate_table = _field(data, "gate", where)
     code_list = _field(data, "codes", where)
-
-    drain_voltage = _vector("switch.drain_voltage", _field(switch_table, "drain_voltage", "switch"), rising=True)
-    gate_voltage = _vector("switch.gate_voltage", _field(switch_table, "gate_voltage", "switch"), rising=True)
-    rows = _field(switch_table, "current", "switch")
-    if not isinstance(rows, list) or len(rows) != len(gate_voltage):
-        raise ParameterError(f"switch.current must hold one row per gate voltage ({len(gate_voltage)})")
-    current = [_vector(f"switch.current[{index}]", row) for index, row in enumerate(rows)]
-    if any(len(row) != len(drain_voltage) for row in current):
-        raise ParameterError(f"switch.current rows must hold one value per drain voltage ({len(drain_voltage)})")
-    current = np.array(current)
-    capacitance_voltage = _vector("switch.capacitance_voltage", _field(switch_table, "capacitance_voltage", "switch"),
-                                  rising=True)
-    capacitance = _vector("switch.capacitance", _field(switch_table, "capacitance", "switch"), minimum=0.0)
-    if len(capacitance) != len(capacitance_voltage):
-        raise ParameterError("switch.capacitance must hold one value per capacitance_voltage")
-
-    lags = [_number(f"switch.{key}", _field(switch_table, key, "switch"), minimum=0.0)
-            for key in ("turn_on_lag", "turn_off_lag")]
 
     gate = Gate(_number("gate.high", _field(gate_table, "high", "gate"), above=0.0),
                 _number("gate.duty", _field(gate_table, "duty", "gate"), above=0.0),
@@ -200,7 +241,7 @@ def parse_parameters(data):
         _number("series_capacitance", _field(data, "series_capacitance", where), above=0.0),
         _number("series_conductance", _field(data, "series_conductance", where), minimum=0.0),
         _number("series_inductance", _field(data, "series_inductance", where), minimum=0.0),
-        Switch(drain_voltage, gate_voltage, current, capacitance_voltage, capacitance, *lags),
+        switch,
         gate,
         codes)
     for index, code in enumerate(codes):
@@ -241,35 +282,30 @@ def gate_voltage(gate, frequency, phase):
     return gate.high * np.clip(np.minimum(rising, falling), 0.0, 1.0)
 
 
-def switch_drive(parameters, phase, points=GATE_POINTS, periods=LAG_PERIODS):
-    """Gate voltage that the switch current follows: the trapezoid through the switch's two lags.
+def periodic_lag(values, step, rising, falling, periods=LAG_PERIODS):
+    """One period of values, sampled every step seconds, through a first-order lag in its periodic steady state.
 
-    The cascode's current builds up well after its gate has risen, so the lag on the rising edge
-    is much longer than the one on the falling edge.
+    The lag's time constant is rising while the output climbs and falling while it drops.
     """
-    switch = parameters.switch
-    step = 1.0 / (parameters.frequency * points)
-    grid = 2.0 * math.pi * np.arange(points * periods + 1) / points
-    gate = gate_voltage(parameters.gate, parameters.frequency, grid)
-    rising = math.exp(-step / switch.turn_on_lag) if switch.turn_on_lag > 0.0 else 0.0
-    falling = math.exp(-step / switch.turn_off_lag) if switch.turn_off_lag > 0.0 else 0.0
-    drive = np.empty_like(gate)
-    drive[0] = gate[0]
-    for index in range(1, len(gate)):
-        keep = rising if gate[index] > drive[index - 1] else falling
-        drive[index] = keep * drive[index - 1] + (1.0 - keep) * gate[index]
-
+    values = np.asarray(values, dtype=float)
+    keep_rising = math.exp(-step / rising) if rising > 0.0 else 0.0
+    keep_falling = math.exp(-step / falling) if falling > 0.0 else 0.0
+    output = np.empty_like(values)
+    level = values[-1]
     # the last period has forgotten the start
-    last = slice(len(grid) - points - 1, len(grid))
-    return np.interp(np.mod(phase, 2.0 * math.pi), grid[last] - grid[last][0], drive[last])
+    for _ in range(periods):
+        for index, value in enumerate(values):
+            keep = keep_rising if value > level else keep_falling
+            level = keep * level + (1.0 - keep) * value
+            output[index] = level
+    return output
 
 
 # NETWORK
 #
-# States: node voltages (PA_D, RFOUT, the joint between the series inductance and C_s when
+# States: node voltages (PA_D, RFOUT, MID, the joint between the series inductance and C_s when
 # there is one, and the inner node of each port's series branch), inductor currents (bond wire,
-# series), the integral of the bond wire
-# current over wt, and a constant 1.
+# series), the integral of the bond wire current over wt, and a constant 1.
 
 class Network:
     def __init__(self, parameters, code):
@@ -277,9 +313,10 @@ class Network:
         self.code = parameters.codes[code]
         self.omega = 2.0 * math.pi * parameters.frequency
 
-        # PA_D and RFOUT, and the joint under a series inductance
-        self.joint = 2 if parameters.series_inductance > 0.0 else None
-        self.nodes = 2 if self.joint is None else 3
+        # PA_D, RFOUT and MID, and the joint under a series inductance
+        self.middle = 2
+        self.joint = 3 if parameters.series_inductance > 0.0 else None
+        self.nodes = 3 if self.joint is None else 4
         # each port's series branch has an inner node
         self.branches = []
         for node, port in ((0, self.code.drain), (1, self.code.output)):
@@ -292,9 +329,9 @@ class Network:
         self.one = self.charge + 1
         self.size = self.one + 1
 
-    def matrix(self, switch_capacitance, switch_conductance):
+    def matrix(self, drain_capacitance, middle_capacitance, cascode_conductance, lower_conductance):
         p = self.parameters
-        drain, output = 0, 1
+        drain, output, middle = 0, 1, self.middle
         capacitance = np.zeros((self.nodes, self.nodes))
         conductance = np.zeros((self.nodes, self.nodes))
 
@@ -311,8 +348,10 @@ class Network:
         for node, inner, port in self.branches:
             between(capacitance, inner, None, port.branch_capacitance)
             between(conductance, node, inner, 1.0 / port.branch_resistance)
-        between(capacitance, drain, None, switch_capacitance)
-        between(conductance, drain, None, switch_conductance)
+        between(capacitance, drain, None, drain_capacitance)
+        between(capacitance, middle, None, middle_capacitance)
+        between(conductance, drain, middle, cascode_conductance)
+        between(conductance, middle, None, lower_conductance)
         between(conductance, output, None, 1.0 / p.load_resistance)
         plate = drain if self.joint is None else self.joint
         between(capacitance, plate, output, p.series_capacitance)
@@ -375,14 +414,24 @@ def solve_code(parameters, code, segments=SEGMENTS):
     start = parameters.gate.lag - math.pi * parameters.gate.duty  # the switch's turn-on
     phases = start + step * np.arange(segments + 1)
     middles = phases[:-1] + 0.5 * step
-    gate = switch_drive(parameters, middles)
+    gate = gate_voltage(parameters.gate, parameters.frequency, middles)
+    duration = 1.0 / (parameters.frequency * segments)
     dynamic = [index for index in range(network.size) if index not in (network.charge, network.one)]
 
-    drain_middle = np.full(segments, parameters.supply)
+    switch = parameters.switch
+    # PA_D and MID at the middle of each segment
+    levels = np.full((2, segments), parameters.supply)
+    # The cascode's lag switches between its two constants as the conductance turns, which can
+    # leave the passes circling a few tens of uV apart, so a pass that moves more than the last
+    # one takes a smaller share
+    relaxation, last_change = RELAXATION, math.inf
     for passes in range(1, PASSES + 1):
-        capacitance = parameters.switch.drain_capacitance(drain_middle)
-        conductance = parameters.switch.conductance(drain_middle, gate)
-        matrices = [network.matrix(c, g) for c, g in zip(capacitance, conductance)]
+        drain_level, middle_level = levels
+        cascode = periodic_lag(switch.cascode_conductance(drain_level, middle_level), duration,
+                               switch.turn_on_lag, switch.turn_off_lag)
+        elements = zip(*switch.capacitances(drain_level, middle_level), cascode,
+                       switch.lower_conductance(middle_level, gate))
+        matrices = [network.matrix(*element) for element in elements]
         maps = [classe._expm(matrix * step) for matrix in matrices]
 
         period = np.eye(network.size)
@@ -397,14 +446,19 @@ def solve_code(parameters, code, segments=SEGMENTS):
             states.append(segment_map @ states[-1])
         states = np.array(states)
 
-        drain = states[:, 0]
-        target = 0.5 * (drain[:-1] + drain[1:])
-        change = np.abs(target - drain_middle).max()
-        drain_middle = drain_middle + RELAXATION * (target - drain_middle)
+        nodes = states[:, [0, network.middle]].T
+        target = 0.5 * (nodes[:, :-1] + nodes[:, 1:])
+        change = np.abs(target - levels).max()
         if change < TOLERANCE:
             break
+        if change > last_change:
+            relaxation *= SLOWER
+        last_change = change
+        levels = levels + relaxation * (target - levels)
     else:
-        raise ArithmeticError(f"code {code}: the drain waveform still moved {change:.3g} V after {PASSES} passes")
+        raise ArithmeticError(f"code {code}: the PA_D and MID waveforms still moved {change:.3g} V "
+                              f"after {PASSES} passes")
+    drain = states[:, 0]
 
     row = np.zeros(network.size)
     row[1] = 1.0

@@ -22,6 +22,19 @@ VDD = 0.8
 LOAD = 50.0
 
 
+def linear_switch(lower_resistance=1e-3, cascode_resistance=1e-3, middle_capacitance=1e-15):
+    # both devices as plain resistors, the cascode always on and the lower device on above half the gate swing
+    ends = [-1.0, 4.0]
+    return {"drain_voltage": ends, "middle_voltage": ends,
+            "cascode_current": [[(drain - middle) / cascode_resistance for drain in ends] for middle in ends],
+            "gate_voltage": [0.0, 0.5, 0.7, 1.2],
+            "lower_current": [[0.0, 0.0], [0.0, 0.0], [middle / lower_resistance for middle in ends],
+                              [middle / lower_resistance for middle in ends]],
+            "capacitance_voltage": [0.0, 1.0], "drain_capacitance": [0.0, 0.0],
+            "middle_capacitance": [middle_capacitance, middle_capacitance],
+            "turn_on_lag": 0.0, "turn_off_lag": 0.0}
+
+
 def design_set_network(q, k=0.0, on_resistance=1e-3, quality=200.0):
     # The design set assumes a sinusoidal load current, so C_s gets a series inductance with a
     # loaded Q of 200 that keeps the harmonics out of the load.
@@ -36,10 +49,7 @@ def design_set_network(q, k=0.0, on_resistance=1e-3, quality=200.0):
             "load_resistance": LOAD,
             "series_capacitance": series_capacitance, "series_conductance": 0.0,
             "series_inductance": series_inductance,
-            "switch": {"drain_voltage": [-1.0, 1.0], "gate_voltage": [0.0, 1.2],
-                       "current": [[0.0, 0.0], [-1.0 / on_resistance, 1.0 / on_resistance]],
-                       "capacitance_voltage": [0.0, 1.0], "capacitance": [0.0, 0.0],
-                       "turn_on_lag": 0.0, "turn_off_lag": 0.0},
+            "switch": linear_switch(on_resistance),
             "gate": {"high": 1.2, "duty": 0.5, "rise": 0.0, "fall": 0.0, "lag": 0.0},
             "codes": [code] * hulvar_model.CODES}
     return design, data
@@ -74,7 +84,7 @@ def test_later_gate_delays_the_output():
 def test_port_conductance_draws_no_dc():
     # with the switch open the network carries no RF, so a port conductance must take nothing
     _, data = design_set_network(1.3)
-    data["switch"]["current"] = [[0.0, 0.0], [0.0, 0.0]]
+    data["switch"]["lower_current"] = [[0.0, 0.0]] * 4
     data["codes"] = [{"drain": dict(data["codes"][0]["drain"], conductance=1e-3),
                       "output": data["codes"][0]["output"]}] * hulvar_model.CODES
     data["series_conductance"] = 1e-3
@@ -123,7 +133,8 @@ def test_branch_loss_grows_with_its_resistance():
 def test_double_on_resistance_lowers_power():
     data = case("model_tt.json")
     weaker = copy.deepcopy(data)
-    weaker["switch"]["current"] = [[0.5 * value for value in row] for row in data["switch"]["current"]]
+    for key in ("cascode_current", "lower_current"):
+        weaker["switch"][key] = [[0.5 * value for value in row] for row in data["switch"][key]]
     for code in (0, 31):
         nominal = hulvar_model.solve_code(hulvar_model.parse_parameters(data), code)
         lowered = hulvar_model.solve_code(hulvar_model.parse_parameters(weaker), code)
@@ -158,26 +169,74 @@ def test_gate_trapezoid():
     assert edge == pytest.approx([0.12, 1.08], abs=1e-9)
 
 
-def test_switch_lags():
-    data = case("model_tt.json")
-    data["switch"]["turn_on_lag"] = 0.0
-    data["switch"]["turn_off_lag"] = 0.0
-    parameters = hulvar_model.parse_parameters(data)
-    phase = np.linspace(0.0, 2.0 * math.pi, 50)
-    assert hulvar_model.switch_drive(parameters, phase) == pytest.approx(
-        hulvar_model.gate_voltage(parameters.gate, FREQ, phase), abs=1e-6)
+def test_periodic_lag_of_a_square_wave():
+    # n samples high and n low, each held for step: with equal constants the level at the end of
+    # the high half is 1 / (1 + exp(-n step / tau)) in the periodic steady state
+    samples, step, constant = 40, 5e-12, 80e-12
+    square = np.concatenate([np.ones(samples), np.zeros(samples)])
+    decay = math.exp(-samples * step / constant)
+    level = hulvar_model.periodic_lag(square, step, constant, constant)
+    assert level[samples - 1] == pytest.approx(1.0 / (1.0 + decay), rel=1e-9)
+    assert level[-1] == pytest.approx(decay / (1.0 + decay), rel=1e-9)
 
-    # one lag constant after the end of the rising edge, the drive is 1 - 1/e of the way up
-    data["switch"]["turn_on_lag"] = 100e-12
-    parameters = hulvar_model.parse_parameters(data)
-    gate = parameters.gate
-    edge_end = gate.lag - math.pi * gate.duty + 0.5 * OMEGA * gate.rise / 0.8
-    drive = hulvar_model.switch_drive(parameters, np.array([edge_end, edge_end + OMEGA * 100e-12]))
-    rise_lag = gate.rise / 0.8
-    start = gate.high * (1.0 - 100e-12 / rise_lag * (1.0 - math.exp(-rise_lag / 100e-12)))
-    expected = gate.high - (gate.high - start) * math.exp(-1.0)
-    assert drive[0] == pytest.approx(start, rel=0.01)
-    assert drive[1] == pytest.approx(expected, rel=0.01)
+    # with no lag on the way down, every high half starts from 0
+    level = hulvar_model.periodic_lag(square, step, constant, 0.0)
+    assert level[samples - 1] == pytest.approx(1.0 - decay, rel=1e-9)
+    assert level[samples:] == pytest.approx(0.0, abs=1e-12)
+
+
+# SWITCH WITH ITS MIDDLE NODE
+
+def table_switch(cascode, lower):
+    drain = np.linspace(-0.5, 2.5, 31)
+    middle = np.linspace(-0.5, 1.5, 21)
+    gate = np.array([0.0, 0.5, 1.0])
+    data = {"drain_voltage": list(drain), "middle_voltage": list(middle),
+            "cascode_current": [[cascode(d, m) for d in drain] for m in middle],
+            "gate_voltage": list(gate), "lower_current": [[lower(m, g) for m in middle] for g in gate],
+            "capacitance_voltage": [0.0, 1.0], "drain_capacitance": [1e-12, 0.5e-12],
+            "middle_capacitance": [2e-12, 1e-12], "turn_on_lag": 0.0, "turn_off_lag": 0.0}
+    return hulvar_model.parse_switch(data)
+
+
+def test_cascode_conductance_is_current_over_the_voltage_across_it():
+    switch = table_switch(lambda d, m: (d - m) * (2.0 - m), lambda m, g: 0.0)
+    assert switch.cascode_conductance([1.0, 0.0, 0.5], [0.5, 0.5, 0.5]) == pytest.approx([1.5, 1.5, 1.5], rel=1e-9)
+    assert switch.cascode([1.0], [0.5]) == pytest.approx([0.75], rel=1e-9)
+
+
+def test_lower_conductance_follows_the_gate():
+    switch = table_switch(lambda d, m: 0.0, lambda m, g: 2.0 * g * m)
+    assert switch.lower_conductance([0.4, -0.3, 0.0], [1.0, 0.5, 1.0]) == pytest.approx([2.0, 1.0, 2.0], rel=1e-9)
+
+
+def test_capacitances_against_voltage():
+    switch = table_switch(lambda d, m: 0.0, lambda m, g: 0.0)
+    drain, middle = switch.capacitances([0.5, 2.0], [0.25, -0.5])
+    assert drain == pytest.approx([0.75e-12, 0.5e-12])
+    assert middle == pytest.approx([1.75e-12, 2e-12])
+
+
+def test_closed_cascode_puts_the_middle_capacitance_at_pa_d():
+    _, data = design_set_network(1.3)
+    extra = 2e-12
+    data["switch"]["drain_capacitance"] = [extra, extra]
+    at_drain = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    data["switch"] = linear_switch(middle_capacitance=extra)
+    at_middle = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    assert at_middle.power == pytest.approx(at_drain.power, rel=1e-3)
+    assert at_middle.phase == pytest.approx(at_drain.phase, abs=1e-3)
+
+
+def test_the_two_devices_add_in_series():
+    _, data = design_set_network(1.3)
+    data["switch"] = linear_switch(lower_resistance=2.0, cascode_resistance=1e-3)
+    lower = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    data["switch"] = linear_switch(lower_resistance=1.0, cascode_resistance=1.0 + 1e-3)
+    split = hulvar_model.solve_code(hulvar_model.parse_parameters(data), 0)
+    assert split.power == pytest.approx(lower.power, rel=1e-3)
+    assert split.efficiency == pytest.approx(lower.efficiency, abs=1e-3)
+    assert lower.efficiency < 0.9
 
 
 # PARAMETER FILE
@@ -185,7 +244,7 @@ def test_switch_lags():
 def test_load_written_file():
     parameters = hulvar_model.load_parameters(CASES / "model_tt.json")
     assert len(parameters.codes) == hulvar_model.CODES
-    assert parameters.series_capacitance == pytest.approx(13.55e-12, rel=0.01)
+    assert parameters.series_capacitance == pytest.approx(15.60e-12, rel=0.01)
 
 
 def test_missing_file_fails(tmp_path):
@@ -197,7 +256,7 @@ def test_missing_file_fails(tmp_path):
     ("model_garbled.json", "series_capacitance must be a number"),
     ("model_missing_key.json", "has no 'gate'"),
     ("model_truncated.json", "not JSON"),
-    ("model_short_table.json", "one value per drain voltage"),
+    ("model_short_table.json", "values each"),
 ])
 def test_bad_file_fails(name, message):
     with pytest.raises(ParameterError, match=message):
@@ -213,6 +272,9 @@ def test_bad_file_fails(name, message):
     lambda data: data["switch"].update(turn_on_lag=True),
     lambda data: data.update(supply=float("nan")),
     lambda data: data["switch"].update(capacitance_voltage=[0.0, 0.0]),
+    lambda data: data["switch"].update(middle_capacitance=[0.0] * len(data["switch"]["middle_capacitance"])),
+    lambda data: data["switch"]["lower_current"].pop(),
+    lambda data: data["switch"].pop("middle_voltage"),
 ])
 def test_bad_value_fails(change):
     data = case("model_tt.json")

@@ -56,9 +56,12 @@ def test_lag_constant_found(constant):
     def current_of_gate(level):
         return 0.15 * np.clip(level - 0.4, 0.0, None)
 
+    def response(constants):
+        return current_of_gate(bench.first_order_lag(time, gate, constants))
+
     current = current_of_gate(drive)
-    on = bench.lag_constant(time, current, gate, current_of_gate, 0.28e-9, 1.28e-9)
-    off = bench.lag_constant(time, current, gate, current_of_gate, 1.84e-9, 2.84e-9)
+    on = bench.lag_constant(time, current, response, 0.28e-9, 1.28e-9)
+    off = bench.lag_constant(time, current, response, 1.84e-9, 2.84e-9)
     assert on == pytest.approx(constant, abs=1.5e-12)
     assert off == pytest.approx(constant, abs=1.5e-12)
 
@@ -68,13 +71,166 @@ def test_lag_constant_beyond_the_range_fails():
     gate = trapezoid(time, 1.2, 0.2e-9, 80e-12, 1.5e-9, 60e-12, 10e-9)
     current = 0.1 * bench.first_order_lag(time, gate, [2e-9])[0]
     with pytest.raises(bench.BenchError, match="longest"):
-        bench.lag_constant(time, current, gate, lambda level: 0.1 * level, 0.28e-9, 1.28e-9)
+        bench.lag_constant(time, current, lambda constants: 0.1 * bench.first_order_lag(time, gate, constants),
+                           0.28e-9, 1.28e-9)
 
 
 def test_lag_constant_outside_the_data_fails():
     time = np.linspace(0.0, 1e-9, 101)
     with pytest.raises(bench.WaveformError):
-        bench.lag_constant(time, time, time, lambda level: level, 0.5e-9, 2e-9)
+        bench.lag_constant(time, time, lambda constants: np.zeros((len(constants), len(time))), 0.5e-9, 2e-9)
+
+
+def test_lag_constant_refuses_a_response_of_the_wrong_shape():
+    time = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(bench.BenchError, match="shape"):
+        bench.lag_constant(time, time, lambda constants: np.zeros((2, len(time))), 0.2e-9, 0.8e-9)
+
+
+# SWITCH
+
+NETLIST = """* cells
+.subckt other A B
+R1 A B 1k
+.ends other
+
+.subckt hulvar_switch PA_D GATE VCAS VSS
+* CASCODE
+Xhv PA_D VCAS MID VSS sg13_hv_nmos w=2000u l=0.45u ng=200
+Xlv MID GATE VSS VSS sg13_lv_nmos w=1800u l=0.13u ng=360
+Cmid MID VSS 60f
+.ends hulvar_switch
+"""
+
+
+def test_middle_subcircuit_brings_out_mid():
+    lines = bench.middle_subcircuit(NETLIST).splitlines()
+    assert lines[0] == ".subckt hulvar_switch_mid PA_D GATE VCAS VSS MID"
+    assert lines[-1] == ".ends hulvar_switch_mid"
+    assert lines[2].startswith("Xhv PA_D VCAS MID VSS sg13_hv_nmos")
+    assert "Cmid MID VSS 60f" in lines
+    assert not any("R1" in line for line in lines)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (NETLIST.replace("hulvar_switch", "hulvar_other"), "no hulvar_switch"),
+    (NETLIST.replace("PA_D GATE VCAS VSS\n", "PA_D GATE VSS\n"), "pins"),
+    (NETLIST.replace("MID", "N1"), "no MID"),
+])
+def test_middle_subcircuit_bad_netlist_fails(netlist, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.middle_subcircuit(netlist)
+
+
+def _capacitance_lines(drain, middle):
+    return [f"modelsw {level:.6g} {OMEGA * drain(level):.8g} {OMEGA * middle(level):.8g}"
+            for level in bench.capacitance_levels()]
+
+
+def test_switch_capacitances():
+    table = bench.switch_capacitances(["other text"] + _capacitance_lines(lambda v: 1e-12 - 0.1e-12 * v,
+                                                                          lambda v: 2e-12 + 0.5e-12 * v))
+    at = int(np.argmin(np.abs(np.array(table["capacitance_voltage"]) - 1.0)))
+    assert table["capacitance_voltage"][at] == pytest.approx(1.0)
+    assert table["drain_capacitance"][at] == pytest.approx(0.9e-12, rel=1e-6)
+    assert table["middle_capacitance"][at] == pytest.approx(2.5e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (_capacitance_lines(lambda v: 1e-12, lambda v: 1e-12)[1:], "capacitance levels"),
+    (["modelsw 0 1e-3"], "garbled"),
+    (["modelsw 0 x 1e-3"], "not a number"),
+    (["modelsw 0 nan 1e-3"], "not finite"),
+    (_capacitance_lines(lambda v: 1e-12, lambda v: -1e-12), "not positive"),
+])
+def test_switch_capacitances_bad_input_fails(lines, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.switch_capacitances(lines)
+
+
+def test_sweep_rows_turn_the_sign(tmp_path):
+    sweep = (-0.2, 0.2, 0.1)
+    levels = bench.sweep_levels(sweep)
+    for index in range(2):
+        write_trace(tmp_path / f"sw{index}.dat", {"v-sweep": levels, "i(vd)": -(index + 1) * levels})
+    voltage, rows = bench.sweep_rows(tmp_path, "sw", 2, "i(vd)", sweep)
+    assert voltage == pytest.approx([-0.2, -0.1, 0.0, 0.1, 0.2])
+    assert rows[1] == pytest.approx([-0.4, -0.2, 0.0, 0.2, 0.4])
+
+
+def test_sweep_rows_with_another_sweep_fails(tmp_path):
+    write_trace(tmp_path / "sw0.dat", {"v-sweep": np.array([0.0, 0.1]), "i(vd)": np.array([0.0, 1.0])})
+    with pytest.raises(bench.BenchError, match="sweep differs"):
+        bench.sweep_rows(tmp_path, "sw", 1, "i(vd)", (0.0, 0.2, 0.1))
+
+
+def switch_data(cascode, lower_resistance, drain_capacitance, middle_capacitance):
+    # the lower device is a resistor that conducts only with the gate high
+    drain = np.linspace(-0.5, 2.5, 7)
+    middle = np.linspace(-0.5, 1.5, 21)
+    return {"drain_voltage": list(drain), "middle_voltage": list(middle),
+            "cascode_current": [[cascode(d, m) for d in drain] for m in middle],
+            "gate_voltage": [0.0, 0.6, 1.2],
+            "lower_current": [[0.0] * len(middle), [0.0] * len(middle), list(middle / lower_resistance)],
+            "capacitance_voltage": [0.0, 1.0], "drain_capacitance": [drain_capacitance] * 2,
+            "middle_capacitance": [middle_capacitance] * 2, "turn_on_lag": 0.0, "turn_off_lag": 0.0}
+
+
+def table_switch(*arguments):
+    return bench.hulvar_model.parse_switch(switch_data(*arguments))
+
+
+def test_on_resistance_adds_both_devices():
+    switch = table_switch(lambda d, m: (d - m) / 0.8, 1.7, 1e-12, 2e-12)
+    assert bench.on_resistance(switch, 0.05, 1.2) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_held_admittance_is_the_middle_capacitance_behind_the_cascode():
+    switch = table_switch(lambda d, m: (d - m) / 200.0, 1.0, 0.7e-12, 1.9e-12)
+    admittance = bench.held_admittance(switch, 0.8, [FREQ, 2.0 * FREQ])
+    for frequency, value in zip([FREQ, 2.0 * FREQ], admittance):
+        omega = 2.0 * math.pi * frequency
+        middle = 1j * omega * 1.9e-12
+        assert value == pytest.approx(1j * omega * 0.7e-12 + middle / (1.0 + 200.0 * middle), rel=1e-6)
+
+
+@pytest.mark.parametrize("conductance", [2e-3, 0.0])
+def test_fit_takes_the_switch_model_off_pa_d(conductance):
+    # the PA_D port of the array run holds the switch model's own admittance at VPA on top of the array's
+    switch = switch_data(lambda d, m: (d - m) / 200.0, 1.0, 0.7e-12, 1.9e-12)
+    shunt = []
+    for harmonic in (1, 2, 3):
+        omega = harmonic * OMEGA
+        middle = 1j * omega * 1.9e-12
+        own = 1j * omega * 0.7e-12 + middle / (1.0 + 200.0 * middle)
+        shunt.append((conductance + 1j * omega * 4e-12 + own, 0.01 + 1j * omega * 2e-12))
+    settings = {"SIGNOFF_VPA": 0.8, "SIGNOFF_CORNER": "tt"}
+    gate = {"high": 1.2, "duty": 0.5, "rise": 80e-12, "fall": 60e-12, "lag": 1.0}
+    data = bench.fit(settings, switch, gate, [shunt] * 32, complex(1e-4, OMEGA * 15e-12))
+    drain = data["codes"][7]["drain"]
+    assert drain["capacitance"] == pytest.approx(4e-12, rel=1e-4)
+    assert drain["conductance"] == pytest.approx(conductance, abs=1e-9)
+    assert drain["branch_capacitance"] == 0.0
+    assert data["series_capacitance"] == pytest.approx(15e-12)
+
+
+def test_held_drain_response_recovers_a_cascode_lag():
+    # the current after a gate step, from the model's own response at a known lag, must give that lag back
+    # a cascode that opens up as MID falls, so its conductance has something to lag
+    switch = table_switch(lambda d, m: (d - m) * (1.5 - m), 1.0, 1e-12, 2e-12)
+    time = np.linspace(0.0, 1.5e-9, 301)
+    gate = trapezoid(time, 1.2, 0.2e-9, 60e-12, 2e-9, 60e-12, 10e-9)
+    response = bench.held_drain_response(switch, 0.8, time, gate)
+    constants = np.arange(0.0, 300e-12, 10e-12)
+    current = response([120e-12])[0]
+    # at the end MID sits where (0.8 - m)(1.5 - m) = m, within the table's interpolation
+    middle = (3.3 - math.sqrt(3.3 ** 2 - 4.0 * 1.2)) / 2.0
+    assert current[-1] == pytest.approx(middle, rel=3e-3)
+    assert bench.lag_constant(time, current, response, 0.26e-9, 1.2e-9, constants) == pytest.approx(120e-12)
+    # without a lag the cascode follows its table at once and has settled 40 ps after the edge
+    at = np.searchsorted(time, 0.3e-9)
+    assert response([0.0])[0][at] == pytest.approx(current[-1], rel=1e-3)
+    assert response([0.0])[0][at] > 1.08 * current[at]
 
 
 # DRIVER
