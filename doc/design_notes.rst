@@ -2377,10 +2377,12 @@ bench unless stated:
   0.38 to 0.85 mW at code 0, against 2.27 mW in the transistors on the same drain waveform, and
   MID still stopped at 0.69 to 0.79 V.
 
-The passes of the period solve now stop at 0.1 mV, and their share of each new waveform shrinks
-after a pass that moved more than the last one. With the cascode's lag switching between its two
-constants the passes settle within 10 to 50 uV and no closer, and the bench took 27 to 34 passes
-per code.
+The passes of the period solve now stop at 0.1 mV. Their share of each new waveform shrinks after
+a pass that moved more than the last one and grows back after one that moved less. With the
+cascode's lag switching between its two constants the passes settle within 10 to 50 uV and no
+closer, and the fitted tables took 19 to 24 passes per code. A share that only shrank left ff_cold
+crawling at 0.3 mV after 200 passes with the cascode table on 25 mV steps of MID. Those finer steps
+moved the largest error at ss_cold by 0.02 dB, so the bench keeps 50 mV.
 
 Crossings
 ---------

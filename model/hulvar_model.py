@@ -422,8 +422,9 @@ def solve_code(parameters, code, segments=SEGMENTS):
     # PA_D and MID at the middle of each segment
     levels = np.full((2, segments), parameters.supply)
     # The cascode's lag switches between its two constants as the conductance turns, which can
-    # leave the passes circling a few tens of uV apart, so a pass that moves more than the last
-    # one takes a smaller share
+    # leave the passes circling a few tens of uV apart. A pass that moves more than the last one
+    # takes a smaller share, and the share grows back after each pass that moves less, because a
+    # share held small leaves the passes crawling.
     relaxation, last_change = RELAXATION, math.inf
     for passes in range(1, PASSES + 1):
         drain_level, middle_level = levels
@@ -453,6 +454,8 @@ def solve_code(parameters, code, segments=SEGMENTS):
             break
         if change > last_change:
             relaxation *= SLOWER
+        else:
+            relaxation = min(RELAXATION, relaxation / math.sqrt(SLOWER))
         last_change = change
         levels = levels + relaxation * (target - levels)
     else:
