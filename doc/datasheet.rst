@@ -125,7 +125,7 @@ above these figures.
 .. results begin
 
 
-Run: the CI run of commit 171a398 (.ci/run in a fresh clone, empty HOME, 8 cores, 4736 s wall, 29,259 s user CPU).
+Run: the CI run of commit 0438a74 (.ci/run in a fresh clone, empty HOME, 8 cores, 5914 s wall, 34,460 s user CPU).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
@@ -145,9 +145,9 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - pout_top
      - at least 8
      - dBm
-     - 9.239
-     - 8.051
-     - 8.106
+     - 9.238
+     - 8.05
+     - 8.105
      - 8.572
      - 10.02
      - transistors, array extracted with wire resistance, lumped
@@ -155,31 +155,31 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - eta_top
      - at least 35
      - %
-     - 41.99
-     - 39.22
-     - 35.58
-     - 43.27
-     - 42.1
+     - 41.98
+     - 39.21
+     - 35.57
+     - 43.26
+     - 42.09
      - transistors, array extracted with wire resistance, lumped
      - met
    * - range
      - at least 7
      - dB
-     - 9.906
-     - 7.056
-     - 7.219
-     - 7.726
+     - 9.903
+     - 7.042
+     - 7.206
+     - 7.707
      - 10.76
      - transistors, array extracted with wire resistance, lumped
      - met
    * - vpeak
      - at most 3.6
      - V
-     - 2.253
+     - 2.254
      - 2.072
      - 2.204
      - 2.168
-     - 2.385
+     - 2.384
      - transistors, array extracted with wire resistance, lumped
      - met
    * - vpeak_wake
@@ -189,7 +189,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 2.265
      - 2.349
      - 2.416
-     - 2.68
+     - 2.681
      - transistors, array extracted with wire resistance, lumped
      - met
    * - wake
@@ -225,11 +225,11 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - evm
      - at most -16
      - dB
-     - -28.73
-     - -29.35
-     - -29.63
-     - -30.35
-     - -25.9
+     - -28.46
+     - -29.17
+     - -29.21
+     - -29.65
+     - -26.2
      - model fitted to the transistors, array extracted with wire resistance, lumped
      - stretch, met
    * - pd_current
@@ -239,7 +239,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 0.1071
      - 0.1071
      - 0.1071
-     - 5.345
+     - 5.346
      - transistors, array extracted with wire resistance, lumped
      - stretch, missed
    * - function_full
@@ -265,23 +265,23 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_startup
      - at most 200
      - ns
-     - 12.91
-     - 15.28
-     - 13.3
-     - 16.81
-     - 11.1
+     - 18.86
+     - 20.36
+     - 17.66
+     - 22.95
+     - 16.44
      - transistors, array extracted with wire resistance, lumped
      - met
    * - model_agreement
      - at most 0.5
      - dB
-     - 0.4419
-     - 0.5453
-     - 0.2179
-     - 0.6009
-     - 0.2168
+     - 0.3
+     - 0.3491
+     - 0.2713
+     - 0.4002
+     - 0.4946
      - model fitted to the transistors, array extracted with wire resistance, lumped
-     - missed, pending
+     - met
    * - logic_bench
      - at most 0
      -  
@@ -335,8 +335,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_fall_high
      - at least 1
      - mV
-     - 8.621
-     - 4.892
+     - 9.027
+     - 4.8
      -  
      -  
      -  
@@ -345,8 +345,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_fall_low
      - at least 1
      - mV
-     - 2.102
-     - 3.787
+     - 2.21
+     - 4.1
      -  
      -  
      -  
@@ -355,8 +355,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_hold
      - at most 0.3
      - mV
-     - 0.6423
-     - 0.7831
+     - 0.5634
+     - 0.9788
      -  
      -  
      -  
@@ -375,67 +375,67 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - plate_high
      - at most 3.3
      - V
-     - 2.672
-     - 2.477
+     - 2.67
+     - 2.474
+     - 2.549
      - 2.551
-     - 2.554
-     - 2.832
+     - 2.831
      - transistors, array extracted with wire resistance, lumped
      - met
    * - plate_low
      - at least 0.2
      - V
-     - -0.6205
-     - -0.5791
-     - -0.6
-     - -0.6047
-     - -0.4916
+     - -0.6808
+     - -0.5785
+     - -0.5995
+     - -0.6041
+     - -0.9799
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - plate_recovery_ns
      - at most 10
      - ns
-     - 59.14
+     - 66.37
      - 68.25
-     - 45.98
+     - 45.42
      - 71.57
-     - 46.78
+     - 59.6
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - plate_low_settled
      - at least 0.2
      - V
-     - -0.3035
-     - -0.3793
+     - -0.4455
+     - -0.3792
      - -0.3145
-     - -0.4056
-     - -0.1648
+     - -0.4055
+     - -0.438
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - fall_plate_recovery_ns
      - at most 10
      - ns
      - 11.88
-     - 23.73
+     - 23.72
      - 21.19
-     - 23.73
+     - 23.72
      - 7.595
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - fall_plate_low_settled
      - at least 0.2
      - V
-     - 0.1408
-     - -0.07012
-     - -0.05745
-     - -0.04001
-     - 0.3437
+     - 0.1409
+     - -0.07006
+     - -0.05743
+     - -0.04002
+     - 0.3441
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - wake_plate_high
      - at most 3.3
      - V
-     - 2.906
+     - 2.905
      - 2.647
      - 2.681
      - 2.762
@@ -445,21 +445,21 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - wake_plate_low
      - at least 0.2
      - V
-     - 0.5577
-     - 0.6179
-     - 0.6367
-     - 0.5858
-     - 0.5327
+     - 0.5576
+     - 0.6178
+     - 0.6365
+     - 0.5857
+     - 0.5325
      - transistors, array extracted with wire resistance, lumped
      - met
    * - fall_plate_low
      - at least 0.2
      - V
-     - -0.257
-     - -0.2137
-     - -0.2015
-     - -0.2314
-     - -0.2659
+     - -0.2563
+     - -0.2122
+     - -0.2014
+     - -0.2316
+     - -0.266
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - fall_vpeak
@@ -476,30 +476,30 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - at most 0.3
      - V
      - 1.453
-     - 1.185
-     - 1.125
-     - 1.263
+     - 1.183
+     - 1.124
+     - 1.261
      - 1.511
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - vcas_ripple
      - at most 50
      - mV
-     - 29.07
+     - 29.06
      - 22.19
      - 29.1
      - 22.56
-     - 37.95
+     - 37.94
      - transistors, array extracted with wire resistance, lumped
      - met
    * - vdrv_ripple
      - at most 50
      - mV
      - 23.4
-     - 16.34
-     - 20.42
-     - 16.57
-     - 32.78
+     - 16.35
+     - 20.41
+     - 16.59
+     - 32.77
      - transistors, array extracted with wire resistance, lumped
      - met
    * - lv_drain
@@ -545,51 +545,51 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - gate_pd
      - at most 0.1
      - V
-     - 0.00156
-     - 0.001758
+     - 0.001572
+     - 0.001759
      - 0.002156
-     - 0.001626
-     - 0.001613
+     - 0.001628
+     - 0.00161
      - transistors, array extracted with wire resistance, lumped
      - met
    * - det_step_min
      - at least 1
      - mV
-     - 2.186
-     - 3.967
-     - 3.93
-     - 5.114
-     - 2.009
+     - 2.211
+     - 4.135
+     - 4.033
+     - 5.182
+     - 2.06
      - transistors, array extracted with wire resistance, lumped
      - met
    * - det_ripple
      - at most 0.3
      - mV
-     - 0.1251
-     - 0.05922
-     - 0.1118
-     - 0.07638
-     - 0.2462
+     - 0.1232
+     - 0.05884
+     - 0.1084
+     - 0.07629
+     - 0.1395
      - transistors, array extracted with wire resistance, lumped
      - met
    * - det_stress
      - at most 1.3
      - V
-     - 0.8939
-     - 0.8285
-     - 0.84
-     - 0.8611
-     - 0.9688
+     - 0.902
+     - 0.8127
+     - 0.8335
+     - 0.9054
+     - 1.043
      - transistors, array extracted with wire resistance, lumped
      - met
    * - model_steps
      - at least 0.05
      - dB
-     - 0.1983
-     - 0.149
-     - 0.1783
-     - 0.1646
-     - 0.1996
+     - 0.2039
+     - 0.1557
+     - 0.1837
+     - 0.1751
+     - 0.2041
      - transistors, array extracted with wire resistance, lumped
      - met
    * - tm_det_steps
@@ -629,24 +629,24 @@ hulvar_array.toml: signoff 1.6c, verdict OPEN.
    * - cp_dnl
      - at least -0.5
      - LSB
-     - -0.04552 to -0.02886 (30 runs)
-     - -0.06084 to -0.03396 (30 runs)
-     - -0.02841 to -0.01917 (30 runs)
+     - -0.04553 to -0.02862 (30 runs)
+     - -0.06085 to -0.03401 (30 runs)
+     - -0.02839 to -0.01916 (30 runs)
      - layout extracted with wire resistance, reduced
      - met
    * - q_drain
      - at least 30
      -  
-     - 108.6
-     - 23.63
-     - 150.4
+     - 105.6
+     - 23.49
+     - 157.2
      - layout extracted with wire resistance, reduced
      - missed, pending
    * - q_output
      - at least 1.2
      -  
      - 1.179
-     - 0.622
+     - 0.6221
      - 1.876
      - layout extracted with wire resistance, reduced
      - missed, pending
@@ -658,26 +658,30 @@ Model, EVM, test mode and flow
 
 model/hulvar_model.py solves the Class-E network per code with parameters that the model bench
 fits at each corner from runs of the switch, the driver and the array as wired in the core. The
-bench then runs the core on transistors at ten codes. In the CI run of commit 171a398 (.ci/run in a fresh clone, 8
-cores, array extracted with its wire resistance, lumped) the largest difference in output power was
-0.44 dB at tt, 0.55 dB at ss_hot, 0.22 dB at ss_hot_bcs, 0.60 dB at ss_cold and 0.22 dB at ff_cold,
-against 0.5 dB, so row model_agreement is missed at ss_hot and ss_cold (signoff/pending; the model's
-switch has no loss while its gate is low), and the smallest step of the fitted table was 0.15 dB.
+bench then runs the core on transistors at ten codes. The switch is modelled as its cascode and its
+lower device, two current tables with the middle node between them. In the CI run of commit 0438a74
+(.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped) the largest
+difference in output power was 0.30 dB at tt, 0.35 dB at ss_hot, 0.27 dB at ss_hot_bcs, 0.40 dB at
+ss_cold and 0.49 dB at ff_cold, against 0.5 dB, so row model_agreement is met, with 0.005 dB to
+spare at ff_cold. The switch model still takes less than a third of the transistors' loss while
+its gate is low (design notes, Switch with its middle node). The smallest step of the fitted table
+was 0.16 dB.
 
 The EVM is taken from pi/4-DQPSK at 600 ksps with root-raised-cosine shaping (roll-off 0.35),
 500 symbols from a fixed seed. The envelope is sampled at 16 samples per symbol, so the code is
 updated at 9.6 MHz. Its peak is scaled onto the amplitude of the top code, and each sample takes
 the code whose fitted amplitude is nearest. The phase path is ideal apart from the fitted phase of
-the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -28.7,
--29.3, -29.6, -30.3 and -25.9 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
+the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -28.5,
+-29.2, -29.2, -29.7 and -26.2 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
 ACPR, taken as the power in the worse 800 kHz band next to the +-400 kHz main channel over the power
-in the main channel, was -26.8, -27.1, -27.4, -28.0 and -24.3 dB. The core on transistors under 16
+in the main channel, was -26.4, -26.9, -26.9, -27.3 and -24.5 dB. The core on transistors under 16
 code changes that this signal picks, each held for 104 ns (``make modulated``, commit 9ed0c1c, array
 extracted on capacitance, outside CI), differs from the fitted table by an EVM of -33.4 dB at tt and
 -36.7 dB at ss_hot after one common gain.
 
 The test-mode run at tt (system_full, logic at 80 MHz, same run) stepped through all 32 codes.
-Output power and DET rose at all 31 steps, with a smallest DET step of 2.18 mV, and LAST rose once,
+Output power and DET rose at all 31 steps, with a smallest DET step of 2.21 mV and 0.13 mV of DET
+ripple over the read span, and LAST rose once,
 on the edge that applied code 31. The stock OpenROAD flow closes hulvar_ctrl at 80 MHz with
 0.340 ns of slack at the slow corner and 0.111 ns at the fast corner (5 % derate) and no routing
 violation.
@@ -702,9 +706,9 @@ Limits of this revision
 
 The rows still open are listed in signoff/pending with their best figures. Output power at the
 top code holds the 8 dBm floor at every corner, with 0.05 dB to spare at ss_hot on the array
-extracted with its wire resistance (the CI run of commit 171a398, transistors, as are the figures below unless
+extracted with its wire resistance (the CI run of commit 0438a74, transistors, as are the figures below unless
 named otherwise) and on its full resistive extraction (table in Results). The array's drain cells
-reach a Q of 23.6 at ss_hot against the 30 of row q_drain, and its output cells 0.62 at ss_hot
+reach a Q of 23.5 at ss_hot against the 30 of row q_drain, and its output cells 0.62 at ss_hot
 against the 1.2 of row q_output (arrayac with wire resistance). The lv switch's drain, the array
 plates just after a code step and the detector's hold after a falling step miss their project rows.
 

@@ -286,6 +286,18 @@ each under the load (the CI run of commit bbec2b3, whose sweep was the same). Th
 hours but still about 2.4 times the 12,000 s that a 2-core machine allows, so ci_budget stays in
 signoff/pending.
 
+With the faster detector and the shorter sweeps, and the switch model with its middle node, the CI
+run of commit 0438a74 took 5914 s of wall time and 34,460 s of user CPU time (signoff/hulvar.toml
+4625 s for its benches and 674 s for its faults). It shared its first half hour with the end
+of the CI run of commit e3d3e02, so its figures carry some contention, and they are higher than
+those of commit 171a398: the model bench's process time grew from 3808 to 5308 s with the switch's
+new block runs, and the sweep's summed process time stayed near 12,500 s against 12,236 s with 17 %
+less simulated time; how much of that is the load was not measured. Sign-off simulates about
+23,000 ns of core transient (the sweep 8850 ns in ten runs, wake 3200, the down-sweeps 2460, the
+model benches and the model fault 3670 at 10 ps, fall 1400, system and system_full 2140, top and its
+fault 940), at about 1.1 s a nanosecond, so 12,000 s is out of reach with the array as drawn (next
+section).
+
 Where a Newton iteration goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2412,11 +2424,12 @@ a DC table nor a capacitance against voltage holds.
      - -26.2 / -24.5 dB
 
 The transistor figures are those of the CI model bench of commit 171a398, and the model's are
-from ``signoff sim`` of the bench ``modelfit`` in this worktree, whose array was extracted in a
-separate build. The model now reads low in the middle and high at the top at the slow corners
+from ``signoff sim`` of the bench ``modelfit`` on an array extracted in a separate build. The model now reads low in the middle and high at the top at the slow corners
 (ss_cold: -0.08 dB at code 0, -0.36 dB at code 13 and +0.40 dB at code 30), where it read high at
 every code before. At ff_cold it reads 0.41 to 0.49 dB high at every code, so that corner now keeps
-the least margin. Other forms were tried at ss_cold, with the array and swing runs of the CI model
+the least margin. The model bench of the CI run of commit 0438a74 gave 0.300, 0.349, 0.271, 0.400
+and 0.495 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), so model_agreement is met with 0.005 dB to
+spare at ff_cold. Other forms were tried at ss_cold, with the array and swing runs of the CI model
 bench unless stated:
 
 * The two tables with the lag on the lower device's gate and the whole switch's admittance at VPA

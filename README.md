@@ -38,60 +38,61 @@ The lumped netlist agrees with the full resistive extraction on the top bench at
 ss_hot_bcs within 0.002 dB of pout_top, 0.05 points of eta_top and 0.003 dB of range (design notes,
 Reduced resistive netlist); the table after the results gives the top bench on the full extraction.
 The sweep, wake, down-sweep, fall and system benches run at a 20 ps maximum step, the top, model and
-test-mode benches at 10 ps (design notes, CI time).
+test-mode benches at 10 ps (design notes, CI time). bench/steps.py writes the sweep and down-sweep
+decks from one timing, which bench/post.py reads.
 
 <!-- results begin -->
-Run: the CI run of commit 171a398 (.ci/run in a fresh clone, empty HOME, 8 cores, 4736 s wall, 29,259 s user CPU).
+Run: the CI run of commit 0438a74 (.ci/run in a fresh clone, empty HOME, 8 cores, 5914 s wall, 34,460 s user CPU).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_top | at least 8 | dBm | 9.239 | 8.051 | 8.106 | 8.572 | 10.02 | transistors, array extracted with wire resistance, lumped | met |
-| eta_top | at least 35 | % | 41.99 | 39.22 | 35.58 | 43.27 | 42.1 | transistors, array extracted with wire resistance, lumped | met |
-| range | at least 7 | dB | 9.906 | 7.056 | 7.219 | 7.726 | 10.76 | transistors, array extracted with wire resistance, lumped | met |
-| vpeak | at most 3.6 | V | 2.253 | 2.072 | 2.204 | 2.168 | 2.385 | transistors, array extracted with wire resistance, lumped | met |
-| vpeak_wake | at most 3.6 | V | 2.5 | 2.265 | 2.349 | 2.416 | 2.68 | transistors, array extracted with wire resistance, lumped | met |
+| pout_top | at least 8 | dBm | 9.238 | 8.05 | 8.105 | 8.572 | 10.02 | transistors, array extracted with wire resistance, lumped | met |
+| eta_top | at least 35 | % | 41.98 | 39.21 | 35.57 | 43.26 | 42.09 | transistors, array extracted with wire resistance, lumped | met |
+| range | at least 7 | dB | 9.903 | 7.042 | 7.206 | 7.707 | 10.76 | transistors, array extracted with wire resistance, lumped | met |
+| vpeak | at most 3.6 | V | 2.254 | 2.072 | 2.204 | 2.168 | 2.384 | transistors, array extracted with wire resistance, lumped | met |
+| vpeak_wake | at most 3.6 | V | 2.5 | 2.265 | 2.349 | 2.416 | 2.681 | transistors, array extracted with wire resistance, lumped | met |
 | wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, array extracted with wire resistance, lumped | met |
 | detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted with wire resistance, lumped | met |
 | ptotal_top | at most 45 | mW | 26.38 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| evm | at most -16 | dB | -28.73 | -29.35 | -29.63 | -30.35 | -25.9 | model fitted to the transistors, array extracted with wire resistance, lumped | stretch, met |
-| pd_current | at most 2 | uA | 1.044 | 0.1071 | 0.1071 | 0.1071 | 5.345 | transistors, array extracted with wire resistance, lumped | stretch, missed |
+| evm | at most -16 | dB | -28.46 | -29.17 | -29.21 | -29.65 | -26.2 | model fitted to the transistors, array extracted with wire resistance, lumped | stretch, met |
+| pd_current | at most 2 | uA | 1.044 | 0.1071 | 0.1071 | 0.1071 | 5.346 | transistors, array extracted with wire resistance, lumped | stretch, missed |
 | function_full | at least 31 |  | 31 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 | function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, array extracted with wire resistance, lumped | met |
-| det_startup | at most 200 | ns | 12.91 | 15.28 | 13.3 | 16.81 | 11.1 | transistors, array extracted with wire resistance, lumped | met |
-| model_agreement | at most 0.5 | dB | 0.4419 | 0.5453 | 0.2179 | 0.6009 | 0.2168 | model fitted to the transistors, array extracted with wire resistance, lumped | missed, pending |
+| det_startup | at most 200 | ns | 18.86 | 20.36 | 17.66 | 22.95 | 16.44 | transistors, array extracted with wire resistance, lumped | met |
+| model_agreement | at most 0.5 | dB | 0.3 | 0.3491 | 0.2713 | 0.4002 | 0.4946 | model fitted to the transistors, array extracted with wire resistance, lumped | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | slack_slow | at least 0 | ns | 0.34 |  |  |  |  | routed layout | met |
 | slack_fast | at least 0 | ns | 0.1106 |  |  |  |  | routed layout | met |
 | route_violations | at most 0 |  | 0 |  |  |  |  | routed layout | met |
-| det_fall_high | at least 1 | mV | 8.621 | 4.892 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| det_fall_low | at least 1 | mV | 2.102 | 3.787 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| det_hold | at most 0.3 | mV | 0.6423 | 0.7831 |  |  |  | transistors, array extracted with wire resistance, lumped | missed, pending |
+| det_fall_high | at least 1 | mV | 9.027 | 4.8 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_fall_low | at least 1 | mV | 2.21 | 4.1 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_hold | at most 0.3 | mV | 0.5634 | 0.9788 |  |  |  | transistors, array extracted with wire resistance, lumped | missed, pending |
 | pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted with wire resistance, lumped | met |
-| plate_high | at most 3.3 | V | 2.672 | 2.477 | 2.551 | 2.554 | 2.832 | transistors, array extracted with wire resistance, lumped | met |
-| plate_low | at least 0.2 | V | -0.6205 | -0.5791 | -0.6 | -0.6047 | -0.4916 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| plate_recovery_ns | at most 10 | ns | 59.14 | 68.25 | 45.98 | 71.57 | 46.78 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| plate_low_settled | at least 0.2 | V | -0.3035 | -0.3793 | -0.3145 | -0.4056 | -0.1648 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| fall_plate_recovery_ns | at most 10 | ns | 11.88 | 23.73 | 21.19 | 23.73 | 7.595 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| fall_plate_low_settled | at least 0.2 | V | 0.1408 | -0.07012 | -0.05745 | -0.04001 | 0.3437 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| wake_plate_high | at most 3.3 | V | 2.906 | 2.647 | 2.681 | 2.762 | 3.103 | transistors, array extracted with wire resistance, lumped | met |
-| wake_plate_low | at least 0.2 | V | 0.5577 | 0.6179 | 0.6367 | 0.5858 | 0.5327 | transistors, array extracted with wire resistance, lumped | met |
-| fall_plate_low | at least 0.2 | V | -0.257 | -0.2137 | -0.2015 | -0.2314 | -0.2659 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| plate_high | at most 3.3 | V | 2.67 | 2.474 | 2.549 | 2.551 | 2.831 | transistors, array extracted with wire resistance, lumped | met |
+| plate_low | at least 0.2 | V | -0.6808 | -0.5785 | -0.5995 | -0.6041 | -0.9799 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| plate_recovery_ns | at most 10 | ns | 66.37 | 68.25 | 45.42 | 71.57 | 59.6 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| plate_low_settled | at least 0.2 | V | -0.4455 | -0.3792 | -0.3145 | -0.4055 | -0.438 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_plate_recovery_ns | at most 10 | ns | 11.88 | 23.72 | 21.19 | 23.72 | 7.595 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_plate_low_settled | at least 0.2 | V | 0.1409 | -0.07006 | -0.05743 | -0.04002 | 0.3441 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| wake_plate_high | at most 3.3 | V | 2.905 | 2.647 | 2.681 | 2.762 | 3.103 | transistors, array extracted with wire resistance, lumped | met |
+| wake_plate_low | at least 0.2 | V | 0.5576 | 0.6178 | 0.6365 | 0.5857 | 0.5325 | transistors, array extracted with wire resistance, lumped | met |
+| fall_plate_low | at least 0.2 | V | -0.2563 | -0.2122 | -0.2014 | -0.2316 | -0.266 | transistors, array extracted with wire resistance, lumped | missed, pending |
 | fall_vpeak | at most 3.6 | V | 2.134 | 1.859 | 1.983 | 1.94 | 2.378 | transistors, array extracted with wire resistance, lumped | met |
-| zvs | at most 0.3 | V | 1.453 | 1.185 | 1.125 | 1.263 | 1.511 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| vcas_ripple | at most 50 | mV | 29.07 | 22.19 | 29.1 | 22.56 | 37.95 | transistors, array extracted with wire resistance, lumped | met |
-| vdrv_ripple | at most 50 | mV | 23.4 | 16.34 | 20.42 | 16.57 | 32.78 | transistors, array extracted with wire resistance, lumped | met |
+| zvs | at most 0.3 | V | 1.453 | 1.183 | 1.124 | 1.261 | 1.511 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| vcas_ripple | at most 50 | mV | 29.06 | 22.19 | 29.1 | 22.56 | 37.94 | transistors, array extracted with wire resistance, lumped | met |
+| vdrv_ripple | at most 50 | mV | 23.4 | 16.35 | 20.41 | 16.59 | 32.77 | transistors, array extracted with wire resistance, lumped | met |
 | lv_drain | at most 1.3 | V | 1.353 | 1.16 | 1.213 | 1.182 | 1.555 | transistors, array extracted with wire resistance, lumped | missed, pending |
 | lv_drain_sweep | at most 1.3 | V | 1.349 | 1.162 | 1.213 | 1.186 | 1.554 | transistors, array extracted with wire resistance, lumped | missed, pending |
 | lv_drain_wake | at most 1.3 | V | 1.47 | 1.255 | 1.289 | 1.299 | 1.712 | transistors, array extracted with wire resistance, lumped | missed, pending |
 | lv_drain_fall | at most 1.3 | V | 1.351 | 1.16 | 1.21 | 1.186 | 1.551 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| gate_pd | at most 0.1 | V | 0.00156 | 0.001758 | 0.002156 | 0.001626 | 0.001613 | transistors, array extracted with wire resistance, lumped | met |
-| det_step_min | at least 1 | mV | 2.186 | 3.967 | 3.93 | 5.114 | 2.009 | transistors, array extracted with wire resistance, lumped | met |
-| det_ripple | at most 0.3 | mV | 0.1251 | 0.05922 | 0.1118 | 0.07638 | 0.2462 | transistors, array extracted with wire resistance, lumped | met |
-| det_stress | at most 1.3 | V | 0.8939 | 0.8285 | 0.84 | 0.8611 | 0.9688 | transistors, array extracted with wire resistance, lumped | met |
-| model_steps | at least 0.05 | dB | 0.1983 | 0.149 | 0.1783 | 0.1646 | 0.1996 | transistors, array extracted with wire resistance, lumped | met |
+| gate_pd | at most 0.1 | V | 0.001572 | 0.001759 | 0.002156 | 0.001628 | 0.00161 | transistors, array extracted with wire resistance, lumped | met |
+| det_step_min | at least 1 | mV | 2.211 | 4.135 | 4.033 | 5.182 | 2.06 | transistors, array extracted with wire resistance, lumped | met |
+| det_ripple | at most 0.3 | mV | 0.1232 | 0.05884 | 0.1084 | 0.07629 | 0.1395 | transistors, array extracted with wire resistance, lumped | met |
+| det_stress | at most 1.3 | V | 0.902 | 0.8127 | 0.8335 | 0.9054 | 1.043 | transistors, array extracted with wire resistance, lumped | met |
+| model_steps | at least 0.05 | dB | 0.2039 | 0.1557 | 0.1837 | 0.1751 | 0.2041 | transistors, array extracted with wire resistance, lumped | met |
 | tm_det_steps | at least 31 |  | 31 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 | tm_last | at least 1 |  | 1 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 
@@ -99,9 +100,9 @@ hulvar_array.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| cp_dnl | at least -0.5 | LSB | -0.04552 to -0.02886 (30 runs) | -0.06084 to -0.03396 (30 runs) | -0.02841 to -0.01917 (30 runs) | layout extracted with wire resistance, reduced | met |
-| q_drain | at least 30 |  | 108.6 | 23.63 | 150.4 | layout extracted with wire resistance, reduced | missed, pending |
-| q_output | at least 1.2 |  | 1.179 | 0.622 | 1.876 | layout extracted with wire resistance, reduced | missed, pending |
+| cp_dnl | at least -0.5 | LSB | -0.04553 to -0.02862 (30 runs) | -0.06085 to -0.03401 (30 runs) | -0.02839 to -0.01916 (30 runs) | layout extracted with wire resistance, reduced | met |
+| q_drain | at least 30 |  | 105.6 | 23.49 | 157.2 | layout extracted with wire resistance, reduced | missed, pending |
+| q_output | at least 1.2 |  | 1.179 | 0.6221 | 1.876 | layout extracted with wire resistance, reduced | missed, pending |
 <!-- results end -->
 
 The top bench on the array with its wire resistance, `signoff sim` of a scratch copy of
@@ -121,7 +122,7 @@ Every binding row of the top bench holds at every corner on the resistive array,
 pout_top at ss_hot, 0.51 points of eta_top at ss_hot_bcs and 0.06 dB of range at ss_hot to spare.
 
 Zero-voltage switching (row zvs, drain at most 0.3 V at switch turn-on) holds at no code and no
-corner in the sweep of the CI run of commit 171a398. The drain turns on at 1.12 V (ss_hot_bcs) to
+corner in the sweep of the CI run of commit 0438a74. The drain turns on at 1.12 V (ss_hot_bcs) to
 1.51 V (ff_cold) at code 0, and the turn-on voltage falls with the code to 0.30 V (ff_cold, 0.302 V),
 0.36 V (ss_hot_bcs), 0.48 V (tt) and 0.60 to 0.63 V (ss_hot, ss_cold) at the top codes. The row
 stands out of reach with three recorded attempts. ZVS at code 0 needs C_s under about 8 to 9 pF,
@@ -222,27 +223,30 @@ CORNER=ss_hot` runs another bench or corner, with its runs in build/sim.
 | `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/, side by side, and prints each one's output once all have ended |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
 
-The CI run of commit 171a398 (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores)
-took 4736 s, about 79 minutes, with 29,259 s of user CPU time. The two configurations ran side by
-side: signoff/hulvar.toml took 3731 s for its benches and 540 s for its four faults, and
-signoff/hulvar_array.toml 606 s for its 93 arrayac runs (30 mismatch samples and the nominal run
-at each of three corners) beside DRC, LVS, extraction and its layout fault, with the build, the
-extractions and the tests before them. That is inside CI's two hours on 8 cores, but neither near the
-30 minutes aimed at nor within the 12,000 s of user CPU time that a 2-core machine would need to
-finish in two hours (ci_budget in signoff/pending). The sweep (ten runs of 1070 ns, since vpeak
-repeats it at 0.84 V) holds about two fifths of the CPU time (12,236 s of process time), the model
-bench (ten core runs and a swing run at each corner) and modelfit (the fit again) about a fifth. The CI run of commit
-85e1aad, the first on the lumped resistive array, took 6978 s and 45,206 s and stopped before its
-faults; a 20 ps maximum step in the benches that read steps, peaks and plate levels, the fit alone
-as bench modelfit for the model_steps fault, a shorter system deck, and the tests and both
-configurations side by side brought it to the figures above (design notes, CI time).
+The CI run of commit 0438a74 (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores)
+took 5914 s, about 99 minutes, with 34,460 s of user CPU time. The two configurations ran side
+by side: signoff/hulvar.toml took 4625 s for its benches and 674 s for its four faults, and
+signoff/hulvar_array.toml 748 s for its 93 arrayac runs beside DRC, LVS, extraction and its
+layout fault, with the build, the extractions and the tests before them. For about its first half
+hour that run shared the machine with the end of the CI run of commit e3d3e02 (the same benches
+with the old switch model, green, 6343 s and 31,590 s, itself run beside design simulations), so
+both CPU figures carry some contention. That is inside CI's two hours on 8 cores, but not within
+the 12,000 s of user CPU time that a 2-core machine needs to finish in two hours (ci_budget in
+signoff/pending). A core transient costs about 1.1 s of CPU per simulated nanosecond, half of it in
+the array's gate logic, and sign-off simulates about 23,000 ns of core transient; the design notes
+(CI time, Where a Newton iteration goes) give the analysis and the reductions tried. A faster
+detector lets the sweeps hold each code for 25 ns and code 0 for 110 ns, which took the sweep from
+1070 to 885 ns per run and the down-sweeps from 590 and 860 to 485 and 745 ns. The CPU time still
+rose against the CI run of commit 171a398 (29,259 s): the model bench's process time grew from 3808
+to 5308 s with the middle-node switch's block runs, and the sweep's summed process time stayed near
+12,500 s on the more loaded machine. How much of the rise is the load was not measured.
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. bench/post.py turns each run's traces into figures.
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
 The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
-drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit 171a398 (.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
+drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit 0438a74 (.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
 
 ## Open items
 
