@@ -71,9 +71,8 @@ per STEP edge up to 31 and raises LAST there. EN low powers the macro down.
 
 On the detector alone (``bench/char/run_detector.sh`` at commit 39b76af, schematic) DET comes within
 0.5 mV of its level 16.7 ns after a code step at tt and 22.3 ns at ss_cold, with 0.03 to 0.10 mV of
-ripple into
-the 5 pF tester load, and the detector draws 124 uA from VDRV at tt and 148 uA at ff_cold in test
-mode.
+ripple into the 5 pF tester load, and the detector draws 124 uA from VDRV at tt and 148 uA at
+ff_cold in test mode.
 
 Results
 -------
