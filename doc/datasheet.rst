@@ -24,7 +24,10 @@ Ports
      - high to run; low opens every switch, stops the driver, detector and logic clock
    * - CLK
      - in
-     - logic clock up to 80 MHz, gated by EN
+     - logic clock up to 80 MHz, gated by EN. A code written while EN is low reaches TH two CLK
+       periods after EN rises, and four after a reset, so the 200 ns wake-up needs CLK of at least
+       about 10 MHz, and 20 MHz for the first enable after a reset. The wake figures are for a code
+       already on TH.
    * - RST_N
      - in
      - asynchronous reset of the logic
@@ -66,8 +69,11 @@ Operation
 
 In normal mode CODE is registered and decoded to 31 thermometer lines, one per array cell. Code 31
 gives the highest output power and code 0 the lowest. In test mode the sequencer clears the code,
-enables the detector, waits sixteen clocks (200 ns at 80 MHz) for it to start, then steps one code
-per STEP edge up to 31 and raises LAST there. EN low powers the macro down.
+enables the detector, waits sixteen clocks (200 ns at 80 MHz), then steps one code per STEP edge up
+to 31 and raises LAST there. EN low powers the macro down. Row det_startup times the start-up of the
+detector's bias reference (its current within 10 % of its final value, with no carrier). DET itself
+settles later, as the detector's hold capacitor charges, so DET is read only after the sequencer's
+wait.
 
 On the detector alone (``bench/char/run_detector.sh`` at commit 39b76af, schematic) DET comes within
 0.5 mV of its level 16.7 ns after a code step at tt and 22.3 ns at ss_cold, with 0.03 to 0.10 mV of

@@ -327,3 +327,9 @@ Figures come from the runs that each row names, with the array extracted with it
        signoff's full resistive extraction 8.05 dBm, 39.2 % and 7.06 dB (commit 719ed16, fixed
        C_sh 2.1 pF).
      - arrayac at tt, ss_hot and ff_cold with wire resistance; top bench at every corner
+   * - 30
+     - det_startup read as DET's settling, and no CLK was given for wake-up, though a code written
+       in power-down reaches TH two clocks after EN.
+     - misleads a user
+     - README and datasheet define det_startup and the CLK that wake needs.
+     - logic bench

@@ -169,7 +169,10 @@ and 0.002 dB (design notes, section C_s bottom plates on PA_D).
 
 hulvar_ctrl runs on CLK, at up to 80 MHz, through the kit's clock-gate cell, so EN low freezes it.
 Every output is registered. The benches clock it at 40 MHz in normal mode and at 80 MHz in test
-mode.
+mode. A code written while EN is low reaches TH two CLK periods after EN rises, and four after a
+reset, because the reset synchroniser also runs on the gated clock. The 200 ns wake-up therefore
+needs CLK of at least about 10 MHz, and 20 MHz for the first enable after a reset. The wake figures
+are for a code already on TH.
 
 | Port | Type | Notes |
 |---|---|---|
@@ -185,7 +188,10 @@ mode.
 
 In normal mode CODE is registered on each clock edge and reaches TH on the next one. On the
 synchronised rising edge of TM the sequencer clears the code and raises DET_EN, then waits sixteen
-clocks (200 ns at 80 MHz, the limit of the detector's start-up row det_startup). Each synchronised rising edge
+clocks (200 ns at 80 MHz, the limit of row det_startup). Row det_startup times the start-up of the
+detector's bias reference (its current within 10 % of its final value, with no carrier), not of DET.
+DET itself settles later, as the detector's hold capacitor charges, so DET is read only after the
+sequencer's wait. Each synchronised rising edge
 of STEP after the wait steps the code by one, up to 31, and the new code reaches TH on the third
 clock edge after the first one that samples STEP high. STEP edges seen during the wait are dropped,
 as is a STEP that is already high at entry. STEP must stay high and low for at least one clock each,
