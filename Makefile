@@ -65,7 +65,7 @@ merged: extract
 # on one thread, about 25 minutes
 MODULATED_CORNERS := tt ss_hot
 MODULATED_INTERVALS := 17
-MODULATED_CELLS := "hulvar_enable", "hulvar_driver", "hulvar_switch", "hulvar_array", "hulvar_detector"
+MODULATED_CELLS := "hulvar_enable", "hulvar_driver", "hulvar_switch", "hulvar_array", "hulvar_detector", "sg13g2_buf_4"
 
 modulated: array merged
 	mkdir -p build/modulated

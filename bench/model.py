@@ -129,6 +129,14 @@ def run_deck(folder, name, text):
     return lines
 
 
+def carrier(start):
+    """RFIN from the carrier buffer of bench/lib/carrier.inc, fed with 50 ps edges from start."""
+    return ["* CARRIER",
+            f"VRF rfin_s 0 pulse(0 {{vdd}} {start} 50p 50p 0.50556n 1.11111n)",
+            "Rrf rfin_s rfin_a 50",
+            f".include {ROOT / 'bench' / 'lib' / 'carrier.inc'}"]
+
+
 def head(title, settings, core=False):
     lines = [f"* hulvar model: {title}",
              f".include {settings['SIGNOFF_HEADER']}",
@@ -417,11 +425,8 @@ def lag_constant(time, current, response, start, stop, constants=LAGS):
 
 def driver_deck(settings):
     lines = head("switch gate from RFIN through the enable gate and the driver", settings)
+    lines += [""] + carrier(DRIVER_START)
     lines += ["",
-              "* CARRIER",
-              f"VRF rfin_s 0 pulse(0 {{vdd}} {DRIVER_START} 50p 50p 0.50556n 1.11111n)",
-              "Rrf rfin_s rfin 50",
-              "",
               "* RAILS AND LOAD",
               "VEN en_s 0 {vdd}",
               "Ren en_s en 1k",
@@ -731,11 +736,9 @@ def core_deck(settings, code):
     lines = head(f"output power and phase of the core at code {code}", settings, core=True)
     lines += [f".include {ROOT / 'bench' / 'lib' / 'fixture.inc'}",
               f".param code={code}",
-              "",
-              "* CARRIER",
-              f"VRF rfin_s 0 pulse(0 {{vdd}} {CORE_START} 50p 50p 0.50556n 1.11111n)",
-              "Rrf rfin_s rfin 50",
-              "",
+              ""]
+    lines += carrier(CORE_START)
+    lines += ["",
               "* ENABLE AND CODE",
               f"VEN en_s 0 pwl(0 0 {CORE_START} 0 {CORE_START + 0.1e-9:.4g} {{vdd}})",
               "Ren en_s en 1k",

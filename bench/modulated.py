@@ -149,12 +149,9 @@ def deck(settings, codes):
     plates = " ".join(f"v(xcore.xarr.x{line}_po) v(xcore.xarr.x{line}_pd)" for line in toggled)
     title = f"* hulvar modulated: core under the codes {' '.join(map(str, codes))}, {INTERVAL * 1e9:.4g} ns each"
     lines = [title] + model_bench.head("", settings, core=True)[1:]
-    lines += [f".include {ROOT / 'bench' / 'lib' / 'fixture.inc'}",
-              "",
-              "* CARRIER",
-              f"VRF rfin_s 0 pulse(0 {{vdd}} {START} 50p 50p 0.50556n 1.11111n)",
-              "Rrf rfin_s rfin 50",
-              "",
+    lines += [f".include {ROOT / 'bench' / 'lib' / 'fixture.inc'}", ""]
+    lines += model_bench.carrier(START)
+    lines += ["",
               "* ENABLE AND CODE",
               f"VEN en_s 0 pwl(0 0 {START} 0 {START + 0.1e-9:.4g} {{vdd}})",
               "Ren en_s en 1k",

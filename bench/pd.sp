@@ -2,15 +2,16 @@
 .include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
+.include bench/lib/carrier.inc
 .param trf=2n code=16
 .option method=gear reltol=1e-3
 
 * CARRIER
-* 900 MHz through 50 ohm for 45 cycles, so it still runs when EN falls at 40 ns, then low
+* 900 MHz into the carrier buffer through 50 ohm for 45 cycles, so it still runs when EN falls at 40 ns, then low
 VRF rfin_m 0 pulse(0 {vdd} {trf} 50p 50p 0.50556n 1.11111n 45)
 * held high from 1.0 to 1.5 us, so the carrier gate is seen with its input at both levels
 VRFH rfin_s rfin_m pwl(0 0 1u 0 1.00005u {vdd} 1.5u {vdd} 1.50005u 0)
-Rrf rfin_s rfin 50
+Rrf rfin_s rfin_a 50
 
 * ENABLE AND CODE
 * code 16 has both kinds of array switch on when EN falls

@@ -2,14 +2,15 @@
 .include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
+.include bench/lib/carrier.inc
 .include bench/lib/hulvar_ctrl_cosim.inc
 .param trf=2n
 .option method=gear reltol=1e-3
 
 * CARRIER
-* 900 MHz at VDRV level through 50 ohm with 50 ps edges, low until trf
+* 900 MHz into the carrier buffer through 50 ohm with 50 ps edges, low until trf
 VRF rfin_s 0 pulse(0 {vdd} {trf} 50p 50p 0.50556n 1.11111n)
-Rrf rfin_s rfin 50
+Rrf rfin_s rfin_a 50
 
 * LOGIC INPUTS
 * CLK rises at 12.5 ns and every 25 ns; CODE moves on the falling edges, two clocks ahead of TH.

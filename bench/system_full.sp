@@ -2,14 +2,15 @@
 .include spice/hulvar_array.spice
 .include spice/hulvar_core.spice
 .include bench/lib/fixture.inc
+.include bench/lib/carrier.inc
 .include bench/lib/hulvar_ctrl_cosim.inc
 .param trf=181.25n
 .option method=gear reltol=1e-3
 
 * CARRIER
-* 900 MHz at VDRV level through 50 ohm with 50 ps edges, low until trf
+* 900 MHz into the carrier buffer through 50 ohm with 50 ps edges, low until trf
 VRF rfin_s 0 pulse(0 {vdd} {trf} 50p 50p 0.50556n 1.11111n)
-Rrf rfin_s rfin 50
+Rrf rfin_s rfin_a 50
 
 * LOGIC INPUTS
 * CLK runs at 80 MHz, the fastest clock of the logic, rising at 6.25 ns and every 12.5 ns, and
