@@ -18,7 +18,8 @@ Ports
      - Notes
    * - RFIN
      - in
-     - 900 MHz carrier at VDRV level, rests low when stopped
+     - 900 MHz carrier at VDRV level from a kit logic buffer (sg13g2_buf_4) on a VDRV-level
+       supply, for which the figures hold. It rests low when stopped.
    * - EN
      - in
      - high to run; low opens every switch, stops the driver, detector and logic clock

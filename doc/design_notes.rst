@@ -2879,6 +2879,17 @@ det_hold
 Design failures
 ---------------
 
+Carrier edges and range at the top of the drain supply
+   The benches drove RFIN from a 50 ohm pulse with linear 50 ps edges, and no bench ran slow, hot
+   transistors with VPA at 0.84 V. The switch gate's duty follows the carrier's edges through the
+   enable gate and the driver, and code 0 gains more output power from VPA than code 31, so range
+   at ss_hot with VPA at 0.84 V read 6.896 dB (code 31 8.921 dBm, code 0 2.024 dBm; ``signoff sim``
+   of the top bench at commit 4bcd62c, lumped resistive array). Row range_vpa_high now holds range
+   at ss_hot and ss_hot_bcs with VPA at 0.84 V, and every bench that runs the carrier drives RFIN
+   from a kit sg13g2_buf_4 on its own supply at the VDRV level (bench/lib/carrier.inc), the carrier
+   that the ports tables name. The same run with the buffer (commit 828aa21) gives 7.010 dB at
+   ss_hot (8.873 and 1.862 dBm) and 7.088 dB at ss_hot_bcs.
+
 Capacitance-only extraction hid the array's ground
    The first drawn array passed DRC, LVS and every row on a capacitance-only extraction, although
    each switch returned its RF current through a 0.3 um Metal3 trunk and a 1.2 um Metal4 bus

@@ -333,3 +333,9 @@ Figures come from the runs that each row names, with the array extracted with it
      - misleads a user
      - README and datasheet define det_startup and the CLK that wake needs.
      - logic bench
+   * - 31
+     - No bench ran slow, hot transistors with VPA at 0.84 V, where range read 6.90 dB with the
+       benches' linear-edged carrier.
+     - blocks range
+     - Row range_vpa_high; every carrier bench drives RFIN from a kit sg13g2_buf_4.
+     - top at ss_hot and ss_hot_bcs, VPA 0.84 V

@@ -344,6 +344,19 @@ def test_port_fit_needs_a_harmonic():
 
 # CORE
 
+# CARRIER
+
+@pytest.mark.parametrize("deck", ["driver", "core"])
+def test_carrier_runs_drive_rfin_through_the_buffer(deck):
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": 1.2}
+    text = bench.driver_deck(settings) if deck == "driver" else bench.core_deck(settings, 31)
+    lines = text.splitlines()
+    assert "Rrf rfin_s rfin_a 50" in lines
+    assert f".include {ROOT / 'bench' / 'lib' / 'carrier.inc'}" in lines
+    assert not any(line.split()[:1] == ["Rrf"] and line.split()[2] == "rfin" for line in lines)
+    assert "Xcar rfin rfin_a vcar 0 sg13g2_buf_4" in (ROOT / "bench" / "lib" / "carrier.inc").read_text().splitlines()
+
+
 def test_core_figures(tmp_path):
     time = np.arange(0.0, bench.CORE_STOP + 1e-12, 1e-12)
     amplitude, phase = 0.9, math.radians(70.0)

@@ -154,7 +154,7 @@ and 0.002 dB (design notes, section C_s bottom plates on PA_D).
 
 | Port | Type | Notes |
 |---|---|---|
-| RFIN | in | 900 MHz carrier at VDRV level; rests low when stopped |
+| RFIN | in | 900 MHz carrier at VDRV level from a kit logic buffer (sg13g2_buf_4) on a VDRV-level supply, for which the figures hold; rests low when stopped |
 | EN | in | high to run; low opens the switch and every array switch and gates the logic clock |
 | DET_EN | in | detector enable from the logic (test mode) |
 | TH[30:0] | in | thermometer lines from hulvar_ctrl |
@@ -248,7 +248,8 @@ to 5308 s with the middle-node switch's block runs, and the sweep's summed proce
 12,500 s on the more loaded machine. How much of the rise is the load was not measured.
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
-BENCH --corner tt` runs one while designing. bench/post.py turns each run's traces into figures.
+BENCH --corner tt` runs one while designing. Every bench that runs the carrier drives RFIN from the
+kit buffer of bench/lib/carrier.inc, fed by a pulse with 50 ps edges through 50 ohm. bench/post.py turns each run's traces into figures.
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
 The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
