@@ -16,11 +16,11 @@ Xcs1 RFOUT PA_D cap_cmim w=72.05u l=72.05u
 Xcs2 RFOUT PA_D cap_cmim w=72.05u l=72.05u
 * C_s bottom plates to the substrate, 73.25 um of Metal5 each by the kit's Magic rules, until C_s is drawn
 Ccsb PA_D VSS 93f
-* fixed part of C_sh, 2.0 pF: more C_sh lowers the switch's peak current and loss, at some cost in power;
-* it sets the balance of pout_top at ss_hot against eta_top at ss_hot_bcs, where every MIM is 10% small.
-* It gave 0.3 pF to the drawn array, whose wide PA_D strap and ground add about that much at code 31,
-* and 93 fF to the C_s bottom plates
-Xcsh PA_D VSS cap_cmim w=36.57u l=36.57u
+* fixed part of C_sh, 1.8 pF: more C_sh lowers the switch's peak current and loss, at some cost in power;
+* it sets the balance of pout_top at ss_hot against eta_top at ss_hot_bcs, where every MIM is 10% small,
+* and less of it raises code 0's power at VPA 0.84 V more than code 31's, so range at ss_hot bounds it
+* from below together with the driver's duty
+Xcsh PA_D VSS cap_cmim w=34.69u l=34.69u
 
 * DECOUPLING
 * 156 pF on each rail keeps the resonance with the 1 nH feed under 0.5 GHz; 72 um units stay under the

@@ -10,9 +10,11 @@ Xn3 N3 N2 VSS VSS sg13_lv_nmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd
 Xp3 N3 N2 VDRV VDRV sg13_lv_pmos w=72u l=0.13u ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u ; twice Xn3
 
 * OUTPUT STAGE
-* equal n and p widths set near 50% duty at the switch gate, about 4.5 pF
-Xn4 OUT N3 VSS VSS sg13_lv_nmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u ; pulls the 4.5 pF switch gate down, whose edge sets the turn-off loss
-Xp4 OUT N3 VDRV VDRV sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u ; equal to Xn4, which sets 50% duty
+* The n device is 7/6 of the p device, so the 4.5 pF switch gate falls a little sooner than it rises
+* and its duty sits just under 50% from a logic buffer's carrier. That lowers code 0's power at
+* VPA 0.84 V more than code 31's, and the range it gains pays for the smaller fixed C_sh in the core.
+Xn4 OUT N3 VSS VSS sg13_lv_nmos w=350u l=0.13u ng=70 as=68.25p ad=66.5p ps=388.97u pd=376.6u ; its falling edge sets the turn-off loss
+Xp4 OUT N3 VDRV VDRV sg13_lv_pmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u
 
 * WIRING
 Cw1 N1 VSS 2f
