@@ -2888,7 +2888,14 @@ Carrier edges and range at the top of the drain supply
    at ss_hot and ss_hot_bcs with VPA at 0.84 V, and every bench that runs the carrier drives RFIN
    from a kit sg13g2_buf_4 on its own supply at the VDRV level (bench/lib/carrier.inc), the carrier
    that the ports tables name. The same run with the buffer (commit 828aa21) gives 7.010 dB at
-   ss_hot (8.873 and 1.862 dBm) and 7.088 dB at ss_hot_bcs.
+   ss_hot (8.873 and 1.862 dBm) and 7.088 dB at ss_hot_bcs, but pout_top at ss_hot with VPA at
+   0.76 V fell to 8.0003 dBm on the lumped array and 7.9998 dBm on the full resistive extraction.
+   Less fixed C_sh adds top power but raises code 0's power at VPA 0.84 V more than code 31's
+   (0.1 pF less: +0.019 dB of pout_top, -0.015 dB of range, -0.29 points of eta_top at ss_hot_bcs),
+   and a stronger pull-down in the driver's output stage trims the duty at the switch gate, which
+   does the opposite (a 20 % wider n device: -0.030 dB, +0.066 dB, +0.12 points). The n device is
+   now 350 um against the p device's 300 um and the fixed C_sh 1.8 pF, which give 8.0115 dBm and
+   7.037 dB at ss_hot and 35.26 % at ss_hot_bcs on the lumped array (commit 83dbeeb).
 
 Capacitance-only extraction hid the array's ground
    The first drawn array passed DRC, LVS and every row on a capacitance-only extraction, although

@@ -334,8 +334,8 @@ Figures come from the runs that each row names, with the array extracted with it
      - README and datasheet define det_startup and the CLK that wake needs.
      - logic bench
    * - 31
-     - No bench ran slow, hot transistors with VPA at 0.84 V, where range read 6.90 dB with the
-       benches' linear-edged carrier.
+     - No bench ran slow, hot transistors at VPA 0.84 V, where range read 6.90 dB with a
+       linear-edged carrier.
      - blocks range
-     - Row range_vpa_high; every carrier bench drives RFIN from a kit sg13g2_buf_4.
-     - top at ss_hot and ss_hot_bcs, VPA 0.84 V
+     - Row range_vpa_high; RFIN from a kit sg13g2_buf_4; driver duty and fixed C_sh retraded.
+     - top at ss_hot and ss_hot_bcs

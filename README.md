@@ -11,7 +11,7 @@ array of MIM capacitors in the output network, so the load seen by the switch mo
                                        |
  RFIN, EN -> enable (AND) -> driver -> switch (lv under hv, hv gate on VCAS)
                                        |
-           C_sh: switch drain + fixed 2.0 pF MIM + C_s bottom plates + 31 switched drain MIMs
+           C_sh: switch drain + fixed 1.8 pF MIM + C_s bottom plates + 31 switched drain MIMs
                                        |
                                      C_s 15.6 pF
                                        |
