@@ -298,6 +298,13 @@ model benches and the model fault 3670 at 10 ps, fall 1400, system and system_fu
 fault 940), at about 1.1 s a nanosecond, so 12,000 s is out of reach with the array as drawn (next
 section).
 
+With RFIN from the carrier buffer and the two top runs of row range_vpa_high added, the CI run of
+commit 4908faa, alone on the machine, took 4304 s of wall time and 25,484 s of user CPU time
+(signoff/hulvar.toml 3369 s for its benches and 531 s for its faults, signoff/hulvar_array.toml
+522 s). Its benches are those of commit 0438a74 but for the buffer and those two runs, so most of the
+9,000 s between the two CPU figures is taken to be the load that the earlier run shared; that split
+was not measured. It is still about twice the 12,000 s budget.
+
 Where a Newton iteration goes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -35,64 +35,66 @@ with wire resistance, reduced to the lumped netlist that `make merged` writes (l
 signoff/hulvar_array.toml every figure is from the array's full extraction with its wire resistance.
 
 The lumped netlist agrees with the full resistive extraction on the top bench at ss_hot and
-ss_hot_bcs within 0.002 dB of pout_top, 0.05 points of eta_top and 0.003 dB of range (design notes,
-Reduced resistive netlist); the table after the results gives the top bench on the full extraction.
+ss_hot_bcs within 0.001 dB of pout_top and 0.03 points of eta_top, and reads 0.03 to 0.05 dB less
+range (`signoff sim` of both at commit 83dbeeb); the table after the results gives the top bench on
+the full extraction.
 The sweep, wake, down-sweep, fall and system benches run at a 20 ps maximum step, the top, model and
 test-mode benches at 10 ps (design notes, CI time). bench/steps.py writes the sweep and down-sweep
 decks from one timing, which bench/post.py reads.
 
 <!-- results begin -->
-Run: the CI run of commit 0438a74 (.ci/run in a fresh clone, empty HOME, 8 cores, 5914 s wall, 34,460 s user CPU).
+Run: the CI run of commit 4908faa (.ci/run in a fresh clone, empty HOME, 8 cores, 4304 s wall, 25,484 s user CPU).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_top | at least 8 | dBm | 9.238 | 8.05 | 8.105 | 8.572 | 10.02 | transistors, array extracted with wire resistance, lumped | met |
-| eta_top | at least 35 | % | 41.98 | 39.21 | 35.57 | 43.26 | 42.09 | transistors, array extracted with wire resistance, lumped | met |
-| range | at least 7 | dB | 9.903 | 7.042 | 7.206 | 7.707 | 10.76 | transistors, array extracted with wire resistance, lumped | met |
-| vpeak | at most 3.6 | V | 2.254 | 2.072 | 2.204 | 2.168 | 2.384 | transistors, array extracted with wire resistance, lumped | met |
-| vpeak_wake | at most 3.6 | V | 2.5 | 2.265 | 2.349 | 2.416 | 2.681 | transistors, array extracted with wire resistance, lumped | met |
+| pout_top | at least 8 | dBm | 9.254 | 8.011 | 8.038 | 8.57 | 10.03 | transistors, array extracted with wire resistance, lumped | met |
+| eta_top | at least 35 | % | 41.65 | 38.85 | 35.26 | 42.9 | 41.78 | transistors, array extracted with wire resistance, lumped | met |
+| range | at least 7 | dB | 9.976 | 7.194 | 7.292 | 7.888 | 10.81 | transistors, array extracted with wire resistance, lumped | met |
+| vpeak | at most 3.6 | V | 2.271 | 2.084 | 2.213 | 2.188 | 2.406 | transistors, array extracted with wire resistance, lumped | met |
+| vpeak_wake | at most 3.6 | V | 2.494 | 2.271 | 2.352 | 2.428 | 2.673 | transistors, array extracted with wire resistance, lumped | met |
 | wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, array extracted with wire resistance, lumped | met |
 | detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted with wire resistance, lumped | met |
-| ptotal_top | at most 45 | mW | 26.38 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| evm | at most -16 | dB | -28.46 | -29.17 | -29.21 | -29.65 | -26.2 | model fitted to the transistors, array extracted with wire resistance, lumped | stretch, met |
-| pd_current | at most 2 | uA | 1.044 | 0.1071 | 0.1071 | 0.1071 | 5.346 | transistors, array extracted with wire resistance, lumped | stretch, missed |
+| ptotal_top | at most 45 | mW | 26.77 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| evm | at most -16 | dB | -27.85 | -28.54 | -28.81 | -28.84 | -25.95 | model fitted to the transistors, array extracted with wire resistance, lumped | stretch, met |
+| pd_current | at most 2 | uA | 1.046 | 0.1074 | 0.1074 | 0.1074 | 5.364 | transistors, array extracted with wire resistance, lumped | stretch, missed |
 | function_full | at least 31 |  | 31 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 | function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, array extracted with wire resistance, lumped | met |
 | det_startup | at most 200 | ns | 18.86 | 20.36 | 17.66 | 22.95 | 16.44 | transistors, array extracted with wire resistance, lumped | met |
-| model_agreement | at most 0.5 | dB | 0.3 | 0.3491 | 0.2713 | 0.4002 | 0.4946 | model fitted to the transistors, array extracted with wire resistance, lumped | met |
+| model_agreement | at most 0.5 | dB | 0.2835 | 0.3476 | 0.2794 | 0.3856 | 0.4974 | model fitted to the transistors, array extracted with wire resistance, lumped | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | slack_slow | at least 0 | ns | 0.34 |  |  |  |  | routed layout | met |
 | slack_fast | at least 0 | ns | 0.1106 |  |  |  |  | routed layout | met |
 | route_violations | at most 0 |  | 0 |  |  |  |  | routed layout | met |
-| det_fall_high | at least 1 | mV | 9.027 | 4.8 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| det_fall_low | at least 1 | mV | 2.21 | 4.1 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| det_hold | at most 0.3 | mV | 0.5634 | 0.9788 |  |  |  | transistors, array extracted with wire resistance, lumped | missed, pending |
+| det_fall_high | at least 1 | mV | 9.167 | 5.082 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_fall_low | at least 1 | mV | 2.193 | 4.015 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_hold | at most 0.3 | mV | 0.5621 | 0.9803 |  |  |  | transistors, array extracted with wire resistance, lumped | missed, pending |
+| range_vpa_high | at least 7 | dB |  | 7.036 | 7.075 |  |  | transistors, array extracted with wire resistance, lumped | met |
 | pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted with wire resistance, lumped | met |
-| plate_high | at most 3.3 | V | 2.67 | 2.474 | 2.549 | 2.551 | 2.831 | transistors, array extracted with wire resistance, lumped | met |
-| plate_low | at least 0.2 | V | -0.6808 | -0.5785 | -0.5995 | -0.6041 | -0.9799 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| plate_recovery_ns | at most 10 | ns | 66.37 | 68.25 | 45.42 | 71.57 | 59.6 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| plate_low_settled | at least 0.2 | V | -0.4455 | -0.3792 | -0.3145 | -0.4055 | -0.438 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| fall_plate_recovery_ns | at most 10 | ns | 11.88 | 23.72 | 21.19 | 23.72 | 7.595 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| fall_plate_low_settled | at least 0.2 | V | 0.1409 | -0.07006 | -0.05743 | -0.04002 | 0.3441 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| wake_plate_high | at most 3.3 | V | 2.905 | 2.647 | 2.681 | 2.762 | 3.103 | transistors, array extracted with wire resistance, lumped | met |
-| wake_plate_low | at least 0.2 | V | 0.5576 | 0.6178 | 0.6365 | 0.5857 | 0.5325 | transistors, array extracted with wire resistance, lumped | met |
-| fall_plate_low | at least 0.2 | V | -0.2563 | -0.2122 | -0.2014 | -0.2316 | -0.266 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| fall_vpeak | at most 3.6 | V | 2.134 | 1.859 | 1.983 | 1.94 | 2.378 | transistors, array extracted with wire resistance, lumped | met |
-| zvs | at most 0.3 | V | 1.453 | 1.183 | 1.124 | 1.261 | 1.511 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| vcas_ripple | at most 50 | mV | 29.06 | 22.19 | 29.1 | 22.56 | 37.94 | transistors, array extracted with wire resistance, lumped | met |
-| vdrv_ripple | at most 50 | mV | 23.4 | 16.35 | 20.41 | 16.59 | 32.77 | transistors, array extracted with wire resistance, lumped | met |
-| lv_drain | at most 1.3 | V | 1.353 | 1.16 | 1.213 | 1.182 | 1.555 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| lv_drain_sweep | at most 1.3 | V | 1.349 | 1.162 | 1.213 | 1.186 | 1.554 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| lv_drain_wake | at most 1.3 | V | 1.47 | 1.255 | 1.289 | 1.299 | 1.712 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| lv_drain_fall | at most 1.3 | V | 1.351 | 1.16 | 1.21 | 1.186 | 1.551 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| gate_pd | at most 0.1 | V | 0.001572 | 0.001759 | 0.002156 | 0.001628 | 0.00161 | transistors, array extracted with wire resistance, lumped | met |
-| det_step_min | at least 1 | mV | 2.211 | 4.135 | 4.033 | 5.182 | 2.06 | transistors, array extracted with wire resistance, lumped | met |
-| det_ripple | at most 0.3 | mV | 0.1232 | 0.05884 | 0.1084 | 0.07629 | 0.1395 | transistors, array extracted with wire resistance, lumped | met |
-| det_stress | at most 1.3 | V | 0.902 | 0.8127 | 0.8335 | 0.9054 | 1.043 | transistors, array extracted with wire resistance, lumped | met |
-| model_steps | at least 0.05 | dB | 0.2039 | 0.1557 | 0.1837 | 0.1751 | 0.2041 | transistors, array extracted with wire resistance, lumped | met |
+| plate_high | at most 3.3 | V | 2.683 | 2.482 | 2.556 | 2.564 | 2.85 | transistors, array extracted with wire resistance, lumped | met |
+| plate_low | at least 0.2 | V | -0.6879 | -0.5766 | -0.597 | -0.6092 | -0.9183 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| plate_recovery_ns | at most 10 | ns | 65.87 | 68.34 | 43.86 | 72.77 | 59.63 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| plate_low_settled | at least 0.2 | V | -0.4073 | -0.385 | -0.3215 | -0.4188 | -0.4357 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_plate_recovery_ns | at most 10 | ns | 11.95 | 23.84 | 21.3 | 24.1 | 7.639 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_plate_low_settled | at least 0.2 | V | 0.1353 | -0.06761 | -0.05419 | -0.03907 | 0.3475 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| wake_plate_high | at most 3.3 | V | 2.9 | 2.653 | 2.682 | 2.771 | 3.099 | transistors, array extracted with wire resistance, lumped | met |
+| wake_plate_low | at least 0.2 | V | 0.5697 | 0.6419 | 0.6733 | 0.6088 | 0.5494 | transistors, array extracted with wire resistance, lumped | met |
+| fall_plate_low | at least 0.2 | V | -0.256 | -0.2093 | -0.2006 | -0.2307 | -0.2658 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_vpeak | at most 3.6 | V | 2.157 | 1.865 | 1.985 | 1.951 | 2.401 | transistors, array extracted with wire resistance, lumped | met |
+| zvs | at most 0.3 | V | 1.404 | 1.136 | 1.052 | 1.217 | 1.452 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| vcas_ripple | at most 50 | mV | 29.02 | 22.01 | 28.88 | 22.45 | 37.96 | transistors, array extracted with wire resistance, lumped | met |
+| vdrv_ripple | at most 50 | mV | 23.4 | 16.29 | 20.34 | 16.55 | 32.86 | transistors, array extracted with wire resistance, lumped | met |
+| lv_drain | at most 1.3 | V | 1.365 | 1.163 | 1.219 | 1.191 | 1.569 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_sweep | at most 1.3 | V | 1.366 | 1.169 | 1.221 | 1.191 | 1.568 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_wake | at most 1.3 | V | 1.472 | 1.263 | 1.299 | 1.311 | 1.705 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_fall | at most 1.3 | V | 1.36 | 1.167 | 1.219 | 1.191 | 1.564 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| gate_pd | at most 0.1 | V | 0.001548 | 0.00173 | 0.002125 | 0.001601 | 0.001628 | transistors, array extracted with wire resistance, lumped | met |
+| det_step_min | at least 1 | mV | 2.207 | 4.08 | 4.018 | 5.072 | 2.059 | transistors, array extracted with wire resistance, lumped | met |
+| det_ripple | at most 0.3 | mV | 0.1201 | 0.08735 | 0.1322 | 0.09669 | 0.1292 | transistors, array extracted with wire resistance, lumped | met |
+| det_stress | at most 1.3 | V | 0.9023 | 0.8161 | 0.8355 | 0.9102 | 1.039 | transistors, array extracted with wire resistance, lumped | met |
+| model_steps | at least 0.05 | dB | 0.2034 | 0.1647 | 0.1822 | 0.1872 | 0.2044 | transistors, array extracted with wire resistance, lumped | met |
 | tm_det_steps | at least 31 |  | 31 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 | tm_last | at least 1 |  | 1 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 
@@ -100,34 +102,37 @@ hulvar_array.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| cp_dnl | at least -0.5 | LSB | -0.04553 to -0.02862 (30 runs) | -0.06085 to -0.03401 (30 runs) | -0.02839 to -0.01916 (30 runs) | layout extracted with wire resistance, reduced | met |
-| q_drain | at least 30 |  | 105.6 | 23.49 | 157.2 | layout extracted with wire resistance, reduced | missed, pending |
-| q_output | at least 1.2 |  | 1.179 | 0.6221 | 1.876 | layout extracted with wire resistance, reduced | missed, pending |
+| cp_dnl | at least -0.5 | LSB | -0.04555 to -0.02886 (30 runs) | -0.06083 to -0.03394 (30 runs) | -0.02839 to -0.01919 (30 runs) | layout extracted with wire resistance, reduced | met |
+| q_drain | at least 30 |  | 109 | 23.64 | 149.6 | layout extracted with wire resistance, reduced | missed, pending |
+| q_output | at least 1.2 |  | 1.179 | 0.622 | 1.876 | layout extracted with wire resistance, reduced | missed, pending |
 <!-- results end -->
 
 The top bench on the array with its wire resistance, `signoff sim` of a scratch copy of
-signoff/hulvar.toml whose array cell sets `parasitics = "rc"` and no reduced netlist, so signoff
-simulates its own full resistive extraction (the drawing of commit 59b88a4, before the plate
-precharge followers were drawn, and the network of commit 719ed16):
+signoff/hulvar.toml whose array cell names the full resistive extraction that `make extract` writes,
+with no reduction (commit 83dbeeb, the array as drawn there, RFIN from the carrier buffer). The last
+column is range with the drain supply at 0.84 V, which row range_vpa_high holds at ss_hot and
+ss_hot_bcs:
 
-| Corner | pout_top (dBm) | eta_top (%) | range (dB) |
-|---|---|---|---|
-| tt | 9.241 | 41.97 | 9.885 |
-| ss_hot | 8.052 | 39.20 | 7.059 |
-| ss_hot_bcs | 8.109 | 35.51 | 7.211 |
-| ss_cold | 8.572 | 43.26 | 7.726 |
-| ff_cold | 10.03 | 42.06 | 10.75 |
+| Corner | pout_top (dBm) | eta_top (%) | range (dB) | range at VPA 0.84 V (dB) |
+|---|---|---|---|---|
+| tt | 9.254 | 41.62 | 9.969 | 9.985 |
+| ss_hot | 8.011 | 38.82 | 7.231 | 7.085 |
+| ss_hot_bcs | 8.038 | 35.24 | 7.327 | 7.122 |
+| ss_cold | 8.570 | 42.87 | 7.939 | 7.771 |
+| ff_cold | 10.035 | 41.76 | 10.805 | 10.805 |
 
-Every binding row of the top bench holds at every corner on the resistive array, with 0.05 dB of
-pout_top at ss_hot, 0.51 points of eta_top at ss_hot_bcs and 0.06 dB of range at ss_hot to spare.
+Every binding row of the top bench holds at every corner on the resistive array, with 0.011 dB of
+pout_top at ss_hot, 0.24 points of eta_top at ss_hot_bcs and 0.085 dB of range at ss_hot with the
+drain supply at 0.84 V to spare.
 
-Zero-voltage switching (row zvs, drain at most 0.3 V at switch turn-on) holds at no code and no
-corner in the sweep of the CI run of commit 0438a74. The drain turns on at 1.12 V (ss_hot_bcs) to
-1.51 V (ff_cold) at code 0, and the turn-on voltage falls with the code to 0.30 V (ff_cold, 0.302 V),
-0.36 V (ss_hot_bcs), 0.48 V (tt) and 0.60 to 0.63 V (ss_hot, ss_cold) at the top codes. The row
-stands out of reach with three recorded attempts. ZVS at code 0 needs C_s under about 8 to 9 pF,
-which costs pout_top at ss_hot far more than its 0.05 dB margin, and the ideal network's top code is
-most efficient about 0.5 V off ZVS (design notes, section ZVS against the binding rows).
+Zero-voltage switching (row zvs, drain at most 0.3 V at switch turn-on) holds only at the top codes
+of the fast corner and of slow transistors with small passives in the sweep of the CI run of commit
+4908faa: code 31 at ff_cold (0.21 V) and codes 30 and 31 at ss_hot_bcs (0.29 and 0.27 V). The
+drain turns on at 1.05 V (ss_hot_bcs) to 1.45 V (ff_cold) at code 0, and at code 31 at 0.37 V (tt)
+and 0.47 to 0.49 V (ss_hot, ss_cold). The row stands out of reach with three recorded attempts.
+ZVS at code 0 needs C_s under about 8 to 9 pF, which costs pout_top at ss_hot far more than its
+0.011 dB margin, and the ideal network's top code is most efficient about 0.5 V off ZVS (design
+notes, section ZVS against the binding rows).
 
 C_s has its bottom plates on PA_D, and their estimated 93 fF to the substrate is taken from the
 fixed C_sh until C_s is drawn. The top bench at ss_hot and ss_hot_bcs moved by at most 0.03 points
@@ -229,23 +234,19 @@ CORNER=ss_hot` runs another bench or corner, with its runs in build/sim.
 | `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/, side by side, and prints each one's output once all have ended |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
 
-The CI run of commit 0438a74 (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores)
-took 5914 s, about 99 minutes, with 34,460 s of user CPU time. The two configurations ran side
-by side: signoff/hulvar.toml took 4625 s for its benches and 674 s for its four faults, and
-signoff/hulvar_array.toml 748 s for its 93 arrayac runs beside DRC, LVS, extraction and its
-layout fault, with the build, the extractions and the tests before them. For about its first half
-hour that run shared the machine with the end of the CI run of commit e3d3e02 (the same benches
-with the old switch model, green, 6343 s and 31,590 s, itself run beside design simulations), so
-both CPU figures carry some contention. That is inside CI's two hours on 8 cores, but not within
-the 12,000 s of user CPU time that a 2-core machine needs to finish in two hours (ci_budget in
-signoff/pending). A core transient costs about 1.1 s of CPU per simulated nanosecond, half of it in
-the array's gate logic, and sign-off simulates about 23,000 ns of core transient; the design notes
-(CI time, Where a Newton iteration goes) give the analysis and the reductions tried. A faster
-detector lets the sweeps hold each code for 25 ns and code 0 for 110 ns, which took the sweep from
-1070 to 885 ns per run and the down-sweeps from 590 and 860 to 485 and 745 ns. The CPU time still
-rose against the CI run of commit 171a398 (29,259 s): the model bench's process time grew from 3808
-to 5308 s with the middle-node switch's block runs, and the sweep's summed process time stayed near
-12,500 s on the more loaded machine. How much of the rise is the load was not measured.
+The CI run of commit 4908faa (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores,
+nothing else running) took 4304 s, about 72 minutes, with 25,484 s of user CPU time. The two
+configurations ran side by side: signoff/hulvar.toml took 3369 s for its benches and 531 s for its
+four faults, and signoff/hulvar_array.toml 522 s for its 93 arrayac runs beside DRC, LVS,
+extraction and its layout fault, with the build, the extractions and the tests before them. That is
+inside CI's two hours on 8 cores, but not within the 12,000 s of user CPU time that a 2-core
+machine needs to finish in two hours (ci_budget in signoff/pending). A core transient costs about
+1.1 s of CPU per simulated nanosecond, half of it in the array's gate logic, and sign-off simulates
+about 23,000 ns of core transient; the design notes (CI time, Where a Newton iteration goes) give
+the analysis and the reductions tried. The CI run of commit 0438a74 took 34,460 s of user CPU time
+for the same benches less the two top runs of row range_vpa_high, but shared its first half hour
+with another CI run. The difference of about 9,000 s is put down to that load, which was not
+measured.
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. Every bench that runs the carrier drives RFIN from the
@@ -253,7 +254,7 @@ kit buffer of bench/lib/carrier.inc, fed by a pulse with 50 ps edges through 50 
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
 The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
-drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit 0438a74 (.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
+drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit 4908faa (.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
 
 ## Open items
 
