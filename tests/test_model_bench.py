@@ -342,8 +342,6 @@ def test_port_fit_needs_a_harmonic():
         bench.port_fit([1e-3], complex(1e-3, 1e-2))
 
 
-# CORE
-
 # CARRIER
 
 @pytest.mark.parametrize("deck", ["driver", "core"])
@@ -356,6 +354,8 @@ def test_carrier_runs_drive_rfin_through_the_buffer(deck):
     assert not any(line.split()[:1] == ["Rrf"] and line.split()[2] == "rfin" for line in lines)
     assert "Xcar rfin rfin_a vcar 0 sg13g2_buf_4" in (ROOT / "bench" / "lib" / "carrier.inc").read_text().splitlines()
 
+
+# CORE
 
 def test_core_figures(tmp_path):
     time = np.arange(0.0, bench.CORE_STOP + 1e-12, 1e-12)

@@ -244,8 +244,8 @@ machine needs to finish in two hours (ci_budget in signoff/pending). A core tran
 1.1 s of CPU per simulated nanosecond, half of it in the array's gate logic, and sign-off simulates
 about 23,000 ns of core transient; the design notes (CI time, Where a Newton iteration goes) give
 the analysis and the reductions tried. The CI run of commit 0438a74 took 34,460 s of user CPU time
-for the same benches less the two top runs of row range_vpa_high, but shared its first half hour
-with another CI run. The difference of about 9,000 s is put down to that load, which was not
+for the same benches without the carrier buffer and the two top runs of row range_vpa_high, but
+shared its first half hour with another CI run. The difference of about 9,000 s is put down to that load, which was not
 measured.
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
