@@ -454,8 +454,15 @@ foreach plate $ground_plates {
     lassign $plate gx0 gy0 gx1 gy1
     rect via5 [expr {$gx0 + 0.05}] [expr {max($gy0, $band_y0 + 0.35) + 0.05}] [expr {$gx1 - 0.05}] [expr {min($gy1, $band_y1 - 0.35) - 0.05}]
 }
-set ground_y0 [expr {$drain_y + $pa_d_half + 2.5}]
-set ground_y1 [expr {$rf_y - 10.0 - 12.0}]
+# The strap keeps 5 um from the PA_D strap, because the kit's layout rules (TopMetal2, rule TM2.bR)
+# ask 5 um between TopMetal2 lines wider than 5 um over a run of more than 50 um. It keeps 9.5 um
+# from the RFOUT strap.
+set tm2_wide_space 5.0
+set ground_y0 [expr {$drain_y + $pa_d_half + $tm2_wide_space}]
+set ground_y1 [expr {$rf_y - 10.0 - 9.5}]
+if {$ground_y1 - $ground_y0 < 5.0 || $rf_y - 10.0 - $ground_y1 < $tm2_wide_space} {
+    error "the VSS strap does not fit 5 um from both the PA_D and the RFOUT straps"
+}
 rect m7 $x0 $ground_y0 $x1 $ground_y1
 for {set slice $dummies} {$slice < $dummies + $cells} {incr slice} {
     rect via6 [expr {$slice * $pitch + 1.0}] [expr {$band_y0 + 0.5}] [expr {($slice + 1) * $pitch - 1.0}] [expr {$band_y1 - 0.5}]
