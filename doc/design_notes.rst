@@ -3125,6 +3125,15 @@ Longer output plate resistor crossed into the next slice
    resistors and stays on a 0.5 um grid, because an off-grid pitch snapped two slices 5 nm under the
    Metal2 spacing (M2.b).
 
+TopMetal2 ground strap inside the wide-line space
+   The VSS strap over the switch band stood 2.5 um from the 28 um PA_D strap along the whole row,
+   where the kit's layout rules (section 5.25, TopMetal2, rule TM2.bR) ask 5 um between TopMetal2
+   lines wider than 5 um over a run of more than 50 um. signoff's DRC passed it (CI run of commit
+   4908faa), and so did the kit's KLayout deck with its recommended rules on (tables topmetal1 and
+   topmetal2). The strap now keeps 5 um from PA_D and 9.5 um from RFOUT at the same 21.1 um width,
+   and layout/hulvar_array.tcl stops when it cannot. On the new lumped extraction the top bench
+   gives 8.011 dBm at ss_hot and 35.16 % at ss_hot_bcs (``signoff sim``, commit 5be7c15).
+
 Probes of the extracted array
    The benches probed the plates and gates as v(xcore.xarr.x0.po), which the flat extracted netlist
    names x0_po, so every plate measure failed. The decks now probe the extracted names, so the core

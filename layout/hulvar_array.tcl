@@ -454,9 +454,9 @@ foreach plate $ground_plates {
     lassign $plate gx0 gy0 gx1 gy1
     rect via5 [expr {$gx0 + 0.05}] [expr {max($gy0, $band_y0 + 0.35) + 0.05}] [expr {$gx1 - 0.05}] [expr {min($gy1, $band_y1 - 0.35) - 0.05}]
 }
-# The strap keeps 5 um from the PA_D strap, because the kit's layout rules (TopMetal2, rule TM2.bR)
-# ask 5 um between TopMetal2 lines wider than 5 um over a run of more than 50 um. It keeps 9.5 um
-# from the RFOUT strap.
+# The strap keeps 5 um from the PA_D strap, because the kit's layout rules (section 5.25,
+# TopMetal2, rule TM2.bR) ask 5 um between TopMetal2 lines wider than 5 um over a run of more than
+# 50 um. It keeps 9.5 um from the RFOUT strap.
 set tm2_wide_space 5.0
 set ground_y0 [expr {$drain_y + $pa_d_half + $tm2_wide_space}]
 set ground_y1 [expr {$rf_y - 10.0 - 9.5}]
