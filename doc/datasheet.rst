@@ -93,10 +93,10 @@ resistance.
 
 With its wire resistance the array costs the top code some efficiency and the bottom code some
 range. The top bench on signoff's full resistive extraction of the array, with no reduction
-(``signoff sim`` of a scratch copy of signoff/hulvar.toml, commit 83dbeeb), gives the figures
-below. The lumped netlist is within 0.001 dB of pout_top and 0.03 points of eta_top of it at ss_hot
-and ss_hot_bcs, and reads 0.03 to 0.05 dB less range (same commit). The last column is range with
-the drain supply at 0.84 V:
+(``signoff sim`` of a scratch copy of signoff/hulvar.toml, commit a430a87), gives the figures
+below. The lumped netlist (CI run of the same commit) is within 0.001 dB of pout_top and 0.03
+points of eta_top of it at ss_hot and ss_hot_bcs, and reads 0.03 to 0.05 dB less range. The last
+column is range with the drain supply at 0.84 V:
 
 .. list-table::
    :header-rows: 1
@@ -108,37 +108,37 @@ the drain supply at 0.84 V:
      - range at VPA 0.84 V
    * - tt
      - 9.25 dBm
-     - 41.6 %
-     - 9.97 dB
-     - 9.99 dB
+     - 41.5 %
+     - 9.96 dB
+     - 9.98 dB
    * - ss_hot
      - 8.011 dBm
-     - 38.8 %
-     - 7.23 dB
-     - 7.09 dB
+     - 38.7 %
+     - 7.22 dB
+     - 7.08 dB
    * - ss_hot_bcs
-     - 8.038 dBm
-     - 35.2 %
-     - 7.33 dB
-     - 7.12 dB
+     - 8.035 dBm
+     - 35.1 %
+     - 7.31 dB
+     - 7.11 dB
    * - ss_cold
      - 8.57 dBm
-     - 42.9 %
-     - 7.94 dB
-     - 7.77 dB
+     - 42.8 %
+     - 7.93 dB
+     - 7.76 dB
    * - ff_cold
      - 10.04 dBm
-     - 41.8 %
-     - 10.81 dB
-     - 10.81 dB
+     - 41.7 %
+     - 10.80 dB
+     - 10.80 dB
 
-At ss_hot an extraction on capacitance alone read 0.64 points of efficiency and 0.10 dB of range
-above these figures.
+At ss_hot the array's capacitance-only extraction, merged by layout/merge.py, reads 0.65 points of
+efficiency and 0.09 dB of range above these figures (``signoff sim``, same commit).
 
 .. results begin
 
 
-Run: the CI run of commit 4908faa (.ci/run in a fresh clone, empty HOME, 8 cores, 4304 s wall, 25,484 s user CPU).
+Run: the CI run of commit a430a87 (.ci/run in a fresh clone, empty HOME, 8 cores, 3810 s wall, 23,062 s user CPU).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
@@ -160,49 +160,49 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - dBm
      - 9.254
      - 8.011
-     - 8.038
-     - 8.57
+     - 8.035
+     - 8.571
      - 10.03
      - transistors, array extracted with wire resistance, lumped
      - met
    * - eta_top
      - at least 35
      - %
-     - 41.65
-     - 38.85
-     - 35.26
-     - 42.9
-     - 41.78
+     - 41.57
+     - 38.77
+     - 35.16
+     - 42.82
+     - 41.69
      - transistors, array extracted with wire resistance, lumped
      - met
    * - range
      - at least 7
      - dB
-     - 9.976
-     - 7.194
-     - 7.292
-     - 7.888
+     - 9.97
+     - 7.186
+     - 7.28
+     - 7.88
      - 10.81
      - transistors, array extracted with wire resistance, lumped
      - met
    * - vpeak
      - at most 3.6
      - V
-     - 2.271
-     - 2.084
-     - 2.213
-     - 2.188
-     - 2.406
+     - 2.275
+     - 2.087
+     - 2.216
+     - 2.191
+     - 2.41
      - transistors, array extracted with wire resistance, lumped
      - met
    * - vpeak_wake
      - at most 3.6
      - V
-     - 2.494
-     - 2.271
-     - 2.352
-     - 2.428
-     - 2.673
+     - 2.497
+     - 2.274
+     - 2.355
+     - 2.432
+     - 2.677
      - transistors, array extracted with wire resistance, lumped
      - met
    * - wake
@@ -228,7 +228,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - ptotal_top
      - at most 45
      - mW
-     - 26.77
+     - 26.81
      -  
      -  
      -  
@@ -238,11 +238,11 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - evm
      - at most -16
      - dB
-     - -27.85
-     - -28.54
+     - -27.87
+     - -28.53
      - -28.81
      - -28.84
-     - -25.95
+     - -25.96
      - model fitted to the transistors, array extracted with wire resistance, lumped
      - stretch, met
    * - pd_current
@@ -288,11 +288,11 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - model_agreement
      - at most 0.5
      - dB
-     - 0.2835
-     - 0.3476
+     - 0.2824
+     - 0.3471
      - 0.2794
-     - 0.3856
-     - 0.4974
+     - 0.3851
+     - 0.4975
      - model fitted to the transistors, array extracted with wire resistance, lumped
      - met
    * - logic_bench
@@ -348,8 +348,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_fall_high
      - at least 1
      - mV
-     - 9.167
-     - 5.082
+     - 9.196
+     - 5.084
      -  
      -  
      -  
@@ -358,8 +358,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_fall_low
      - at least 1
      - mV
-     - 2.193
-     - 4.015
+     - 2.2
+     - 4.041
      -  
      -  
      -  
@@ -368,8 +368,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - det_hold
      - at most 0.3
      - mV
-     - 0.5621
-     - 0.9803
+     - 0.5622
+     - 0.9704
      -  
      -  
      -  
@@ -379,8 +379,8 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - at least 7
      - dB
      -  
-     - 7.036
-     - 7.075
+     - 7.026
+     - 7.061
      -  
      -  
      - transistors, array extracted with wire resistance, lumped
@@ -398,21 +398,21 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - plate_high
      - at most 3.3
      - V
-     - 2.683
-     - 2.482
-     - 2.556
-     - 2.564
-     - 2.85
+     - 2.685
+     - 2.484
+     - 2.557
+     - 2.566
+     - 2.852
      - transistors, array extracted with wire resistance, lumped
      - met
    * - plate_low
      - at least 0.2
      - V
-     - -0.6879
-     - -0.5766
-     - -0.597
-     - -0.6092
-     - -0.9183
+     - -0.6876
+     - -0.5772
+     - -0.5964
+     - -0.6104
+     - -0.9196
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - plate_recovery_ns
@@ -428,91 +428,91 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - plate_low_settled
      - at least 0.2
      - V
-     - -0.4073
-     - -0.385
-     - -0.3215
-     - -0.4188
-     - -0.4357
+     - -0.407
+     - -0.3848
+     - -0.3207
+     - -0.4182
+     - -0.4347
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - fall_plate_recovery_ns
      - at most 10
      - ns
      - 11.95
-     - 23.84
+     - 23.85
      - 21.3
-     - 24.1
+     - 24.11
      - 7.639
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - fall_plate_low_settled
      - at least 0.2
      - V
-     - 0.1353
-     - -0.06761
-     - -0.05419
-     - -0.03907
-     - 0.3475
+     - 0.1351
+     - -0.06781
+     - -0.05445
+     - -0.03928
+     - 0.3468
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - wake_plate_high
      - at most 3.3
      - V
-     - 2.9
-     - 2.653
-     - 2.682
-     - 2.771
-     - 3.099
+     - 2.901
+     - 2.654
+     - 2.684
+     - 2.774
+     - 3.101
      - transistors, array extracted with wire resistance, lumped
      - met
    * - wake_plate_low
      - at least 0.2
      - V
-     - 0.5697
-     - 0.6419
-     - 0.6733
-     - 0.6088
-     - 0.5494
+     - 0.5706
+     - 0.6428
+     - 0.6748
+     - 0.6096
+     - 0.5512
      - transistors, array extracted with wire resistance, lumped
      - met
    * - fall_plate_low
      - at least 0.2
      - V
-     - -0.256
-     - -0.2093
-     - -0.2006
-     - -0.2307
-     - -0.2658
+     - -0.254
+     - -0.2095
+     - -0.1999
+     - -0.2304
+     - -0.2662
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - fall_vpeak
      - at most 3.6
      - V
-     - 2.157
-     - 1.865
-     - 1.985
-     - 1.951
-     - 2.401
+     - 2.16
+     - 1.867
+     - 1.988
+     - 1.953
+     - 2.405
      - transistors, array extracted with wire resistance, lumped
      - met
    * - zvs
      - at most 0.3
      - V
-     - 1.404
-     - 1.136
-     - 1.052
-     - 1.217
-     - 1.452
+     - 1.402
+     - 1.133
+     - 1.048
+     - 1.214
+     - 1.449
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - vcas_ripple
      - at most 50
      - mV
-     - 29.02
+     - 29.03
      - 22.01
-     - 28.88
-     - 22.45
-     - 37.96
+     - 28.89
+     - 22.46
+     - 37.99
      - transistors, array extracted with wire resistance, lumped
      - met
    * - vdrv_ripple
@@ -520,7 +520,7 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - mV
      - 23.4
      - 16.29
-     - 20.34
+     - 20.35
      - 16.55
      - 32.86
      - transistors, array extracted with wire resistance, lumped
@@ -528,41 +528,41 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
    * - lv_drain
      - at most 1.3
      - V
-     - 1.365
-     - 1.163
-     - 1.219
-     - 1.191
-     - 1.569
+     - 1.366
+     - 1.164
+     - 1.22
+     - 1.192
+     - 1.571
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - lv_drain_sweep
      - at most 1.3
      - V
-     - 1.366
-     - 1.169
-     - 1.221
-     - 1.191
-     - 1.568
+     - 1.368
+     - 1.17
+     - 1.222
+     - 1.194
+     - 1.57
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - lv_drain_wake
      - at most 1.3
      - V
-     - 1.472
-     - 1.263
-     - 1.299
-     - 1.311
-     - 1.705
+     - 1.475
+     - 1.265
+     - 1.3
+     - 1.313
+     - 1.707
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - lv_drain_fall
      - at most 1.3
      - V
-     - 1.36
-     - 1.167
-     - 1.219
-     - 1.191
-     - 1.564
+     - 1.361
+     - 1.168
+     - 1.221
+     - 1.192
+     - 1.566
      - transistors, array extracted with wire resistance, lumped
      - missed, pending
    * - gate_pd
@@ -571,37 +571,37 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - 0.001548
      - 0.00173
      - 0.002125
-     - 0.001601
+     - 0.001602
      - 0.001628
      - transistors, array extracted with wire resistance, lumped
      - met
    * - det_step_min
      - at least 1
      - mV
-     - 2.207
-     - 4.08
-     - 4.018
-     - 5.072
-     - 2.059
+     - 2.213
+     - 4.076
+     - 4.025
+     - 5.08
+     - 2.064
      - transistors, array extracted with wire resistance, lumped
      - met
    * - det_ripple
      - at most 0.3
      - mV
-     - 0.1201
-     - 0.08735
-     - 0.1322
-     - 0.09669
-     - 0.1292
+     - 0.1194
+     - 0.07985
+     - 0.1241
+     - 0.0965
+     - 0.129
      - transistors, array extracted with wire resistance, lumped
      - met
    * - det_stress
      - at most 1.3
      - V
-     - 0.9023
-     - 0.8161
-     - 0.8355
-     - 0.9102
+     - 0.9021
+     - 0.8158
+     - 0.8351
+     - 0.9107
      - 1.039
      - transistors, array extracted with wire resistance, lumped
      - met
@@ -609,10 +609,10 @@ hulvar.toml: signoff 1.6c, verdict OPEN.
      - at least 0.05
      - dB
      - 0.2034
-     - 0.1647
-     - 0.1822
-     - 0.1872
-     - 0.2044
+     - 0.1644
+     - 0.1821
+     - 0.187
+     - 0.2043
      - transistors, array extracted with wire resistance, lumped
      - met
    * - tm_det_steps
@@ -652,25 +652,25 @@ hulvar_array.toml: signoff 1.6c, verdict OPEN.
    * - cp_dnl
      - at least -0.5
      - LSB
-     - -0.04555 to -0.02886 (30 runs)
-     - -0.06083 to -0.03394 (30 runs)
-     - -0.02839 to -0.01919 (30 runs)
+     - -0.04557 to -0.02903 (30 runs)
+     - -0.06059 to -0.034 (30 runs)
+     - -0.02841 to -0.01932 (30 runs)
      - layout extracted with wire resistance, reduced
      - met
    * - q_drain
      - at least 30
      -  
-     - 109
-     - 23.64
-     - 149.6
+     - 110.2
+     - 23.7
+     - 147.4
      - layout extracted with wire resistance, reduced
      - missed, pending
    * - q_output
      - at least 1.2
      -  
      - 1.179
-     - 0.622
-     - 1.876
+     - 0.6219
+     - 1.875
      - layout extracted with wire resistance, reduced
      - missed, pending
 
@@ -682,10 +682,10 @@ Model, EVM, test mode and flow
 model/hulvar_model.py solves the Class-E network per code with parameters that the model bench
 fits at each corner from runs of the switch, the driver and the array as wired in the core. The
 bench then runs the core on transistors at ten codes. The switch is modelled as its cascode and its
-lower device, two current tables with the middle node between them. In the CI run of commit 4908faa
+lower device, two current tables with the middle node between them. In the CI run of commit a430a87
 (.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped) the largest
 difference in output power was 0.28 dB at tt, 0.35 dB at ss_hot, 0.28 dB at ss_hot_bcs, 0.39 dB at
-ss_cold and 0.497 dB at ff_cold, against 0.5 dB, so row model_agreement is met, with 0.003 dB to
+ss_cold and 0.498 dB at ff_cold, against 0.5 dB, so row model_agreement is met, with 0.002 dB to
 spare at ff_cold. The switch model still takes less than a third of the transistors' loss while
 its gate is low (design notes, Switch with its middle node). The smallest step of the fitted table
 was 0.16 dB.
@@ -694,16 +694,16 @@ The EVM is taken from pi/4-DQPSK at 600 ksps with root-raised-cosine shaping (ro
 500 symbols from a fixed seed. The envelope is sampled at 16 samples per symbol, so the code is
 updated at 9.6 MHz. Its peak is scaled onto the amplitude of the top code, and each sample takes
 the code whose fitted amplitude is nearest. The phase path is ideal apart from the fitted phase of
-the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -27.8,
--28.5, -28.8, -28.8 and -25.9 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
+the chosen code, and the receiver applies the matched filter. The same run gave an EVM of -27.9,
+-28.5, -28.8, -28.8 and -26.0 dB (tt, ss_hot, ss_hot_bcs, ss_cold, ff_cold), against -16 dB. The
 ACPR, taken as the power in the worse 800 kHz band next to the +-400 kHz main channel over the power
-in the main channel, was -25.9, -26.2, -26.5, -26.6 and -24.2 dB. The core on transistors under 16
+in the main channel, was -25.9, -26.2, -26.6, -26.6 and -24.2 dB. The core on transistors under 16
 code changes that this signal picks, each held for 104 ns (``make modulated``, commit 9ed0c1c, array
 extracted on capacitance, outside CI), differs from the fitted table by an EVM of -33.4 dB at tt and
 -36.7 dB at ss_hot after one common gain.
 
 The test-mode run at tt (system_full, logic at 80 MHz, same run) stepped through all 32 codes.
-Output power and DET rose at all 31 steps, with a smallest DET step of 2.19 mV and 0.14 mV of DET
+Output power and DET rose at all 31 steps, with a smallest DET step of 2.20 mV and 0.14 mV of DET
 ripple over the read span, and LAST rose once,
 on the edge that applied code 31. The stock OpenROAD flow closes hulvar_ctrl at 80 MHz with
 0.340 ns of slack at the slow corner and 0.111 ns at the fast corner (5 % derate) and no routing
@@ -729,15 +729,15 @@ Limits of this revision
 
 The rows still open are listed in signoff/pending with their best figures. Output power at the
 top code holds the 8 dBm floor at every corner, with 0.011 dB to spare at ss_hot on the array
-extracted with its wire resistance (the CI run of commit 4908faa, transistors, as are the figures
+extracted with its wire resistance (the CI run of commit a430a87, transistors, as are the figures
 below unless named otherwise) and on its full resistive extraction (table in Results). The array's
-drain cells reach a Q of 23.6 at ss_hot against the 30 of row q_drain, and its output cells 0.62 at ss_hot
+drain cells reach a Q of 23.7 at ss_hot against the 30 of row q_drain, and its output cells 0.62 at ss_hot
 against the 1.2 of row q_output (arrayac with wire resistance). The lv switch's drain, the array
 plates just after a code step and the detector's hold after a falling step miss their project rows.
 
-Zero-voltage switching holds only at the top code at ff_cold (0.21 V) and at codes 30 and 31 at
-ss_hot_bcs (0.29 and 0.27 V). Elsewhere the drain turns on above the 0.3 V of row zvs: at 1.05 to
-1.45 V at code 0, and at code 31 at 0.37 V (tt) and 0.47 to 0.49 V (ss_hot, ss_cold) (sweep, same
+Zero-voltage switching holds only at the top code at ff_cold (0.20 V) and at codes 30 and 31 at
+ss_hot_bcs (0.28 and 0.26 V). Elsewhere the drain turns on above the 0.3 V of row zvs: at 1.05 to
+1.45 V at code 0, and at code 31 at 0.36 V (tt) and 0.46 to 0.48 V (ss_hot, ss_cold) (sweep, same
 run, curve above). The row is out of reach in this network. The large C_s that the top power needs loads the drain at code 0 beyond what ZVS allows,
 and with the switch's loss the top code is most efficient about 0.5 V off ZVS.
 The lv switch's drain (the node under the cascode) rises above the 1.3 V that the lv devices are

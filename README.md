@@ -36,65 +36,65 @@ signoff/hulvar_array.toml every figure is from the array's full extraction with 
 
 The lumped netlist agrees with the full resistive extraction on the top bench at ss_hot and
 ss_hot_bcs within 0.001 dB of pout_top and 0.03 points of eta_top, and reads 0.03 to 0.05 dB less
-range (`signoff sim` of both at commit 83dbeeb); the table after the results gives the top bench on
-the full extraction.
+range (the CI run of commit a430a87 against `signoff sim` of the full extraction at the same
+commit); the table after the results gives the top bench on the full extraction.
 The sweep, wake, down-sweep, fall and system benches run at a 20 ps maximum step, the top, model and
 test-mode benches at 10 ps (design notes, CI time). bench/steps.py writes the sweep and down-sweep
 decks from one timing, which bench/post.py reads.
 
 <!-- results begin -->
-Run: the CI run of commit 4908faa (.ci/run in a fresh clone, empty HOME, 8 cores, 4304 s wall, 25,484 s user CPU).
+Run: the CI run of commit a430a87 (.ci/run in a fresh clone, empty HOME, 8 cores, 3810 s wall, 23,062 s user CPU).
 
 hulvar.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ss_hot_bcs | ss_cold | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| pout_top | at least 8 | dBm | 9.254 | 8.011 | 8.038 | 8.57 | 10.03 | transistors, array extracted with wire resistance, lumped | met |
-| eta_top | at least 35 | % | 41.65 | 38.85 | 35.26 | 42.9 | 41.78 | transistors, array extracted with wire resistance, lumped | met |
-| range | at least 7 | dB | 9.976 | 7.194 | 7.292 | 7.888 | 10.81 | transistors, array extracted with wire resistance, lumped | met |
-| vpeak | at most 3.6 | V | 2.271 | 2.084 | 2.213 | 2.188 | 2.406 | transistors, array extracted with wire resistance, lumped | met |
-| vpeak_wake | at most 3.6 | V | 2.494 | 2.271 | 2.352 | 2.428 | 2.673 | transistors, array extracted with wire resistance, lumped | met |
+| pout_top | at least 8 | dBm | 9.254 | 8.011 | 8.035 | 8.571 | 10.03 | transistors, array extracted with wire resistance, lumped | met |
+| eta_top | at least 35 | % | 41.57 | 38.77 | 35.16 | 42.82 | 41.69 | transistors, array extracted with wire resistance, lumped | met |
+| range | at least 7 | dB | 9.97 | 7.186 | 7.28 | 7.88 | 10.81 | transistors, array extracted with wire resistance, lumped | met |
+| vpeak | at most 3.6 | V | 2.275 | 2.087 | 2.216 | 2.191 | 2.41 | transistors, array extracted with wire resistance, lumped | met |
+| vpeak_wake | at most 3.6 | V | 2.497 | 2.274 | 2.355 | 2.432 | 2.677 | transistors, array extracted with wire resistance, lumped | met |
 | wake | at most 200 | ns | 2.222 | 3.333 | 3.333 | 3.333 | 2.222 | transistors, array extracted with wire resistance, lumped | met |
 | detector | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted with wire resistance, lumped | met |
-| ptotal_top | at most 45 | mW | 26.77 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| evm | at most -16 | dB | -27.85 | -28.54 | -28.81 | -28.84 | -25.95 | model fitted to the transistors, array extracted with wire resistance, lumped | stretch, met |
+| ptotal_top | at most 45 | mW | 26.81 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| evm | at most -16 | dB | -27.87 | -28.53 | -28.81 | -28.84 | -25.96 | model fitted to the transistors, array extracted with wire resistance, lumped | stretch, met |
 | pd_current | at most 2 | uA | 1.046 | 0.1074 | 0.1074 | 0.1074 | 5.364 | transistors, array extracted with wire resistance, lumped | stretch, missed |
 | function_full | at least 31 |  | 31 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 | function | at least 4 |  | 4 | 4 | 4 | 4 | 4 | transistors, array extracted with wire resistance, lumped | met |
 | det_startup | at most 200 | ns | 18.86 | 20.36 | 17.66 | 22.95 | 16.44 | transistors, array extracted with wire resistance, lumped | met |
-| model_agreement | at most 0.5 | dB | 0.2835 | 0.3476 | 0.2794 | 0.3856 | 0.4974 | model fitted to the transistors, array extracted with wire resistance, lumped | met |
+| model_agreement | at most 0.5 | dB | 0.2824 | 0.3471 | 0.2794 | 0.3851 | 0.4975 | model fitted to the transistors, array extracted with wire resistance, lumped | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | slack_slow | at least 0 | ns | 0.34 |  |  |  |  | routed layout | met |
 | slack_fast | at least 0 | ns | 0.1106 |  |  |  |  | routed layout | met |
 | route_violations | at most 0 |  | 0 |  |  |  |  | routed layout | met |
-| det_fall_high | at least 1 | mV | 9.167 | 5.082 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| det_fall_low | at least 1 | mV | 2.193 | 4.015 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
-| det_hold | at most 0.3 | mV | 0.5621 | 0.9803 |  |  |  | transistors, array extracted with wire resistance, lumped | missed, pending |
-| range_vpa_high | at least 7 | dB |  | 7.036 | 7.075 |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_fall_high | at least 1 | mV | 9.196 | 5.084 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_fall_low | at least 1 | mV | 2.2 | 4.041 |  |  |  | transistors, array extracted with wire resistance, lumped | met |
+| det_hold | at most 0.3 | mV | 0.5622 | 0.9704 |  |  |  | transistors, array extracted with wire resistance, lumped | missed, pending |
+| range_vpa_high | at least 7 | dB |  | 7.026 | 7.061 |  |  | transistors, array extracted with wire resistance, lumped | met |
 | pout_steps | at least 31 |  | 31 | 31 | 31 | 31 | 31 | transistors, array extracted with wire resistance, lumped | met |
-| plate_high | at most 3.3 | V | 2.683 | 2.482 | 2.556 | 2.564 | 2.85 | transistors, array extracted with wire resistance, lumped | met |
-| plate_low | at least 0.2 | V | -0.6879 | -0.5766 | -0.597 | -0.6092 | -0.9183 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| plate_high | at most 3.3 | V | 2.685 | 2.484 | 2.557 | 2.566 | 2.852 | transistors, array extracted with wire resistance, lumped | met |
+| plate_low | at least 0.2 | V | -0.6876 | -0.5772 | -0.5964 | -0.6104 | -0.9196 | transistors, array extracted with wire resistance, lumped | missed, pending |
 | plate_recovery_ns | at most 10 | ns | 65.87 | 68.34 | 43.86 | 72.77 | 59.63 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| plate_low_settled | at least 0.2 | V | -0.4073 | -0.385 | -0.3215 | -0.4188 | -0.4357 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| fall_plate_recovery_ns | at most 10 | ns | 11.95 | 23.84 | 21.3 | 24.1 | 7.639 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| fall_plate_low_settled | at least 0.2 | V | 0.1353 | -0.06761 | -0.05419 | -0.03907 | 0.3475 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| wake_plate_high | at most 3.3 | V | 2.9 | 2.653 | 2.682 | 2.771 | 3.099 | transistors, array extracted with wire resistance, lumped | met |
-| wake_plate_low | at least 0.2 | V | 0.5697 | 0.6419 | 0.6733 | 0.6088 | 0.5494 | transistors, array extracted with wire resistance, lumped | met |
-| fall_plate_low | at least 0.2 | V | -0.256 | -0.2093 | -0.2006 | -0.2307 | -0.2658 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| fall_vpeak | at most 3.6 | V | 2.157 | 1.865 | 1.985 | 1.951 | 2.401 | transistors, array extracted with wire resistance, lumped | met |
-| zvs | at most 0.3 | V | 1.404 | 1.136 | 1.052 | 1.217 | 1.452 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| vcas_ripple | at most 50 | mV | 29.02 | 22.01 | 28.88 | 22.45 | 37.96 | transistors, array extracted with wire resistance, lumped | met |
-| vdrv_ripple | at most 50 | mV | 23.4 | 16.29 | 20.34 | 16.55 | 32.86 | transistors, array extracted with wire resistance, lumped | met |
-| lv_drain | at most 1.3 | V | 1.365 | 1.163 | 1.219 | 1.191 | 1.569 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| lv_drain_sweep | at most 1.3 | V | 1.366 | 1.169 | 1.221 | 1.191 | 1.568 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| lv_drain_wake | at most 1.3 | V | 1.472 | 1.263 | 1.299 | 1.311 | 1.705 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| lv_drain_fall | at most 1.3 | V | 1.36 | 1.167 | 1.219 | 1.191 | 1.564 | transistors, array extracted with wire resistance, lumped | missed, pending |
-| gate_pd | at most 0.1 | V | 0.001548 | 0.00173 | 0.002125 | 0.001601 | 0.001628 | transistors, array extracted with wire resistance, lumped | met |
-| det_step_min | at least 1 | mV | 2.207 | 4.08 | 4.018 | 5.072 | 2.059 | transistors, array extracted with wire resistance, lumped | met |
-| det_ripple | at most 0.3 | mV | 0.1201 | 0.08735 | 0.1322 | 0.09669 | 0.1292 | transistors, array extracted with wire resistance, lumped | met |
-| det_stress | at most 1.3 | V | 0.9023 | 0.8161 | 0.8355 | 0.9102 | 1.039 | transistors, array extracted with wire resistance, lumped | met |
-| model_steps | at least 0.05 | dB | 0.2034 | 0.1647 | 0.1822 | 0.1872 | 0.2044 | transistors, array extracted with wire resistance, lumped | met |
+| plate_low_settled | at least 0.2 | V | -0.407 | -0.3848 | -0.3207 | -0.4182 | -0.4347 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_plate_recovery_ns | at most 10 | ns | 11.95 | 23.85 | 21.3 | 24.11 | 7.639 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_plate_low_settled | at least 0.2 | V | 0.1351 | -0.06781 | -0.05445 | -0.03928 | 0.3468 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| wake_plate_high | at most 3.3 | V | 2.901 | 2.654 | 2.684 | 2.774 | 3.101 | transistors, array extracted with wire resistance, lumped | met |
+| wake_plate_low | at least 0.2 | V | 0.5706 | 0.6428 | 0.6748 | 0.6096 | 0.5512 | transistors, array extracted with wire resistance, lumped | met |
+| fall_plate_low | at least 0.2 | V | -0.254 | -0.2095 | -0.1999 | -0.2304 | -0.2662 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| fall_vpeak | at most 3.6 | V | 2.16 | 1.867 | 1.988 | 1.953 | 2.405 | transistors, array extracted with wire resistance, lumped | met |
+| zvs | at most 0.3 | V | 1.402 | 1.133 | 1.048 | 1.214 | 1.449 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| vcas_ripple | at most 50 | mV | 29.03 | 22.01 | 28.89 | 22.46 | 37.99 | transistors, array extracted with wire resistance, lumped | met |
+| vdrv_ripple | at most 50 | mV | 23.4 | 16.29 | 20.35 | 16.55 | 32.86 | transistors, array extracted with wire resistance, lumped | met |
+| lv_drain | at most 1.3 | V | 1.366 | 1.164 | 1.22 | 1.192 | 1.571 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_sweep | at most 1.3 | V | 1.368 | 1.17 | 1.222 | 1.194 | 1.57 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_wake | at most 1.3 | V | 1.475 | 1.265 | 1.3 | 1.313 | 1.707 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| lv_drain_fall | at most 1.3 | V | 1.361 | 1.168 | 1.221 | 1.192 | 1.566 | transistors, array extracted with wire resistance, lumped | missed, pending |
+| gate_pd | at most 0.1 | V | 0.001548 | 0.00173 | 0.002125 | 0.001602 | 0.001628 | transistors, array extracted with wire resistance, lumped | met |
+| det_step_min | at least 1 | mV | 2.213 | 4.076 | 4.025 | 5.08 | 2.064 | transistors, array extracted with wire resistance, lumped | met |
+| det_ripple | at most 0.3 | mV | 0.1194 | 0.07985 | 0.1241 | 0.0965 | 0.129 | transistors, array extracted with wire resistance, lumped | met |
+| det_stress | at most 1.3 | V | 0.9021 | 0.8158 | 0.8351 | 0.9107 | 1.039 | transistors, array extracted with wire resistance, lumped | met |
+| model_steps | at least 0.05 | dB | 0.2034 | 0.1644 | 0.1821 | 0.187 | 0.2043 | transistors, array extracted with wire resistance, lumped | met |
 | tm_det_steps | at least 31 |  | 31 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 | tm_last | at least 1 |  | 1 |  |  |  |  | transistors, array extracted with wire resistance, lumped | met |
 
@@ -102,34 +102,34 @@ hulvar_array.toml: signoff 1.6c, verdict OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | From | Status |
 |---|---|---|---|---|---|---|---|
-| cp_dnl | at least -0.5 | LSB | -0.04555 to -0.02886 (30 runs) | -0.06083 to -0.03394 (30 runs) | -0.02839 to -0.01919 (30 runs) | layout extracted with wire resistance, reduced | met |
-| q_drain | at least 30 |  | 109 | 23.64 | 149.6 | layout extracted with wire resistance, reduced | missed, pending |
-| q_output | at least 1.2 |  | 1.179 | 0.622 | 1.876 | layout extracted with wire resistance, reduced | missed, pending |
+| cp_dnl | at least -0.5 | LSB | -0.04557 to -0.02903 (30 runs) | -0.06059 to -0.034 (30 runs) | -0.02841 to -0.01932 (30 runs) | layout extracted with wire resistance, reduced | met |
+| q_drain | at least 30 |  | 110.2 | 23.7 | 147.4 | layout extracted with wire resistance, reduced | missed, pending |
+| q_output | at least 1.2 |  | 1.179 | 0.6219 | 1.875 | layout extracted with wire resistance, reduced | missed, pending |
 <!-- results end -->
 
 The top bench on the array with its wire resistance, `signoff sim` of a scratch copy of
 signoff/hulvar.toml whose array cell names the full resistive extraction that `make extract` writes,
-with no reduction (commit 83dbeeb, the array as drawn there, RFIN from the carrier buffer). The last
+with no reduction (commit a430a87, RFIN from the carrier buffer). The last
 column is range with the drain supply at 0.84 V, which row range_vpa_high holds at ss_hot and
 ss_hot_bcs:
 
 | Corner | pout_top (dBm) | eta_top (%) | range (dB) | range at VPA 0.84 V (dB) |
 |---|---|---|---|---|
-| tt | 9.254 | 41.62 | 9.969 | 9.985 |
-| ss_hot | 8.011 | 38.82 | 7.231 | 7.085 |
-| ss_hot_bcs | 8.038 | 35.24 | 7.327 | 7.122 |
-| ss_cold | 8.570 | 42.87 | 7.939 | 7.771 |
-| ff_cold | 10.035 | 41.76 | 10.805 | 10.805 |
+| tt | 9.254 | 41.54 | 9.963 | 9.979 |
+| ss_hot | 8.011 | 38.74 | 7.222 | 7.076 |
+| ss_hot_bcs | 8.035 | 35.13 | 7.315 | 7.109 |
+| ss_cold | 8.571 | 42.79 | 7.932 | 7.763 |
+| ff_cold | 10.035 | 41.67 | 10.799 | 10.799 |
 
 Every binding row of the top bench holds at every corner on the resistive array, with 0.011 dB of
-pout_top at ss_hot, 0.24 points of eta_top at ss_hot_bcs and 0.085 dB of range at ss_hot with the
+pout_top at ss_hot, 0.13 points of eta_top at ss_hot_bcs and 0.076 dB of range at ss_hot with the
 drain supply at 0.84 V to spare.
 
 Zero-voltage switching (row zvs, drain at most 0.3 V at switch turn-on) holds only at the top codes
 of the fast corner and of slow transistors with small passives in the sweep of the CI run of commit
-4908faa: code 31 at ff_cold (0.21 V) and codes 30 and 31 at ss_hot_bcs (0.29 and 0.27 V). The
-drain turns on at 1.05 V (ss_hot_bcs) to 1.45 V (ff_cold) at code 0, and at code 31 at 0.37 V (tt)
-and 0.47 to 0.49 V (ss_hot, ss_cold). The row stands out of reach with three recorded attempts.
+a430a87: code 31 at ff_cold (0.20 V) and codes 30 and 31 at ss_hot_bcs (0.28 and 0.26 V). The
+drain turns on at 1.05 V (ss_hot_bcs) to 1.45 V (ff_cold) at code 0, and at code 31 at 0.36 V (tt)
+and 0.46 to 0.48 V (ss_hot, ss_cold). The row stands out of reach with three recorded attempts.
 ZVS at code 0 needs C_s under about 8 to 9 pF, which costs pout_top at ss_hot far more than its
 0.011 dB margin, and the ideal network's top code is most efficient about 0.5 V off ZVS (design
 notes, section ZVS against the binding rows).
@@ -234,19 +234,18 @@ CORNER=ss_hot` runs another bench or corner, with its runs in build/sim.
 | `make signoff` | builds the layout and the merged extraction, then `signoff run` on every configuration in signoff/, side by side, and prints each one's output once all have ended |
 | `bash .ci/run` | CI: installs, builds, tests and signs off |
 
-The CI run of commit 4908faa (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores,
-nothing else running) took 4304 s, about 72 minutes, with 25,484 s of user CPU time. The two
-configurations ran side by side: signoff/hulvar.toml took 3369 s for its benches and 531 s for its
-four faults, and signoff/hulvar_array.toml 522 s for its 93 arrayac runs beside DRC, LVS,
+The CI run of commit a430a87 (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores,
+nothing else running) took 3810 s, about 64 minutes, with 23,062 s of user CPU time. The two
+configurations ran side by side: signoff/hulvar.toml took 3027 s for its benches and 413 s for its
+four faults, and signoff/hulvar_array.toml 458 s for its 93 arrayac runs beside DRC, LVS,
 extraction and its layout fault, with the build, the extractions and the tests before them. That is
 inside CI's two hours on 8 cores, but not within the 12,000 s of user CPU time that a 2-core
 machine needs to finish in two hours (ci_budget in signoff/pending). A core transient costs about
 1.1 s of CPU per simulated nanosecond, half of it in the array's gate logic, and sign-off simulates
 about 23,000 ns of core transient; the design notes (CI time, Where a Newton iteration goes) give
-the analysis and the reductions tried. The CI run of commit 0438a74 took 34,460 s of user CPU time
-for the same benches without the carrier buffer and the two top runs of row range_vpa_high, but
-shared its first half hour with another CI run. The difference of about 9,000 s is put down to that load, which was not
-measured.
+the analysis and the reductions tried. The CI run of commit 4908faa ran the same benches on the
+array before its ground strap moved 2.5 um off PA_D and took 4304 s and 25,484 s; what made the
+difference of about 2,400 s was not measured.
 
 Benches are plain ngspice decks under bench/, driven by `signoff`; `signoff sim signoff/hulvar.toml
 BENCH --corner tt` runs one while designing. Every bench that runs the carrier drives RFIN from the
@@ -254,7 +253,7 @@ kit buffer of bench/lib/carrier.inc, fed by a pulse with 50 ps edges through 50 
 The characterisation decks in bench/char/ run outside sign-off with `bench/char/run.sh`.
 
 The datasheet (doc/datasheet.rst) gives the ports, the operation, the results table and the curves,
-drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit 4908faa (.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
+drawn by doc/plots.py (`make plots`, which installs matplotlib, so CI does not) from the CI run of commit a430a87 (.ci/run in a fresh clone, 8 cores, array extracted with its wire resistance, lumped). doc/hulvar_array.png shows one end of the drawn array (``make layout-plot``).
 
 ## Open items
 
