@@ -3131,8 +3131,9 @@ TopMetal2 ground strap inside the wide-line space
    lines wider than 5 um over a run of more than 50 um. signoff's DRC passed it (CI run of commit
    4908faa), and so did the kit's KLayout deck with its recommended rules on (tables topmetal1 and
    topmetal2). The strap now keeps 5 um from PA_D and 9.5 um from RFOUT at the same 21.1 um width,
-   and layout/hulvar_array.tcl stops when it cannot. On the new lumped extraction the top bench
-   gives 8.011 dBm at ss_hot and 35.16 % at ss_hot_bcs (``signoff sim``, commit 5be7c15).
+   and layout/hulvar_array.tcl stops if less than 5 um of strap fits between those gaps. On the new
+   lumped extraction the top bench gives 8.011 dBm at ss_hot and 35.16 % at ss_hot_bcs (``signoff
+   sim``, commit 5be7c15).
 
 Probes of the extracted array
    The benches probed the plates and gates as v(xcore.xarr.x0.po), which the flat extracted netlist

@@ -343,5 +343,5 @@ Figures come from the runs that each row names, with the array extracted with it
      - The array's TopMetal2 VSS strap stood 2.5 um from the PA_D strap over the whole row, under
        the kit's 5 um for wide TopMetal2 lines (TM2.bR); signoff's DRC passed it.
      - breaks a kit rule
-     - The strap keeps 5 um from PA_D at the same width; the generator stops otherwise.
+     - The strap keeps 5 um from PA_D at the same width; the generator stops if it no longer fits.
      - make layout (the generator's stop); top bench at ss_hot and ss_hot_bcs

@@ -460,8 +460,8 @@ foreach plate $ground_plates {
 set tm2_wide_space 5.0
 set ground_y0 [expr {$drain_y + $pa_d_half + $tm2_wide_space}]
 set ground_y1 [expr {$rf_y - 10.0 - 9.5}]
-if {$ground_y1 - $ground_y0 < 5.0 || $rf_y - 10.0 - $ground_y1 < $tm2_wide_space} {
-    error "the VSS strap does not fit 5 um from both the PA_D and the RFOUT straps"
+if {$ground_y1 - $ground_y0 < 5.0} {
+    error "the VSS strap between the PA_D and RFOUT straps is narrower than 5 um"
 }
 rect m7 $x0 $ground_y0 $x1 $ground_y1
 for {set slice $dummies} {$slice < $dummies + $cells} {incr slice} {
