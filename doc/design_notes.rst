@@ -3135,6 +3135,17 @@ TopMetal2 ground strap inside the wide-line space
    lumped extraction the top bench gives 8.011 dBm at ss_hot and 35.16 % at ss_hot_bcs (``signoff
    sim``, commit 5be7c15).
 
+Extraction that differs from run to run
+   Two runs of ``signoff extract layout/extract.toml`` on the same GDS (commit 8437ef3) wrote
+   resistive netlists with 27,054 and 27,273 resistors and differently numbered nodes, and the CI
+   runs of commits a430a87 and 8437ef3, whose layouts have the same geometry on every layer,
+   differ in the extracted figures: range_vpa_high 7.026 / 7.061 dB against 7.010 / 7.046 dB at
+   ss_hot / ss_hot_bcs, range 7.186 against 7.173 dB at ss_hot, det_hold 0.970 against 0.982 mV.
+   The extraction's own split of the wires into resistors varies; where in Magic's resistive
+   extraction it comes from was not traced. Not fixed: range moved by up to 0.016 dB between these
+   two builds, so a row with a margin of that order can change its verdict from one build to the
+   next.
+
 Probes of the extracted array
    The benches probed the plates and gates as v(xcore.xarr.x0.po), which the flat extracted netlist
    names x0_po, so every plate measure failed. The decks now probe the extracted names, so the core

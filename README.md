@@ -38,6 +38,11 @@ The lumped netlist agrees with the full resistive extraction on the top bench at
 ss_hot_bcs within 0.001 dB of pout_top and 0.03 points of eta_top, and reads 0.03 to 0.05 dB less
 range (the CI run of commit a430a87 against `signoff sim` of the full extraction at the same
 commit); the table after the results gives the top bench on the full extraction.
+`signoff extract` gives a different resistive netlist of the same GDS on each run (27,054 and
+27,273 resistors in two runs of `signoff extract layout/extract.toml` at commit 8437ef3), so the
+extracted figures move from build to build: the CI run of commit 8437ef3, whose layout has the
+same geometry as a430a87's, read range_vpa_high 7.010 / 7.046 dB against 7.026 / 7.061 dB and
+range 7.173 against 7.186 dB at ss_hot (design notes, Extraction that differs from run to run).
 The sweep, wake, down-sweep, fall and system benches run at a 20 ps maximum step, the top, model and
 test-mode benches at 10 ps (design notes, CI time). bench/steps.py writes the sweep and down-sweep
 decks from one timing, which bench/post.py reads.
